@@ -1,0 +1,53 @@
+# CIELO-STEP build, netlists and tests
+
+SHELL := /bin/bash
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := att16_pi att8_pi att4_pi att2_bt att1_bt att05_bt
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlists test clean
+
+all: netlists
+
+# xschem leaf netlists
+# xschem needs a writable ~/.xschem, and CI runs with an empty HOME.
+netlists: $(NETLISTS)
+
+build/xschem/.home:
+	mkdir -p $@/.xschem
+
+build/xschem/%.spice: cells/%.sch | build/xschem/.home
+	HOME=$(abspath build/xschem/.home) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath build/xschem) -N $*.spice $<
+	grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@
+
+clean:
+	rm -rf build
+
+# control logic
+CTRL_NETLISTS := build/ctrl/cielo_step_ctrl.v build/ctrl/cielo_step_ctrl.spice
+
+.PHONY: ctrl ctrl-tb
+
+ctrl: $(CTRL_NETLISTS)
+
+$(CTRL_NETLISTS) &: rtl/cielo_step_ctrl.sv flow/synth.tcl
+	mkdir -p build/ctrl
+	TMPDIR=/tmp yosys -q -l build/ctrl/synth.log -c flow/synth.tcl
+
+# testbench on the RTL and on the netlist with the kit's cell models
+# Icarus warns of every specify block in the cell models, so its messages go to a log.
+CTRL_CELL_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+ctrl-tb: $(CTRL_NETLISTS)
+	iverilog -g2012 -o build/ctrl/tb_rtl.vvp tb/cielo_step_ctrl_tb.sv rtl/cielo_step_ctrl.sv
+	vvp -n build/ctrl/tb_rtl.vvp | tee build/ctrl/tb_rtl.log
+	iverilog -g2012 -o build/ctrl/tb_netlist.vvp tb/cielo_step_ctrl_tb.sv build/ctrl/cielo_step_ctrl.v \
+	  $(CTRL_CELL_MODELS)/sg13g2_stdcell.v $(CTRL_CELL_MODELS)/sg13g2_udp.v 2> build/ctrl/tb_netlist_compile.log
+	vvp -n build/ctrl/tb_netlist.vvp | tee build/ctrl/tb_netlist.log
+	for log in build/ctrl/tb_rtl.log build/ctrl/tb_netlist.log; do \
+	  grep -qx 'failures = 0' $$log && grep -qx 'unknown_outputs = 0' $$log || exit 1; \
+	done
+# end control logic

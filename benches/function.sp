@@ -1,0 +1,71 @@
+CIELO-STEP function: single-bit frames through the serial interface
+
+.include spice/cielo_step_core.spice
+.include spice/cielo_step.spice
+.include build/ctrl/cielo_step_ctrl.spice
+
+* Timing (ns). Frame k (values 1, 2, 4, 8, 16, 32 for k = 0 to 5) starts with LEN rising at
+* 60 + 290k, its six rising CLK edges come every 40 ns from 20 ns later, and LEN falls at
+* 310 + 290k, 30 ns after the last one. The tone is on for 4 ns ending 1 ns before each fall,
+* from 25 to 29 ns after it, and from 30 to 34 ns for the reference state after reset.
+.param tone_dbm=-10
+.param tone_peak={sqrt(0.4 * pwr(10, tone_dbm / 10))}
+.param tone_freq=8.4e9
+
+* supplies
+Vdd vdd 0 {vdd}
+Vdrive vdrive 0 {vdd}
+
+* macro
+Xdut rfin rfout din clk len rst sdo trim16_2 trim16_1 trim16_0 trim8_2 trim8_1 trim8_0 vdd 0 cielo_step
+
+* RF source and load
+Btone tone 0 v = {tone_peak} * v(gate) * sin(2 * pi * {tone_freq} * time)
+Rsource tone rfin 50
+Rload rfout 0 50
+
+* tone gate: reference window, then one before and one after each LEN fall
+Vgate_ref gate_a 0 pulse(0 1 30n 0.5n 0.5n 3n 1u 1)
+Vgate_before gate_b gate_a pulse(0 1 305n 0.5n 0.5n 3n 290n 6)
+Vgate_after gate gate_b pulse(0 1 335n 0.5n 0.5n 3n 290n 6)
+Rgate gate 0 1meg
+
+* serial sources
+Vrst rst_source 0 pwl(0 {vdd} 19.75n {vdd} 20.25n 0)
+Vlen len_source 0 pulse({vdd} 0 309.75n 0.5n 0.5n 39.5n 290n 6)
+Vdin din_source 0 pulse(0 {vdd} 259.75n 0.5n 0.5n 39.5n 250n 6)
+
+* CLK: a burst of six pulses a frame
+Vclk0 clk_a 0 pulse(0 {vdd} 79.75n 0.5n 0.5n 19.5n 40n 6)
+Vclk1 clk_b clk_a pulse(0 {vdd} 369.75n 0.5n 0.5n 19.5n 40n 6)
+Vclk2 clk_c clk_b pulse(0 {vdd} 659.75n 0.5n 0.5n 19.5n 40n 6)
+Vclk3 clk_d clk_c pulse(0 {vdd} 949.75n 0.5n 0.5n 19.5n 40n 6)
+Vclk4 clk_e clk_d pulse(0 {vdd} 1239.75n 0.5n 0.5n 19.5n 40n 6)
+Vclk5 clk_source clk_e pulse(0 {vdd} 1529.75n 0.5n 0.5n 19.5n 40n 6)
+
+* pin drivers
+Xdrive_din din din_source vdrive 0 sg13g2_buf_1
+Xdrive_clk clk clk_source vdrive 0 sg13g2_buf_1
+Xdrive_len len len_source vdrive 0 sg13g2_buf_1
+Xdrive_rst rst rst_source vdrive 0 sg13g2_buf_1
+Rsdo sdo 0 1meg
+
+* trim code 100 on both cells
+Xdrive_t16_2 trim16_2 vdrive vdrive 0 sg13g2_buf_1
+Xdrive_t16_1 trim16_1 0 vdrive 0 sg13g2_buf_1
+Xdrive_t16_0 trim16_0 0 vdrive 0 sg13g2_buf_1
+Xdrive_t8_2 trim8_2 vdrive vdrive 0 sg13g2_buf_1
+Xdrive_t8_1 trim8_1 0 vdrive 0 sg13g2_buf_1
+Xdrive_t8_0 trim8_0 0 vdrive 0 sg13g2_buf_1
+
+* The tone needs about nine time points a period, which the error control gives at this
+* tolerance. A fixed maximum step would force them through every frame load as well.
+.options reltol=1e-4
+
+.control
+save v(rfout) v(len) v(gate)
+tran 1n 1800n
+write function.raw v(rfout) v(len) v(gate)
+.endc
+
+.end

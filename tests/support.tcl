@@ -1,0 +1,53 @@
+# Shared set-up for the Tcl tests
+
+package require tcltest
+namespace import ::tcltest::*
+
+set ::root [file dirname [file dirname [file normalize [info script]]]]
+set ::cases [file join $::root tests cases]
+
+# a fresh folder under build/tests
+proc scratch {name} {
+    set directory [file join $::root build tests $name]
+    file delete -force $directory
+    file mkdir $directory
+    return $directory
+}
+
+# run a deck from tests/cases in a folder, with the kit's compiled models
+proc run_deck {deck directory} {
+    set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
+    set channel [open [file join $directory .spiceinit] w]
+    puts $channel "set num_threads=1"
+    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
+        puts $channel "osdi [file join $osdi $model.osdi]"
+    }
+    close $channel
+    file copy -force [file join $::cases $deck] $directory
+    set here [pwd]
+    cd $directory
+    set status [catch {exec ngspice -b $deck >& [file rootname $deck].log} message]
+    cd $here
+    if {$status} {
+        error "ngspice failed on $deck: $message"
+    }
+}
+
+# copy of a file cut to a share of its length
+proc truncated_copy {source target share} {
+    set channel [open $source rb]
+    set bytes [read $channel]
+    close $channel
+    set channel [open $target wb]
+    puts -nonewline $channel [string range $bytes 0 [expr {int([string length $bytes] * $share)}]]
+    close $channel
+    return $target
+}
+
+proc near {a b tolerance} {
+    return [expr {abs($a - $b) <= $tolerance}]
+}
+
+if {![info exists ::env(PDK_ROOT)]} {
+    set ::env(PDK_ROOT) /opt/pdk
+}
