@@ -8,9 +8,11 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := att16_pi att8_pi att4_pi att2_bt att1_bt att05_bt
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test clean
+.PHONY: all build netlists typical test clean
 
-all: netlists
+all: build typical
+
+build: netlists ctrl
 
 # xschem leaf netlists
 # xschem needs a writable ~/.xschem, and CI runs with an empty HOME.
@@ -23,6 +25,18 @@ build/xschem/%.spice: cells/%.sch | build/xschem/.home
 	HOME=$(abspath build/xschem/.home) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath build/xschem) -N $*.spice $<
 	grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@
+
+# main job at typical: the whole circuit loads single-bit frames
+typical: build
+	signoff sim signoff/cielo_step.toml function --corner tt
+
+# Tcl tests, then signoff on every configuration, then what is still open
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test: build
+	tclsh tests/all.tcl
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build

@@ -6,8 +6,9 @@ CIELO-STEP function: single-bit frames through the serial interface
 
 * Timing (ns). Frame k (values 1, 2, 4, 8, 16, 32 for k = 0 to 5) starts with LEN rising at
 * 60 + 290k, its six rising CLK edges come every 40 ns from 20 ns later, and LEN falls at
-* 310 + 290k, 30 ns after the last one. The tone is on for 4 ns ending 1 ns before each fall,
-* from 25 to 29 ns after it, and from 30 to 34 ns for the reference state after reset.
+* 310 + 290k, 30 ns after the last one. The tone is on for 3 ns ending 1 ns before each fall,
+* from 25 to 28 ns after it, and from 30 to 33 ns for the reference state after reset.
+* open-circuit peak of a 50 ohm source with tone_dbm available
 .param tone_dbm=-10
 .param tone_peak={sqrt(0.4 * pwr(10, tone_dbm / 10))}
 .param tone_freq=8.4e9
@@ -25,9 +26,9 @@ Rsource tone rfin 50
 Rload rfout 0 50
 
 * tone gate: reference window, then one before and one after each LEN fall
-Vgate_ref gate_a 0 pulse(0 1 30n 0.5n 0.5n 3n 1u 1)
-Vgate_before gate_b gate_a pulse(0 1 305n 0.5n 0.5n 3n 290n 6)
-Vgate_after gate gate_b pulse(0 1 335n 0.5n 0.5n 3n 290n 6)
+Vgate_ref gate_a 0 pulse(0 1 30n 0.5n 0.5n 2n 1u 1)
+Vgate_before gate_b gate_a pulse(0 1 306n 0.5n 0.5n 2n 290n 6)
+Vgate_after gate gate_b pulse(0 1 335n 0.5n 0.5n 2n 290n 6)
 Rgate gate 0 1meg
 
 * serial sources
@@ -58,13 +59,11 @@ Xdrive_t8_2 trim8_2 vdrive vdrive 0 sg13g2_buf_1
 Xdrive_t8_1 trim8_1 0 vdrive 0 sg13g2_buf_1
 Xdrive_t8_0 trim8_0 0 vdrive 0 sg13g2_buf_1
 
-* The tone needs about nine time points a period, which the error control gives at this
-* tolerance. A fixed maximum step would force them through every frame load as well.
-.options reltol=1e-4
-
+* The step is left to the error control, which gives the tone about eight points a
+* period. A fixed maximum step would force them through the frame loads as well.
 .control
 save v(rfout) v(len) v(gate)
-tran 1n 1800n
+tran 1n 1800n 0 10n
 write function.raw v(rfout) v(len) v(gate)
 .endc
 

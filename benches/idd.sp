@@ -7,7 +7,7 @@ CIELO-STEP idd: static supply current with a frame loaded and CLK stopped
 * Frame 63 is shifted in on rising CLK edges from 50 to 250 ns and LEN falls at 290 ns.
 * The current is averaged from 400 ns on, with every input still.
 
-* supplies
+* supplies, the pin drivers on their own so that Vdd carries the macro alone
 Vdd vdd 0 {vdd}
 Vdrive vdrive 0 {vdd}
 

@@ -7,6 +7,7 @@ CIELO-STEP settle: S21 after LEN falls from state 0 to 63 and from 63 to 0
 * Timing (ns). Frame 63 is shifted in on rising CLK edges from 50 to 250 and LEN falls at 290.
 * Six zeros follow from 360 to 560 and LEN falls again at 600. The tone is on from 10 ns
 * before each fall to 45 ns after it, with its ramps outside that span.
+* open-circuit peak of a 50 ohm source with tone_dbm available
 .param tone_dbm=-10
 .param tone_peak={sqrt(0.4 * pwr(10, tone_dbm / 10))}
 .param tone_freq=8.4e9
@@ -49,13 +50,11 @@ Xdrive_t8_2 trim8_2 vdrive vdrive 0 sg13g2_buf_1
 Xdrive_t8_1 trim8_1 0 vdrive 0 sg13g2_buf_1
 Xdrive_t8_0 trim8_0 0 vdrive 0 sg13g2_buf_1
 
-* The tone needs about nine time points a period, which the error control gives at this
-* tolerance. A fixed maximum step would force them through both frame loads as well.
-.options reltol=1e-4
-
+* The step is left to the error control, which gives the tone about eight points a
+* period. A fixed maximum step would force them through the frame loads as well.
 .control
 save v(rfout) v(len) v(gate)
-tran 1n 650n
+tran 1n 650n 0 10n
 write settle.raw v(rfout) v(len) v(gate)
 .endc
 

@@ -15,59 +15,66 @@ C {lab_pin.sym} 20 -330 0 1 {name=l6 sig_type=std_logic lab=RFA}
 C {lab_pin.sym} -20 -300 0 0 {name=l7 sig_type=std_logic lab=gate_series}
 C {lab_pin.sym} 20 -270 0 1 {name=l8 sig_type=std_logic lab=RFB}
 C {lab_pin.sym} 20 -300 0 1 {name=l9 sig_type=std_logic lab=VSS}
-T {Ms: Ron 5.6 ohm, 29 fF junction a side, 20 fF off; reference loss with the bridge in parallel} 90 -320 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 600 -300 0 0 {name=Rgs w=0.5u l=3.27u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {Ms 110 um: Ron 5.6 ohm, 29 fF of junction a side, 20 fF off. Sets the reference resistance with the bridge across it} 90 -320 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 600 -300 0 0 {name=Rgs w=0.5u l=3.275u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -330 0 1 {name=l10 sig_type=std_logic lab=gate_series}
 C {lab_pin.sym} 600 -270 0 1 {name=l11 sig_type=std_logic lab=drive_series}
 T {Rgs: Rg*Cg 1.8 ns with the 177 fF gate} 690 -320 0 0 0.25 0.25 {}
-C {sg13g2_pr/rsil.sym} 0 -100 0 0 {name=Rb1 w=5u l=1.33u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 -100 0 0 {name=Rb1 w=5.105u l=1.365u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -130 0 1 {name=l12 sig_type=std_logic lab=RFA}
 C {lab_pin.sym} 0 -70 0 1 {name=l13 sig_type=std_logic lab=bridge}
-T {Rb1 rsil 3.66 ohm: its drift cancels the switch drift} 90 -120 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 600 -100 0 0 {name=Rb2 w=17u l=0.51u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {Rb1 rsil 3.63 ohm: sized so that its drift cancels the switch drift from -40 to 85 C} 90 -120 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 600 -100 0 0 {name=Rb2 w=16.905u l=0.51u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -130 0 1 {name=l14 sig_type=std_logic lab=bridge}
 C {lab_pin.sym} 600 -70 0 1 {name=l15 sig_type=std_logic lab=RFB}
-T {Rb2 rppd 11.90 ohm: rest of the bridge} 690 -120 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=Ra1 w=5u l=0.69u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {Rb2 rppd 11.98 ohm: rest of the 15.6 ohm bridge, which sets the step in the core} 690 -120 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=Ra1 w=4.88u l=0.67u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 70 0 1 {name=l16 sig_type=std_logic lab=RFA}
 C {lab_pin.sym} 0 130 0 1 {name=l17 sig_type=std_logic lab=mid}
-T {Ra1, Ra2: 50 ohm arms} 90 80 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 600 100 0 0 {name=Ra2 w=5u l=0.69u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {Ra1: 50 ohm arm} 90 80 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 600 100 0 0 {name=Ra2 w=4.88u l=0.67u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 70 0 1 {name=l18 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 600 130 0 1 {name=l19 sig_type=std_logic lab=RFB}
+T {Ra2: 50 ohm arm} 690 80 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=Mp l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l20 sig_type=std_logic lab=mid}
 C {lab_pin.sym} -20 300 0 0 {name=l21 sig_type=std_logic lab=gate_shunt}
 C {lab_pin.sym} 20 330 0 1 {name=l22 sig_type=std_logic lab=shunt}
 C {lab_pin.sym} 20 300 0 1 {name=l23 sig_type=std_logic lab=VSS}
-T {Mp: Ron 20 ohm, 12% of the shunt arm, 6.1 fF off; drain on mid, so its junction is there in both states} 90 280 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 600 300 0 0 {name=Rsh w=2u l=0.82u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {Mp 32 um: Ron 20 ohm, 12% of the shunt arm to keep its drift small. Drain on mid, so its junction loads mid in both states} 90 280 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 600 300 0 0 {name=Rsh w=2.1u l=0.865u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 270 0 1 {name=l24 sig_type=std_logic lab=shunt}
 C {lab_pin.sym} 600 330 0 1 {name=l25 sig_type=std_logic lab=VSS}
-T {Rsh 141 ohm: shunt arm 160 ohm with Mp} 690 280 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 1200 300 0 0 {name=Rgp w=0.5u l=10.04u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 270 0 1 {name=l26 sig_type=std_logic lab=gate_shunt}
-C {lab_pin.sym} 1200 330 0 1 {name=l27 sig_type=std_logic lab=drive_shunt}
+T {Rsh 140 ohm: shunt arm 160 ohm with Mp, matched to the bridge} 690 280 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 100 0 0 {name=Cx model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 70 0 1 {name=l26 sig_type=std_logic lab=shunt}
+C {lab_pin.sym} 1200 130 0 1 {name=l27 sig_type=std_logic lab=VSS}
+T {Cx 13.5 fF: phase trim, loads mid through Mp in the attenuation state only} 1290 80 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 1200 300 0 0 {name=Rgp w=0.5u l=9.87u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 270 0 1 {name=l28 sig_type=std_logic lab=gate_shunt}
+C {lab_pin.sym} 1200 330 0 1 {name=l29 sig_type=std_logic lab=drive_shunt}
 T {Rgp: Rg*Cg 1.6 ns with the 53 fF gate} 1290 280 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 550 0 0 {name=Mn1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 520 0 1 {name=l28 sig_type=std_logic lab=drive_series}
-C {lab_pin.sym} -20 550 0 0 {name=l29 sig_type=std_logic lab=A}
-C {lab_pin.sym} 20 580 0 1 {name=l30 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 550 0 1 {name=l31 sig_type=std_logic lab=VSS}
-T {series-gate driver, 1 k against Rgs} 90 530 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 450 0 0 {name=Mp1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 480 0 1 {name=l32 sig_type=std_logic lab=drive_series}
-C {lab_pin.sym} -20 450 0 0 {name=l33 sig_type=std_logic lab=A}
-C {lab_pin.sym} 20 420 0 1 {name=l34 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 450 0 1 {name=l35 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 550 0 0 {name=Mn2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 520 0 1 {name=l36 sig_type=std_logic lab=drive_shunt}
-C {lab_pin.sym} 580 550 0 0 {name=l37 sig_type=std_logic lab=drive_series}
-C {lab_pin.sym} 620 580 0 1 {name=l38 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 620 550 0 1 {name=l39 sig_type=std_logic lab=VSS}
-T {shunt-gate driver} 690 530 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 450 0 0 {name=Mp2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 480 0 1 {name=l40 sig_type=std_logic lab=drive_shunt}
-C {lab_pin.sym} 580 450 0 0 {name=l41 sig_type=std_logic lab=drive_series}
-C {lab_pin.sym} 620 420 0 1 {name=l42 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 620 450 0 1 {name=l43 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=Mn1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 570 0 1 {name=l30 sig_type=std_logic lab=drive_series}
+C {lab_pin.sym} -20 600 0 0 {name=l31 sig_type=std_logic lab=A}
+C {lab_pin.sym} 20 630 0 1 {name=l32 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 600 0 1 {name=l33 sig_type=std_logic lab=VSS}
+T {Mn1: series-gate driver, about 1 kohm against Rgs} 90 580 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 480 0 0 {name=Mp1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 510 0 1 {name=l34 sig_type=std_logic lab=drive_series}
+C {lab_pin.sym} -20 480 0 0 {name=l35 sig_type=std_logic lab=A}
+C {lab_pin.sym} 20 450 0 1 {name=l36 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 480 0 1 {name=l37 sig_type=std_logic lab=VDD}
+T {Mp1: twice Mn1 for even edges} 90 460 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=Mn2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 570 0 1 {name=l38 sig_type=std_logic lab=drive_shunt}
+C {lab_pin.sym} 580 600 0 0 {name=l39 sig_type=std_logic lab=drive_series}
+C {lab_pin.sym} 620 630 0 1 {name=l40 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 600 0 1 {name=l41 sig_type=std_logic lab=VSS}
+T {Mn2: shunt-gate driver, light load} 690 580 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 480 0 0 {name=Mp2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 510 0 1 {name=l42 sig_type=std_logic lab=drive_shunt}
+C {lab_pin.sym} 580 480 0 0 {name=l43 sig_type=std_logic lab=drive_series}
+C {lab_pin.sym} 620 450 0 1 {name=l44 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 480 0 1 {name=l45 sig_type=std_logic lab=VDD}
+T {Mp2: twice Mn2} 690 460 0 0 0.25 0.25 {}

@@ -1,4 +1,4 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
@@ -22,7 +22,9 @@ C {devices/lab_pin.sym} 20 70 2 0 {name=p1 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} -20 100 0 0 {name=p2 sig_type=std_logic lab=gate_series}
 C {devices/lab_pin.sym} 20 130 2 0 {name=p3 sig_type=std_logic lab=RFB}
 C {devices/lab_pin.sym} 20 100 2 0 {name=p4 sig_type=std_logic lab=VSS}
-T {Ms 125u: Ron 4.8 ohm, Coff 24 fF, junctions 68 fF; 4.1 ohm through in the reference state} -40 160 0 0 0.2 0.2 {}
+T {Ms 125u: Ron 4.8 ohm, Coff 24 fF, junctions
+68 fF; 4.1 ohm through in the reference
+state} -40 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 450 100 0 0 {name=Rgs
 w=0.5u
 l=2.935u
@@ -34,10 +36,11 @@ m=1
 }
 C {devices/lab_pin.sym} 450 70 2 0 {name=p5 sig_type=std_logic lab=gate_series}
 C {devices/lab_pin.sym} 450 130 2 0 {name=p6 sig_type=std_logic lab=drive_series}
-T {Rgs 9k: Rg*Cg 1.8 ns on the 203 fF gate} 410 160 0 0 0.2 0.2 {}
+T {Rgs 9k: Rg*Cg 1.8 ns on the 203 fF gate,
+gate tracking 0.91 off} 410 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 100 0 0 {name=Rs1
-w=12u
-l=0.74u
+w=12.025u
+l=0.755u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -45,22 +48,23 @@ b=0
 m=1
 }
 C {devices/lab_pin.sym} 900 70 2 0 {name=p7 sig_type=std_logic lab=RFA}
-C {devices/lab_pin.sym} 900 130 2 0 {name=p8 sig_type=std_logic lab=series_mid}
-T {Rs1 rppd 21.9 ohm: with Rs2, the series arm of the Pi} 860 160 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 900 130 2 0 {name=p8 sig_type=std_logic lab=series_1}
+T {Rs1 rppd 22.1 ohm: rest of the series arm} 860 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 1350 100 0 0 {name=Rs2
 w=6u
-l=3.05u
+l=3.09u
 model=rsil
 body=VSS
 spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 1350 70 2 0 {name=p9 sig_type=std_logic lab=series_mid}
+C {devices/lab_pin.sym} 1350 70 2 0 {name=p9 sig_type=std_logic lab=series_1}
 C {devices/lab_pin.sym} 1350 130 2 0 {name=p10 sig_type=std_logic lab=RFB}
-T {Rs2 rsil 5.1 ohm: its +3100 ppm/K cancels the switch drift} 1310 160 0 0 0.2 0.2 {}
+T {Rs2 rsil 5.1 ohm: its +3100 ppm/K cancels
+the switch drift} 1310 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 500 0 0 {name=Rpa
-w=2u
+w=2.01u
 l=1.115u
 model=rppd
 body=VSS
@@ -70,11 +74,12 @@ m=1
 }
 C {devices/lab_pin.sym} 0 470 2 0 {name=p11 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} 0 530 2 0 {name=p12 sig_type=std_logic lab=arm_a}
-T {Rpa 179.4 ohm: arm 209.2 ohm with the switch and code 100} -40 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 450 500 0 0 {name=Cca model=cap_cmim w=3.29u l=3.29u m=1 spiceprefix=X}
+T {Rpa 178.7 ohm: arm 208.5 ohm with the switch} -40 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 450 500 0 0 {name=Cca model=cap_cmim w=3.515u l=3.515u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 450 470 2 0 {name=p13 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} 450 530 2 0 {name=p14 sig_type=std_logic lab=arm_a}
-T {Cca 17 fF: cancels the Ms off-capacitance lead} 410 560 0 0 0.2 0.2 {}
+T {Cca 19 fF: offsets the phase advance from
+the Ms off-capacitance} 410 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 500 0 0 {name=Mpa
 l=0.13u
 w=20u
@@ -87,7 +92,8 @@ C {devices/lab_pin.sym} 920 470 2 0 {name=p15 sig_type=std_logic lab=arm_a}
 C {devices/lab_pin.sym} 880 500 0 0 {name=p16 sig_type=std_logic lab=gate_shunt_a}
 C {devices/lab_pin.sym} 920 530 2 0 {name=p17 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 500 2 0 {name=p18 sig_type=std_logic lab=VSS}
-T {Mpa 20u: Ron 29.8 ohm (14% of the arm), Coff 10 fF} 860 560 0 0 0.2 0.2 {}
+T {Mpa 20u: Ron 29.8 ohm (14% of the arm), Coff
+10 fF} 860 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1350 500 0 0 {name=Rgpa
 w=0.5u
 l=6.655u
@@ -99,9 +105,10 @@ m=1
 }
 C {devices/lab_pin.sym} 1350 470 2 0 {name=p19 sig_type=std_logic lab=gate_shunt_a}
 C {devices/lab_pin.sym} 1350 530 2 0 {name=p20 sig_type=std_logic lab=drive_shunt}
-T {Rgpa 20k: Rg*Cg 0.7 ns on the 36 fF gate} 1310 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1300 0 0 {name=Rpb
-w=2u
+T {Rgpa 20k: Rg*Cg 0.7 ns on the 36 fF gate,
+gate tracking 0.91 off} 1310 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 900 0 0 {name=Rpb
+w=2.01u
 l=1.115u
 model=rppd
 body=VSS
@@ -109,14 +116,15 @@ spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 0 1270 2 0 {name=p21 sig_type=std_logic lab=RFB}
-C {devices/lab_pin.sym} 0 1330 2 0 {name=p22 sig_type=std_logic lab=arm_b}
-T {Rpb 179.4 ohm: arm 209.2 ohm with the switch and code 100} -40 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 450 1300 0 0 {name=Ccb model=cap_cmim w=3.29u l=3.29u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 450 1270 2 0 {name=p23 sig_type=std_logic lab=RFB}
-C {devices/lab_pin.sym} 450 1330 2 0 {name=p24 sig_type=std_logic lab=arm_b}
-T {Ccb 17 fF: cancels the Ms off-capacitance lead} 410 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1300 0 0 {name=Mpb
+C {devices/lab_pin.sym} 0 870 2 0 {name=p21 sig_type=std_logic lab=RFB}
+C {devices/lab_pin.sym} 0 930 2 0 {name=p22 sig_type=std_logic lab=arm_b}
+T {Rpb 178.7 ohm: arm 208.5 ohm with the switch} -40 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 450 900 0 0 {name=Ccb model=cap_cmim w=3.515u l=3.515u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 450 870 2 0 {name=p23 sig_type=std_logic lab=RFB}
+C {devices/lab_pin.sym} 450 930 2 0 {name=p24 sig_type=std_logic lab=arm_b}
+T {Ccb 19 fF: offsets the phase advance from
+the Ms off-capacitance} 410 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 900 0 0 {name=Mpb
 l=0.13u
 w=20u
 ng=2
@@ -124,12 +132,13 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 1270 2 0 {name=p25 sig_type=std_logic lab=arm_b}
-C {devices/lab_pin.sym} 880 1300 0 0 {name=p26 sig_type=std_logic lab=gate_shunt_b}
-C {devices/lab_pin.sym} 920 1330 2 0 {name=p27 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 920 1300 2 0 {name=p28 sig_type=std_logic lab=VSS}
-T {Mpb 20u: Ron 29.8 ohm (14% of the arm), Coff 10 fF} 860 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1350 1300 0 0 {name=Rgpb
+C {devices/lab_pin.sym} 920 870 2 0 {name=p25 sig_type=std_logic lab=arm_b}
+C {devices/lab_pin.sym} 880 900 0 0 {name=p26 sig_type=std_logic lab=gate_shunt_b}
+C {devices/lab_pin.sym} 920 930 2 0 {name=p27 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 920 900 2 0 {name=p28 sig_type=std_logic lab=VSS}
+T {Mpb 20u: Ron 29.8 ohm (14% of the arm), Coff
+10 fF} 860 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1350 900 0 0 {name=Rgpb
 w=0.5u
 l=6.655u
 model=rhigh
@@ -138,10 +147,11 @@ spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 1350 1270 2 0 {name=p29 sig_type=std_logic lab=gate_shunt_b}
-C {devices/lab_pin.sym} 1350 1330 2 0 {name=p30 sig_type=std_logic lab=drive_shunt}
-T {Rgpb 20k: Rg*Cg 0.7 ns on the 36 fF gate} 1310 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2100 0 0 {name=Mn1
+C {devices/lab_pin.sym} 1350 870 2 0 {name=p29 sig_type=std_logic lab=gate_shunt_b}
+C {devices/lab_pin.sym} 1350 930 2 0 {name=p30 sig_type=std_logic lab=drive_shunt}
+T {Rgpb 20k: Rg*Cg 0.7 ns on the 36 fF gate,
+gate tracking 0.91 off} 1310 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=Mn1
 l=0.13u
 w=2u
 ng=1
@@ -149,12 +159,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 2070 2 0 {name=p31 sig_type=std_logic lab=drive_series}
-C {devices/lab_pin.sym} -20 2100 0 0 {name=p32 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 20 2130 2 0 {name=p33 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 2100 2 0 {name=p34 sig_type=std_logic lab=VSS}
-T {Mn1 2u: drives Ms through Rgs} -40 2160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 450 2100 0 0 {name=Mp1
+C {devices/lab_pin.sym} 20 1270 2 0 {name=p31 sig_type=std_logic lab=drive_series}
+C {devices/lab_pin.sym} -20 1300 0 0 {name=p32 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 20 1330 2 0 {name=p33 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 1300 2 0 {name=p34 sig_type=std_logic lab=VSS}
+T {Mn1 2u: drives Ms through Rgs} -40 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 1300 0 0 {name=Mp1
 l=0.13u
 w=4u
 ng=1
@@ -162,12 +172,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 470 2130 2 0 {name=p35 sig_type=std_logic lab=drive_series}
-C {devices/lab_pin.sym} 430 2100 0 0 {name=p36 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 470 2070 2 0 {name=p37 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 470 2100 2 0 {name=p38 sig_type=std_logic lab=VDD}
-T {Mp1 4u: twice Mn1 for equal edges} 410 2160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 2100 0 0 {name=Mn2
+C {devices/lab_pin.sym} 470 1330 2 0 {name=p35 sig_type=std_logic lab=drive_series}
+C {devices/lab_pin.sym} 430 1300 0 0 {name=p36 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 470 1270 2 0 {name=p37 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 470 1300 2 0 {name=p38 sig_type=std_logic lab=VDD}
+T {Mp1 4u: twice Mn1 for equal edges} 410 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1300 0 0 {name=Mn2
 l=0.13u
 w=1u
 ng=1
@@ -175,12 +185,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 2070 2 0 {name=p39 sig_type=std_logic lab=drive_shunt}
-C {devices/lab_pin.sym} 880 2100 0 0 {name=p40 sig_type=std_logic lab=drive_series}
-C {devices/lab_pin.sym} 920 2130 2 0 {name=p41 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 920 2100 2 0 {name=p42 sig_type=std_logic lab=VSS}
-T {Mn2 1u: drives both shunt gates} 860 2160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1350 2100 0 0 {name=Mp2
+C {devices/lab_pin.sym} 920 1270 2 0 {name=p39 sig_type=std_logic lab=drive_shunt}
+C {devices/lab_pin.sym} 880 1300 0 0 {name=p40 sig_type=std_logic lab=drive_series}
+C {devices/lab_pin.sym} 920 1330 2 0 {name=p41 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 920 1300 2 0 {name=p42 sig_type=std_logic lab=VSS}
+T {Mn2 1u: drives both shunt gates} 860 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1350 1300 0 0 {name=Mp2
 l=0.13u
 w=2u
 ng=1
@@ -188,8 +198,8 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1370 2130 2 0 {name=p43 sig_type=std_logic lab=drive_shunt}
-C {devices/lab_pin.sym} 1330 2100 0 0 {name=p44 sig_type=std_logic lab=drive_series}
-C {devices/lab_pin.sym} 1370 2070 2 0 {name=p45 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1370 2100 2 0 {name=p46 sig_type=std_logic lab=VDD}
-T {Mp2 2u: twice Mn2} 1310 2160 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1370 1330 2 0 {name=p43 sig_type=std_logic lab=drive_shunt}
+C {devices/lab_pin.sym} 1330 1300 0 0 {name=p44 sig_type=std_logic lab=drive_series}
+C {devices/lab_pin.sym} 1370 1270 2 0 {name=p45 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1370 1300 2 0 {name=p46 sig_type=std_logic lab=VDD}
+T {Mp2 2u: twice Mn2} 1310 1360 0 0 0.2 0.2 {}

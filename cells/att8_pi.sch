@@ -1,4 +1,4 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
@@ -25,7 +25,9 @@ C {devices/lab_pin.sym} 20 70 2 0 {name=p1 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} -20 100 0 0 {name=p2 sig_type=std_logic lab=gate_series}
 C {devices/lab_pin.sym} 20 130 2 0 {name=p3 sig_type=std_logic lab=RFB}
 C {devices/lab_pin.sym} 20 100 2 0 {name=p4 sig_type=std_logic lab=VSS}
-T {Ms 110u: Ron 5.4 ohm, Coff 21 fF, junctions 60 fF; 5.0 ohm through in the reference state} -40 160 0 0 0.2 0.2 {}
+T {Ms 110u: Ron 5.4 ohm, Coff 21 fF, junctions
+60 fF; 5.0 ohm through in the reference
+state} -40 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 450 100 0 0 {name=Rgs
 w=0.5u
 l=3.275u
@@ -37,10 +39,11 @@ m=1
 }
 C {devices/lab_pin.sym} 450 70 2 0 {name=p5 sig_type=std_logic lab=gate_series}
 C {devices/lab_pin.sym} 450 130 2 0 {name=p6 sig_type=std_logic lab=drive_series}
-T {Rgs 10k: Rg*Cg 1.8 ns on the 179 fF gate} 410 160 0 0 0.2 0.2 {}
+T {Rgs 10k: Rg*Cg 1.8 ns on the 179 fF gate,
+gate tracking 0.91 off} 410 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 100 0 0 {name=Rs1
-w=4u
-l=0.47u
+w=4.105u
+l=0.5u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -48,23 +51,24 @@ b=0
 m=1
 }
 C {devices/lab_pin.sym} 900 70 2 0 {name=p7 sig_type=std_logic lab=RFA}
-C {devices/lab_pin.sym} 900 130 2 0 {name=p8 sig_type=std_logic lab=series_mid}
-T {Rs1 rppd 48.1 ohm: with Rs2, the series arm of the Pi} 860 160 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 900 130 2 0 {name=p8 sig_type=std_logic lab=series_1}
+T {Rs1 rppd 48.7 ohm: rest of the series arm} 860 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 1350 100 0 0 {name=Rs2
 w=2u
-l=2.285u
+l=2.33u
 model=rsil
 body=VSS
 spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 1350 70 2 0 {name=p9 sig_type=std_logic lab=series_mid}
+C {devices/lab_pin.sym} 1350 70 2 0 {name=p9 sig_type=std_logic lab=series_1}
 C {devices/lab_pin.sym} 1350 130 2 0 {name=p10 sig_type=std_logic lab=RFB}
-T {Rs2 rsil 12.5 ohm: its +3100 ppm/K cancels the switch drift} 1310 160 0 0 0.2 0.2 {}
+T {Rs2 rsil 12.6 ohm: its +3100 ppm/K cancels
+the switch drift} 1310 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 500 0 0 {name=Rpa
 w=4u
-l=1.38u
+l=1.41u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -73,11 +77,13 @@ m=1
 }
 C {devices/lab_pin.sym} 0 470 2 0 {name=p11 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} 0 530 2 0 {name=p12 sig_type=std_logic lab=arm_a}
-T {Rpa 107.0 ohm: arm 117.2 ohm with the switch and code 100} -40 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 450 500 0 0 {name=Cca model=cap_cmim w=5.42u l=5.42u m=1 spiceprefix=X}
+T {Rpa 109.1 ohm: arm 115.9 ohm with the switch
+and code 100} -40 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 450 500 0 0 {name=Cca model=cap_cmim w=5.43u l=5.43u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 450 470 2 0 {name=p13 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} 450 530 2 0 {name=p14 sig_type=std_logic lab=arm_a}
-T {Cca 45 fF: cancels the Ms off-capacitance lead} 410 560 0 0 0.2 0.2 {}
+T {Cca 45 fF: offsets the phase advance from
+the Ms off-capacitance} 410 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 500 0 0 {name=Mpa
 l=0.13u
 w=36u
@@ -90,7 +96,8 @@ C {devices/lab_pin.sym} 920 470 2 0 {name=p15 sig_type=std_logic lab=arm_a}
 C {devices/lab_pin.sym} 880 500 0 0 {name=p16 sig_type=std_logic lab=gate_shunt_a}
 C {devices/lab_pin.sym} 920 530 2 0 {name=p17 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 500 2 0 {name=p18 sig_type=std_logic lab=VSS}
-T {Mpa 36u: Ron 16.7 ohm (14% of the arm), Coff 17 fF} 860 560 0 0 0.2 0.2 {}
+T {Mpa 36u: Ron 16.7 ohm (14% of the arm), Coff
+17 fF} 860 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1350 500 0 0 {name=Rgpa
 w=0.5u
 l=6.655u
@@ -102,10 +109,11 @@ m=1
 }
 C {devices/lab_pin.sym} 1350 470 2 0 {name=p19 sig_type=std_logic lab=gate_shunt_a}
 C {devices/lab_pin.sym} 1350 530 2 0 {name=p20 sig_type=std_logic lab=drive_shunt}
-T {Rgpa 20k: Rg*Cg 1.2 ns on the 61 fF gate} 1310 560 0 0 0.2 0.2 {}
+T {Rgpa 20k: Rg*Cg 1.2 ns on the 61 fF gate,
+gate tracking 0.90 off} 1310 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 900 0 0 {name=Rt0a_1
 w=0.5u
-l=11.405u
+l=6.93u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -114,7 +122,7 @@ m=1
 }
 C {devices/lab_pin.sym} 0 870 2 0 {name=p21 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} 0 930 2 0 {name=p22 sig_type=std_logic lab=seg0_a}
-T {Rt0a_1 unit 6000 ohm: about 0.04 dB a step} -40 960 0 0 0.2 0.2 {}
+T {Rt0a_1 unit 3700 ohm: about 0.06 dB a step} -40 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 450 900 0 0 {name=Mt0a
 l=0.13u
 w=1u
@@ -127,7 +135,7 @@ C {devices/lab_pin.sym} 470 870 2 0 {name=p23 sig_type=std_logic lab=seg0_a}
 C {devices/lab_pin.sym} 430 900 0 0 {name=p24 sig_type=std_logic lab=gate_trim0_a}
 C {devices/lab_pin.sym} 470 930 2 0 {name=p25 sig_type=std_logic lab=arm_a}
 C {devices/lab_pin.sym} 470 900 2 0 {name=p26 sig_type=std_logic lab=VSS}
-T {Mt0a 1u: Ron 703 ohm, 10% of its segment} 410 960 0 0 0.2 0.2 {}
+T {Mt0a 1 x 1u: Ron 703 ohm, 16% of its segment} 410 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 900 900 0 0 {name=Rgt0a
 w=0.5u
 l=6.655u
@@ -139,10 +147,11 @@ m=1
 }
 C {devices/lab_pin.sym} 900 870 2 0 {name=p27 sig_type=std_logic lab=gate_trim0_a}
 C {devices/lab_pin.sym} 900 930 2 0 {name=p28 sig_type=std_logic lab=drive_trim0}
-T {Rgt0a 20k: gate tracking 0.79 on, 0.64 off} 860 960 0 0 0.2 0.2 {}
+T {Rgt0a 20k: scaled with the switch, gate
+tracking 0.79 on, 0.64 off} 860 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1350 900 0 0 {name=Rt1a_1
 w=0.5u
-l=11.405u
+l=6.93u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -151,10 +160,10 @@ m=1
 }
 C {devices/lab_pin.sym} 1350 870 2 0 {name=p29 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} 1350 930 2 0 {name=p30 sig_type=std_logic lab=seg1_a}
-T {Rt1a_1 unit 6000 ohm: about 0.04 dB a step} 1310 960 0 0 0.2 0.2 {}
+T {Rt1a_1 unit 3700 ohm: about 0.06 dB a step} 1310 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1800 900 0 0 {name=Rt1a_2
 w=0.5u
-l=11.405u
+l=6.93u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -163,12 +172,12 @@ m=1
 }
 C {devices/lab_pin.sym} 1800 870 2 0 {name=p31 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} 1800 930 2 0 {name=p32 sig_type=std_logic lab=seg1_a}
-T {Rt1a_2 unit 6000 ohm: about 0.04 dB a step} 1760 960 0 0 0.2 0.2 {}
+T {Rt1a_2 unit 3700 ohm: about 0.06 dB a step} 1760 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2250 900 0 0 {name=Mt1a
 l=0.13u
-w=2u
-ng=2
-m=1
+w=1u
+ng=1
+m=2
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -176,10 +185,10 @@ C {devices/lab_pin.sym} 2270 870 2 0 {name=p33 sig_type=std_logic lab=seg1_a}
 C {devices/lab_pin.sym} 2230 900 0 0 {name=p34 sig_type=std_logic lab=gate_trim1_a}
 C {devices/lab_pin.sym} 2270 930 2 0 {name=p35 sig_type=std_logic lab=arm_a}
 C {devices/lab_pin.sym} 2270 900 2 0 {name=p36 sig_type=std_logic lab=VSS}
-T {Mt1a 2u: Ron 352 ohm, 10% of its segment} 2210 960 0 0 0.2 0.2 {}
+T {Mt1a 2 x 1u: Ron 352 ohm, 16% of its segment} 2210 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2700 900 0 0 {name=Rgt1a
 w=0.5u
-l=6.655u
+l=3.275u
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -188,10 +197,11 @@ m=1
 }
 C {devices/lab_pin.sym} 2700 870 2 0 {name=p37 sig_type=std_logic lab=gate_trim1_a}
 C {devices/lab_pin.sym} 2700 930 2 0 {name=p38 sig_type=std_logic lab=drive_trim1}
-T {Rgt1a 20k: gate tracking 0.79 on, 0.64 off} 2660 960 0 0 0.2 0.2 {}
+T {Rgt1a 10k: scaled with the switch, gate
+tracking 0.79 on, 0.64 off} 2660 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3150 900 0 0 {name=Rt2a_1
 w=0.5u
-l=11.405u
+l=6.93u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -200,10 +210,10 @@ m=1
 }
 C {devices/lab_pin.sym} 3150 870 2 0 {name=p39 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} 3150 930 2 0 {name=p40 sig_type=std_logic lab=seg2_a}
-T {Rt2a_1 unit 6000 ohm: about 0.04 dB a step} 3110 960 0 0 0.2 0.2 {}
+T {Rt2a_1 unit 3700 ohm: about 0.06 dB a step} 3110 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3600 900 0 0 {name=Rt2a_2
 w=0.5u
-l=11.405u
+l=6.93u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -212,10 +222,10 @@ m=1
 }
 C {devices/lab_pin.sym} 3600 870 2 0 {name=p41 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} 3600 930 2 0 {name=p42 sig_type=std_logic lab=seg2_a}
-T {Rt2a_2 unit 6000 ohm: about 0.04 dB a step} 3560 960 0 0 0.2 0.2 {}
+T {Rt2a_2 unit 3700 ohm: about 0.06 dB a step} 3560 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 4050 900 0 0 {name=Rt2a_3
 w=0.5u
-l=11.405u
+l=6.93u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -224,10 +234,10 @@ m=1
 }
 C {devices/lab_pin.sym} 4050 870 2 0 {name=p43 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} 4050 930 2 0 {name=p44 sig_type=std_logic lab=seg2_a}
-T {Rt2a_3 unit 6000 ohm: about 0.04 dB a step} 4010 960 0 0 0.2 0.2 {}
+T {Rt2a_3 unit 3700 ohm: about 0.06 dB a step} 4010 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 4500 900 0 0 {name=Rt2a_4
 w=0.5u
-l=11.405u
+l=6.93u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -236,12 +246,12 @@ m=1
 }
 C {devices/lab_pin.sym} 4500 870 2 0 {name=p45 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} 4500 930 2 0 {name=p46 sig_type=std_logic lab=seg2_a}
-T {Rt2a_4 unit 6000 ohm: about 0.04 dB a step} 4460 960 0 0 0.2 0.2 {}
+T {Rt2a_4 unit 3700 ohm: about 0.06 dB a step} 4460 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4950 900 0 0 {name=Mt2a
 l=0.13u
-w=4u
-ng=4
-m=1
+w=1u
+ng=1
+m=4
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -249,10 +259,10 @@ C {devices/lab_pin.sym} 4970 870 2 0 {name=p47 sig_type=std_logic lab=seg2_a}
 C {devices/lab_pin.sym} 4930 900 0 0 {name=p48 sig_type=std_logic lab=gate_trim2_a}
 C {devices/lab_pin.sym} 4970 930 2 0 {name=p49 sig_type=std_logic lab=arm_a}
 C {devices/lab_pin.sym} 4970 900 2 0 {name=p50 sig_type=std_logic lab=VSS}
-T {Mt2a 4u: Ron 176 ohm, 10% of its segment} 4910 960 0 0 0.2 0.2 {}
+T {Mt2a 4 x 1u: Ron 176 ohm, 16% of its segment} 4910 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 5400 900 0 0 {name=Rgt2a
 w=0.5u
-l=6.655u
+l=1.585u
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -261,10 +271,11 @@ m=1
 }
 C {devices/lab_pin.sym} 5400 870 2 0 {name=p51 sig_type=std_logic lab=gate_trim2_a}
 C {devices/lab_pin.sym} 5400 930 2 0 {name=p52 sig_type=std_logic lab=drive_trim2}
-T {Rgt2a 20k: gate tracking 0.79 on, 0.64 off} 5360 960 0 0 0.2 0.2 {}
+T {Rgt2a 5k: scaled with the switch, gate
+tracking 0.79 on, 0.64 off} 5360 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 1300 0 0 {name=Rpb
 w=4u
-l=1.38u
+l=1.41u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -273,11 +284,13 @@ m=1
 }
 C {devices/lab_pin.sym} 0 1270 2 0 {name=p53 sig_type=std_logic lab=RFB}
 C {devices/lab_pin.sym} 0 1330 2 0 {name=p54 sig_type=std_logic lab=arm_b}
-T {Rpb 107.0 ohm: arm 117.2 ohm with the switch and code 100} -40 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 450 1300 0 0 {name=Ccb model=cap_cmim w=5.42u l=5.42u m=1 spiceprefix=X}
+T {Rpb 109.1 ohm: arm 115.9 ohm with the switch
+and code 100} -40 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 450 1300 0 0 {name=Ccb model=cap_cmim w=5.43u l=5.43u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 450 1270 2 0 {name=p55 sig_type=std_logic lab=RFB}
 C {devices/lab_pin.sym} 450 1330 2 0 {name=p56 sig_type=std_logic lab=arm_b}
-T {Ccb 45 fF: cancels the Ms off-capacitance lead} 410 1360 0 0 0.2 0.2 {}
+T {Ccb 45 fF: offsets the phase advance from
+the Ms off-capacitance} 410 1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1300 0 0 {name=Mpb
 l=0.13u
 w=36u
@@ -290,7 +303,8 @@ C {devices/lab_pin.sym} 920 1270 2 0 {name=p57 sig_type=std_logic lab=arm_b}
 C {devices/lab_pin.sym} 880 1300 0 0 {name=p58 sig_type=std_logic lab=gate_shunt_b}
 C {devices/lab_pin.sym} 920 1330 2 0 {name=p59 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 1300 2 0 {name=p60 sig_type=std_logic lab=VSS}
-T {Mpb 36u: Ron 16.7 ohm (14% of the arm), Coff 17 fF} 860 1360 0 0 0.2 0.2 {}
+T {Mpb 36u: Ron 16.7 ohm (14% of the arm), Coff
+17 fF} 860 1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1350 1300 0 0 {name=Rgpb
 w=0.5u
 l=6.655u
@@ -302,10 +316,11 @@ m=1
 }
 C {devices/lab_pin.sym} 1350 1270 2 0 {name=p61 sig_type=std_logic lab=gate_shunt_b}
 C {devices/lab_pin.sym} 1350 1330 2 0 {name=p62 sig_type=std_logic lab=drive_shunt}
-T {Rgpb 20k: Rg*Cg 1.2 ns on the 61 fF gate} 1310 1360 0 0 0.2 0.2 {}
+T {Rgpb 20k: Rg*Cg 1.2 ns on the 61 fF gate,
+gate tracking 0.90 off} 1310 1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 1700 0 0 {name=Rt0b_1
 w=0.5u
-l=11.405u
+l=6.93u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -314,7 +329,7 @@ m=1
 }
 C {devices/lab_pin.sym} 0 1670 2 0 {name=p63 sig_type=std_logic lab=RFB}
 C {devices/lab_pin.sym} 0 1730 2 0 {name=p64 sig_type=std_logic lab=seg0_b}
-T {Rt0b_1 unit 6000 ohm: about 0.04 dB a step} -40 1760 0 0 0.2 0.2 {}
+T {Rt0b_1 unit 3700 ohm: about 0.06 dB a step} -40 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 450 1700 0 0 {name=Mt0b
 l=0.13u
 w=1u
@@ -327,7 +342,7 @@ C {devices/lab_pin.sym} 470 1670 2 0 {name=p65 sig_type=std_logic lab=seg0_b}
 C {devices/lab_pin.sym} 430 1700 0 0 {name=p66 sig_type=std_logic lab=gate_trim0_b}
 C {devices/lab_pin.sym} 470 1730 2 0 {name=p67 sig_type=std_logic lab=arm_b}
 C {devices/lab_pin.sym} 470 1700 2 0 {name=p68 sig_type=std_logic lab=VSS}
-T {Mt0b 1u: Ron 703 ohm, 10% of its segment} 410 1760 0 0 0.2 0.2 {}
+T {Mt0b 1 x 1u: Ron 703 ohm, 16% of its segment} 410 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 900 1700 0 0 {name=Rgt0b
 w=0.5u
 l=6.655u
@@ -339,10 +354,11 @@ m=1
 }
 C {devices/lab_pin.sym} 900 1670 2 0 {name=p69 sig_type=std_logic lab=gate_trim0_b}
 C {devices/lab_pin.sym} 900 1730 2 0 {name=p70 sig_type=std_logic lab=drive_trim0}
-T {Rgt0b 20k: gate tracking 0.79 on, 0.64 off} 860 1760 0 0 0.2 0.2 {}
+T {Rgt0b 20k: scaled with the switch, gate
+tracking 0.79 on, 0.64 off} 860 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1350 1700 0 0 {name=Rt1b_1
 w=0.5u
-l=11.405u
+l=6.93u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -351,10 +367,10 @@ m=1
 }
 C {devices/lab_pin.sym} 1350 1670 2 0 {name=p71 sig_type=std_logic lab=RFB}
 C {devices/lab_pin.sym} 1350 1730 2 0 {name=p72 sig_type=std_logic lab=seg1_b}
-T {Rt1b_1 unit 6000 ohm: about 0.04 dB a step} 1310 1760 0 0 0.2 0.2 {}
+T {Rt1b_1 unit 3700 ohm: about 0.06 dB a step} 1310 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1800 1700 0 0 {name=Rt1b_2
 w=0.5u
-l=11.405u
+l=6.93u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -363,12 +379,12 @@ m=1
 }
 C {devices/lab_pin.sym} 1800 1670 2 0 {name=p73 sig_type=std_logic lab=RFB}
 C {devices/lab_pin.sym} 1800 1730 2 0 {name=p74 sig_type=std_logic lab=seg1_b}
-T {Rt1b_2 unit 6000 ohm: about 0.04 dB a step} 1760 1760 0 0 0.2 0.2 {}
+T {Rt1b_2 unit 3700 ohm: about 0.06 dB a step} 1760 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2250 1700 0 0 {name=Mt1b
 l=0.13u
-w=2u
-ng=2
-m=1
+w=1u
+ng=1
+m=2
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -376,10 +392,10 @@ C {devices/lab_pin.sym} 2270 1670 2 0 {name=p75 sig_type=std_logic lab=seg1_b}
 C {devices/lab_pin.sym} 2230 1700 0 0 {name=p76 sig_type=std_logic lab=gate_trim1_b}
 C {devices/lab_pin.sym} 2270 1730 2 0 {name=p77 sig_type=std_logic lab=arm_b}
 C {devices/lab_pin.sym} 2270 1700 2 0 {name=p78 sig_type=std_logic lab=VSS}
-T {Mt1b 2u: Ron 352 ohm, 10% of its segment} 2210 1760 0 0 0.2 0.2 {}
+T {Mt1b 2 x 1u: Ron 352 ohm, 16% of its segment} 2210 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2700 1700 0 0 {name=Rgt1b
 w=0.5u
-l=6.655u
+l=3.275u
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -388,10 +404,11 @@ m=1
 }
 C {devices/lab_pin.sym} 2700 1670 2 0 {name=p79 sig_type=std_logic lab=gate_trim1_b}
 C {devices/lab_pin.sym} 2700 1730 2 0 {name=p80 sig_type=std_logic lab=drive_trim1}
-T {Rgt1b 20k: gate tracking 0.79 on, 0.64 off} 2660 1760 0 0 0.2 0.2 {}
+T {Rgt1b 10k: scaled with the switch, gate
+tracking 0.79 on, 0.64 off} 2660 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3150 1700 0 0 {name=Rt2b_1
 w=0.5u
-l=11.405u
+l=6.93u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -400,10 +417,10 @@ m=1
 }
 C {devices/lab_pin.sym} 3150 1670 2 0 {name=p81 sig_type=std_logic lab=RFB}
 C {devices/lab_pin.sym} 3150 1730 2 0 {name=p82 sig_type=std_logic lab=seg2_b}
-T {Rt2b_1 unit 6000 ohm: about 0.04 dB a step} 3110 1760 0 0 0.2 0.2 {}
+T {Rt2b_1 unit 3700 ohm: about 0.06 dB a step} 3110 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3600 1700 0 0 {name=Rt2b_2
 w=0.5u
-l=11.405u
+l=6.93u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -412,10 +429,10 @@ m=1
 }
 C {devices/lab_pin.sym} 3600 1670 2 0 {name=p83 sig_type=std_logic lab=RFB}
 C {devices/lab_pin.sym} 3600 1730 2 0 {name=p84 sig_type=std_logic lab=seg2_b}
-T {Rt2b_2 unit 6000 ohm: about 0.04 dB a step} 3560 1760 0 0 0.2 0.2 {}
+T {Rt2b_2 unit 3700 ohm: about 0.06 dB a step} 3560 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 4050 1700 0 0 {name=Rt2b_3
 w=0.5u
-l=11.405u
+l=6.93u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -424,10 +441,10 @@ m=1
 }
 C {devices/lab_pin.sym} 4050 1670 2 0 {name=p85 sig_type=std_logic lab=RFB}
 C {devices/lab_pin.sym} 4050 1730 2 0 {name=p86 sig_type=std_logic lab=seg2_b}
-T {Rt2b_3 unit 6000 ohm: about 0.04 dB a step} 4010 1760 0 0 0.2 0.2 {}
+T {Rt2b_3 unit 3700 ohm: about 0.06 dB a step} 4010 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 4500 1700 0 0 {name=Rt2b_4
 w=0.5u
-l=11.405u
+l=6.93u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -436,12 +453,12 @@ m=1
 }
 C {devices/lab_pin.sym} 4500 1670 2 0 {name=p87 sig_type=std_logic lab=RFB}
 C {devices/lab_pin.sym} 4500 1730 2 0 {name=p88 sig_type=std_logic lab=seg2_b}
-T {Rt2b_4 unit 6000 ohm: about 0.04 dB a step} 4460 1760 0 0 0.2 0.2 {}
+T {Rt2b_4 unit 3700 ohm: about 0.06 dB a step} 4460 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4950 1700 0 0 {name=Mt2b
 l=0.13u
-w=4u
-ng=4
-m=1
+w=1u
+ng=1
+m=4
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -449,10 +466,10 @@ C {devices/lab_pin.sym} 4970 1670 2 0 {name=p89 sig_type=std_logic lab=seg2_b}
 C {devices/lab_pin.sym} 4930 1700 0 0 {name=p90 sig_type=std_logic lab=gate_trim2_b}
 C {devices/lab_pin.sym} 4970 1730 2 0 {name=p91 sig_type=std_logic lab=arm_b}
 C {devices/lab_pin.sym} 4970 1700 2 0 {name=p92 sig_type=std_logic lab=VSS}
-T {Mt2b 4u: Ron 176 ohm, 10% of its segment} 4910 1760 0 0 0.2 0.2 {}
+T {Mt2b 4 x 1u: Ron 176 ohm, 16% of its segment} 4910 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 5400 1700 0 0 {name=Rgt2b
 w=0.5u
-l=6.655u
+l=1.585u
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -461,7 +478,8 @@ m=1
 }
 C {devices/lab_pin.sym} 5400 1670 2 0 {name=p93 sig_type=std_logic lab=gate_trim2_b}
 C {devices/lab_pin.sym} 5400 1730 2 0 {name=p94 sig_type=std_logic lab=drive_trim2}
-T {Rgt2b 20k: gate tracking 0.79 on, 0.64 off} 5360 1760 0 0 0.2 0.2 {}
+T {Rgt2b 5k: scaled with the switch, gate
+tracking 0.79 on, 0.64 off} 5360 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2100 0 0 {name=Mn1
 l=0.13u
 w=2u
@@ -526,7 +544,8 @@ C {devices/lab_pin.sym} 20 2470 2 0 {name=p111 sig_type=std_logic lab=trim2_inv}
 C {devices/lab_pin.sym} -20 2500 0 0 {name=p112 sig_type=std_logic lab=T2}
 C {devices/lab_pin.sym} 20 2530 2 0 {name=p113 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 2500 2 0 {name=p114 sig_type=std_logic lab=VSS}
-T {Mnt2_1 0.5u: static trim bit, minimum practical size} -40 2560 0 0 0.2 0.2 {}
+T {Mnt2_1 0.5u: static trim bit, minimum
+practical size} -40 2560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 450 2500 0 0 {name=Mpt2_1
 l=0.13u
 w=1u
@@ -578,7 +597,8 @@ C {devices/lab_pin.sym} 1820 2470 2 0 {name=p127 sig_type=std_logic lab=trim1_in
 C {devices/lab_pin.sym} 1780 2500 0 0 {name=p128 sig_type=std_logic lab=T1}
 C {devices/lab_pin.sym} 1820 2530 2 0 {name=p129 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1820 2500 2 0 {name=p130 sig_type=std_logic lab=VSS}
-T {Mnt1_1 0.5u: static trim bit, minimum practical size} 1760 2560 0 0 0.2 0.2 {}
+T {Mnt1_1 0.5u: static trim bit, minimum
+practical size} 1760 2560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2250 2500 0 0 {name=Mpt1_1
 l=0.13u
 w=1u
@@ -630,7 +650,8 @@ C {devices/lab_pin.sym} 3620 2470 2 0 {name=p143 sig_type=std_logic lab=trim0_in
 C {devices/lab_pin.sym} 3580 2500 0 0 {name=p144 sig_type=std_logic lab=T0}
 C {devices/lab_pin.sym} 3620 2530 2 0 {name=p145 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3620 2500 2 0 {name=p146 sig_type=std_logic lab=VSS}
-T {Mnt0_1 0.5u: static trim bit, minimum practical size} 3560 2560 0 0 0.2 0.2 {}
+T {Mnt0_1 0.5u: static trim bit, minimum
+practical size} 3560 2560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4050 2500 0 0 {name=Mpt0_1
 l=0.13u
 w=1u

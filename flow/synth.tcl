@@ -94,7 +94,7 @@ foreach {- cell instance body} [regexp -all -inline {\n\s*(sg13g2_\w+)\s+(\S+)\s
     if {[dict size $pins]} {
         error "$instance ($cell) has pins [dict keys $pins] that the kit cell lacks"
     }
-    lappend lines "X[string trimleft [node_name $instance] _] $nodes $cell"
+    lappend lines "X[string trim [node_name $instance] _] $nodes $cell"
     incr count
 }
 if {$count == 0} {

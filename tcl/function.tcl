@@ -11,9 +11,9 @@ namespace eval function {
     variable weights {0.5 1 2 4 8 16}
 
     # measurement windows in seconds: the reference after reset, and around each LEN fall
-    variable reference_window {30.75e-9 33.25e-9}
-    variable before_window {-4.25e-9 -1.75e-9}
-    variable after_window {25.75e-9 28.25e-9}
+    variable reference_window {30.75e-9 32.25e-9}
+    variable before_window {-3.25e-9 -1.75e-9}
+    variable after_window {25.75e-9 27.25e-9}
 }
 
 # falling crossings of level, interpolated

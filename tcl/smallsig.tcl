@@ -88,18 +88,20 @@ proc smallsig::deck {root core header netlist corner_temp corner_vdd} {
     lappend text "Xdut rfin rfout c5 c4 c3 c2 c1 c0 t16_2 t16_1 t16_0 t8_2 t8_1 t8_0 vdd 0 cielo_step_core"
     lappend text "" ".control" "set appendwrite"
 
-    # search at 27 C and 1.2 V, every code pair and state
+    # From a cold start the Newton iteration never converges through the
+    # buffer and driver inverters in cascade, and each operating point ends in
+    # gmin stepping anyway, so we go there directly.
+    lappend text "option noopiter"
+
+    # search at 27 C and 1.2 V, the states of the trim plan
     lappend text "option temp=$trim::search_temp" "alter vsupply dc=$search_vdd"
     lappend text {*}[conditions search.raw]
-    foreach code16 $trim::codes {
-        foreach code8 $trim::codes {
-            lappend text {*}[set_trim $code16 $code8 $search_vdd]
-            for {set state 0} {$state < 64} {incr state} {
-                lappend text {*}[set_state $state $search_vdd]
-                lappend text {*}[measure_state search.raw $state $code16 $code8 1 \
-                                     $search_frequency $search_frequency s_2_1]
-            }
-        }
+    foreach run [trim::plan] {
+        lassign $run state code16 code8
+        lappend text {*}[set_trim $code16 $code8 $search_vdd]
+        lappend text {*}[set_state $state $search_vdd]
+        lappend text {*}[measure_state search.raw $state $code16 $code8 1 \
+                             $search_frequency $search_frequency s_2_1]
     }
 
     # pick between the phases, in this session so that a mismatch sample keeps its draw
@@ -147,28 +149,19 @@ proc smallsig::search_table {path} {
     set plots [rawfile::read $path]
     lassign [read_conditions [lindex $plots 0]] temp vdd
     trim::check_conditions $temp $vdd
-    set expected [expr {1 + 64 * [llength $trim::codes] ** 2}]
-    if {[llength $plots] != $expected} {
-        error "smallsig: $path holds [llength $plots] plots, expected $expected"
+    set plan [trim::plan]
+    if {[llength $plots] != [llength $plan] + 1} {
+        error "smallsig: $path holds [llength $plots] plots, expected [expr {[llength $plan] + 1}]"
     }
-    set table [dict create]
-    set index 1
-    foreach code16 $trim::codes {
-        foreach code8 $trim::codes {
-            set row {}
-            for {set state 0} {$state < 64} {incr state} {
-                set plot [lindex $plots $index]
-                if {[label $plot state] != $state || [label $plot code16] != $code16
-                    || [label $plot code8] != $code8} {
-                    error "smallsig: plot $index of $path is not state $state at $code16,$code8"
-                }
-                lappend row [lindex [rawfile::vector $plot s_2_1] 0]
-                incr index
-            }
-            dict set table $code16,$code8 $row
+    set measured [dict create]
+    foreach plot [lrange $plots 1 end] run $plan {
+        set label [list [label $plot state] [label $plot code16] [label $plot code8]]
+        if {$label ne $run} {
+            error "smallsig: $path holds run $label where the plan has $run"
         }
+        dict set measured [join $run ,] [measure::db [lindex [rawfile::vector $plot s_2_1] 0]]
     }
-    return $table
+    return [trim::table $measured]
 }
 
 # pick codes and write them as gate levels for ngspice to load
@@ -336,6 +329,7 @@ proc smallsig::run {root {core ""}} {
     puts "trim_code16 = [dict get $best code16]"
     puts "trim_code8 = [dict get $best code8]"
     puts "search_rms_db = [format %.4f [dict get $best rms_db]]"
+    puts "search_compose_db = [format %.4f $trim::compose_worst]"
     dict for {name value} $figures {
         puts "$name = [format %.4f $value]"
     }

@@ -48,10 +48,10 @@ proc synthetic_run {path attenuations} {
     for {set k 0} {$k < 6} {incr k} {
         lappend falls [expr {(310 + 290 * $k) * 1e-9}]
     }
-    set spans [list {30.5e-9 33.5e-9}]
+    set spans [list {30.5e-9 32.5e-9}]
     foreach fall $falls {
-        lappend spans [list [expr {$fall - 4.5e-9}] [expr {$fall - 1.5e-9}]]
-        lappend spans [list [expr {$fall + 25.5e-9}] [expr {$fall + 28.5e-9}]]
+        lappend spans [list [expr {$fall - 3.5e-9}] [expr {$fall - 1.5e-9}]]
+        lappend spans [list [expr {$fall + 25.5e-9}] [expr {$fall + 27.5e-9}]]
     }
 
     # time points: tone spans densely, LEN edges, and a sparse grid in between

@@ -66,4 +66,38 @@ test bits {code 6 is 110, most significant first} -body {
     trim::bits 6
 } -result {1 1 0}
 
+# S21 in dB of every run of the plan for a core whose cells add exactly,
+# with an idle offset of 1 mdB a code on each trimmed cell and a bent run
+proc measured {{bent {}}} {
+    set result [dict create]
+    foreach run [trim::plan] {
+        lassign $run state code16 code8
+        set loss [expr {2.0 + 0.5 * $state}]
+        set loss [expr {$loss + ((($state >> 5) & 1) ? 0.1 * ($code16 - 2) : 0.001 * ($code16 - 4))}]
+        set loss [expr {$loss + ((($state >> 4) & 1) ? 0.05 * ($code8 - 6) : 0.001 * ($code8 - 4))}]
+        if {$run eq $bent} {
+            set loss [expr {$loss + 0.01}]
+        }
+        dict set result [join $run ,] [expr {-$loss}]
+    }
+    return $result
+}
+
+test plan-size {the plan measures each run once} -body {
+    list [llength [trim::plan]] [llength [lsort -unique [trim::plan]]]
+} -result {544 544}
+
+test table-composed {a core whose cells add gives the table of every code pair, and its best pair} -body {
+    set best [trim::search [trim::table [measured]]]
+    list [dict get $best code16] [dict get $best code8] [expr {[dict get $best rms_db] < 0.005}]
+} -result {2 6 1}
+
+test table-check {a two-cell state that does not compose fails} -body {
+    trim::table [measured {63 7 0}]
+} -returnCodes error -match glob -result {*state 63 at 7,0 measures*}
+
+test table-idle-check {an idle offset that does not compose fails} -body {
+    trim::table [measured {15 0 0}]
+} -returnCodes error -match glob -result {*state 15 at 0,0 measures*}
+
 cleanupTests

@@ -1,0 +1,155 @@
+Design review
+=============
+
+The plan of CIELO-STEP was reviewed before any circuit was drawn. Each
+reviewer worked concrete cases through it by hand, and only faults shown by a
+failing case were kept. The table below is what that review found, how the
+plan changed, and which test or run of this project covers each case now.
+"Pending" means the covering part is not built yet and stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The 2 dB and 1 dB cells were drawn on each other's control bit, so
+       frames 2 and 4 gave 2 and 1 dB and 32 states were off by 1 dB
+       (0.71 dB RMS).
+     - Breaks the function and RMS rows
+     - A2 drives att2_bt and A1 drives att1_bt; the core netlist carries a
+       bit-to-cell table.
+     - function bench (bits_wrong) at every corner; smallsig rms_err_db
+   * - 2
+     - Return loss was budgeted from capacitance alone. About 70 ohm of
+       series switch resistance with 150 fF gives 7.7 dB at typical and
+       6.5 dB at the slow corner.
+     - Breaks return loss at every corner
+     - Series resistance and node capacitance are budgeted together
+       (29 ohm, about 400 fF), and line sections of about Z0²·C between
+       the cells make the reference path an artificial line.
+     - smallsig rl_min_db at every corner; the core netlist lists each
+       line estimate with its geometry
+   * - 3
+     - An on series switch brings about 340 fs of Ron times junction
+       capacitance at any width, so the 16 dB switch alone exceeded its
+       cell's capacitance budget.
+     - Breaks return loss
+     - Both junctions of every on switch are counted in the node
+       capacitance, and the line sections absorb it.
+     - smallsig rl_min_db; each switch's Ron and capacitance are noted
+       beside it in its schematic
+   * - 4
+     - The off capacitance of the Pi cells' series switch across Rs leads
+       the phase by 10 to 12 degrees in the 16 dB cell, and no switch size
+       removes it.
+     - Breaks the phase row
+     - A cap_cmim across each shunt resistor is a designed part of every
+       Pi cell, solved together with Rs and Rp.
+     - smallsig phase_dev_deg at every corner
+   * - 5
+     - Large gate resistors load a small gate with their own end
+       capacitance, so an off switch is driven by up to 0.45 V at +3 dBm.
+     - Costs compression and IIP3 margin
+     - Rg stays at 30 kohm or less, and the gate-tracking ratio counts the
+       resistor's end capacitance.
+     - compress at every corner, including fast_hot, which also prints the
+       worst of several other states
+   * - 6
+     - With 43% of a shunt arm in the switch, the switch's +0.3 %/K moves
+       the 16 dB cell by about 1 dB between 27 C and 85 C, after a trim
+       found at 27 C.
+     - Breaks the RMS row at four corners
+     - Each cell is designed for zero first-order temperature slope: the
+       switch share of a shunt arm is 15% or less and part of each Pi
+       cell's Rs is rsil.
+     - smallsig rms_err_db at every corner, the trim held from 27 C
+   * - 7
+     - The rsil bridges of the bridged-T cells were said to drift less than
+       0.05 dB, but the 2 dB cell moves 0.14 to 0.19 dB over temperature.
+     - Costs margin
+     - The bridge drift is used to cancel the cell's switch drift.
+     - as 6
+   * - 8
+     - The trim reach was smaller than the spread of the passives, most of
+       all where ss switches meet bcs resistors (0.70 dB on the 16 dB cell).
+     - Breaks RMS at the process crossings
+     - The reach is sized from the corners and crossings with 30% to
+       spare, and the step is kept at 0.1 dB or less.
+     - smallsig trim_gain_db with mismatch (trim_lowers_error); the
+       crossing runs, which are pending
+   * - 9
+     - Cells centred alone in 50 ohm put state 63 at +1.1 dB once
+       cascaded, and a model that adds cell attenuations misses by the
+       same.
+     - Breaks RMS and model agreement
+     - Cell values are centred in the core netlist; the model cascades
+       full two-port S-parameters.
+     - smallsig rms_err_db; the model bench (pending)
+   * - 10
+     - A latch that acts on the rising LEN edge, or is transparent while
+       LEN is high, passes a bench that pulses LEN after the frame.
+     - A row passes with a broken latch
+     - Frames are loaded with LEN high, and S21 just before the fall must
+       still show the previous state.
+     - function bench; the logic bench asserts A[5:0] stable while LEN is
+       high
+   * - 11
+     - SDO taken on the rising CLK edge races a second macro chained on
+       the same clock (0.07 to 0.16 ns of margin against the skew).
+     - Breaks the chained frame
+     - SDO comes from a stage clocked on the falling CLK edge.
+     - logic bench with two chained instances and ±2 ns of CLK skew
+   * - 12
+     - The path from the shift register to the LEN latch was untimed, so
+       LEN falling within clock-to-Q latches a shifted frame unseen.
+     - A row passes with a broken interface
+     - LEN setup and hold of 10 ns in the datasheet; the SDC makes LEN a
+       clock whose falling edge is timed against CLK.
+     - flow slack rows (pending)
+   * - 13
+     - At state 63 a -20 dBm tone is smaller at RFOUT than the charge the
+       switch gates inject, so a settling detector reads the glitch.
+     - False settling figure
+     - A -10 dBm tone, and its amplitude by I/Q demodulation over whole
+       carrier periods.
+     - settle bench; the detector's Tcl test on a known step with a slow
+       pulse added
+   * - 14
+     - A continuous tone through two frame loads needs about 160,000 time
+       points, 8 to 16 minutes a corner.
+     - Costs CI time
+     - Frames are loaded with the tone off, and the tone is gated on only
+       around each LEN fall.
+     - settle CPU time at one corner, in doc/bench_times.rst
+   * - 15
+     - A trim search run at the wrong temperature still prints plausible
+       figures.
+     - A row passes on the wrong conditions
+     - The smallsig Tcl stops with an error when ngspice reports any other
+       temperature or supply for the search.
+     - Tcl test with a search written at 50 C, which must fail
+   * - 16
+     - TRIM16 and TRIM8 crossed in the top netlist pass every row, because
+       smallsig trims the core and the model is compared at code 100 only.
+       Codes found on the core then reach the wrong cells (about 0.6 dB on
+       the 16 dB cell).
+     - Ships a wrong trim
+     - The model bench must also compare the model with the whole circuit,
+       driven at its macro trim pins, at unequal codes such as 001/110 and
+       110/001, inside err_max_db.
+     - model bench (pending; the rule stands in its pending row)
+   * - 17
+     - A one-sided maximum on gain deviation passes a 1.5 dB compression if
+       the figure is signed one way, and a 1.5 dB expansion if signed the
+       other.
+     - A row passes with a compressing or expanding state
+     - gain_dev_ref_db and gain_dev_max_db are the absolute value of the
+       gain at +3 dBm minus the gain at -20 dBm.
+     - compress bench; Tcl test with one compressing and one expanding
+       case
