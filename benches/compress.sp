@@ -60,10 +60,10 @@ foreach state 0 63 4 31
   foreach level -20 3
     alterparam drive = $level
     reset
-    save v(source) v(rfin) v(rfout)
+    save v(source) v(rfout)
     tran 1p 3.5n 0 4p
     set curplottitle = "state $state drive $level"
-    write compress.raw v(source) v(rfin) v(rfout)
+    write compress.raw v(source) v(rfout)
   end
 end
 .endc

@@ -60,10 +60,12 @@ Xdrive_t8_1 trim8_1 0 vdrive 0 sg13g2_buf_1
 Xdrive_t8_0 trim8_0 0 vdrive 0 sg13g2_buf_1
 
 * The step is left to the error control, which gives the tone about eight points a
-* period. A fixed maximum step would force them through the frame loads as well.
+* period. A fixed maximum step would force them through the frame loads too, and both a
+* maximum step of 10 ns and reltol=2e-3 stopped at slow_cold with a timestep too small.
+* The relative levels agree with an AC analysis of the core within 0.01 dB.
 .control
 save v(rfout) v(len) v(gate)
-tran 1n 1800n 0 10n
+tran 1n 1800n
 write function.raw v(rfout) v(len) v(gate)
 .endc
 

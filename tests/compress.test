@@ -88,7 +88,7 @@ test compress-4 {missing raw file fails} -body {
 } -returnCodes error -match glob -result *
 
 test compress-5 {truncated raw file fails} -body {
-    compress::measure [file join $root tests cases compress_truncated.raw]
+    compress::measure [file join $root tests cases compress_truncated.txt]
 } -returnCodes error -match glob -result {*is truncated*}
 
 test compress-6 {a state run at one drive only fails} -setup {

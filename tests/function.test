@@ -182,11 +182,11 @@ test function-measure-missing {a missing raw file fails} -body {
 } -returnCodes error -match glob -result {*cannot read*}
 
 test function-measure-garbled {a truncated raw file fails} -body {
-    function::measure [file join $root tests cases truncated.raw]
+    function::measure [file join $root tests cases truncated_raw.txt]
 } -returnCodes error -match glob -result {*truncated*}
 
 test function-measure-no-gate {a raw file without the tone gate fails} -body {
-    function::measure [file join $root tests cases no_gate.raw]
+    function::measure [file join $root tests cases no_gate_raw.txt]
 } -returnCodes error -match glob -result {*no vector 'v(gate)'*}
 
 cleanupTests

@@ -120,7 +120,7 @@ test iip3-6 {missing raw file fails} -body {
 } -returnCodes error -match glob -result *
 
 test iip3-7 {truncated raw file fails} -body {
-    iip3::measure [file join $root tests cases iip3_truncated.raw]
+    iip3::measure [file join $root tests cases iip3_truncated.txt]
 } -returnCodes error -match glob -result {*is truncated*}
 
 test iip3-8 {a run without the 31.5 dB state fails} -setup {

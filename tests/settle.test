@@ -197,11 +197,11 @@ test settle-measure-missing {a missing raw file fails} -body {
 } -returnCodes error -match glob -result {*cannot read*}
 
 test settle-measure-garbled {a truncated raw file fails} -body {
-    settle::measure [file join $root tests cases truncated.raw]
+    settle::measure [file join $root tests cases truncated_raw.txt]
 } -returnCodes error -match glob -result {*truncated*}
 
 test settle-measure-no-gate {a raw file without the tone gate fails} -body {
-    settle::measure [file join $root tests cases no_gate.raw]
+    settle::measure [file join $root tests cases no_gate_raw.txt]
 } -returnCodes error -match glob -result {*no vector 'v(gate)'*}
 
 cleanupTests

@@ -1,0 +1,59 @@
+# CIELO-STEP
+
+CIELO-STEP is a 6-bit digital step attenuator hard macro for the core chip of an X-band phased-array tile in IHP SG13G2. It gives 0 to 31.5 dB of attenuation in 0.5 dB steps from 7.6 to 9.1 GHz between two 50 ohm ports. The switches are sg13_lv_nmos devices whose off capacitance is designed into each cell's values, with every gate fed through its own rhigh resistor so that it floats with the RF swing. A serial interface in standard cells sets the state, and six static trim pins adjust the 16 dB and 8 dB cells in production.
+
+```
+                     TRIM16[2:0]                 TRIM8[2:0]
+                          |                          |
+RFIN -[att2_bt]-L1-[att16_pi]-L2-[att1_bt]-L3-[att8_pi]-L4-[att05_bt]-L5-[att4_pi]- RFOUT
+          |               |              |              |              |               |
+         A[2]            A[5]           A[1]           A[4]           A[0]            A[3]
+          +---------------+--------------+--------------+--------------+---------------+
+                                      cielo_step_ctrl
+                DIN, CLK, LEN, RST -> 6-bit shift register -> LEN latch -> A[5:0]
+                                                 `-> SDO (retimed on the falling CLK edge)
+```
+
+The Pi cells (16, 8 and 4 dB) and the bridged-T cells (2, 1 and 0.5 dB) sit on an artificial 50 ohm line: the line sections L1 to L5 and the port stubs absorb the cells' node capacitance in the reference state, which no lumped chain could match to 10 dB of return loss.
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| RFIN, RFOUT | RF | 50 ohm ports at 0 V DC, interchangeable |
+| VDD, VSS | supply | 1.2 V (1.14 to 1.26 V) and ground; VSS is the substrate |
+| DIN | input | serial data, sampled on the rising edge of CLK |
+| CLK | input | shift clock, 25 MHz |
+| LEN | input | latch enable; A[5:0] takes the shift register on its falling edge |
+| RST | input | asynchronous, active high; clears the shift register and the latch (reference state) |
+| SDO | output | last shift-register stage, changed on the falling CLK edge, for chaining |
+| TRIM16[2:0], TRIM8[2:0] | input | static trim codes of the 16 dB and 8 dB cells; 100 is the design centre |
+
+A frame is six bits, 16 dB bit first. A bit at 1 switches its cell into attenuation. There is no power-on reset, so RST must be asserted at power-up.
+
+## Building and testing
+
+    make          # xschem netlists, control synthesis, then the function bench at typical
+    make test     # Tcl tests, signoff run on every configuration, then signoff/pending
+
+The tools are ngspice, xschem, Yosys, Icarus Verilog and the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), with Tcl 8.6 and GNU make from Debian. `.ci/run` installs the Debian packages and calls `make test`.
+
+The project is signed off by `signoff`, a sign-off command installed on the machine (`signoff help`), which the project needs and does not contain. It simulates the benches at every corner of `signoff/cielo_step.limits.toml` and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. What is not met or not built yet is listed, with its reason, in `signoff/pending`, which `make test` prints.
+
+## Layout of the repository
+
+| folder | content |
+|---|---|
+| cells/ | xschem leaf schematics of the six RF cells |
+| spice/ | the core (`cielo_step_core.spice`) and the macro (`cielo_step.spice`) |
+| rtl/, flow/ | control logic in SystemVerilog and its Yosys script |
+| benches/ | ngspice decks of the transistor benches |
+| tcl/ | measurement code: raw-file reader, S-parameters, I/Q envelope, trim search, bench scripts |
+| tb/ | SystemVerilog testbench of the control logic |
+| tests/ | Tcl tests, their inputs (cases/) and the planted faults (faults/) |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/ | design review, design notes, bench times |
