@@ -66,6 +66,7 @@ foreach state 0 63 4 31
     write compress.raw v(source) v(rfout)
   end
 end
+rusage time
 .endc
 
 .end

@@ -67,6 +67,7 @@ Xdrive_t8_0 trim8_0 0 vdrive 0 sg13g2_buf_1
 save v(rfout) v(len) v(gate)
 tran 1n 1800n
 write function.raw v(rfout) v(len) v(gate)
+rusage time
 .endc
 
 .end

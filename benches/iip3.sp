@@ -70,6 +70,7 @@ foreach state 0 63
   set curplottitle = "state $state"
   write iip3.raw v(source) v(rfout)
 end
+rusage time
 .endc
 
 .end

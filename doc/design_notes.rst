@@ -79,3 +79,63 @@ point and its neighbours against cos and sin exactly, which leaves 0.04% at
 
 **Sp analysis with one port.** ngspice refuses an ``sp`` analysis with only
 one port source, so every S-parameter deck has both ports.
+
+Bridged-T cells and core
+------------------------
+
+**Bridge drift.** A bridge all of rsil moved the 2 dB cell by +0.21 dB from
+-40 to 85 C. Each bridge is now rsil in series with rppd, with the rsil share
+set for zero first-order temperature slope of the cell. In the core the three
+cells now move by 0.002 to 0.008 dB over the temperature range.
+
+**Phase step of the 2 dB cell.** With the shunt switch at the ground end of
+the shunt arm the 2 dB cell stepped the phase by 1.43 degrees. With the
+switch's drain on the middle node it was 0.51 degrees, and a small cap_cmim
+from the shunt node to VSS (13.5, 9.0 and 3.4 fF in the 2, 1 and 0.5 dB
+cells) brings it to about zero.
+
+**Line sections too short.** Capped at the planned 132 pH, the line sections
+gave only 10.7 dB of return loss, because the cells bring about 610 fF rather
+than 400 fF. At 211 to 255 pH (384 to 464 um of 5 um TopMetal2) the worst
+return loss is 14.9 dB at typical, and the reference loss fell from 3.71 to
+3.42 dB.
+
+**Resistor rounding.** Lengths rounded to 0.01 um on wide, short rppd
+resistors left the 2 dB step 0.014 dB off. Width and length are now solved on
+the 5 nm grid together.
+
+**Compression bench time.** The first compress deck took 35 s. A 3.5 ns
+transient at a 4 ps step takes 20 s, and its figures moved by less than
+0.001 dB.
+
+**IIP3 numerical floor.** Letting ngspice choose the step moved IM3 by up to
+4 dB in state 63, so the step is held at 3 ps with tight tolerances (halving
+it moves IM3 by under 0.02 dB). Options set inside the control section were
+lost at each reset and are now an ``.options`` line. A window starting at
+2 ns read IM3 0.3 dB off while the gate resistors settled, so the window is
+now 8 to 28 ns.
+
+Control logic and whole-circuit benches
+---------------------------------------
+
+**Time step of the whole-circuit decks.** A fixed 0.1 ns maximum step made the
+function bench take 230 s, and error control with tight tolerances
+(``reltol=1e-4``) gave 20 to 24 points a carrier period and 393 s for settle.
+The default trapezoidal control gives about 8 points a period and agrees with
+those runs within 0.02 dB, so the decks use it. A 10 ns maximum step, or
+``reltol=2e-3``, stopped the function deck at slow_cold with "timestep too
+small" on a CLK or DIN edge while the tone was off, so neither is used.
+
+**Measurement windows past the tone gate.** The first windows of the function
+bench reached past the gate's full-on span. The Tcl checks the gate over every
+window now, and that check found it.
+
+**Vector ports lost in synthesis.** ``splitnets -ports`` split A[5:0] into
+separate ports, so the testbench could not bind it. It is gone from the Yosys
+script, and the SPICE writer expands vector ports itself.
+
+**Settle over its CPU budget.** About 90% of the settle deck's time points
+are the two 55 ns tone windows, and the deck takes 135 to 148 s at one corner
+against 120 s. ``reltol=2e-3`` brings it to about 104 s but stops the function
+deck at slow_cold, so it is not used. The figure itself is 4 to 10 ns against
+the 20 ns limit.

@@ -126,7 +126,7 @@ proc smallsig::deck {root core header netlist corner_temp corner_vdd} {
         lappend text {*}[set_state $state $corner_vdd]
         lappend text {*}[measure_state trimmed.raw $state -1 -1 $points $start $stop "s_1_1 s_2_1 s_2_2"]
     }
-    lappend text "quit" ".endc" ".end"
+    lappend text "rusage time" "quit" ".endc" ".end"
     return [join $text \n]
 }
 

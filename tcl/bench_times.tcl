@@ -1,0 +1,60 @@
+#!/usr/bin/env tclsh
+# Writes doc/bench_times.rst from the ngspice logs of a whole signoff run
+#
+#   tclsh tcl/bench_times.tcl RUN_FOLDER CI_WALL_SECONDS CI_CPU_SECONDS
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+proc analysis_seconds {log} {
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    set found [regexp -all -inline -line {^Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text]
+    if {[llength $found] == 0} {
+        error "bench_times: no analysis time in $log"
+    }
+    return [lindex $found end]
+}
+
+lassign $argv run wall cpu
+if {$run eq "" || ![string is double -strict $wall] || ![string is double -strict $cpu]} {
+    puts stderr "usage: bench_times.tcl RUN_FOLDER CI_WALL_SECONDS CI_CPU_SECONDS"
+    exit 2
+}
+set budgets {smallsig 60 compress 30 function 120 settle 120 idd 60 iip3 180}
+set rows {}
+foreach {bench budget} $budgets {
+    set folder [file join $run spec $bench tt]
+    set log [file join $folder [expr {$bench eq "smallsig" ? "smallsig.log" : "run.log"}]]
+    if {![file exists $log]} {
+        puts stderr "bench_times: $log is missing"
+        exit 1
+    }
+    lappend rows [list $bench [format %.0f [analysis_seconds $log]] $budget]
+}
+
+set channel [open [file join $root doc bench_times.rst] w]
+puts $channel "Bench times"
+puts $channel "==========="
+puts $channel ""
+puts $channel ".. This file is written by tcl/bench_times.tcl from the logs of a whole signoff run."
+puts $channel ""
+puts $channel "Simulator time of each bench at the typical corner on one core, as ngspice"
+puts $channel "reports it (\"Total analysis time\"), from the whole run of ``make test`` in a"
+puts $channel "clean clone on an 8-core machine. The run took [format %.0f $wall] s of wall time and"
+puts $channel "[format %.0f $cpu] s of CPU time in all, with every corner, the mismatch samples and the"
+puts $channel "planted faults."
+puts $channel ""
+puts $channel ".. list-table::"
+puts $channel "   :header-rows: 1"
+puts $channel ""
+puts $channel "   * - bench"
+puts $channel "     - seconds at tt"
+puts $channel "     - budget"
+foreach row $rows {
+    lassign $row bench seconds budget
+    puts $channel "   * - $bench"
+    puts $channel "     - $seconds"
+    puts $channel "     - $budget"
+}
+close $channel
