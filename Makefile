@@ -30,6 +30,25 @@ build/xschem/%.spice: cells/%.sch | build/xschem/.home
 typical: build
 	signoff sim signoff/cielo_step.toml function --corner tt
 
+# production trim of one die, for example make trim PROCESS=ss RES=bcs SEED=3
+PROCESS ?= tt
+RES ?= typ
+SEED ?=
+SEEDS ?= 1 2 3 4 5 6 7 8
+
+.PHONY: trim trim-samples
+
+trim: netlists
+	tclsh tcl/trim_procedure.tcl -process $(PROCESS) -res $(RES) $(if $(SEED),-seed $(SEED)) \
+	  -out build/trim/codes.txt
+
+# the same on mismatch samples, RMS error at 27 C before and after trim
+trim-samples: netlists
+	for seed in $(SEEDS); do \
+	  tclsh tcl/trim_procedure.tcl -process $(PROCESS) -res $(RES) -seed $$seed \
+	    -out build/trim/codes_$(PROCESS)_$(RES)_seed$$seed.txt || exit 1; \
+	done
+
 # Tcl tests, then signoff on every configuration, then what is still open
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

@@ -65,19 +65,15 @@ proc smallsig::conditions {file} {
     return [list "op" "write $file v(tsense) v(vdd)" "destroy all"]
 }
 
-proc smallsig::deck {root core header netlist corner_temp corner_vdd} {
-    variable search_frequency
-    variable band
+# the circuit: core, ports, buffered control and trim pins
+proc smallsig::circuit {core header netlist supply} {
     variable controls
     variable trims
-    set search_vdd $trim::search_vdd
     set stdcells [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
-
     set text {}
-    lappend text "* smallsig: trim search at 27 C and $search_vdd V, then the corner"
     lappend text ".include $header" ".include $netlist" ".include $stdcells" ".include $core"
     lappend text "" "* supply and temperature sense"
-    lappend text "Vsupply vdd 0 dc $corner_vdd" "Btemp tsense 0 V=temper"
+    lappend text "Vsupply vdd 0 dc $supply" "Btemp tsense 0 V=temper"
     lappend text "" "* 50 ohm ports"
     lappend text "Vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50" "Vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50"
     lappend text "" "* control and trim pins through kit buffers"
@@ -86,14 +82,19 @@ proc smallsig::deck {root core header netlist corner_temp corner_vdd} {
         lappend text "$source ${pin}_drive 0 dc 0" "Xbuf_$pin $pin ${pin}_drive vdd 0 sg13g2_buf_1"
     }
     lappend text "Xdut rfin rfout c5 c4 c3 c2 c1 c0 t16_2 t16_1 t16_0 t8_2 t8_1 t8_0 vdd 0 cielo_step_core"
-    lappend text "" ".control" "set appendwrite"
+    return $text
+}
+
+# control lines of the search at 27 C and 1.2 V, the states of the trim plan
+proc smallsig::search {} {
+    variable search_frequency
+    set search_vdd $trim::search_vdd
 
     # From a cold start the Newton iteration never converges through the
     # buffer and driver inverters in cascade, and each operating point ends in
     # gmin stepping anyway, so we go there directly.
-    lappend text "option noopiter"
+    set text [list "set appendwrite" "option noopiter"]
 
-    # search at 27 C and 1.2 V, the states of the trim plan
     lappend text "option temp=$trim::search_temp" "alter vsupply dc=$search_vdd"
     lappend text {*}[conditions search.raw]
     foreach run [trim::plan] {
@@ -103,6 +104,16 @@ proc smallsig::deck {root core header netlist corner_temp corner_vdd} {
         lappend text {*}[measure_state search.raw $state $code16 $code8 1 \
                              $search_frequency $search_frequency s_2_1]
     }
+    return $text
+}
+
+proc smallsig::deck {root core header netlist corner_temp corner_vdd} {
+    variable band
+    variable trims
+    set text [list "* smallsig: trim search at 27 C and $trim::search_vdd V, then the corner"]
+    lappend text {*}[circuit $core $header $netlist $corner_vdd]
+    lappend text "" ".control"
+    lappend text {*}[search]
 
     # pick between the phases, in this session so that a mismatch sample keeps its draw
     lappend text "shell tclsh [file join $root tcl smallsig.tcl] pick search.raw pick.raw $corner_vdd"
