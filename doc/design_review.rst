@@ -81,8 +81,9 @@ plan changed, and which test or run of this project covers each case now.
      - Breaks RMS at the process crossings
      - The reach is sized from the corners and crossings with 30% to
        spare, and the step is kept at 0.1 dB or less.
-     - smallsig trim_gain_db with mismatch (trim_lowers_error); the
-       crossing runs, which are pending
+     - smallsig trim_gain_db with mismatch (trim_lowers_error, unmet at
+       slow_hot and fast_cold and pending); the crossing runs, which are
+       pending
    * - 9
      - Cells centred alone in 50 ohm put state 63 at +1.1 dB once
        cascaded, and a model that adds cell attenuations misses by the
@@ -97,14 +98,17 @@ plan changed, and which test or run of this project covers each case now.
      - A row passes with a broken latch
      - Frames are loaded with LEN high, and S21 just before the fall must
        still show the previous state.
-     - function bench; the logic bench asserts A[5:0] stable while LEN is
-       high
+     - function bench at every corner, and its planted fault (the latch on
+       the rising LEN edge gives bits_wrong = 11); the control testbench in
+       the logic bench checks A[5:0] stable while LEN is high
    * - 11
      - SDO taken on the rising CLK edge races a second macro chained on
        the same clock (0.07 to 0.16 ns of margin against the skew).
      - Breaks the chained frame
      - SDO comes from a stage clocked on the falling CLK edge.
-     - logic bench with two chained instances and ±2 ns of CLK skew
+     - the control testbench in the logic bench, with two chained
+       instances and ±2 ns of CLK skew, on the RTL and the synthesised
+       netlist
    * - 12
      - The path from the shift register to the LEN latch was untimed, so
        LEN falling within clock-to-Q latches a shifted frame unseen.
@@ -126,14 +130,16 @@ plan changed, and which test or run of this project covers each case now.
      - Costs CI time
      - Frames are loaded with the tone off, and the tone is gated on only
        around each LEN fall.
-     - settle CPU time at one corner, in doc/bench_times.rst
+     - settle CPU time at the typical corner in doc/bench_times.rst (over
+       its 120 s budget, see the design notes)
    * - 15
      - A trim search run at the wrong temperature still prints plausible
        figures.
      - A row passes on the wrong conditions
      - The smallsig Tcl stops with an error when ngspice reports any other
        temperature or supply for the search.
-     - Tcl test with a search written at 50 C, which must fail
+     - Tcl tests with a search written at 50 C by ngspice and with a
+       search at 1.14 V, which must fail
    * - 16
      - TRIM16 and TRIM8 crossed in the top netlist pass every row, because
        smallsig trims the core and the model is compared at code 100 only.
