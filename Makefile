@@ -84,3 +84,11 @@ ctrl-tb: $(CTRL_NETLISTS)
 	  grep -qx 'failures = 0' $$log && grep -qx 'unknown_outputs = 0' $$log || exit 1; \
 	done
 # end control logic
+
+# place and route
+.PHONY: flow
+
+# ORFS flow of the control logic, then its DRC and timing at the slow and fast libraries
+flow:
+	tclsh flow/flow.tcl
+# end place and route

@@ -139,3 +139,24 @@ are the two 55 ns tone windows, and the deck takes 135 to 148 s at one corner
 against 120 s. ``reltol=2e-3`` brings it to about 104 s but stops the function
 deck at slow_cold, so it is not used. The figure itself is 4 to 10 ns against
 the 20 ns limit.
+
+Flow of the control logic
+-------------------------
+
+**Timer crash.** OpenROAD 26Q2 stops with a segmentation fault in the
+fanout-violation count when it runs before any check report, so the timing
+script reports the check types first.
+
+**Density rules.** On the 140 um block the flow's KLayout deck found 13
+violations, all of them density rules, even with the flow's metal fill. The
+macro's density is set by the chip's fill, so the flow bench runs the kit's
+DRC deck without its density rules, and the skipped rules stand in the
+pending list.
+
+**An empty DRC report.** An empty router DRC report cannot be told from a
+check that never ran, so the flow bench counts the markers in the routed
+database instead. A flip-flop moved by 2.4 um gave 9 markers.
+
+**The LEN clock.** Without LEN declared a clock the timer reports 6
+unclocked latch pins and 12 unconstrained endpoints, and the flow bench stops
+with an error rather than print slack that times nothing.

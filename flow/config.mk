@@ -35,6 +35,5 @@ export CTS_BUF_DISTANCE = 100
 
 # Decap cells break rule M1.b in the kit's DRC, so fill with fill cells only.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
-export USE_FILL = 1
 
 export OR_SEED = 1

@@ -50,7 +50,8 @@ The project is signed off by `signoff`, a sign-off command installed on the mach
 |---|---|
 | cells/ | xschem leaf schematics of the six RF cells |
 | spice/ | the core (`cielo_step_core.spice`) and the macro (`cielo_step.spice`) |
-| rtl/, flow/ | control logic in SystemVerilog and its Yosys script |
+| rtl/ | control logic in SystemVerilog |
+| flow/ | Yosys script of the transistor-level netlist, and the OpenROAD flow of the control logic with its constraints |
 | benches/ | ngspice decks of the transistor benches |
 | tcl/ | measurement code: raw-file reader, S-parameters, I/Q envelope, trim search, bench scripts |
 | tb/ | SystemVerilog testbench of the control logic |
