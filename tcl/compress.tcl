@@ -4,6 +4,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here rawfile.tcl]
 source [file join $here envelope.tcl]
+source [file join $here measure.tcl]
 
 namespace eval compress {
     variable frequency 8.4e9
@@ -67,13 +68,6 @@ proc compress::deviations {gains} {
     return $result
 }
 
-proc compress::worst {values} {
-    if {[llength $values] == 0} {
-        error "no deviation to compare"
-    }
-    return [tcl::mathfunc::max {*}$values]
-}
-
 # {ref max other} in dB from the bench's raw file
 proc compress::measure {path} {
     variable reference
@@ -86,7 +80,7 @@ proc compress::measure {path} {
     }
     set others [dict values [dict remove $deviations $reference $maximum]]
     return [dict create ref [dict get $deviations $reference] max [dict get $deviations $maximum] \
-                other [worst $others]]
+                other [lindex [measure::worst $others max] 0]]
 }
 
 proc compress::main {arguments} {

@@ -4,6 +4,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here rawfile.tcl]
 source [file join $here envelope.tcl]
+source [file join $here measure.tcl]
 
 namespace eval function {
     variable frequency 8.4e9
@@ -14,22 +15,6 @@ namespace eval function {
     variable reference_window {30.75e-9 32.25e-9}
     variable before_window {-3.25e-9 -1.75e-9}
     variable after_window {25.75e-9 27.25e-9}
-}
-
-# falling crossings of level, interpolated
-proc function::falls {times values level} {
-    set found {}
-    set count [llength $times]
-    for {set k 1} {$k < $count} {incr k} {
-        set previous [lindex $values [expr {$k - 1}]]
-        set value [lindex $values $k]
-        if {$previous >= $level && $value < $level} {
-            set t0 [lindex $times [expr {$k - 1}]]
-            set t1 [lindex $times $k]
-            lappend found [expr {$t0 + ($t1 - $t0) * ($previous - $level) / ($previous - $value)}]
-        }
-    }
-    return $found
 }
 
 # the points that cover [t0, t1]
@@ -104,7 +89,7 @@ proc function::measure {path} {
     set len [rawfile::vector $plot v(len)]
 
     set high [tcl::mathfunc::max {*}$len]
-    set edges [falls $times $len [expr {$high / 2.0}]]
+    set edges [measure::falls $times $len [expr {$high / 2.0}]]
     if {[llength $edges] != [llength $weights]} {
         error "expected [llength $weights] LEN falls, found [llength $edges]"
     }

@@ -4,6 +4,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here rawfile.tcl]
 source [file join $here envelope.tcl]
+source [file join $here measure.tcl]
 
 namespace eval iip3 {
     variable tones {8.40e9 8.45e9}
@@ -100,13 +101,6 @@ proc iip3::measure {path} {
     return $result
 }
 
-proc iip3::worst {values} {
-    if {[llength $values] == 0} {
-        error "no intercept to compare"
-    }
-    return [tcl::mathfunc::min {*}$values]
-}
-
 proc iip3::main {arguments} {
     variable reference
     variable maximum
@@ -125,7 +119,7 @@ proc iip3::main {arguments} {
         puts [format "iip3_%s_dbm = %.2f" $name $intercept]
         lappend intercepts $intercept
     }
-    puts [format "iip3_dbm = %.2f" [worst $intercepts]]
+    puts [format "iip3_dbm = %.2f" [lindex [measure::worst $intercepts min] 0]]
 }
 
 if {[file normalize $::argv0] eq [file normalize [info script]]} {

@@ -113,3 +113,19 @@ proc measure::phase_deviation {s21} {
     }
     return [worst $deviations max]
 }
+
+# times at which values fall through level, interpolated
+proc measure::falls {times values level} {
+    set found {}
+    set count [llength $times]
+    for {set k 1} {$k < $count} {incr k} {
+        set previous [lindex $values [expr {$k - 1}]]
+        set value [lindex $values $k]
+        if {$previous >= $level && $value < $level} {
+            set t0 [lindex $times [expr {$k - 1}]]
+            set t1 [lindex $times $k]
+            lappend found [expr {$t0 + ($t1 - $t0) * ($previous - $level) / ($previous - $value)}]
+        }
+    }
+    return $found
+}

@@ -4,6 +4,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here rawfile.tcl]
 source [file join $here envelope.tcl]
+source [file join $here measure.tcl]
 
 namespace eval settle {
     variable frequency 8.4e9
@@ -17,22 +18,6 @@ namespace eval settle {
 
     # A fall that moves S21 by less than this was not a 0 to 63 step.
     variable least_step_db 15.0
-}
-
-# falling crossings of level, interpolated
-proc settle::falls {times values level} {
-    set found {}
-    set count [llength $times]
-    for {set k 1} {$k < $count} {incr k} {
-        set previous [lindex $values [expr {$k - 1}]]
-        set value [lindex $values $k]
-        if {$previous >= $level && $value < $level} {
-            set t0 [lindex $times [expr {$k - 1}]]
-            set t1 [lindex $times $k]
-            lappend found [expr {$t0 + ($t1 - $t0) * ($previous - $level) / ($previous - $value)}]
-        }
-    }
-    return $found
 }
 
 # mean amplitude of the windows lying wholly inside [t0, t1]
@@ -82,13 +67,6 @@ proc settle::step_db {track half edge} {
     return [expr {20.0 * log10($before / $final)}]
 }
 
-proc settle::worst {values} {
-    if {[llength $values] == 0} {
-        error "no settling time to compare"
-    }
-    return [tcl::mathfunc::max {*}$values]
-}
-
 # {settling time, step} of each LEN fall in the bench's raw file
 proc settle::measure {path} {
     variable frequency
@@ -103,7 +81,7 @@ proc settle::measure {path} {
     set len [rawfile::vector $plot v(len)]
 
     set high [tcl::mathfunc::max {*}$len]
-    set edges [falls $times $len [expr {$high / 2.0}]]
+    set edges [measure::falls $times $len [expr {$high / 2.0}]]
     if {[llength $edges] != 2} {
         error "expected two LEN falls, found [llength $edges]"
     }
@@ -149,7 +127,7 @@ proc settle::main {arguments} {
         puts [format "t_settle_%s_ns = %.3f" $name [expr {$time * 1e9}]]
         lappend times $time
     }
-    puts [format "t_settle_ns = %.3f" [expr {[worst $times] * 1e9}]]
+    puts [format "t_settle_ns = %.3f" [expr {[lindex [measure::worst $times max] 0] * 1e9}]]
 }
 
 if {[file normalize $::argv0] eq [file normalize [info script]]} {

@@ -87,7 +87,7 @@ test iip3-2 {planted expansive cubic term reads the same to within its fundament
 } -result {1 1}
 
 test iip3-3 {worst intercept in both orders} -body {
-    list [iip3::worst {20.0 26.0}] [iip3::worst {26.0 20.0}]
+    list [lindex [measure::worst {20.0 26.0} min] 0] [lindex [measure::worst {26.0 20.0} min] 0]
 } -result {20.0 20.0}
 
 test iip3-3b {larger IM3 product in both orders, half the level difference} -body {

@@ -145,11 +145,11 @@ test settle-pick-before-edge {excursions before the edge do not count} -body {
 } -result 0.0
 
 test settle-worst-first {worst of two edges, larger first} -body {
-    settle::worst {7.5e-9 3.2e-9}
+    lindex [measure::worst {7.5e-9 3.2e-9} max] 0
 } -result 7.5e-9
 
 test settle-worst-second {worst of two edges, larger second} -body {
-    settle::worst {3.2e-9 7.5e-9}
+    lindex [measure::worst {3.2e-9 7.5e-9} max] 0
 } -result 7.5e-9
 
 # detector on synthetic runs
@@ -169,7 +169,7 @@ test settle-measure-worst-down {the slower edge is picked when it comes second} 
     set path [file join [temporaryDirectory] settle_down.raw]
     synthetic_run $path 0.5e-9 2e-9
 } -body {
-    near [settle::worst [lmap edge [settle::measure $path] {lindex $edge 0}]] [expected_down 2e-9] 0.15e-9
+    near [lindex [measure::worst [lmap edge [settle::measure $path] {lindex $edge 0}] max] 0] [expected_down 2e-9] 0.15e-9
 } -cleanup {
     file delete $path
 } -result ok
@@ -178,7 +178,7 @@ test settle-measure-worst-up {the slower edge is picked when it comes first} -se
     set path [file join [temporaryDirectory] settle_up.raw]
     synthetic_run $path 2e-9 0.5e-9
 } -body {
-    near [settle::worst [lmap edge [settle::measure $path] {lindex $edge 0}]] [expected_up 2e-9] 0.15e-9
+    near [lindex [measure::worst [lmap edge [settle::measure $path] {lindex $edge 0}] max] 0] [expected_up 2e-9] 0.15e-9
 } -cleanup {
     file delete $path
 } -result ok
