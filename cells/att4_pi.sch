@@ -23,8 +23,7 @@ C {devices/lab_pin.sym} -20 100 0 0 {name=p2 sig_type=std_logic lab=gate_series}
 C {devices/lab_pin.sym} 20 130 2 0 {name=p3 sig_type=std_logic lab=RFB}
 C {devices/lab_pin.sym} 20 100 2 0 {name=p4 sig_type=std_logic lab=VSS}
 T {Ms 125u: Ron 4.8 ohm, Coff 24 fF, junctions
-68 fF; 4.1 ohm through in the reference
-state} -40 160 0 0 0.2 0.2 {}
+68 fF} -40 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 450 100 0 0 {name=Rgs
 w=0.5u
 l=2.935u
@@ -39,8 +38,8 @@ C {devices/lab_pin.sym} 450 130 2 0 {name=p6 sig_type=std_logic lab=drive_series
 T {Rgs 9k: Rg*Cg 1.8 ns on the 203 fF gate,
 gate tracking 0.91 off} 410 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 100 0 0 {name=Rs1
-w=12.025u
-l=0.755u
+w=12u
+l=0.605u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -49,36 +48,66 @@ m=1
 }
 C {devices/lab_pin.sym} 900 70 2 0 {name=p7 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} 900 130 2 0 {name=p8 sig_type=std_logic lab=series_1}
-T {Rs1 rppd 22.1 ohm: rest of the series arm} 860 160 0 0 0.2 0.2 {}
+T {Rs1 rppd 18.9 ohm: rest of the series arm} 860 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 1350 100 0 0 {name=Rs2
-w=6u
-l=3.09u
+w=20u
+l=1.44u
 model=rsil
 body=VSS
 spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 1350 70 2 0 {name=p9 sig_type=std_logic lab=series_1}
+C {devices/lab_pin.sym} 1350 70 2 0 {name=p9 sig_type=std_logic lab=series_x}
 C {devices/lab_pin.sym} 1350 130 2 0 {name=p10 sig_type=std_logic lab=RFB}
-T {Rs2 rsil 5.1 ohm: its +3100 ppm/K cancels
-the switch drift} 1310 160 0 0 0.2 0.2 {}
+T {Rs2 rsil 1.0 ohm: its +3100 ppm/K sets the
+temperature slope to zero} 1310 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=Mx
+l=0.13u
+w=70u
+ng=9
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 70 2 0 {name=p11 sig_type=std_logic lab=series_1}
+C {devices/lab_pin.sym} 1780 100 0 0 {name=p12 sig_type=std_logic lab=gate_comp}
+C {devices/lab_pin.sym} 1820 130 2 0 {name=p13 sig_type=std_logic lab=series_x}
+C {devices/lab_pin.sym} 1820 100 2 0 {name=p14 sig_type=std_logic lab=VSS}
+T {Mx 70u: Ron 8.6 ohm, on in attenuation only.
+Its rise at low supply adds series
+resistance, which offsets the lighter shunt
+arms and the higher Ms loss of the reference
+state. Junctions 39 fF} 1760 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2250 100 0 0 {name=Rgx
+w=0.5u
+l=4.965u
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 2250 70 2 0 {name=p15 sig_type=std_logic lab=gate_comp}
+C {devices/lab_pin.sym} 2250 130 2 0 {name=p16 sig_type=std_logic lab=drive_shunt}
+T {Rgx 15k: Rg*Cg 1.7 ns on the 115 fF gate,
+gate tracking 0.90 off} 2210 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 500 0 0 {name=Rpa
-w=2.01u
-l=1.115u
+w=2u
+l=1.11u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 0 470 2 0 {name=p11 sig_type=std_logic lab=RFA}
-C {devices/lab_pin.sym} 0 530 2 0 {name=p12 sig_type=std_logic lab=arm_a}
-T {Rpa 178.7 ohm: arm 208.5 ohm with the switch} -40 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 450 500 0 0 {name=Cca model=cap_cmim w=3.515u l=3.515u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 450 470 2 0 {name=p13 sig_type=std_logic lab=RFA}
-C {devices/lab_pin.sym} 450 530 2 0 {name=p14 sig_type=std_logic lab=arm_a}
-T {Cca 19 fF: offsets the phase advance from
+C {devices/lab_pin.sym} 0 470 2 0 {name=p17 sig_type=std_logic lab=RFA}
+C {devices/lab_pin.sym} 0 530 2 0 {name=p18 sig_type=std_logic lab=arm_a}
+T {Rpa 179.0 ohm: arm 208.8 ohm with the switch} -40 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 450 500 0 0 {name=Cca model=cap_cmim w=3.315u l=3.315u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 450 470 2 0 {name=p19 sig_type=std_logic lab=RFA}
+C {devices/lab_pin.sym} 450 530 2 0 {name=p20 sig_type=std_logic lab=arm_a}
+T {Cca 17 fF: offsets the phase advance from
 the Ms off-capacitance} 410 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 500 0 0 {name=Mpa
 l=0.13u
@@ -88,10 +117,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 470 2 0 {name=p15 sig_type=std_logic lab=arm_a}
-C {devices/lab_pin.sym} 880 500 0 0 {name=p16 sig_type=std_logic lab=gate_shunt_a}
-C {devices/lab_pin.sym} 920 530 2 0 {name=p17 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 920 500 2 0 {name=p18 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 920 470 2 0 {name=p21 sig_type=std_logic lab=arm_a}
+C {devices/lab_pin.sym} 880 500 0 0 {name=p22 sig_type=std_logic lab=gate_shunt_a}
+C {devices/lab_pin.sym} 920 530 2 0 {name=p23 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 920 500 2 0 {name=p24 sig_type=std_logic lab=VSS}
 T {Mpa 20u: Ron 29.8 ohm (14% of the arm), Coff
 10 fF} 860 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1350 500 0 0 {name=Rgpa
@@ -103,26 +132,26 @@ spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 1350 470 2 0 {name=p19 sig_type=std_logic lab=gate_shunt_a}
-C {devices/lab_pin.sym} 1350 530 2 0 {name=p20 sig_type=std_logic lab=drive_shunt}
+C {devices/lab_pin.sym} 1350 470 2 0 {name=p25 sig_type=std_logic lab=gate_shunt_a}
+C {devices/lab_pin.sym} 1350 530 2 0 {name=p26 sig_type=std_logic lab=drive_shunt}
 T {Rgpa 20k: Rg*Cg 0.7 ns on the 36 fF gate,
 gate tracking 0.91 off} 1310 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 900 0 0 {name=Rpb
-w=2.01u
-l=1.115u
+w=2u
+l=1.11u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 0 870 2 0 {name=p21 sig_type=std_logic lab=RFB}
-C {devices/lab_pin.sym} 0 930 2 0 {name=p22 sig_type=std_logic lab=arm_b}
-T {Rpb 178.7 ohm: arm 208.5 ohm with the switch} -40 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 450 900 0 0 {name=Ccb model=cap_cmim w=3.515u l=3.515u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 450 870 2 0 {name=p23 sig_type=std_logic lab=RFB}
-C {devices/lab_pin.sym} 450 930 2 0 {name=p24 sig_type=std_logic lab=arm_b}
-T {Ccb 19 fF: offsets the phase advance from
+C {devices/lab_pin.sym} 0 870 2 0 {name=p27 sig_type=std_logic lab=RFB}
+C {devices/lab_pin.sym} 0 930 2 0 {name=p28 sig_type=std_logic lab=arm_b}
+T {Rpb 179.0 ohm: arm 208.8 ohm with the switch} -40 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 450 900 0 0 {name=Ccb model=cap_cmim w=3.315u l=3.315u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 450 870 2 0 {name=p29 sig_type=std_logic lab=RFB}
+C {devices/lab_pin.sym} 450 930 2 0 {name=p30 sig_type=std_logic lab=arm_b}
+T {Ccb 17 fF: offsets the phase advance from
 the Ms off-capacitance} 410 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 900 0 0 {name=Mpb
 l=0.13u
@@ -132,10 +161,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 870 2 0 {name=p25 sig_type=std_logic lab=arm_b}
-C {devices/lab_pin.sym} 880 900 0 0 {name=p26 sig_type=std_logic lab=gate_shunt_b}
-C {devices/lab_pin.sym} 920 930 2 0 {name=p27 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 920 900 2 0 {name=p28 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 920 870 2 0 {name=p31 sig_type=std_logic lab=arm_b}
+C {devices/lab_pin.sym} 880 900 0 0 {name=p32 sig_type=std_logic lab=gate_shunt_b}
+C {devices/lab_pin.sym} 920 930 2 0 {name=p33 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 920 900 2 0 {name=p34 sig_type=std_logic lab=VSS}
 T {Mpb 20u: Ron 29.8 ohm (14% of the arm), Coff
 10 fF} 860 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1350 900 0 0 {name=Rgpb
@@ -147,8 +176,8 @@ spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 1350 870 2 0 {name=p29 sig_type=std_logic lab=gate_shunt_b}
-C {devices/lab_pin.sym} 1350 930 2 0 {name=p30 sig_type=std_logic lab=drive_shunt}
+C {devices/lab_pin.sym} 1350 870 2 0 {name=p35 sig_type=std_logic lab=gate_shunt_b}
+C {devices/lab_pin.sym} 1350 930 2 0 {name=p36 sig_type=std_logic lab=drive_shunt}
 T {Rgpb 20k: Rg*Cg 0.7 ns on the 36 fF gate,
 gate tracking 0.91 off} 1310 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=Mn1
@@ -159,10 +188,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 1270 2 0 {name=p31 sig_type=std_logic lab=drive_series}
-C {devices/lab_pin.sym} -20 1300 0 0 {name=p32 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 20 1330 2 0 {name=p33 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 1300 2 0 {name=p34 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 1270 2 0 {name=p37 sig_type=std_logic lab=drive_series}
+C {devices/lab_pin.sym} -20 1300 0 0 {name=p38 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 20 1330 2 0 {name=p39 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 1300 2 0 {name=p40 sig_type=std_logic lab=VSS}
 T {Mn1 2u: drives Ms through Rgs} -40 1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 450 1300 0 0 {name=Mp1
 l=0.13u
@@ -172,10 +201,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 470 1330 2 0 {name=p35 sig_type=std_logic lab=drive_series}
-C {devices/lab_pin.sym} 430 1300 0 0 {name=p36 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 470 1270 2 0 {name=p37 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 470 1300 2 0 {name=p38 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 470 1330 2 0 {name=p41 sig_type=std_logic lab=drive_series}
+C {devices/lab_pin.sym} 430 1300 0 0 {name=p42 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 470 1270 2 0 {name=p43 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 470 1300 2 0 {name=p44 sig_type=std_logic lab=VDD}
 T {Mp1 4u: twice Mn1 for equal edges} 410 1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1300 0 0 {name=Mn2
 l=0.13u
@@ -185,10 +214,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 1270 2 0 {name=p39 sig_type=std_logic lab=drive_shunt}
-C {devices/lab_pin.sym} 880 1300 0 0 {name=p40 sig_type=std_logic lab=drive_series}
-C {devices/lab_pin.sym} 920 1330 2 0 {name=p41 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 920 1300 2 0 {name=p42 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 920 1270 2 0 {name=p45 sig_type=std_logic lab=drive_shunt}
+C {devices/lab_pin.sym} 880 1300 0 0 {name=p46 sig_type=std_logic lab=drive_series}
+C {devices/lab_pin.sym} 920 1330 2 0 {name=p47 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 920 1300 2 0 {name=p48 sig_type=std_logic lab=VSS}
 T {Mn2 1u: drives both shunt gates} 860 1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1350 1300 0 0 {name=Mp2
 l=0.13u
@@ -198,8 +227,8 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1370 1330 2 0 {name=p43 sig_type=std_logic lab=drive_shunt}
-C {devices/lab_pin.sym} 1330 1300 0 0 {name=p44 sig_type=std_logic lab=drive_series}
-C {devices/lab_pin.sym} 1370 1270 2 0 {name=p45 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1370 1300 2 0 {name=p46 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1370 1330 2 0 {name=p49 sig_type=std_logic lab=drive_shunt}
+C {devices/lab_pin.sym} 1330 1300 0 0 {name=p50 sig_type=std_logic lab=drive_series}
+C {devices/lab_pin.sym} 1370 1270 2 0 {name=p51 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1370 1300 2 0 {name=p52 sig_type=std_logic lab=VDD}
 T {Mp2 2u: twice Mn2} 1310 1360 0 0 0.2 0.2 {}
