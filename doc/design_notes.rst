@@ -45,9 +45,27 @@ are now chosen together so that each value lands within 0.1%.
 **Drift after trim at low supply.** At 1.14 V the switch resistance rises by
 about 8%, and the series switch's reference loss and the shunt switch's share
 move the attenuation the same way, which rsil cannot cancel. After a trim
-found at 27 C and 1.2 V the 16, 8 and 4 dB cells move by up to 0.15, 0.12 and
-0.07 dB at the slow and fast-hot corners, against budgets of 0.10, 0.06 and
-0.04 dB. The whole-core figures are in the results table of the README.
+found at 27 C and 1.2 V the first cells moved by up to 0.15, 0.12 and 0.07 dB
+(16, 8 and 4 dB), and at slow_hot and fast_cold the trim made the RMS error
+worse (trim_gain_db of -0.114 and -0.046 dB, means of 8 mismatch samples).
+Each Pi cell now has a small nMOS (Mx) in series with Rs, on only in the
+attenuation state, with its gate on the shunt driver through its own rhigh.
+Its on-resistance rises with the other switches at low supply and adds series
+resistance, which cancels the lighter shunt arms and the heavier reference
+loss. In the reference state Ms shorts it together with Rs. All the wide
+switches move by the same fraction with supply, temperature and process, so
+once the supply slope is zero the switches' temperature slope cancels too, and
+the rsil only trims what is left. The cells now move by less than 0.02 dB from
+27 C and 1.2 V to any corner, and the worst RMS error fell from 0.27 to
+0.08 dB. Mx costs 11, 25 and 42 fF of node capacitance, so the worst return
+loss fell from 12.6 to 12.05 dB and the reference loss rose by about 0.4 dB.
+
+**Resistor limits after Mx.** With Mx taking part of Rs, the 4 dB cell's rsil
+length came out negative and the 8 dB cell's rppd came out under the 0.5 um
+minimum. The rsil is now 20 um wide (6 um in the 8 dB cell) and the rppd
+4.8 um wide, and both slopes were zeroed again with the final geometry,
+because the wider resistors had brought back a slope of about 0.013 dB over
+the temperature range.
 
 Benches and measurement
 -----------------------
