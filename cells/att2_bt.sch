@@ -10,24 +10,38 @@ C {ipin.sym} -200 -340 0 0 {name=p3 lab=A}
 C {iopin.sym} -200 -310 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -200 -280 0 0 {name=p5 lab=VSS}
 T {2 dB bridged-T} -220 -500 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=Ms l=0.13u w=110u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=Ms l=0.13u w=75u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l6 sig_type=std_logic lab=RFA}
 C {lab_pin.sym} -20 -300 0 0 {name=l7 sig_type=std_logic lab=gate_series}
 C {lab_pin.sym} 20 -270 0 1 {name=l8 sig_type=std_logic lab=RFB}
 C {lab_pin.sym} 20 -300 0 1 {name=l9 sig_type=std_logic lab=VSS}
-T {Ms 110 um: Ron 5.6 ohm, 29 fF of junction a side, 20 fF off. Sets the reference resistance with the bridge across it} 90 -320 0 0 0.25 0.25 {}
+T {Ms 75 um: Ron 8.3 ohm, 20 fF of junction a side, 14 fF off. Kept small for return loss at 9.1 GHz. Sets the reference resistance with the bridge across it} 90 -320 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 600 -300 0 0 {name=Rgs w=0.5u l=3.275u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -330 0 1 {name=l10 sig_type=std_logic lab=gate_series}
 C {lab_pin.sym} 600 -270 0 1 {name=l11 sig_type=std_logic lab=drive_series}
-T {Rgs: Rg*Cg 1.8 ns with the 177 fF gate} 690 -320 0 0 0.25 0.25 {}
-C {sg13g2_pr/rsil.sym} 0 -100 0 0 {name=Rb1 w=5.105u l=1.365u model=rsil body=VSS spiceprefix=X b=0 m=1}
+T {Rgs: Rg*Cg 1.2 ns with the 121 fF gate} 690 -320 0 0 0.25 0.25 {}
+C {sg13g2_pr/rsil.sym} 0 -100 0 0 {name=Rb1 w=25.67u l=0.535u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -130 0 1 {name=l12 sig_type=std_logic lab=RFA}
 C {lab_pin.sym} 0 -70 0 1 {name=l13 sig_type=std_logic lab=bridge}
-T {Rb1 rsil 3.63 ohm: sized so that its drift cancels the switch drift from -40 to 85 C} 90 -120 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 600 -100 0 0 {name=Rb2 w=16.905u l=0.51u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {Rb1 rsil 0.50 ohm: its positive drift sets the temperature slope to zero} 90 -120 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 600 -100 0 0 {name=Rb2 w=40.8u l=0.515u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -130 0 1 {name=l14 sig_type=std_logic lab=bridge}
-C {lab_pin.sym} 600 -70 0 1 {name=l15 sig_type=std_logic lab=RFB}
-T {Rb2 rppd 11.98 ohm: rest of the 15.6 ohm bridge, which sets the step in the core} 690 -120 0 0 0.25 0.25 {}
+C {lab_pin.sym} 600 -70 0 1 {name=l15 sig_type=std_logic lab=bridge_x}
+T {Rb2 rppd 5.00 ohm: fixed part of the bridge} 690 -120 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1800 -100 0 0 {name=Re w=5.67u l=0.515u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 -130 0 1 {name=l50 sig_type=std_logic lab=bridge_x}
+C {lab_pin.sym} 1800 -70 0 1 {name=l51 sig_type=std_logic lab=RFB}
+T {Re rppd 35.94 ohm: keeps the bridge across Ms in the reference state, with Mx across it in attenuation} 1890 -120 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -300 0 0 {name=Mx l=0.13u w=28.5u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -330 0 1 {name=l52 sig_type=std_logic lab=bridge_x}
+C {lab_pin.sym} 1180 -300 0 0 {name=l53 sig_type=std_logic lab=gate_comp}
+C {lab_pin.sym} 1220 -270 0 1 {name=l54 sig_type=std_logic lab=RFB}
+C {lab_pin.sym} 1220 -300 0 1 {name=l55 sig_type=std_logic lab=VSS}
+T {Mx 28.5u: Ron 21 ohm, on in attenuation only. Its rise at low supply adds bridge resistance, which offsets the higher Ms loss of the reference state and the weaker Mp} 1290 -320 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 1800 -300 0 0 {name=Rgx w=0.5u l=4.965u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 -330 0 1 {name=l56 sig_type=std_logic lab=gate_comp}
+C {lab_pin.sym} 1800 -270 0 1 {name=l57 sig_type=std_logic lab=drive_shunt}
+T {Rgx: Rg*Cg 0.7 ns with the 47 fF gate} 1890 -320 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=Ra1 w=4.88u l=0.67u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 70 0 1 {name=l16 sig_type=std_logic lab=RFA}
 C {lab_pin.sym} 0 130 0 1 {name=l17 sig_type=std_logic lab=mid}

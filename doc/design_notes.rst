@@ -133,6 +133,24 @@ lost at each reset and are now an ``.options`` line. A window starting at
 2 ns read IM3 0.3 dB off while the gate resistors settled, so the window is
 now 8 to 28 ns.
 
+**Bridged-T drift with supply.** After the Pi cells were compensated, the
+trim gain at slow_hot was +0.00998 dB (mean of 8 samples, limit 0.01),
+because the bridged-T cells still moved by -0.040, -0.030 and -0.014 dB (2, 1
+and 0.5 dB) from ss at 27 C and 1.2 V to slow_hot. Splitting the drivers'
+supplies showed that two thirds of it came from the series switch's reference
+loss and one third from the shunt switch. Each bridge now holds a small nMOS
+(Mx) with an rppd (Re) across it, on only in the attenuation state, so that
+its on-resistance rise at low supply adds bridge resistance. With Re across
+Mx the bridge still parallels Ms in the reference state, and a plain series
+switch would have needed 150 to 250 um. Ms was narrowed from 110 to 75 um to
+win back return loss, because the 9.1 GHz return loss is set by capacitance
+rather than series resistance (a 140 um Ms gave 10.9 dB at slow_hot). The
+cells now move by less than 0.004 dB from 27 C and 1.2 V to any corner, and
+the trim gain at slow_hot is +0.018 dB. The cost is 0.6 to 1 dB more
+reference loss and a worst return loss of about 11.6 dB. Each cell now moves
+by about 0.02 dB between the ss and ff resistor corners at 27 C, which the
+trim search sees before it picks.
+
 Control logic and whole-circuit benches
 ---------------------------------------
 
