@@ -50,6 +50,11 @@ Xdrive_t8_2 trim8_2 vdrive vdrive 0 sg13g2_buf_1
 Xdrive_t8_1 trim8_1 0 vdrive 0 sg13g2_buf_1
 Xdrive_t8_0 trim8_0 0 vdrive 0 sg13g2_buf_1
 
+* A touch of damping on the trapezoidal rule (xmu 0.49 instead of 0.5): at fast_cold the
+* undamped rule rang in the input stub at a CLK edge with the tone off and stopped with
+* 'timestep too small' at rfin.
+.options xmu=0.49
+
 * The step is left to the error control, which gives the tone about eight points a
 * period. A fixed maximum step would force them through the frame loads too. Against
 * runs at tighter tolerances the settling time moves by less than 0.4 ns, since the

@@ -162,6 +162,13 @@ those runs within 0.02 dB, so the decks use it. A 10 ns maximum step, or
 ``reltol=2e-3``, stopped the function deck at slow_cold with "timestep too
 small" on a CLK or DIN edge while the tone was off, so neither is used.
 
+**Settle stopped at fast_cold.** With the compensated cells the settle deck
+stopped at fast_cold with "timestep too small" at rfin on a CLK edge at 90 ns,
+while the tone was off. The undamped trapezoidal rule rings in the input
+stub's inductance and capacitance at steps of a nanosecond. The deck now sets
+``xmu=0.49``, a slight damping of the rule, and runs through (5.1 ns at
+fast_cold).
+
 **Measurement windows past the tone gate.** The first windows of the function
 bench reached past the gate's full-on span. The Tcl checks the gate over every
 window now, and that check found it.
