@@ -51,10 +51,18 @@ puts $channel ""
 puts $channel "   * - bench"
 puts $channel "     - seconds at tt"
 puts $channel "     - budget"
+set over {}
 foreach row $rows {
     lassign $row bench seconds budget
     puts $channel "   * - $bench"
     puts $channel "     - $seconds"
     puts $channel "     - $budget"
+    if {$seconds > $budget} {
+        lappend over $bench
+    }
+}
+if {[llength $over] > 0} {
+    puts $channel ""
+    puts $channel "Over budget: [join $over {, }]. The design notes give the reason."
 }
 close $channel
