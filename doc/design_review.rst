@@ -81,9 +81,8 @@ plan changed, and which test or run of this project covers each case now.
      - Breaks RMS at the process crossings
      - The reach is sized from the corners and crossings with 30% to
        spare, and the step is kept at 0.1 dB or less.
-     - smallsig trim_gain_db with mismatch (trim_lowers_error, unmet at
-       slow_hot and fast_cold and pending); the crossing runs, which are
-       pending
+     - smallsig trim_gain_db with mismatch (trim_lowers_error at tt,
+       slow_hot and fast_cold); the crossing runs, which are pending
    * - 9
      - Cells centred alone in 50 ohm put state 63 at +1.1 dB once
        cascaded, and a model that adds cell attenuations misses by the
