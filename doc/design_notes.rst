@@ -95,6 +95,13 @@ about 0.1 dB. The I/Q detector now integrates the parabola through each time
 point and its neighbours against cos and sin exactly, which leaves 0.04% at
 10 ps steps.
 
+**A planted fault that no row caught.** The first circuit fault put the
+1 dB cell's series-switch gate resistor on the shunt driver. The cell then
+gave about 0.4 dB instead of 1 dB, and the RMS error rose only to 0.41 dB,
+under the 0.7 dB limit, so sign-off rejected the fault. The same slip in the
+16 dB cell gives about 21 dB of RMS error at every corner and is the planted
+fault now.
+
 **Sp analysis with one port.** ngspice refuses an ``sp`` analysis with only
 one port source, so every S-parameter deck has both ports.
 

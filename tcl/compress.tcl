@@ -84,13 +84,7 @@ proc compress::measure {path} {
 }
 
 proc compress::main {arguments} {
-    if {[llength $arguments] > 0} {
-        set path [lindex $arguments 0]
-    } elseif {[info exists ::env(SIGNOFF_DIR)]} {
-        set path [file join $::env(SIGNOFF_DIR) compress.raw]
-    } else {
-        set path compress.raw
-    }
+    set path [rawfile::bench_file compress.raw $arguments]
     set figures [measure $path]
     puts [format "gain_dev_ref_db = %.4f" [dict get $figures ref]]
     puts [format "gain_dev_max_db = %.4f" [dict get $figures max]]

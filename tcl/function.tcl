@@ -82,17 +82,7 @@ proc function::measure {path} {
     variable before_window
     variable after_window
 
-    set plot [rawfile::plot [rawfile::read $path] "Transient*"]
-    set times [rawfile::vector $plot time]
-    set output [rawfile::vector $plot v(rfout)]
-    set gate [rawfile::vector $plot v(gate)]
-    set len [rawfile::vector $plot v(len)]
-
-    set high [tcl::mathfunc::max {*}$len]
-    set edges [measure::falls $times $len [expr {$high / 2.0}]]
-    if {[llength $edges] != [llength $weights]} {
-        error "expected [llength $weights] LEN falls, found [llength $edges]"
-    }
+    lassign [measure::len_run $path [llength $weights]] times output gate edges
 
     set reference [level_db $times $output $gate {*}$reference_window]
     set before {}
@@ -108,13 +98,7 @@ proc function::measure {path} {
 
 proc function::main {arguments} {
     variable weights
-    if {[llength $arguments] > 0} {
-        set path [lindex $arguments 0]
-    } elseif {[info exists ::env(SIGNOFF_DIR)]} {
-        set path [file join $::env(SIGNOFF_DIR) function.raw]
-    } else {
-        set path function.raw
-    }
+    set path [rawfile::bench_file function.raw $arguments]
 
     set levels [measure $path]
     set reference [dict get $levels reference]

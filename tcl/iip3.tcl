@@ -104,13 +104,7 @@ proc iip3::measure {path} {
 proc iip3::main {arguments} {
     variable reference
     variable maximum
-    if {[llength $arguments] > 0} {
-        set path [lindex $arguments 0]
-    } elseif {[info exists ::env(SIGNOFF_DIR)]} {
-        set path [file join $::env(SIGNOFF_DIR) iip3.raw]
-    } else {
-        set path iip3.raw
-    }
+    set path [rawfile::bench_file iip3.raw $arguments]
     set results [measure $path]
     set intercepts {}
     foreach {name state} [list ref $reference max $maximum] {

@@ -1,5 +1,7 @@
 # S-parameter arithmetic, amplitude error, RMS and worst-case picks
 
+source [file join [file dirname [info script]] rawfile.tcl]
+
 namespace eval measure {
     variable step_db 0.5
     variable states 64
@@ -128,4 +130,19 @@ proc measure::falls {times values level} {
         }
     }
     return $found
+}
+
+# transient of a whole-circuit bench as {times output gate edges}, the edges
+# being the LEN falls at half its high level; fails unless there are count
+proc measure::len_run {path count} {
+    set plot [rawfile::plot [rawfile::read $path] "Transient*"]
+    set times [rawfile::vector $plot time]
+    set output [rawfile::vector $plot v(rfout)]
+    set gate [rawfile::vector $plot v(gate)]
+    set len [rawfile::vector $plot v(len)]
+    set edges [falls $times $len [expr {[tcl::mathfunc::max {*}$len] / 2.0}]]
+    if {[llength $edges] != $count} {
+        error "expected $count LEN falls, found [llength $edges]"
+    }
+    return [list $times $output $gate $edges]
 }

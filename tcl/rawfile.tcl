@@ -1,7 +1,7 @@
 # ngspice raw-file reader (binary and ASCII)
 
 namespace eval rawfile {
-    namespace export read vector plot
+    namespace export read vector plot bench_file
 }
 
 # whole file, every plot
@@ -200,3 +200,15 @@ proc rawfile::vector {plot name} {
     }
     return [dict get $plot data $key]
 }
+
+# raw file of a bench's post script: the path given, else NAME in the run folder
+proc rawfile::bench_file {name arguments} {
+    if {[llength $arguments] > 0} {
+        return [lindex $arguments 0]
+    }
+    if {[info exists ::env(SIGNOFF_DIR)]} {
+        return [file join $::env(SIGNOFF_DIR) $name]
+    }
+    return $name
+}
+

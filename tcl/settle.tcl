@@ -74,17 +74,7 @@ proc settle::measure {path} {
     variable tone_span
     variable least_step_db
 
-    set plot [rawfile::plot [rawfile::read $path] "Transient*"]
-    set times [rawfile::vector $plot time]
-    set output [rawfile::vector $plot v(rfout)]
-    set gate [rawfile::vector $plot v(gate)]
-    set len [rawfile::vector $plot v(len)]
-
-    set high [tcl::mathfunc::max {*}$len]
-    set edges [measure::falls $times $len [expr {$high / 2.0}]]
-    if {[llength $edges] != 2} {
-        error "expected two LEN falls, found [llength $edges]"
-    }
+    lassign [measure::len_run $path 2] times output gate edges
 
     set half [expr {$periods / $frequency / 2.0}]
     set result {}
@@ -112,13 +102,7 @@ proc settle::measure {path} {
 }
 
 proc settle::main {arguments} {
-    if {[llength $arguments] > 0} {
-        set path [lindex $arguments 0]
-    } elseif {[info exists ::env(SIGNOFF_DIR)]} {
-        set path [file join $::env(SIGNOFF_DIR) settle.raw]
-    } else {
-        set path settle.raw
-    }
+    set path [rawfile::bench_file settle.raw $arguments]
 
     set times {}
     foreach edge [measure $path] name {up down} {

@@ -59,4 +59,15 @@ test missing-vector {asking for an absent vector fails} -body {
     rawfile::vector [rawfile::plot [rawfile::read [file join $work pad.raw]]] v(nowhere)
 } -returnCodes error -match glob -result {*no vector*}
 
+test bench-file {the path given wins over the run folder, which wins over the working folder} -body {
+    set saved [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) /run/folder
+    set given [rawfile::bench_file settle.raw {/given/path.raw}]
+    set folder [rawfile::bench_file settle.raw {}]
+    unset ::env(SIGNOFF_DIR)
+    set plain [rawfile::bench_file settle.raw {}]
+    array set ::env $saved
+    list $given $folder $plain
+} -result {/given/path.raw /run/folder/settle.raw settle.raw}
+
 cleanupTests
