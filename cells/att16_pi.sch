@@ -13,11 +13,12 @@ C {devices/ipin.sym} 400 -80 0 0 {name=p904 lab=T1}
 C {devices/ipin.sym} 500 -80 0 0 {name=p905 lab=T0}
 C {devices/iopin.sym} 600 -80 0 0 {name=p906 lab=VDD}
 C {devices/iopin.sym} 700 -80 0 0 {name=p907 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=Ms
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 100 0 0 {name=Ms
 l=0.13u
 w=120u
 ng=12
 m=1
+rfmode=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -98,11 +99,12 @@ C {devices/lab_pin.sym} 2250 70 2 0 {name=p13 sig_type=std_logic lab=series_3}
 C {devices/lab_pin.sym} 2250 130 2 0 {name=p14 sig_type=std_logic lab=RFB}
 T {Rs4 rsil 13.2 ohm: its +3100 ppm/K sets the
 temperature slope to zero} 2210 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 100 0 0 {name=Mx
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2700 100 0 0 {name=Mx
 l=0.13u
 w=17u
 ng=2
 m=1
+rfmode=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -146,11 +148,12 @@ C {devices/lab_pin.sym} 450 470 2 0 {name=p23 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} 450 530 2 0 {name=p24 sig_type=std_logic lab=arm_a}
 T {Cca 110 fF: offsets the phase advance from
 the Ms off-capacitance} 410 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 500 0 0 {name=Mpa
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 900 500 0 0 {name=Mpa
 l=0.13u
 w=64u
 ng=8
 m=1
+rfmode=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -185,11 +188,12 @@ m=1
 C {devices/lab_pin.sym} 0 870 2 0 {name=p31 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} 0 930 2 0 {name=p32 sig_type=std_logic lab=seg0_a}
 T {Rt0a_1 unit 2900 ohm: about 0.08 dB a step} -40 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 900 0 0 {name=Mt0a
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 450 900 0 0 {name=Mt0a
 l=0.13u
 w=1u
 ng=1
 m=1
+rfmode=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -235,11 +239,12 @@ m=1
 C {devices/lab_pin.sym} 1800 870 2 0 {name=p41 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} 1800 930 2 0 {name=p42 sig_type=std_logic lab=seg1_a}
 T {Rt1a_2 unit 2900 ohm: about 0.08 dB a step} 1760 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2250 900 0 0 {name=Mt1a
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2250 900 0 0 {name=Mt1a
 l=0.13u
 w=1u
 ng=1
 m=2
+rfmode=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -309,11 +314,12 @@ m=1
 C {devices/lab_pin.sym} 4500 870 2 0 {name=p55 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} 4500 930 2 0 {name=p56 sig_type=std_logic lab=seg2_a}
 T {Rt2a_4 unit 2900 ohm: about 0.08 dB a step} 4460 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4950 900 0 0 {name=Mt2a
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 4950 900 0 0 {name=Mt2a
 l=0.13u
 w=1u
 ng=1
 m=4
+rfmode=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -353,11 +359,12 @@ C {devices/lab_pin.sym} 450 1270 2 0 {name=p65 sig_type=std_logic lab=RFB}
 C {devices/lab_pin.sym} 450 1330 2 0 {name=p66 sig_type=std_logic lab=arm_b}
 T {Ccb 110 fF: offsets the phase advance from
 the Ms off-capacitance} 410 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1300 0 0 {name=Mpb
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 900 1300 0 0 {name=Mpb
 l=0.13u
 w=64u
 ng=8
 m=1
+rfmode=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -392,11 +399,12 @@ m=1
 C {devices/lab_pin.sym} 0 1670 2 0 {name=p73 sig_type=std_logic lab=RFB}
 C {devices/lab_pin.sym} 0 1730 2 0 {name=p74 sig_type=std_logic lab=seg0_b}
 T {Rt0b_1 unit 2900 ohm: about 0.08 dB a step} -40 1760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 1700 0 0 {name=Mt0b
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 450 1700 0 0 {name=Mt0b
 l=0.13u
 w=1u
 ng=1
 m=1
+rfmode=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -442,11 +450,12 @@ m=1
 C {devices/lab_pin.sym} 1800 1670 2 0 {name=p83 sig_type=std_logic lab=RFB}
 C {devices/lab_pin.sym} 1800 1730 2 0 {name=p84 sig_type=std_logic lab=seg1_b}
 T {Rt1b_2 unit 2900 ohm: about 0.08 dB a step} 1760 1760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2250 1700 0 0 {name=Mt1b
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2250 1700 0 0 {name=Mt1b
 l=0.13u
 w=1u
 ng=1
 m=2
+rfmode=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -516,11 +525,12 @@ m=1
 C {devices/lab_pin.sym} 4500 1670 2 0 {name=p97 sig_type=std_logic lab=RFB}
 C {devices/lab_pin.sym} 4500 1730 2 0 {name=p98 sig_type=std_logic lab=seg2_b}
 T {Rt2b_4 unit 2900 ohm: about 0.08 dB a step} 4460 1760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4950 1700 0 0 {name=Mt2b
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 4950 1700 0 0 {name=Mt2b
 l=0.13u
 w=1u
 ng=1
 m=4
+rfmode=1
 model=sg13_lv_nmos
 spiceprefix=X
 }

@@ -10,7 +10,7 @@ C {ipin.sym} -200 -340 0 0 {name=p3 lab=A}
 C {iopin.sym} -200 -310 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -200 -280 0 0 {name=p5 lab=VSS}
 T {1 dB bridged-T} -220 -500 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=Ms l=0.13u w=75u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 -300 0 0 {name=Ms l=0.13u w=75u ng=15 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l6 sig_type=std_logic lab=RFA}
 C {lab_pin.sym} -20 -300 0 0 {name=l7 sig_type=std_logic lab=gate_series}
 C {lab_pin.sym} 20 -270 0 1 {name=l8 sig_type=std_logic lab=RFB}
@@ -28,7 +28,7 @@ C {sg13g2_pr/rppd.sym} 1800 -100 0 0 {name=Re w=8.205u l=0.515u model=rppd body=
 C {lab_pin.sym} 1800 -130 0 1 {name=l50 sig_type=std_logic lab=bridge_x}
 C {lab_pin.sym} 1800 -70 0 1 {name=l51 sig_type=std_logic lab=RFB}
 T {Re rppd 24.84 ohm: keeps the bridge across Ms in the reference state, with Mx across it in attenuation} 1890 -120 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -300 0 0 {name=Mx l=0.13u w=29.7u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1200 -300 0 0 {name=Mx l=0.13u w=29.7u ng=6 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -330 0 1 {name=l52 sig_type=std_logic lab=bridge_x}
 C {lab_pin.sym} 1180 -300 0 0 {name=l53 sig_type=std_logic lab=gate_comp}
 C {lab_pin.sym} 1220 -270 0 1 {name=l54 sig_type=std_logic lab=RFB}
@@ -46,7 +46,7 @@ C {sg13g2_pr/rppd.sym} 600 100 0 0 {name=Ra2 w=4.88u l=0.67u model=rppd body=VSS
 C {lab_pin.sym} 600 70 0 1 {name=l18 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 600 130 0 1 {name=l19 sig_type=std_logic lab=RFB}
 T {Ra2: 50 ohm arm} 690 80 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=Mp l=0.13u w=15u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 300 0 0 {name=Mp l=0.13u w=15u ng=3 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l20 sig_type=std_logic lab=mid}
 C {lab_pin.sym} -20 300 0 0 {name=l21 sig_type=std_logic lab=gate_shunt}
 C {lab_pin.sym} 20 330 0 1 {name=l22 sig_type=std_logic lab=shunt}

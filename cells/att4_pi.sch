@@ -10,11 +10,12 @@ C {devices/iopin.sym} 100 -80 0 0 {name=p901 lab=RFB}
 C {devices/ipin.sym} 200 -80 0 0 {name=p902 lab=A}
 C {devices/iopin.sym} 300 -80 0 0 {name=p903 lab=VDD}
 C {devices/iopin.sym} 400 -80 0 0 {name=p904 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=Ms
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 100 0 0 {name=Ms
 l=0.13u
 w=125u
 ng=14
 m=1
+rfmode=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -62,11 +63,12 @@ C {devices/lab_pin.sym} 1350 70 2 0 {name=p9 sig_type=std_logic lab=series_x}
 C {devices/lab_pin.sym} 1350 130 2 0 {name=p10 sig_type=std_logic lab=RFB}
 T {Rs2 rsil 1.0 ohm: its +3100 ppm/K sets the
 temperature slope to zero} 1310 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=Mx
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1800 100 0 0 {name=Mx
 l=0.13u
 w=70u
 ng=9
 m=1
+rfmode=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -109,11 +111,12 @@ C {devices/lab_pin.sym} 450 470 2 0 {name=p19 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} 450 530 2 0 {name=p20 sig_type=std_logic lab=arm_a}
 T {Cca 17 fF: offsets the phase advance from
 the Ms off-capacitance} 410 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 500 0 0 {name=Mpa
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 900 500 0 0 {name=Mpa
 l=0.13u
 w=20u
 ng=2
 m=1
+rfmode=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -153,11 +156,12 @@ C {devices/lab_pin.sym} 450 870 2 0 {name=p29 sig_type=std_logic lab=RFB}
 C {devices/lab_pin.sym} 450 930 2 0 {name=p30 sig_type=std_logic lab=arm_b}
 T {Ccb 17 fF: offsets the phase advance from
 the Ms off-capacitance} 410 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 900 0 0 {name=Mpb
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 900 900 0 0 {name=Mpb
 l=0.13u
 w=20u
 ng=2
 m=1
+rfmode=1
 model=sg13_lv_nmos
 spiceprefix=X
 }

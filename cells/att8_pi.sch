@@ -13,11 +13,12 @@ C {devices/ipin.sym} 400 -80 0 0 {name=p904 lab=T1}
 C {devices/ipin.sym} 500 -80 0 0 {name=p905 lab=T0}
 C {devices/iopin.sym} 600 -80 0 0 {name=p906 lab=VDD}
 C {devices/iopin.sym} 700 -80 0 0 {name=p907 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=Ms
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 100 0 0 {name=Ms
 l=0.13u
 w=110u
 ng=12
 m=1
+rfmode=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -65,11 +66,12 @@ C {devices/lab_pin.sym} 1350 70 2 0 {name=p9 sig_type=std_logic lab=series_x}
 C {devices/lab_pin.sym} 1350 130 2 0 {name=p10 sig_type=std_logic lab=RFB}
 T {Rs2 rsil 3.6 ohm: its +3100 ppm/K sets the
 temperature slope to zero} 1310 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=Mx
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1800 100 0 0 {name=Mx
 l=0.13u
 w=38.5u
 ng=5
 m=1
+rfmode=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -113,11 +115,12 @@ C {devices/lab_pin.sym} 450 470 2 0 {name=p19 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} 450 530 2 0 {name=p20 sig_type=std_logic lab=arm_a}
 T {Cca 40 fF: offsets the phase advance from
 the Ms off-capacitance} 410 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 500 0 0 {name=Mpa
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 900 500 0 0 {name=Mpa
 l=0.13u
 w=36u
 ng=4
 m=1
+rfmode=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -152,11 +155,12 @@ m=1
 C {devices/lab_pin.sym} 0 870 2 0 {name=p27 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} 0 930 2 0 {name=p28 sig_type=std_logic lab=seg0_a}
 T {Rt0a_1 unit 3700 ohm: about 0.06 dB a step} -40 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 900 0 0 {name=Mt0a
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 450 900 0 0 {name=Mt0a
 l=0.13u
 w=1u
 ng=1
 m=1
+rfmode=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -202,11 +206,12 @@ m=1
 C {devices/lab_pin.sym} 1800 870 2 0 {name=p37 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} 1800 930 2 0 {name=p38 sig_type=std_logic lab=seg1_a}
 T {Rt1a_2 unit 3700 ohm: about 0.06 dB a step} 1760 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2250 900 0 0 {name=Mt1a
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2250 900 0 0 {name=Mt1a
 l=0.13u
 w=1u
 ng=1
 m=2
+rfmode=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -276,11 +281,12 @@ m=1
 C {devices/lab_pin.sym} 4500 870 2 0 {name=p51 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} 4500 930 2 0 {name=p52 sig_type=std_logic lab=seg2_a}
 T {Rt2a_4 unit 3700 ohm: about 0.06 dB a step} 4460 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4950 900 0 0 {name=Mt2a
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 4950 900 0 0 {name=Mt2a
 l=0.13u
 w=1u
 ng=1
 m=4
+rfmode=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -320,11 +326,12 @@ C {devices/lab_pin.sym} 450 1270 2 0 {name=p61 sig_type=std_logic lab=RFB}
 C {devices/lab_pin.sym} 450 1330 2 0 {name=p62 sig_type=std_logic lab=arm_b}
 T {Ccb 40 fF: offsets the phase advance from
 the Ms off-capacitance} 410 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1300 0 0 {name=Mpb
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 900 1300 0 0 {name=Mpb
 l=0.13u
 w=36u
 ng=4
 m=1
+rfmode=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -359,11 +366,12 @@ m=1
 C {devices/lab_pin.sym} 0 1670 2 0 {name=p69 sig_type=std_logic lab=RFB}
 C {devices/lab_pin.sym} 0 1730 2 0 {name=p70 sig_type=std_logic lab=seg0_b}
 T {Rt0b_1 unit 3700 ohm: about 0.06 dB a step} -40 1760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 1700 0 0 {name=Mt0b
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 450 1700 0 0 {name=Mt0b
 l=0.13u
 w=1u
 ng=1
 m=1
+rfmode=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -409,11 +417,12 @@ m=1
 C {devices/lab_pin.sym} 1800 1670 2 0 {name=p79 sig_type=std_logic lab=RFB}
 C {devices/lab_pin.sym} 1800 1730 2 0 {name=p80 sig_type=std_logic lab=seg1_b}
 T {Rt1b_2 unit 3700 ohm: about 0.06 dB a step} 1760 1760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2250 1700 0 0 {name=Mt1b
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2250 1700 0 0 {name=Mt1b
 l=0.13u
 w=1u
 ng=1
 m=2
+rfmode=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -483,11 +492,12 @@ m=1
 C {devices/lab_pin.sym} 4500 1670 2 0 {name=p93 sig_type=std_logic lab=RFB}
 C {devices/lab_pin.sym} 4500 1730 2 0 {name=p94 sig_type=std_logic lab=seg2_b}
 T {Rt2b_4 unit 3700 ohm: about 0.06 dB a step} 4460 1760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4950 1700 0 0 {name=Mt2b
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 4950 1700 0 0 {name=Mt2b
 l=0.13u
 w=1u
 ng=1
 m=4
+rfmode=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
