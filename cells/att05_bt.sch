@@ -88,3 +88,24 @@ C {lab_pin.sym} 580 480 0 0 {name=l43 sig_type=std_logic lab=drive_series}
 C {lab_pin.sym} 620 450 0 1 {name=l44 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 480 0 1 {name=l45 sig_type=std_logic lab=VDD}
 T {Mp2: twice Mn2} 690 460 0 0 0.25 0.25 {}
+C {devices/capa.sym} 0 800 0 0 {name=Cw_RFA m=1 value=4.0f}
+C {devices/lab_pin.sym} 0 770 0 1 {name=lw1 sig_type=std_logic lab=RFA}
+C {devices/lab_pin.sym} 0 830 0 1 {name=lw2 sig_type=std_logic lab=VSS}
+T {Cw_RFA: TopMetal2 8 um x 15 um and Metal5 2 um x 30 um along Rb1 (two rows) over Metal1, 4.0 fF} 90 780 0 0 0.25 0.25 {}
+C {devices/capa.sym} 600 800 0 0 {name=Cw_RFB m=1 value=2.1f}
+C {devices/lab_pin.sym} 600 770 0 1 {name=lw3 sig_type=std_logic lab=RFB}
+C {devices/lab_pin.sym} 600 830 0 1 {name=lw4 sig_type=std_logic lab=VSS}
+T {Cw_RFB: TopMetal2 8 um x 15 um and Metal5 2 um x 10 um over Metal1, 2.1 fF} 690 780 0 0 0.25 0.25 {}
+C {devices/capa.sym} 1200 800 0 0 {name=Cw_mid m=1 value=1.4f}
+C {devices/lab_pin.sym} 1200 770 0 1 {name=lw5 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 1200 830 0 1 {name=lw6 sig_type=std_logic lab=VSS}
+T {Cw_mid: Metal5 2 um x 15 um over Metal1, 1.4 fF} 1290 780 0 0 0.25 0.25 {}
+C {devices/capa.sym} 1800 800 0 0 {name=Cw_shunt m=1 value=0.8f}
+C {devices/lab_pin.sym} 1800 770 0 1 {name=lw7 sig_type=std_logic lab=shunt}
+C {devices/lab_pin.sym} 1800 830 0 1 {name=lw8 sig_type=std_logic lab=VSS}
+T {Cw_shunt: Metal5 2 um x 8 um over Metal1, 0.8 fF} 1890 780 0 0 0.25 0.25 {}
+C {devices/capa.sym} 2400 800 0 0 {name=Cw_bridge_x m=1 value=2.9f}
+C {devices/lab_pin.sym} 2400 770 0 1 {name=lw9 sig_type=std_logic lab=bridge_x}
+C {devices/lab_pin.sym} 2400 830 0 1 {name=lw10 sig_type=std_logic lab=VSS}
+T {Cw_bridge_x: Metal5 2 um x 30 um over Metal1, 2.9 fF} 2490 780 0 0 0.25 0.25 {}
+T {Estimated wire loads, until the cell is drawn} -220 700 0 0 0.3 0.3 {}

@@ -236,3 +236,28 @@ C {devices/lab_pin.sym} 1330 1300 0 0 {name=p50 sig_type=std_logic lab=drive_ser
 C {devices/lab_pin.sym} 1370 1270 2 0 {name=p51 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1370 1300 2 0 {name=p52 sig_type=std_logic lab=VDD}
 T {Mp2 2u: twice Mn2} 1310 1360 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 1700 0 0 {name=Cw_RFA m=1 value=2.6f}
+C {devices/lab_pin.sym} 0 1670 0 1 {name=lw1 sig_type=std_logic lab=RFA}
+C {devices/lab_pin.sym} 0 1730 0 1 {name=lw2 sig_type=std_logic lab=VSS}
+T {Cw_RFA: TopMetal2 8 um x 15 um and Metal5 2 um x 15 um over Metal1, 2.6 fF} 90 1680 0 0 0.25 0.25 {}
+C {devices/capa.sym} 600 1700 0 0 {name=Cw_RFB m=1 value=2.6f}
+C {devices/lab_pin.sym} 600 1670 0 1 {name=lw3 sig_type=std_logic lab=RFB}
+C {devices/lab_pin.sym} 600 1730 0 1 {name=lw4 sig_type=std_logic lab=VSS}
+T {Cw_RFB: TopMetal2 8 um x 15 um and Metal5 2 um x 15 um over Metal1, 2.6 fF} 690 1680 0 0 0.25 0.25 {}
+C {devices/capa.sym} 1200 1700 0 0 {name=Cw_series_1 m=1 value=1.5f}
+C {devices/lab_pin.sym} 1200 1670 0 1 {name=lw5 sig_type=std_logic lab=series_1}
+C {devices/lab_pin.sym} 1200 1730 0 1 {name=lw6 sig_type=std_logic lab=VSS}
+T {Cw_series_1: Metal5 3 um x 14 um over Metal1, 1.5 fF} 1290 1680 0 0 0.25 0.25 {}
+C {devices/capa.sym} 1800 1700 0 0 {name=Cw_series_x m=1 value=2.2f}
+C {devices/lab_pin.sym} 1800 1670 0 1 {name=lw7 sig_type=std_logic lab=series_x}
+C {devices/lab_pin.sym} 1800 1730 0 1 {name=lw8 sig_type=std_logic lab=VSS}
+T {Cw_series_x: Metal5 3 um x 20 um over Metal1, 2.2 fF} 1890 1680 0 0 0.25 0.25 {}
+C {devices/capa.sym} 2400 1700 0 0 {name=Cw_arm_a m=1 value=1.1f}
+C {devices/lab_pin.sym} 2400 1670 0 1 {name=lw9 sig_type=std_logic lab=arm_a}
+C {devices/lab_pin.sym} 2400 1730 0 1 {name=lw10 sig_type=std_logic lab=VSS}
+T {Cw_arm_a: Metal5 2 um x 12 um over Metal1, 1.1 fF} 2490 1680 0 0 0.25 0.25 {}
+C {devices/capa.sym} 3000 1700 0 0 {name=Cw_arm_b m=1 value=1.1f}
+C {devices/lab_pin.sym} 3000 1670 0 1 {name=lw11 sig_type=std_logic lab=arm_b}
+C {devices/lab_pin.sym} 3000 1730 0 1 {name=lw12 sig_type=std_logic lab=VSS}
+T {Cw_arm_b: Metal5 2 um x 12 um over Metal1, 1.1 fF} 3090 1680 0 0 0.25 0.25 {}
+T {Estimated wire loads, until the cell is drawn} 0 1560 0 0 0.3 0.3 {}
