@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 450 130 2 0 {name=p6 sig_type=std_logic lab=drive_series
 T {Rgs 9k: Rg*Cg 1.8 ns on the 203 fF gate,
 gate tracking 0.91 off} 410 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 100 0 0 {name=Rs1
-w=12u
+w=11.81u
 l=0.605u
 model=rppd
 body=VSS
@@ -49,10 +49,10 @@ m=1
 }
 C {devices/lab_pin.sym} 900 70 2 0 {name=p7 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} 900 130 2 0 {name=p8 sig_type=std_logic lab=series_1}
-T {Rs1 rppd 18.9 ohm: rest of the series arm} 860 160 0 0 0.2 0.2 {}
+T {Rs1 rppd 19.2 ohm: rest of the series arm} 860 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 1350 100 0 0 {name=Rs2
 w=20u
-l=1.44u
+l=1.2u
 model=rsil
 body=VSS
 spiceprefix=X
@@ -61,12 +61,12 @@ m=1
 }
 C {devices/lab_pin.sym} 1350 70 2 0 {name=p9 sig_type=std_logic lab=series_x}
 C {devices/lab_pin.sym} 1350 130 2 0 {name=p10 sig_type=std_logic lab=RFB}
-T {Rs2 rsil 1.0 ohm: its +3100 ppm/K sets the
+T {Rs2 rsil 0.87 ohm: its +3100 ppm/K sets the
 temperature slope to zero} 1310 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1800 100 0 0 {name=Mx
 l=0.13u
-w=70u
-ng=9
+w=76u
+ng=10
 m=1
 rfmode=1
 model=sg13_lv_nmos
@@ -76,11 +76,11 @@ C {devices/lab_pin.sym} 1820 70 2 0 {name=p11 sig_type=std_logic lab=series_1}
 C {devices/lab_pin.sym} 1780 100 0 0 {name=p12 sig_type=std_logic lab=gate_comp}
 C {devices/lab_pin.sym} 1820 130 2 0 {name=p13 sig_type=std_logic lab=series_x}
 C {devices/lab_pin.sym} 1820 100 2 0 {name=p14 sig_type=std_logic lab=VSS}
-T {Mx 70u: Ron 8.6 ohm, on in attenuation only.
+T {Mx 76u: Ron 7.9 ohm, on in attenuation only.
 Its rise at low supply adds series
 resistance, which offsets the lighter shunt
 arms and the higher Ms loss of the reference
-state. Junctions 39 fF} 1760 160 0 0 0.2 0.2 {}
+state. Junctions 42 fF} 1760 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2250 100 0 0 {name=Rgx
 w=0.5u
 l=4.965u
@@ -92,10 +92,10 @@ m=1
 }
 C {devices/lab_pin.sym} 2250 70 2 0 {name=p15 sig_type=std_logic lab=gate_comp}
 C {devices/lab_pin.sym} 2250 130 2 0 {name=p16 sig_type=std_logic lab=drive_shunt}
-T {Rgx 15k: Rg*Cg 1.7 ns on the 115 fF gate,
+T {Rgx 15k: Rg*Cg 1.9 ns on the 125 fF gate,
 gate tracking 0.90 off} 2210 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 500 0 0 {name=Rpa
-w=2u
+w=1.955u
 l=1.11u
 model=rppd
 body=VSS
@@ -105,7 +105,7 @@ m=1
 }
 C {devices/lab_pin.sym} 0 470 2 0 {name=p17 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} 0 530 2 0 {name=p18 sig_type=std_logic lab=arm_a}
-T {Rpa 179.0 ohm: arm 208.8 ohm with the switch} -40 560 0 0 0.2 0.2 {}
+T {Rpa 183.0 ohm: arm 212.8 ohm with the switch} -40 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 450 500 0 0 {name=Cca model=cap_cmim w=3.315u l=3.315u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 450 470 2 0 {name=p19 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} 450 530 2 0 {name=p20 sig_type=std_logic lab=arm_a}
@@ -140,7 +140,7 @@ C {devices/lab_pin.sym} 1350 530 2 0 {name=p26 sig_type=std_logic lab=drive_shun
 T {Rgpa 20k: Rg*Cg 0.7 ns on the 36 fF gate,
 gate tracking 0.91 off} 1310 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 900 0 0 {name=Rpb
-w=2u
+w=1.955u
 l=1.11u
 model=rppd
 body=VSS
@@ -150,7 +150,7 @@ m=1
 }
 C {devices/lab_pin.sym} 0 870 2 0 {name=p27 sig_type=std_logic lab=RFB}
 C {devices/lab_pin.sym} 0 930 2 0 {name=p28 sig_type=std_logic lab=arm_b}
-T {Rpb 179.0 ohm: arm 208.8 ohm with the switch} -40 960 0 0 0.2 0.2 {}
+T {Rpb 183.0 ohm: arm 212.8 ohm with the switch} -40 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 450 900 0 0 {name=Ccb model=cap_cmim w=3.315u l=3.315u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 450 870 2 0 {name=p29 sig_type=std_logic lab=RFB}
 C {devices/lab_pin.sym} 450 930 2 0 {name=p30 sig_type=std_logic lab=arm_b}
