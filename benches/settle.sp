@@ -58,7 +58,9 @@ Xdrive_t8_0 trim8_0 0 vdrive 0 sg13g2_buf_1
 * The step is left to the error control, which gives the tone about eight points a
 * period. A fixed maximum step would force them through the frame loads too. Against
 * runs at tighter tolerances the settling time moves by less than 0.4 ns, since the
-* last 0.1 dB comes on a slow tail.
+* last 0.1 dB comes on a slow tail. At that step the tone reads about 0.25 dB below
+* its .ac level (slow_cold). The figure compares the envelope with its own final value
+* in the same run, so the offset drops out, but absolute levels from this deck are low.
 .control
 save v(rfout) v(len) v(gate)
 tran 1n 650n

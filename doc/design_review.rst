@@ -99,7 +99,8 @@ plan changed, and which test or run of this project covers each case now.
        still show the previous state.
      - function bench at every corner, and its planted fault (the latch on
        the rising LEN edge gives bits_wrong = 11); the control testbench in
-       the logic bench checks A[5:0] stable while LEN is high
+       the logic bench checks A[5:0] stable while LEN is high, and a goal
+       holds its count of failed checks (ctrl_failures) at 0
    * - 11
      - SDO taken on the rising CLK edge races a second macro chained on
        the same clock (0.07 to 0.16 ns of margin against the skew).
@@ -114,7 +115,10 @@ plan changed, and which test or run of this project covers each case now.
      - A row passes with a broken interface
      - LEN setup and hold of 10 ns in the datasheet; the SDC makes LEN a
        clock whose falling edge is timed against CLK.
-     - flow slack rows (pending)
+     - flow slack rows at the slow and fast libraries, which fail when no
+       path from the shift register to the latch is timed; the control
+       testbench's LEN setup and hold cases (event order only, at zero
+       delay)
    * - 13
      - At state 63 a -20 dBm tone is smaller at RFOUT than the charge the
        switch gates inject, so a settling detector reads the glitch.

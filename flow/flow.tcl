@@ -66,16 +66,22 @@ run checks.log openroad -no_init -exit $root/flow/checks.tcl
 set checks [flow_report::figures [flow_report::read_file $build/checks.rpt] \
     {route_drc_markers antenna_nets unrouted_nets}]
 
-# kit DRC
+# kit DRC with its antenna rules
 # Density rules are left out: they hold over the whole chip, whose fill covers
 # the macro, and a 140 um block of 16 cells misses every one of them.
 file mkdir $build/drc
 set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
 run drc.log $python $pdk_root/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py \
-    --path=[results 6_final.gds] --topcell=$design --run_dir=$build/drc --mp=$cores --no_density
+    --path=[results 6_final.gds] --topcell=$design --run_dir=$build/drc --mp=$cores --no_density --antenna
 set databases [glob -nocomplain -directory $build/drc *_full.lyrdb]
 if {[llength $databases] != 1} {
     error "the kit's DRC left [llength $databases] full reports in $build/drc"
+}
+
+# The antenna deck's markers go into the merged report, which would look the
+# same had the deck never run, so its own log must be there.
+if {[llength [glob -nocomplain -directory $build/drc *_antenna.log]] != 1} {
+    error "the kit's antenna deck left no log in $build/drc"
 }
 set drc_markers [flow_report::drc_items [flow_report::read_file [lindex $databases 0]]]
 

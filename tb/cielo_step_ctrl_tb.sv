@@ -38,7 +38,7 @@ module cielo_step_ctrl_tb;
 
     task automatic fail(input string message);
         failures++;
-        $display("FAIL at %0t ns: %s", $time, message);
+        $display("FAIL at %t: %s", $realtime, message);
     endtask
 
     // A[5:0] moves only at a LEN fall or under reset
@@ -101,6 +101,7 @@ module cielo_step_ctrl_tb;
         logic [11:0] chain_frame;
         integer seed;
         seed = SEED;
+        $timeformat(-9, 2, " ns", 10);
 
         // reset from power-up, every flop unknown before it
         #10 rst = 1'b1;
@@ -133,8 +134,8 @@ module cielo_step_ctrl_tb;
         #10;
         latch(10.0);
 
-        // LEN setup and hold at their limits: the fall 10 ns after the last rising edge,
-        // the next rising edge 10 ns after the fall
+        // LEN setup and hold at their 10 ns limits, CLK kept at 25 MHz. At zero delay this
+        // checks only the order of the events; the flow's timing report holds the margins.
         for (int bit_index = 5; bit_index > 0; bit_index--)
             clock_bit(bit_index % 2);
         din = 1'b1;
@@ -142,12 +143,21 @@ module cielo_step_ctrl_tb;
         model_shift = {model_shift[4:0], 1'b1};
         #10 len = 1'b0;
         model_latch = model_shift;
-        #5 clk = 1'b0;
-        #5 clk = 1'b1;
-        model_shift = {model_shift[4:0], din};
+        #(HALF_PERIOD - 10) clk = 1'b0;
         #5;
         if (a !== model_latch)
             fail($sformatf("A is %b at the LEN setup limit, expected %b", a, model_latch));
+        #(HALF_PERIOD - 5) len = 1'b1;
+
+        shift_frame(6'b010011);
+        #10 len = 1'b0;
+        model_latch = model_shift;
+        din = 1'b1;
+        #10 clk = 1'b1;
+        model_shift = {model_shift[4:0], din};
+        #5;
+        if (a !== model_latch)
+            fail($sformatf("A is %b at the LEN hold limit, expected %b", a, model_latch));
         #(HALF_PERIOD - 5) clk = 1'b0;
         #10 len = 1'b1;
         #10;

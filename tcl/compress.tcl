@@ -12,6 +12,7 @@ namespace eval compress {
     variable large_dbm 3
     variable reference 0
     variable maximum 63
+    variable printed {32 48}
 
     # The gate RC settles within about 1 ns at typical, and windows up to 10 ns
     # moved the +3 dBm gain by less than 0.005 dB.
@@ -68,19 +69,24 @@ proc compress::deviations {gains} {
     return $result
 }
 
-# {ref max other} in dB from the bench's raw file
+# {ref max other state_32 ...} in dB from the bench's raw file
 proc compress::measure {path} {
     variable reference
     variable maximum
+    variable printed
     set deviations [deviations [gains [rawfile::read $path]]]
-    foreach state [list $reference $maximum] {
+    foreach state [concat $reference $maximum $printed] {
         if {![dict exists $deviations $state]} {
             error "no run of state $state"
         }
     }
     set others [dict values [dict remove $deviations $reference $maximum]]
-    return [dict create ref [dict get $deviations $reference] max [dict get $deviations $maximum] \
-                other [lindex [measure::worst $others max] 0]]
+    set figures [dict create ref [dict get $deviations $reference] max [dict get $deviations $maximum] \
+                     other [lindex [measure::worst $others max] 0]]
+    foreach state $printed {
+        dict set figures state_$state [dict get $deviations $state]
+    }
+    return $figures
 }
 
 proc compress::main {arguments} {
@@ -89,6 +95,9 @@ proc compress::main {arguments} {
     puts [format "gain_dev_ref_db = %.4f" [dict get $figures ref]]
     puts [format "gain_dev_max_db = %.4f" [dict get $figures max]]
     puts [format "gain_dev_other_db = %.4f" [dict get $figures other]]
+    foreach state $compress::printed {
+        puts [format "gain_dev_state%d_db = %.4f" $state [dict get $figures state_$state]]
+    }
 }
 
 if {[file normalize $::argv0] eq [file normalize [info script]]} {

@@ -58,25 +58,26 @@ proc near {value expected tolerance} {
 
 test compress-1 {compressing core: each figure is the drop of the gain} -setup {
     set path [makeFile {} compressing.raw]
-    write_runs $path [runs {0 -9.0 -9.5  63 -40.0 -40.2  4 -11.0 -11.1  31 -24.0 -24.3}]
+    write_runs $path [runs {0 -9.0 -9.5  63 -40.0 -40.2  4 -11.0 -11.1  31 -24.0 -24.3  32 -25.0 -25.05  48 -33.0 -33.15}]
 } -body {
     set figures [compress::measure $path]
     list [near [dict get $figures ref] 0.5 0.002] [near [dict get $figures max] 0.2 0.002] \
-        [near [dict get $figures other] 0.3 0.002]
+        [near [dict get $figures other] 0.3 0.002] [near [dict get $figures state_32] 0.05 0.002] \
+        [near [dict get $figures state_48] 0.15 0.002]
 } -cleanup {
     removeFile compressing.raw
-} -result {1 1 1}
+} -result {1 1 1 1 1}
 
 test compress-2 {expanding core counts as a deviation too, worst other state picked the other way round} -setup {
     set path [makeFile {} expanding.raw]
-    write_runs $path [runs {0 -9.0 -8.7  63 -40.0 -39.6  4 -11.0 -10.65  31 -24.0 -24.1}]
+    write_runs $path [runs {0 -9.0 -8.7  63 -40.0 -39.6  4 -11.0 -10.65  31 -24.0 -24.1  32 -25.0 -24.8  48 -33.0 -33.1}]
 } -body {
     set figures [compress::measure $path]
     list [near [dict get $figures ref] 0.3 0.002] [near [dict get $figures max] 0.4 0.002] \
-        [near [dict get $figures other] 0.35 0.002]
+        [near [dict get $figures other] 0.35 0.002] [near [dict get $figures state_32] 0.2 0.002]
 } -cleanup {
     removeFile expanding.raw
-} -result {1 1 1}
+} -result {1 1 1 1}
 
 test compress-3 {the deviation is the gain difference, not twice or half of it} -body {
     set deviations [compress::deviations {0 {-20 -9.0 3 -10.0} 63 {-20 -40.0 3 -39.75}}]
@@ -100,6 +101,15 @@ test compress-6 {a state run at one drive only fails} -setup {
 } -cleanup {
     removeFile halfway.raw
 } -returnCodes error -result {state 63 has no run at 3 dBm}
+
+test compress-8 {a bench without state 32 fails} -setup {
+    set path [makeFile {} no32.raw]
+    write_runs $path [runs {0 -9.0 -9.1  63 -40.0 -40.0  48 -33.0 -33.0}]
+} -body {
+    compress::measure $path
+} -cleanup {
+    removeFile no32.raw
+} -returnCodes error -result {no run of state 32}
 
 test compress-7 {a plot of another bench fails} -setup {
     set path [makeFile {} other.raw]

@@ -15,6 +15,58 @@ proc header {directory} {
     close $channel
 }
 
+# The known core's 5 ohm and 0.3 nH in series at RFIN, between 50 ohm ports
+proc series_impedance {frequency} {
+    list 5.0 [expr {2 * acos(-1) * $frequency * 0.3e-9}]
+}
+
+proc series_loss_db {frequency} {
+    lassign [series_impedance $frequency] real imaginary
+    expr {20 * log10(hypot(100 + $real, $imaginary) / 100)}
+}
+
+proc series_return_loss_db {frequency} {
+    lassign [series_impedance $frequency] real imaginary
+    expr {20 * log10(hypot(100 + $real, $imaginary) / hypot($real, $imaginary))}
+}
+
+# a sweep of 64 states whose attenuation errors at each band point are given
+proc synthetic_sweep {frequencies errors} {
+    set axis {}
+    foreach frequency $frequencies {
+        lappend axis [list $frequency 0.0]
+    }
+    set sweep [dict create]
+    for {set state 0} {$state < 64} {incr state} {
+        set s21 {}
+        foreach error $errors {
+            set attenuation [expr {$state == 0 ? 0.0 : 0.5 * $state + $error * (($state % 2) ? 1 : -1)}]
+            lappend s21 [list [expr {pow(10, -$attenuation / 20)}] 0.0]
+        }
+        dict set sweep $state [dict create plotname "sp" data [dict create frequency $axis s_2_1 $s21]]
+    }
+    return $sweep
+}
+
+test rms-worst-first {the worst band point is found when it comes first} -body {
+    lassign [smallsig::rms_over_band [synthetic_sweep {7.6e9 8.4e9 9.1e9} {0.3 0.1 0.2}]] value frequency
+    list [near $value [expr {0.3 * sqrt(63 / 64.)}] 1e-9] $frequency
+} -result {1 7.6e9}
+
+test rms-worst-last {the worst band point is found when it comes last} -body {
+    lassign [smallsig::rms_over_band [synthetic_sweep {7.6e9 8.4e9 9.1e9} {0.1 0.2 0.3}]] value frequency
+    list [near $value [expr {0.3 * sqrt(63 / 64.)}] 1e-9] $frequency
+} -result {1 9.1e9}
+
+test point-at {the band point nearest a frequency, first, middle and last} -body {
+    set sweep [synthetic_sweep {7.6e9 8.4e9 9.1e9} {0 0 0}]
+    list [smallsig::point_at $sweep 7.6e9] [smallsig::point_at $sweep 8.4e9] [smallsig::point_at $sweep 9.1e9]
+} -result {0 1 2}
+
+test point-at-missing {a frequency with no band point within 1 MHz fails} -body {
+    smallsig::point_at [synthetic_sweep {7.6e9 8.4e9 9.1e9} {0 0 0}] 8.0e9
+} -returnCodes error -result {smallsig: no band point at 8.0e9 Hz}
+
 test known-core {the whole bench on a known two-port gives its known figures} -body {
     set work [scratch smallsig_known]
     header $work
@@ -38,8 +90,8 @@ test known-core {the whole bench on a known two-port gives its known figures} -b
     list $figure(trim_code16) $figure(trim_code8) \
         [near $figure(rms_err_untrim_db) [expr {0.3 * sqrt(0.5)}] 1e-3] \
         [near $figure(rms_err_db) 0 1e-3] \
-        [near $figure(il_ref_db) [expr {-20 * log10(100 / 105.)}] 1e-3] \
-        [near $figure(rl_min_db) [expr {-20 * log10(5 / 105.)}] 1e-3] \
+        [near $figure(il_ref_db) [series_loss_db 8.4e9] 1e-3] \
+        [near $figure(rl_min_db) [series_return_loss_db 9.1e9] 1e-3] \
         [near $figure(phase_dev_deg) 0 1e-3]
 } -result {1 4 1 1 1 1 1}
 

@@ -59,10 +59,16 @@ A frame is six bits, 16 dB bit first. A bit at 1 switches its cell into attenuat
 
 ## Building and testing
 
-    make          # xschem netlists, control synthesis, then the function bench at typical
-    make test     # Tcl tests, signoff run on every configuration, then signoff/pending
+| target | what it does |
+|---|---|
+| `make` | xschem netlists, control synthesis, then the function bench at typical |
+| `make test` | Tcl tests, `signoff run` on every configuration in `signoff/`, then `signoff/pending` |
+| `make ctrl-tb` | the control testbench on the RTL and on the synthesised netlist |
+| `make flow` | the control logic through the stock OpenROAD flow, its DRC and timing |
+| `make trim` | the production trim of one die (`PROCESS`, `RES`, `SEED`), codes in `build/trim/codes.txt` |
+| `make trim-samples` | the same on the mismatch samples `SEEDS` |
 
-The tools are ngspice, xschem, Yosys, Icarus Verilog and the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), with Tcl 8.6 and GNU make from Debian. `.ci/run` installs the Debian packages and calls `make test`.
+The tools are ngspice, xschem, Yosys, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts (under `FLOW_HOME`, default `/opt/orfs/flow`), KLayout with its Python module (`PYTHON_EXE`) for the kit's DRC deck, Magic and Netgen, and the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), with Tcl 8.6 and GNU make from Debian. `.ci/run` installs the Debian packages, checks that the other tools are there, and calls `make test`.
 
 The project is signed off by `signoff`, a sign-off command installed on the machine (`signoff help`), which the project needs and does not contain. It simulates the benches at every corner of `signoff/cielo_step.limits.toml` and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. What is not met or not built yet is listed, with its reason, in `signoff/pending`, which `make test` prints.
 
