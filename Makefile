@@ -92,3 +92,25 @@ ctrl-tb: $(CTRL_NETLISTS)
 flow:
 	tclsh flow/flow.tcl
 # end place and route
+
+# crossings, run once outside CI
+.PHONY: crossings
+
+CROSSING_CORNERS := ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot
+CROSSING_BENCHES := smallsig smallsig_lossy compress function idd
+
+build/crossings/netlists: netlists ctrl tcl/crossings.tcl spice/cielo_step_core.spice
+	tclsh tcl/crossings.tcl build/crossings
+	touch $@
+
+# One bench's corners in turn, because a bench's run folder is shared by its corners.
+build/crossings/%.log: build/crossings/netlists
+	rm -f $@
+	for corner in $(CROSSING_CORNERS); do \
+	  signoff sim benches/crossings.toml $* --corner $$corner --samples 0 >> $@.part 2>&1 || exit 1; \
+	done
+	mv $@.part $@
+
+crossings: $(CROSSING_BENCHES:%=build/crossings/%.log)
+	grep -h '^row\|^[a-z_0-9]* [a-z_0-9]*:' $^ > build/crossings/summary.txt
+	cat build/crossings/summary.txt

@@ -2,6 +2,7 @@
 # Small-signal bench: trim search at 27 C and 1.2 V, then 64 states over the band at the corner
 #
 #   tclsh tcl/smallsig.tcl                                 the bench (signoff command bench)
+#   tclsh tcl/smallsig.tcl core CORE.spice                 the same on another core netlist
 #   tclsh tcl/smallsig.tcl pick SEARCH.raw PICK.raw VDD    called by ngspice between the two phases
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -359,7 +360,19 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         }
         exit 0
     }
-    if {[catch {smallsig::run $root} message]} {
+    # a core netlist of its own, for the crossings with twice the line loss
+    set core ""
+    if {[lindex $argv 0] eq "core"} {
+        if {[llength $argv] != 2 || ![file exists [lindex $argv 1]]} {
+            puts stderr "usage: smallsig.tcl ?core CORE.spice?"
+            exit 2
+        }
+        set core [file normalize [lindex $argv 1]]
+    } elseif {[llength $argv]} {
+        puts stderr "usage: smallsig.tcl ?core CORE.spice?"
+        exit 2
+    }
+    if {[catch {smallsig::run $root $core} message]} {
         puts stderr $message
         exit 1
     }
