@@ -730,3 +730,104 @@ C {devices/lab_pin.sym} 4930 2500 0 0 {name=p162 sig_type=std_logic lab=trim0_in
 C {devices/lab_pin.sym} 4970 2470 2 0 {name=p163 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 4970 2500 2 0 {name=p164 sig_type=std_logic lab=VDD}
 T {Mpt0_2 1u: twice the nMOS} 4910 2560 0 0 0.2 0.2 {}
+T {Estimated wire loads, removed in the drawn cell's LVS view} 0 2840 0 0 0.4 0.4 {}
+C {devices/capa.sym} 0 3000 0 0 {name=Cw_RFA
+m=1
+value=5.4f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 0 2970 2 0 {name=p200 sig_type=std_logic lab=RFA}
+C {devices/lab_pin.sym} 0 3030 2 0 {name=p201 sig_type=std_logic lab=VSS}
+T {TopMetal2 5 um x 30 um over the Metal1 plane
+TopMetal1 arm bus 3 um x 25 um, 5.4 fF} -40 3060 0 0 0.2 0.2 {}
+C {devices/capa.sym} 450 3000 0 0 {name=Cw_RFB
+m=1
+value=5.4f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 450 2970 2 0 {name=p202 sig_type=std_logic lab=RFB}
+C {devices/lab_pin.sym} 450 3030 2 0 {name=p203 sig_type=std_logic lab=VSS}
+T {TopMetal2 5 um x 30 um over the Metal1 plane
+TopMetal1 arm bus 3 um x 25 um, 5.4 fF} 410 3060 0 0 0.2 0.2 {}
+C {devices/capa.sym} 900 3000 0 0 {name=Cw_arm_a
+m=1
+value=2.7f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 900 2970 2 0 {name=p204 sig_type=std_logic lab=arm_a}
+C {devices/lab_pin.sym} 900 3030 2 0 {name=p205 sig_type=std_logic lab=VSS}
+T {Metal2 1 um x 30 um along the switch row, 2.7 fF} 860 3060 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1350 3000 0 0 {name=Cw_arm_b
+m=1
+value=2.7f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1350 2970 2 0 {name=p206 sig_type=std_logic lab=arm_b}
+C {devices/lab_pin.sym} 1350 3030 2 0 {name=p207 sig_type=std_logic lab=VSS}
+T {Metal2 1 um x 30 um along the switch row, 2.7 fF} 1310 3060 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1800 3000 0 0 {name=Cw_series_1
+m=1
+value=1.0f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1800 2970 2 0 {name=p208 sig_type=std_logic lab=series_1}
+C {devices/lab_pin.sym} 1800 3030 2 0 {name=p209 sig_type=std_logic lab=VSS}
+T {Metal2 1 um x 10 um
+Rs1 to Mx, 1.0 fF} 1760 3060 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2250 3000 0 0 {name=Cw_series_x
+m=1
+value=1.0f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2250 2970 2 0 {name=p210 sig_type=std_logic lab=series_x}
+C {devices/lab_pin.sym} 2250 3030 2 0 {name=p211 sig_type=std_logic lab=VSS}
+T {Metal2 1 um x 10 um
+Mx to Rs2, 1.0 fF} 2210 3060 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2700 3000 0 0 {name=Cw_seg0_a
+m=1
+value=1.0f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2700 2970 2 0 {name=p212 sig_type=std_logic lab=seg0_a}
+C {devices/lab_pin.sym} 2700 3030 2 0 {name=p213 sig_type=std_logic lab=VSS}
+T {Metal2 0.5 um x 12 um, 1.0 fF} 2660 3060 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3150 3000 0 0 {name=Cw_seg1_a
+m=1
+value=1.6f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 3150 2970 2 0 {name=p214 sig_type=std_logic lab=seg1_a}
+C {devices/lab_pin.sym} 3150 3030 2 0 {name=p215 sig_type=std_logic lab=VSS}
+T {Metal2 0.5 um x 20 um, 1.6 fF} 3110 3060 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3600 3000 0 0 {name=Cw_seg2_a
+m=1
+value=2.2f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 3600 2970 2 0 {name=p216 sig_type=std_logic lab=seg2_a}
+C {devices/lab_pin.sym} 3600 3030 2 0 {name=p217 sig_type=std_logic lab=VSS}
+T {Metal2 0.5 um x 28 um, 2.2 fF} 3560 3060 0 0 0.2 0.2 {}
+C {devices/capa.sym} 4050 3000 0 0 {name=Cw_seg0_b
+m=1
+value=1.0f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 4050 2970 2 0 {name=p218 sig_type=std_logic lab=seg0_b}
+C {devices/lab_pin.sym} 4050 3030 2 0 {name=p219 sig_type=std_logic lab=VSS}
+T {Metal2 0.5 um x 12 um, 1.0 fF} 4010 3060 0 0 0.2 0.2 {}
+C {devices/capa.sym} 4500 3000 0 0 {name=Cw_seg1_b
+m=1
+value=1.6f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 4500 2970 2 0 {name=p220 sig_type=std_logic lab=seg1_b}
+C {devices/lab_pin.sym} 4500 3030 2 0 {name=p221 sig_type=std_logic lab=VSS}
+T {Metal2 0.5 um x 20 um, 1.6 fF} 4460 3060 0 0 0.2 0.2 {}
+C {devices/capa.sym} 4950 3000 0 0 {name=Cw_seg2_b
+m=1
+value=2.2f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 4950 2970 2 0 {name=p222 sig_type=std_logic lab=seg2_b}
+C {devices/lab_pin.sym} 4950 3030 2 0 {name=p223 sig_type=std_logic lab=VSS}
+T {Metal2 0.5 um x 28 um, 2.2 fF} 4910 3060 0 0 0.2 0.2 {}
