@@ -18,15 +18,27 @@
 * 0.001 dB, the other compress states 0.025 dB instead of 0.020 dB, and the worst
 * return loss fell from 15.0 to 14.7 dB (compress and all 64 states at tt).
 *
-* The cells bring about 23 ohm of series resistance and 600 fF to ground in the
-* reference state, which no lumped chain matches to 10 dB of return loss. The line
-* sections L1 to L5 and the two port stubs turn that capacitance into an artificial
-* line, each with an inductance near Z0^2 times the capacitance of the cells beside
-* it. Each is a 5 um wide TopMetal2 line 11.2 um above the substrate (about 97 ohm,
-* effective permittivity 2.9), estimated at 0.55 pH, 0.058 fF and 3 mohm a micron
-* (11 mohm/sq at DC, doubled for skin effect and the substrate return at 8.4 GHz),
-* with half of its capacitance at each end. The lengths are set for return loss over
+* In the reference state the cells bring about 33 ohm of series resistance and
+* 665 fF to ground at 8.4 GHz, wire loads included (5.0, 5.5, 4.8, 6.4, 5.8 and
+* 5.6 ohm, and 78, 71, 50, 49, 43 and 42 fF a side, from the 16 dB cell down),
+* which no lumped chain matches to 10 dB of return loss. The line sections L1 to L5
+* and the two port stubs turn that capacitance into an artificial line, each with
+* an inductance near Z0^2 times the capacitance beside it.
+*
+* Each section is microstrip, a 5 um wide TopMetal2 line over a Metal1 plane on
+* VSS, which is its return and keeps the field out of the substrate. The strip is
+* 3 um thick and its underside 9.77 um above the plane's top, in oxide of
+* permittivity 4.1. Hammerstad and Jensen's formulas give 84 ohm and an effective
+* permittivity of 2.60, so 0.452 pH and 0.064 fF a micron. Wheeler's incremental
+* inductance rule gives 3.8 mohm a micron at 8.4 GHz, 2.2 in the strip (skin depth
+* 1.0 um, 11 mohm/sq at DC) and 1.6 in the plane, which is thinner than its skin
+* depth and carries the return at its DC 110 mohm/sq, about 0.2 dB a millimetre.
+* The passivation over the strip is left out and would add a few percent of
+* capacitance. The longest section is 10 degrees at 9.1 GHz, so each is one L and R
+* with half its capacitance at each end. The lengths are set for return loss over
 * 7.6 to 9.1 GHz in all 64 states.
+*
+* The crossing runs double every Rline and Rstub value, so these stay plain numbers.
 *
 * The cell netlists come from the xschem leaf schematics and are included by the benches.
 
@@ -36,58 +48,58 @@
 XRbleed_in RFIN VSS VSS rppd w=0.5u l=19.2u m=1 b=0
 XRbleed_out RFOUT VSS VSS rppd w=0.5u l=19.2u m=1 b=0
 
-* input stub, 236 um
-Lstub_in RFIN stub_in_m 129.8p
-Rstub_in stub_in_m in_2 0.708
-Cstub_in_a RFIN VSS 6.84f
-Cstub_in_b in_2 VSS 6.84f
+* input stub, 310 um of 5 um TopMetal2 9.77 um over Metal1, 0.06 dB at 8.4 GHz
+Lstub_in RFIN stub_in_m 140.1p
+Rstub_in stub_in_m in_2 1.177
+Cstub_in_a RFIN VSS 9.92f
+Cstub_in_b in_2 VSS 9.92f
 
 Xatt2 in_2 out_2 A2 VDD VSS att2_bt
 
-* L1, 384 um
-Lline1 out_2 line1_m 211.2p
-Rline1 line1_m in_16 1.152
-Cline1_a out_2 VSS 11.14f
-Cline1_b in_16 VSS 11.14f
+* L1, 504 um of 5 um TopMetal2 9.77 um over Metal1, 0.10 dB at 8.4 GHz
+Lline1 out_2 line1_m 227.8p
+Rline1 line1_m in_16 1.914
+Cline1_a out_2 VSS 16.13f
+Cline1_b in_16 VSS 16.13f
 
 Xatt16 in_16 out_16 A5 TRIM16_2 TRIM16_1 TRIM16_0 VDD VSS att16_pi
 
-* L2, 464 um
-Lline2 out_16 line2_m 255.2p
-Rline2 line2_m in_1 1.392
-Cline2_a out_16 VSS 13.46f
-Cline2_b in_1 VSS 13.46f
+* L2, 520 um of 5 um TopMetal2 9.77 um over Metal1, 0.10 dB at 8.4 GHz
+Lline2 out_16 line2_m 235.0p
+Rline2 line2_m in_1 1.974
+Cline2_a out_16 VSS 16.64f
+Cline2_b in_1 VSS 16.64f
 
 Xatt1 in_1 out_1 A1 VDD VSS att1_bt
 
-* L3, 464 um
-Lline3 out_1 line3_m 255.2p
-Rline3 line3_m in_8 1.392
-Cline3_a out_1 VSS 13.46f
-Cline3_b in_8 VSS 13.46f
+* L3, 565 um of 5 um TopMetal2 9.77 um over Metal1, 0.11 dB at 8.4 GHz
+Lline3 out_1 line3_m 255.3p
+Rline3 line3_m in_8 2.145
+Cline3_a out_1 VSS 18.08f
+Cline3_b in_8 VSS 18.08f
 
 Xatt8 in_8 out_8 A4 TRIM8_2 TRIM8_1 TRIM8_0 VDD VSS att8_pi
 
-* L4, 464 um
-Lline4 out_8 line4_m 255.2p
-Rline4 line4_m in_05 1.392
-Cline4_a out_8 VSS 13.46f
-Cline4_b in_05 VSS 13.46f
+* L4, 565 um of 5 um TopMetal2 9.77 um over Metal1, 0.11 dB at 8.4 GHz
+Lline4 out_8 line4_m 255.3p
+Rline4 line4_m in_05 2.145
+Cline4_a out_8 VSS 18.08f
+Cline4_b in_05 VSS 18.08f
 
 Xatt05 in_05 out_05 A0 VDD VSS att05_bt
 
-* L5, 256 um
-Lline5 out_05 line5_m 140.8p
-Rline5 line5_m in_4 0.768
-Cline5_a out_05 VSS 7.42f
-Cline5_b in_4 VSS 7.42f
+* L5, 312 um of 5 um TopMetal2 9.77 um over Metal1, 0.06 dB at 8.4 GHz
+Lline5 out_05 line5_m 141.0p
+Rline5 line5_m in_4 1.185
+Cline5_a out_05 VSS 9.98f
+Cline5_b in_4 VSS 9.98f
 
 Xatt4 in_4 out_4 A3 VDD VSS att4_pi
 
-* output stub, 168 um
-Lstub_out out_4 stub_out_m 92.4p
-Rstub_out stub_out_m RFOUT 0.504
-Cstub_out_a out_4 VSS 4.87f
-Cstub_out_b RFOUT VSS 4.87f
+* output stub, 204 um of 5 um TopMetal2 9.77 um over Metal1, 0.04 dB at 8.4 GHz
+Lstub_out out_4 stub_out_m 92.2p
+Rstub_out stub_out_m RFOUT 0.775
+Cstub_out_a out_4 VSS 6.53f
+Cstub_out_b RFOUT VSS 6.53f
 
 .ends cielo_step_core
