@@ -119,12 +119,6 @@ switch's drain on the middle node it was 0.51 degrees, and a small cap_cmim
 from the shunt node to VSS (13.5, 9.0 and 3.4 fF in the 2, 1 and 0.5 dB
 cells) brings it to about zero.
 
-**Line sections too short.** Capped at the planned 132 pH, the line sections
-gave only 10.7 dB of return loss, because the cells bring about 610 fF rather
-than 400 fF. At 211 to 255 pH (384 to 464 um of 5 um TopMetal2) the worst
-return loss is 14.9 dB at typical, and the reference loss fell from 3.71 to
-3.42 dB.
-
 **Resistor rounding.** Lengths rounded to 0.01 um on wide, short rppd
 resistors left the 2 dB step 0.014 dB off. Width and length are now solved on
 the 5 nm grid together.
@@ -157,6 +151,109 @@ the trim gain at slow_hot is +0.018 dB. The cost is 0.6 to 1 dB more
 reference loss and a worst return loss of about 11.6 dB. Each cell now moves
 by about 0.02 dB between the ss and ff resistor corners at 27 C, which the
 trim search sees before it picks.
+
+**Wire loads.** The 4 dB cell and the bridged-T cells now carry an estimated
+wire-load capacitor (Cw and the node's name) from each RF node and port to
+VSS, sized from the floorplan each cell needs and noted with its geometry
+beside it. They range from 0.8 fF (a Metal5 stub to the shunt resistor) to
+5.2 fF (the Metal1 strap between the two wide bridge resistors of the 2 dB
+cell), 11 fF in the 4 dB cell and 11 to 15 fF in each bridged-T cell. The
+port loads are a TopMetal2 landing 8 um by 15 um with its Metal5 fan-out,
+9.77 um over the Metal1 plane. With them alone the bits moved from +0.021,
++0.053, +0.058 and +0.091 dB to +0.019, +0.049, +0.052 and +0.082 dB (0.5 to
+4 dB), the reference loss rose from 6.58 to 6.64 dB and the worst return loss
+fell from 18.1 to 16.9 dB (schematic, the smallsig circuit at code 100/100
+and tt). A drawn cell drops them.
+
+**Bits heavy on the RF card.** With the wire loads and the microstrip line
+sections every bit still read heavy, +0.017, +0.044, +0.047 and +0.078 dB at
+8.4 GHz (same circuit and code). Each cell was re-centred in the core by
+scaling its bridge (or series arm) down and its shunt arm up by the same
+factor, which keeps the bridged-T match (Rb·Rsh near Z0²) and keeps the rsil
+share of the bridge. The steps were 4.3, 5.9, 3.2 and 2.3% (0.5, 1, 2 and
+4 dB). When the Pi cells' wire loads came in,
+the bits read -0.005, -0.006, -0.010 and +0.002 dB, and a second step of 1.3,
+0.9 and 0.7% back on the bridged-T cells put all four within 0.002 dB at
+8.4 GHz. Over the band the 2 dB bit spans -0.004 to +0.005 dB and the 4 dB
+bit -0.006 to +0.009 dB.
+
+**4 dB drift at slow_hot.** After the first re-centring the 4 dB cell moved
+by +0.017 dB from ss at 27 C and 1.2 V to slow_hot, against about 0.01 dB for
+an untrimmed cell. Split on ss, 85 C gave +0.012 dB and 1.14 V gave +0.005 dB,
+so both the temperature and the supply slope were left over. The first
+attempt halved the rsil of Rs (0.95 to 0.48 ohm, the rest in rppd). It zeroed
+the temperature slope (+0.004 and -0.001 dB at 85 and -40 C on ss), but the
+supply term stayed at +0.0045 dB, and slow_hot still read +0.008 dB. The
+second attempt widened Mx from 70 to 90 um, with the halved rsil. It swung
+every term past zero (-0.020 dB at 85 C, +0.019 dB at -40 C, -0.010 dB at
+1.14 V), which shows that Mx carries a large cancelling share of the cell's
+drift and is a fine knob for it, about 0.7 mdB of supply term a micron. Mx is
+now 76 um with Rs2 back at 0.87 ohm of rsil, and Rs1 takes up the 0.7 ohm
+that Mx lost. The cell moves by +0.004, -0.002, +0.005 and -0.006 dB from
+27 C and 1.2 V to slow_hot, slow_cold, fast_cold and fast_hot, and the three
+bridged-T cells by 0.004 dB or less (0.5 dB), 0.006 dB or less (1 dB) and
+0.008 dB or less (2 dB, at fast_hot). Mx's gate is now 125 fF, 1.9 ns with
+its 15 kohm Rgx.
+
+**Phase step at fast_hot.** At fast_hot, code 100/100, state 63 read
+8.9 degrees, over the specification's 8 degrees, mostly from the 16 and 8 dB
+cells (5.7 and 2.1 degrees), but the 4 and 2 dB cells added +0.61 and
++0.28 degrees there, because the capacitor corner lowers their phase
+capacitors. Cca went from 17 to 22 fF and the 2 dB cell's Cx from 14 to
+18 fF, each cell re-centred after. The two steps are now +0.21 and +0.14
+degrees at fast_hot and -0.30 and -0.08 degrees at tt, and state 63 reads
+4.09 instead of 4.75 degrees at tt (schematic, smallsig circuit, code
+100/100).
+
+**Wider series switches.** To win back reference loss we tried the three
+bridged-T cells' Ms at 95 um instead of 75 um. The reference loss fell only
+from 7.24 to 7.13 dB at tt, because each bridge already parallels its Ms and
+the wider junctions are lossy on the RF card, while the bits went 0.08 to
+0.10 dB heavy and each Mx balance would have had to be found again. Ms stays
+at 75 um.
+
+Line sections
+-------------
+
+The line sections and port stubs are microstrip, a 5 um TopMetal2 strip over
+a Metal1 plane on VSS, and the core netlist gives each one's length,
+geometry and loss. The plane's top is 1.46 um and the strip's underside
+11.23 um above the substrate, and the strip is 3 um thick. Hammerstad and
+Jensen's formulas with that thickness give 84 ohm and an effective
+permittivity of 2.60, and so 0.452 pH and 0.064 fF a micron. The loss comes
+from Wheeler's incremental inductance rule at 8.4 GHz. The strip's skin depth
+is 1.0 um (11 mohm/sq at DC), which gives 2.2 mohm a micron, and the Metal1
+return is 0.42 um thick, under its 1.2 um skin depth, so it carries the
+current through its whole thickness at 110 mohm/sq and adds 1.6 mohm a
+micron. The width was chosen on the loss for a given inductance, with the
+line's own capacitance counted, since every femtofarad of line asks for more
+inductance. That figure is flat from 3 to 5 um, and wider lines lose.
+
+**Line sections too short.** Capped at the planned 132 pH, the line sections
+gave only 10.7 dB of return loss, because the cells bring about 610 fF rather
+than 400 fF. At 211 to 255 pH (384 to 464 um of 5 um TopMetal2) the worst
+return loss is 14.9 dB at typical, and the reference loss fell from 3.71 to
+3.42 dB.
+
+**No drawn return.** The first estimates put the ground at the substrate
+surface and counted the strip's loss only (0.55 pH, 0.058 fF and 3 mohm a
+micron). Over the Metal1 plane the same inductance needs 22% more length and
+brings 10% more capacitance and 27% more resistance a micron. With the
+sections stretched to the same inductances the reference loss rose from 6.64
+to 7.07 dB and the worst return loss at slow_hot was 14.9 dB. The line
+sections and stubs now cost 1.12 dB of the reference loss (7.23 dB at tt
+against 6.11 dB with their resistors near zero), and with twice their loss,
+as in the crossing runs, the reference loss is 8.29 dB at tt.
+
+**Shorter sections.** A search for the least reference loss with at least
+14 dB of return loss at tt and slow_hot shortened the sections by about 15%.
+It saved only 0.05 dB (7.02 instead of 7.07 dB) and the worst return loss at
+slow_hot fell to 13.9 dB, so it was not kept. After the Pi cells' wire loads
+came in, the lengths were set by a search for at least 15 dB of return loss
+at tt and slow_hot: 310, 504, 520, 565, 565, 312 and 204 um (input stub, L1
+to L5, output stub). Note that the figures of this section come from the
+schematic, in the smallsig circuit at code 100/100, until the whole-circuit
+runs below.
 
 Control logic and whole-circuit benches
 ---------------------------------------
