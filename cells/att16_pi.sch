@@ -43,7 +43,7 @@ T {Rgs 9k: Rg*Cg 1.8 ns on the 195 fF gate,
 gate tracking 0.91 off} 410 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 100 0 0 {name=Rs1
 w=4.28u
-l=0.505u
+l=0.55u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -52,13 +52,13 @@ m=1
 }
 C {devices/lab_pin.sym} 900 70 2 0 {name=p7 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} 900 130 2 0 {name=p8 sig_type=std_logic lab=series_1}
-T {Rs1 rppd 47.0 ohm: one of three short
+T {Rs1 rppd 49.7 ohm: one of three short
 pieces, whose fixed contact resistance
 offsets the switch share of the arms at the
 resistor corners} 860 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1350 100 0 0 {name=Rs2
 w=4.28u
-l=0.505u
+l=0.55u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -67,13 +67,13 @@ m=1
 }
 C {devices/lab_pin.sym} 1350 70 2 0 {name=p9 sig_type=std_logic lab=series_1}
 C {devices/lab_pin.sym} 1350 130 2 0 {name=p10 sig_type=std_logic lab=series_2}
-T {Rs2 rppd 47.0 ohm: one of three short
+T {Rs2 rppd 49.7 ohm: one of three short
 pieces, whose fixed contact resistance
 offsets the switch share of the arms at the
 resistor corners} 1310 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1800 100 0 0 {name=Rs3
 w=4.28u
-l=0.505u
+l=0.55u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -82,13 +82,13 @@ m=1
 }
 C {devices/lab_pin.sym} 1800 70 2 0 {name=p11 sig_type=std_logic lab=series_x}
 C {devices/lab_pin.sym} 1800 130 2 0 {name=p12 sig_type=std_logic lab=series_3}
-T {Rs3 rppd 47.0 ohm: one of three short
+T {Rs3 rppd 49.7 ohm: one of three short
 pieces, whose fixed contact resistance
 offsets the switch share of the arms at the
 resistor corners} 1760 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 2250 100 0 0 {name=Rs4
-w=2u
-l=2.495u
+w=4u
+l=3.63u
 model=rsil
 body=VSS
 spiceprefix=X
@@ -97,11 +97,11 @@ m=1
 }
 C {devices/lab_pin.sym} 2250 70 2 0 {name=p13 sig_type=std_logic lab=series_3}
 C {devices/lab_pin.sym} 2250 130 2 0 {name=p14 sig_type=std_logic lab=RFB}
-T {Rs4 rsil 13.2 ohm: its +3100 ppm/K sets the
-temperature slope to zero} 2210 160 0 0 0.2 0.2 {}
+T {Rs4 rsil 8.6 ohm: its +3100 ppm/K sets the
+temperature slope to zero at typical} 2210 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2700 100 0 0 {name=Mx
 l=0.13u
-w=17u
+w=19.2u
 ng=2
 m=1
 rfmode=1
@@ -112,11 +112,11 @@ C {devices/lab_pin.sym} 2720 70 2 0 {name=p15 sig_type=std_logic lab=series_2}
 C {devices/lab_pin.sym} 2680 100 0 0 {name=p16 sig_type=std_logic lab=gate_comp}
 C {devices/lab_pin.sym} 2720 130 2 0 {name=p17 sig_type=std_logic lab=series_x}
 C {devices/lab_pin.sym} 2720 100 2 0 {name=p18 sig_type=std_logic lab=VSS}
-T {Mx 17u: Ron 35.4 ohm, on in attenuation
+T {Mx 19.2u: Ron 31.3 ohm, on in attenuation
 only. Its rise at low supply adds series
 resistance, which offsets the lighter shunt
 arms and the higher Ms loss of the reference
-state. Junctions 12 fF} 2660 160 0 0 0.2 0.2 {}
+state. Junctions 14 fF} 2660 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 3150 100 0 0 {name=Rgx
 w=0.5u
 l=6.655u
@@ -128,11 +128,11 @@ m=1
 }
 C {devices/lab_pin.sym} 3150 70 2 0 {name=p19 sig_type=std_logic lab=gate_comp}
 C {devices/lab_pin.sym} 3150 130 2 0 {name=p20 sig_type=std_logic lab=drive_shunt}
-T {Rgx 20k: Rg*Cg 0.6 ns on the 30 fF gate,
+T {Rgx 20k: Rg*Cg 0.7 ns on the 34 fF gate,
 gate tracking 0.90 off} 3110 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 500 0 0 {name=Rpa
 w=12u
-l=3.265u
+l=3.64u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -141,12 +141,12 @@ m=1
 }
 C {devices/lab_pin.sym} 0 470 2 0 {name=p21 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} 0 530 2 0 {name=p22 sig_type=std_logic lab=arm_a}
-T {Rpa 76.5 ohm: arm 80.0 ohm with the switch
+T {Rpa 84.6 ohm: arm 86.2 ohm with the switch
 and code 100} -40 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 450 500 0 0 {name=Cca model=cap_cmim w=8.515u l=8.515u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 450 500 0 0 {name=Cca model=cap_cmim w=9u l=9u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 450 470 2 0 {name=p23 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} 450 530 2 0 {name=p24 sig_type=std_logic lab=arm_a}
-T {Cca 110 fF: offsets the phase advance from
+T {Cca 122 fF: offsets the phase advance from
 the Ms off-capacitance} 410 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 900 500 0 0 {name=Mpa
 l=0.13u
@@ -161,7 +161,7 @@ C {devices/lab_pin.sym} 920 470 2 0 {name=p25 sig_type=std_logic lab=arm_a}
 C {devices/lab_pin.sym} 880 500 0 0 {name=p26 sig_type=std_logic lab=gate_shunt_a}
 C {devices/lab_pin.sym} 920 530 2 0 {name=p27 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 500 2 0 {name=p28 sig_type=std_logic lab=VSS}
-T {Mpa 64u: Ron 9.4 ohm (12% of the arm), Coff
+T {Mpa 64u: Ron 9.4 ohm (11% of the arm), Coff
 29 fF} 860 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1350 500 0 0 {name=Rgpa
 w=0.5u
@@ -178,7 +178,7 @@ T {Rgpa 15k: Rg*Cg 1.6 ns on the 105 fF gate,
 gate tracking 0.90 off} 1310 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 900 0 0 {name=Rt0a_1
 w=0.5u
-l=5.37u
+l=4.85u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -187,7 +187,7 @@ m=1
 }
 C {devices/lab_pin.sym} 0 870 2 0 {name=p31 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} 0 930 2 0 {name=p32 sig_type=std_logic lab=seg0_a}
-T {Rt0a_1 unit 2900 ohm: about 0.08 dB a step} -40 960 0 0 0.2 0.2 {}
+T {Rt0a_1 unit 2600 ohm: about 0.09 dB a step} -40 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 450 900 0 0 {name=Mt0a
 l=0.13u
 w=1u
@@ -201,7 +201,7 @@ C {devices/lab_pin.sym} 470 870 2 0 {name=p33 sig_type=std_logic lab=seg0_a}
 C {devices/lab_pin.sym} 430 900 0 0 {name=p34 sig_type=std_logic lab=gate_trim0_a}
 C {devices/lab_pin.sym} 470 930 2 0 {name=p35 sig_type=std_logic lab=arm_a}
 C {devices/lab_pin.sym} 470 900 2 0 {name=p36 sig_type=std_logic lab=VSS}
-T {Mt0a 1 x 1u: Ron 703 ohm, 20% of its segment} 410 960 0 0 0.2 0.2 {}
+T {Mt0a 1 x 1u: Ron 703 ohm, 21% of its segment} 410 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 900 900 0 0 {name=Rgt0a
 w=0.5u
 l=6.655u
@@ -217,7 +217,7 @@ T {Rgt0a 20k: scaled with the switch, gate
 tracking 0.79 on, 0.64 off} 860 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1350 900 0 0 {name=Rt1a_1
 w=0.5u
-l=5.37u
+l=4.85u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -226,10 +226,10 @@ m=1
 }
 C {devices/lab_pin.sym} 1350 870 2 0 {name=p39 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} 1350 930 2 0 {name=p40 sig_type=std_logic lab=seg1_a}
-T {Rt1a_1 unit 2900 ohm: about 0.08 dB a step} 1310 960 0 0 0.2 0.2 {}
+T {Rt1a_1 unit 2600 ohm: about 0.09 dB a step} 1310 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1800 900 0 0 {name=Rt1a_2
 w=0.5u
-l=5.37u
+l=4.85u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -238,7 +238,7 @@ m=1
 }
 C {devices/lab_pin.sym} 1800 870 2 0 {name=p41 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} 1800 930 2 0 {name=p42 sig_type=std_logic lab=seg1_a}
-T {Rt1a_2 unit 2900 ohm: about 0.08 dB a step} 1760 960 0 0 0.2 0.2 {}
+T {Rt1a_2 unit 2600 ohm: about 0.09 dB a step} 1760 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2250 900 0 0 {name=Mt1a
 l=0.13u
 w=1u
@@ -252,7 +252,7 @@ C {devices/lab_pin.sym} 2270 870 2 0 {name=p43 sig_type=std_logic lab=seg1_a}
 C {devices/lab_pin.sym} 2230 900 0 0 {name=p44 sig_type=std_logic lab=gate_trim1_a}
 C {devices/lab_pin.sym} 2270 930 2 0 {name=p45 sig_type=std_logic lab=arm_a}
 C {devices/lab_pin.sym} 2270 900 2 0 {name=p46 sig_type=std_logic lab=VSS}
-T {Mt1a 2 x 1u: Ron 352 ohm, 20% of its segment} 2210 960 0 0 0.2 0.2 {}
+T {Mt1a 2 x 1u: Ron 352 ohm, 21% of its segment} 2210 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2700 900 0 0 {name=Rgt1a
 w=0.5u
 l=3.275u
@@ -268,7 +268,7 @@ T {Rgt1a 10k: scaled with the switch, gate
 tracking 0.79 on, 0.64 off} 2660 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3150 900 0 0 {name=Rt2a_1
 w=0.5u
-l=5.37u
+l=4.85u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -277,10 +277,10 @@ m=1
 }
 C {devices/lab_pin.sym} 3150 870 2 0 {name=p49 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} 3150 930 2 0 {name=p50 sig_type=std_logic lab=seg2_a}
-T {Rt2a_1 unit 2900 ohm: about 0.08 dB a step} 3110 960 0 0 0.2 0.2 {}
+T {Rt2a_1 unit 2600 ohm: about 0.09 dB a step} 3110 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3600 900 0 0 {name=Rt2a_2
 w=0.5u
-l=5.37u
+l=4.85u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -289,10 +289,10 @@ m=1
 }
 C {devices/lab_pin.sym} 3600 870 2 0 {name=p51 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} 3600 930 2 0 {name=p52 sig_type=std_logic lab=seg2_a}
-T {Rt2a_2 unit 2900 ohm: about 0.08 dB a step} 3560 960 0 0 0.2 0.2 {}
+T {Rt2a_2 unit 2600 ohm: about 0.09 dB a step} 3560 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 4050 900 0 0 {name=Rt2a_3
 w=0.5u
-l=5.37u
+l=4.85u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -301,10 +301,10 @@ m=1
 }
 C {devices/lab_pin.sym} 4050 870 2 0 {name=p53 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} 4050 930 2 0 {name=p54 sig_type=std_logic lab=seg2_a}
-T {Rt2a_3 unit 2900 ohm: about 0.08 dB a step} 4010 960 0 0 0.2 0.2 {}
+T {Rt2a_3 unit 2600 ohm: about 0.09 dB a step} 4010 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 4500 900 0 0 {name=Rt2a_4
 w=0.5u
-l=5.37u
+l=4.85u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -313,7 +313,7 @@ m=1
 }
 C {devices/lab_pin.sym} 4500 870 2 0 {name=p55 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} 4500 930 2 0 {name=p56 sig_type=std_logic lab=seg2_a}
-T {Rt2a_4 unit 2900 ohm: about 0.08 dB a step} 4460 960 0 0 0.2 0.2 {}
+T {Rt2a_4 unit 2600 ohm: about 0.09 dB a step} 4460 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 4950 900 0 0 {name=Mt2a
 l=0.13u
 w=1u
@@ -327,7 +327,7 @@ C {devices/lab_pin.sym} 4970 870 2 0 {name=p57 sig_type=std_logic lab=seg2_a}
 C {devices/lab_pin.sym} 4930 900 0 0 {name=p58 sig_type=std_logic lab=gate_trim2_a}
 C {devices/lab_pin.sym} 4970 930 2 0 {name=p59 sig_type=std_logic lab=arm_a}
 C {devices/lab_pin.sym} 4970 900 2 0 {name=p60 sig_type=std_logic lab=VSS}
-T {Mt2a 4 x 1u: Ron 176 ohm, 20% of its segment} 4910 960 0 0 0.2 0.2 {}
+T {Mt2a 4 x 1u: Ron 176 ohm, 21% of its segment} 4910 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 5400 900 0 0 {name=Rgt2a
 w=0.5u
 l=1.585u
@@ -343,7 +343,7 @@ T {Rgt2a 5k: scaled with the switch, gate
 tracking 0.79 on, 0.64 off} 5360 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 1300 0 0 {name=Rpb
 w=12u
-l=3.265u
+l=3.64u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -352,12 +352,12 @@ m=1
 }
 C {devices/lab_pin.sym} 0 1270 2 0 {name=p63 sig_type=std_logic lab=RFB}
 C {devices/lab_pin.sym} 0 1330 2 0 {name=p64 sig_type=std_logic lab=arm_b}
-T {Rpb 76.5 ohm: arm 80.0 ohm with the switch
+T {Rpb 84.6 ohm: arm 86.2 ohm with the switch
 and code 100} -40 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 450 1300 0 0 {name=Ccb model=cap_cmim w=8.515u l=8.515u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 450 1300 0 0 {name=Ccb model=cap_cmim w=9u l=9u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 450 1270 2 0 {name=p65 sig_type=std_logic lab=RFB}
 C {devices/lab_pin.sym} 450 1330 2 0 {name=p66 sig_type=std_logic lab=arm_b}
-T {Ccb 110 fF: offsets the phase advance from
+T {Ccb 122 fF: offsets the phase advance from
 the Ms off-capacitance} 410 1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 900 1300 0 0 {name=Mpb
 l=0.13u
@@ -372,7 +372,7 @@ C {devices/lab_pin.sym} 920 1270 2 0 {name=p67 sig_type=std_logic lab=arm_b}
 C {devices/lab_pin.sym} 880 1300 0 0 {name=p68 sig_type=std_logic lab=gate_shunt_b}
 C {devices/lab_pin.sym} 920 1330 2 0 {name=p69 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 1300 2 0 {name=p70 sig_type=std_logic lab=VSS}
-T {Mpb 64u: Ron 9.4 ohm (12% of the arm), Coff
+T {Mpb 64u: Ron 9.4 ohm (11% of the arm), Coff
 29 fF} 860 1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1350 1300 0 0 {name=Rgpb
 w=0.5u
@@ -389,7 +389,7 @@ T {Rgpb 15k: Rg*Cg 1.6 ns on the 105 fF gate,
 gate tracking 0.90 off} 1310 1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 1700 0 0 {name=Rt0b_1
 w=0.5u
-l=5.37u
+l=4.85u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -398,7 +398,7 @@ m=1
 }
 C {devices/lab_pin.sym} 0 1670 2 0 {name=p73 sig_type=std_logic lab=RFB}
 C {devices/lab_pin.sym} 0 1730 2 0 {name=p74 sig_type=std_logic lab=seg0_b}
-T {Rt0b_1 unit 2900 ohm: about 0.08 dB a step} -40 1760 0 0 0.2 0.2 {}
+T {Rt0b_1 unit 2600 ohm: about 0.09 dB a step} -40 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 450 1700 0 0 {name=Mt0b
 l=0.13u
 w=1u
@@ -412,7 +412,7 @@ C {devices/lab_pin.sym} 470 1670 2 0 {name=p75 sig_type=std_logic lab=seg0_b}
 C {devices/lab_pin.sym} 430 1700 0 0 {name=p76 sig_type=std_logic lab=gate_trim0_b}
 C {devices/lab_pin.sym} 470 1730 2 0 {name=p77 sig_type=std_logic lab=arm_b}
 C {devices/lab_pin.sym} 470 1700 2 0 {name=p78 sig_type=std_logic lab=VSS}
-T {Mt0b 1 x 1u: Ron 703 ohm, 20% of its segment} 410 1760 0 0 0.2 0.2 {}
+T {Mt0b 1 x 1u: Ron 703 ohm, 21% of its segment} 410 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 900 1700 0 0 {name=Rgt0b
 w=0.5u
 l=6.655u
@@ -428,7 +428,7 @@ T {Rgt0b 20k: scaled with the switch, gate
 tracking 0.79 on, 0.64 off} 860 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1350 1700 0 0 {name=Rt1b_1
 w=0.5u
-l=5.37u
+l=4.85u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -437,10 +437,10 @@ m=1
 }
 C {devices/lab_pin.sym} 1350 1670 2 0 {name=p81 sig_type=std_logic lab=RFB}
 C {devices/lab_pin.sym} 1350 1730 2 0 {name=p82 sig_type=std_logic lab=seg1_b}
-T {Rt1b_1 unit 2900 ohm: about 0.08 dB a step} 1310 1760 0 0 0.2 0.2 {}
+T {Rt1b_1 unit 2600 ohm: about 0.09 dB a step} 1310 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1800 1700 0 0 {name=Rt1b_2
 w=0.5u
-l=5.37u
+l=4.85u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -449,7 +449,7 @@ m=1
 }
 C {devices/lab_pin.sym} 1800 1670 2 0 {name=p83 sig_type=std_logic lab=RFB}
 C {devices/lab_pin.sym} 1800 1730 2 0 {name=p84 sig_type=std_logic lab=seg1_b}
-T {Rt1b_2 unit 2900 ohm: about 0.08 dB a step} 1760 1760 0 0 0.2 0.2 {}
+T {Rt1b_2 unit 2600 ohm: about 0.09 dB a step} 1760 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2250 1700 0 0 {name=Mt1b
 l=0.13u
 w=1u
@@ -463,7 +463,7 @@ C {devices/lab_pin.sym} 2270 1670 2 0 {name=p85 sig_type=std_logic lab=seg1_b}
 C {devices/lab_pin.sym} 2230 1700 0 0 {name=p86 sig_type=std_logic lab=gate_trim1_b}
 C {devices/lab_pin.sym} 2270 1730 2 0 {name=p87 sig_type=std_logic lab=arm_b}
 C {devices/lab_pin.sym} 2270 1700 2 0 {name=p88 sig_type=std_logic lab=VSS}
-T {Mt1b 2 x 1u: Ron 352 ohm, 20% of its segment} 2210 1760 0 0 0.2 0.2 {}
+T {Mt1b 2 x 1u: Ron 352 ohm, 21% of its segment} 2210 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2700 1700 0 0 {name=Rgt1b
 w=0.5u
 l=3.275u
@@ -479,7 +479,7 @@ T {Rgt1b 10k: scaled with the switch, gate
 tracking 0.79 on, 0.64 off} 2660 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3150 1700 0 0 {name=Rt2b_1
 w=0.5u
-l=5.37u
+l=4.85u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -488,10 +488,10 @@ m=1
 }
 C {devices/lab_pin.sym} 3150 1670 2 0 {name=p91 sig_type=std_logic lab=RFB}
 C {devices/lab_pin.sym} 3150 1730 2 0 {name=p92 sig_type=std_logic lab=seg2_b}
-T {Rt2b_1 unit 2900 ohm: about 0.08 dB a step} 3110 1760 0 0 0.2 0.2 {}
+T {Rt2b_1 unit 2600 ohm: about 0.09 dB a step} 3110 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3600 1700 0 0 {name=Rt2b_2
 w=0.5u
-l=5.37u
+l=4.85u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -500,10 +500,10 @@ m=1
 }
 C {devices/lab_pin.sym} 3600 1670 2 0 {name=p93 sig_type=std_logic lab=RFB}
 C {devices/lab_pin.sym} 3600 1730 2 0 {name=p94 sig_type=std_logic lab=seg2_b}
-T {Rt2b_2 unit 2900 ohm: about 0.08 dB a step} 3560 1760 0 0 0.2 0.2 {}
+T {Rt2b_2 unit 2600 ohm: about 0.09 dB a step} 3560 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 4050 1700 0 0 {name=Rt2b_3
 w=0.5u
-l=5.37u
+l=4.85u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -512,10 +512,10 @@ m=1
 }
 C {devices/lab_pin.sym} 4050 1670 2 0 {name=p95 sig_type=std_logic lab=RFB}
 C {devices/lab_pin.sym} 4050 1730 2 0 {name=p96 sig_type=std_logic lab=seg2_b}
-T {Rt2b_3 unit 2900 ohm: about 0.08 dB a step} 4010 1760 0 0 0.2 0.2 {}
+T {Rt2b_3 unit 2600 ohm: about 0.09 dB a step} 4010 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 4500 1700 0 0 {name=Rt2b_4
 w=0.5u
-l=5.37u
+l=4.85u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -524,7 +524,7 @@ m=1
 }
 C {devices/lab_pin.sym} 4500 1670 2 0 {name=p97 sig_type=std_logic lab=RFB}
 C {devices/lab_pin.sym} 4500 1730 2 0 {name=p98 sig_type=std_logic lab=seg2_b}
-T {Rt2b_4 unit 2900 ohm: about 0.08 dB a step} 4460 1760 0 0 0.2 0.2 {}
+T {Rt2b_4 unit 2600 ohm: about 0.09 dB a step} 4460 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 4950 1700 0 0 {name=Mt2b
 l=0.13u
 w=1u
@@ -538,7 +538,7 @@ C {devices/lab_pin.sym} 4970 1670 2 0 {name=p99 sig_type=std_logic lab=seg2_b}
 C {devices/lab_pin.sym} 4930 1700 0 0 {name=p100 sig_type=std_logic lab=gate_trim2_b}
 C {devices/lab_pin.sym} 4970 1730 2 0 {name=p101 sig_type=std_logic lab=arm_b}
 C {devices/lab_pin.sym} 4970 1700 2 0 {name=p102 sig_type=std_logic lab=VSS}
-T {Mt2b 4 x 1u: Ron 176 ohm, 20% of its segment} 4910 1760 0 0 0.2 0.2 {}
+T {Mt2b 4 x 1u: Ron 176 ohm, 21% of its segment} 4910 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 5400 1700 0 0 {name=Rgt2b
 w=0.5u
 l=1.585u

@@ -67,6 +67,58 @@ minimum. The rsil is now 20 um wide (6 um in the 8 dB cell) and the rppd
 because the wider resistors had brought back a slope of about 0.013 dB over
 the temperature range.
 
+16 dB cell on the RF card
+-------------------------
+
+The figures in this section come from the schematic with its estimated wire
+loads, in the core with the other cells unchanged, at 8.4 GHz and trim code
+100 unless stated. They were taken with a short design deck that runs only
+states 0 and 32 at every trim code (about 3 s a corner), and the signoff runs
+named below confirm them.
+
+**Centre.** On the RF card the 16 dB bit read +0.340 dB heavy with a phase
+step of +3.39 degrees, and the trim search ran into code 000. Lengthening Rpa
+and Rpb alone from 3.265 to 3.60 um brought the bit to -0.056 dB with the
+phase still at +2.63 degrees. Cc then set the phase: 8.515 um gave +2.63
+degrees, 9.6 um -1.21 degrees and 10.5 um -3.15 degrees, and each 10 fF of Cc
+adds about 0.06 dB, which Rp takes back (about 1.2 dB per um of its length).
+
+**Drift after the new centre.** With Rp at 3.65 um and Cc at 9.2 um the bit
+was centred, but the cell moved +0.042 dB from 27 C to 85 C, -0.039 dB to
+-40 C and +0.011 dB from 1.2 to 1.14 V (tt), because the longer Rp lowered the
+shunt switch's share of the arm and Mx now over-compensated. Widening Mx from
+17 to 19.2 um zeroed the supply slope. The rsil then had too much weight, and
+going from 13.2 ohm (2 um wide) to 8.6 ohm (4 um wide, 3.63 um long, since a
+2 um piece would fall under the minimum length) brought the temperature
+moves to -0.000 and +0.006 dB. The rppd pieces of Rs went from 47.0 to
+49.7 ohm (0.55 um long) to keep the series resistance at 189 ohm.
+
+**Trim reach.** The spread of the bit at code 100 and 27 C is set mostly by
+the capacitor corner (+0.084 and -0.078 dB at wcs and bcs with tt switches),
+then the switches (+0.045 dB ss, -0.050 dB ff). With the rppd contact
+resistance scaled like the sheet (31.5e-6 at bcs, 38.5e-6 at wcs) it widens to
++0.27 dB (ss, wcs) and -0.22 dB (ff, bcs), because the short Rs pieces then
+follow the resistor corner. Steps of 0.08 dB (unit of 2900 ohm) could not
+cover that with a spare code at each end, so the unit is now 4.85 um long
+(2600 ohm) and the steps are 0.085 to 0.102 dB. A 4.6 um unit gave steps up to
+0.107 dB. Doubling the unit switches to 2 um did not change the drift with
+code (next entry) and raised the reference loss by 0.06 dB, so they stayed at
+1 um.
+
+**Drift with code at the corners.** The drift to a corner depends on the
+resistor corner and on the code, by about 0.006 dB a code. At ss with wcs
+the cell moves +0.017 dB to slow_hot at code 100 and +0.024 dB at code 011;
+at ff with bcs it moves +0.032 and -0.030 dB to fast_cold and fast_hot at
+code 100 and about 0.04 dB at code 101. The kit scales the rsil's temperature
+coefficient with its corner but holds the contact resistance of the short
+rppd pieces, whose negative coefficient balances the rsil at typical, so the
+balance tips with the resistor corner. This is open (see the pending list).
+
+The cell now has Rp 12 x 3.64 um, Cc 9.0 um square (122 fF), Rs of three
+rppd pieces of 49.7 ohm and an rsil of 8.6 ohm, Mx 19.2 um and trim units of
+0.5 x 4.85 um. Its reference-state node capacitance went from 161.9 to
+164.0 fF, wire loads included.
+
 Benches and measurement
 -----------------------
 
