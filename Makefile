@@ -92,3 +92,36 @@ ctrl-tb: $(CTRL_NETLISTS)
 flow:
 	tclsh flow/flow.tcl
 # end place and route
+
+# drawn cells
+DRAWN := att16_pi
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout drawn
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+drawn: $(DRAWN:%=build/merged/%.spice)
+
+build: drawn
+
+# Magic writes rppd and rhigh without EXTBlock and rhigh without nSD, so a KLayout
+# script adds them to the GDS.
+build/layout/%.gds: layout/%.tcl layout/resistor_marks.py
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) $(abspath $<) $(abspath $@) > $*.log 2>&1
+	test -s $@
+	klayout -zz -r layout/resistor_marks.py -rd gds=$@
+
+# The wire loads leave the LVS view, since the extraction brings the real ones.
+build/lvs/%.spice: build/xschem/%.spice
+	mkdir -p build/lvs
+	grep -v '^Cw_' $< > $@
+
+build/extracted/%.spice: build/layout/%.gds build/lvs/%.spice
+	signoff extract signoff/$*.toml $*
+
+build/merged/%.spice: build/extracted/%.spice tcl/merge_fingers.tcl
+	mkdir -p build/merged
+	tclsh tcl/merge_fingers.tcl $< $@
+# end drawn cells
