@@ -132,7 +132,7 @@ T {Rgx 20k: Rg*Cg 0.7 ns on the 34 fF gate,
 gate tracking 0.90 off} 3110 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 500 0 0 {name=Rpa
 w=12u
-l=3.64u
+l=3.84u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -141,13 +141,13 @@ m=1
 }
 C {devices/lab_pin.sym} 0 470 2 0 {name=p21 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} 0 530 2 0 {name=p22 sig_type=std_logic lab=arm_a}
-T {Rpa 84.6 ohm: arm 86.2 ohm with the switch
+T {Rpa 89.0 ohm: arm 87.9 ohm with the switch
 and code 100} -40 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 450 500 0 0 {name=Cca model=cap_cmim w=9u l=9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 450 500 0 0 {name=Cca model=cap_cmim w=11u l=11u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 450 470 2 0 {name=p23 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} 450 530 2 0 {name=p24 sig_type=std_logic lab=arm_a}
-T {Cca 122 fF: offsets the phase advance from
-the Ms off-capacitance} 410 560 0 0 0.2 0.2 {}
+T {Cca 182 fF: offsets the phase advance from
+the Ms off-capacitance and finger metal} 410 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 900 500 0 0 {name=Mpa
 l=0.13u
 w=64u
@@ -178,7 +178,7 @@ T {Rgpa 15k: Rg*Cg 1.6 ns on the 105 fF gate,
 gate tracking 0.90 off} 1310 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 900 0 0 {name=Rt0a_1
 w=0.5u
-l=4.85u
+l=3.6u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -187,7 +187,7 @@ m=1
 }
 C {devices/lab_pin.sym} 0 870 2 0 {name=p31 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} 0 930 2 0 {name=p32 sig_type=std_logic lab=seg0_a}
-T {Rt0a_1 unit 2600 ohm: about 0.09 dB a step} -40 960 0 0 0.2 0.2 {}
+T {Rt0a_1 unit 1970 ohm: about 0.09 dB a step} -40 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 450 900 0 0 {name=Mt0a
 l=0.13u
 w=1u
@@ -201,7 +201,7 @@ C {devices/lab_pin.sym} 470 870 2 0 {name=p33 sig_type=std_logic lab=seg0_a}
 C {devices/lab_pin.sym} 430 900 0 0 {name=p34 sig_type=std_logic lab=gate_trim0_a}
 C {devices/lab_pin.sym} 470 930 2 0 {name=p35 sig_type=std_logic lab=arm_a}
 C {devices/lab_pin.sym} 470 900 2 0 {name=p36 sig_type=std_logic lab=VSS}
-T {Mt0a 1 x 1u: Ron 703 ohm, 21% of its segment} 410 960 0 0 0.2 0.2 {}
+T {Mt0a 1 x 1u: Ron 703 ohm, 26% of its segment} 410 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 900 900 0 0 {name=Rgt0a
 w=0.5u
 l=6.655u
@@ -217,7 +217,7 @@ T {Rgt0a 20k: scaled with the switch, gate
 tracking 0.79 on, 0.64 off} 860 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1350 900 0 0 {name=Rt1a_1
 w=0.5u
-l=4.85u
+l=3.6u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -226,10 +226,10 @@ m=1
 }
 C {devices/lab_pin.sym} 1350 870 2 0 {name=p39 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} 1350 930 2 0 {name=p40 sig_type=std_logic lab=seg1_a}
-T {Rt1a_1 unit 2600 ohm: about 0.09 dB a step} 1310 960 0 0 0.2 0.2 {}
+T {Rt1a_1 unit 1970 ohm: about 0.09 dB a step} 1310 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1800 900 0 0 {name=Rt1a_2
 w=0.5u
-l=4.85u
+l=3.6u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -238,7 +238,7 @@ m=1
 }
 C {devices/lab_pin.sym} 1800 870 2 0 {name=p41 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} 1800 930 2 0 {name=p42 sig_type=std_logic lab=seg1_a}
-T {Rt1a_2 unit 2600 ohm: about 0.09 dB a step} 1760 960 0 0 0.2 0.2 {}
+T {Rt1a_2 unit 1970 ohm: about 0.09 dB a step} 1760 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2250 900 0 0 {name=Mt1a
 l=0.13u
 w=1u
@@ -252,7 +252,7 @@ C {devices/lab_pin.sym} 2270 870 2 0 {name=p43 sig_type=std_logic lab=seg1_a}
 C {devices/lab_pin.sym} 2230 900 0 0 {name=p44 sig_type=std_logic lab=gate_trim1_a}
 C {devices/lab_pin.sym} 2270 930 2 0 {name=p45 sig_type=std_logic lab=arm_a}
 C {devices/lab_pin.sym} 2270 900 2 0 {name=p46 sig_type=std_logic lab=VSS}
-T {Mt1a 2 x 1u: Ron 352 ohm, 21% of its segment} 2210 960 0 0 0.2 0.2 {}
+T {Mt1a 2 x 1u: Ron 352 ohm, 26% of its segment} 2210 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2700 900 0 0 {name=Rgt1a
 w=0.5u
 l=3.275u
@@ -268,7 +268,7 @@ T {Rgt1a 10k: scaled with the switch, gate
 tracking 0.79 on, 0.64 off} 2660 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3150 900 0 0 {name=Rt2a_1
 w=0.5u
-l=4.85u
+l=3.6u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -277,10 +277,10 @@ m=1
 }
 C {devices/lab_pin.sym} 3150 870 2 0 {name=p49 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} 3150 930 2 0 {name=p50 sig_type=std_logic lab=seg2_a}
-T {Rt2a_1 unit 2600 ohm: about 0.09 dB a step} 3110 960 0 0 0.2 0.2 {}
+T {Rt2a_1 unit 1970 ohm: about 0.09 dB a step} 3110 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3600 900 0 0 {name=Rt2a_2
 w=0.5u
-l=4.85u
+l=3.6u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -289,10 +289,10 @@ m=1
 }
 C {devices/lab_pin.sym} 3600 870 2 0 {name=p51 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} 3600 930 2 0 {name=p52 sig_type=std_logic lab=seg2_a}
-T {Rt2a_2 unit 2600 ohm: about 0.09 dB a step} 3560 960 0 0 0.2 0.2 {}
+T {Rt2a_2 unit 1970 ohm: about 0.09 dB a step} 3560 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 4050 900 0 0 {name=Rt2a_3
 w=0.5u
-l=4.85u
+l=3.6u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -301,10 +301,10 @@ m=1
 }
 C {devices/lab_pin.sym} 4050 870 2 0 {name=p53 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} 4050 930 2 0 {name=p54 sig_type=std_logic lab=seg2_a}
-T {Rt2a_3 unit 2600 ohm: about 0.09 dB a step} 4010 960 0 0 0.2 0.2 {}
+T {Rt2a_3 unit 1970 ohm: about 0.09 dB a step} 4010 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 4500 900 0 0 {name=Rt2a_4
 w=0.5u
-l=4.85u
+l=3.6u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -313,7 +313,7 @@ m=1
 }
 C {devices/lab_pin.sym} 4500 870 2 0 {name=p55 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} 4500 930 2 0 {name=p56 sig_type=std_logic lab=seg2_a}
-T {Rt2a_4 unit 2600 ohm: about 0.09 dB a step} 4460 960 0 0 0.2 0.2 {}
+T {Rt2a_4 unit 1970 ohm: about 0.09 dB a step} 4460 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 4950 900 0 0 {name=Mt2a
 l=0.13u
 w=1u
@@ -327,7 +327,7 @@ C {devices/lab_pin.sym} 4970 870 2 0 {name=p57 sig_type=std_logic lab=seg2_a}
 C {devices/lab_pin.sym} 4930 900 0 0 {name=p58 sig_type=std_logic lab=gate_trim2_a}
 C {devices/lab_pin.sym} 4970 930 2 0 {name=p59 sig_type=std_logic lab=arm_a}
 C {devices/lab_pin.sym} 4970 900 2 0 {name=p60 sig_type=std_logic lab=VSS}
-T {Mt2a 4 x 1u: Ron 176 ohm, 21% of its segment} 4910 960 0 0 0.2 0.2 {}
+T {Mt2a 4 x 1u: Ron 176 ohm, 26% of its segment} 4910 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 5400 900 0 0 {name=Rgt2a
 w=0.5u
 l=1.585u
@@ -343,7 +343,7 @@ T {Rgt2a 5k: scaled with the switch, gate
 tracking 0.79 on, 0.64 off} 5360 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 1300 0 0 {name=Rpb
 w=12u
-l=3.64u
+l=3.84u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -352,13 +352,13 @@ m=1
 }
 C {devices/lab_pin.sym} 0 1270 2 0 {name=p63 sig_type=std_logic lab=RFB}
 C {devices/lab_pin.sym} 0 1330 2 0 {name=p64 sig_type=std_logic lab=arm_b}
-T {Rpb 84.6 ohm: arm 86.2 ohm with the switch
+T {Rpb 89.0 ohm: arm 87.9 ohm with the switch
 and code 100} -40 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 450 1300 0 0 {name=Ccb model=cap_cmim w=9u l=9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 450 1300 0 0 {name=Ccb model=cap_cmim w=11u l=11u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 450 1270 2 0 {name=p65 sig_type=std_logic lab=RFB}
 C {devices/lab_pin.sym} 450 1330 2 0 {name=p66 sig_type=std_logic lab=arm_b}
-T {Ccb 122 fF: offsets the phase advance from
-the Ms off-capacitance} 410 1360 0 0 0.2 0.2 {}
+T {Ccb 182 fF: offsets the phase advance from
+the Ms off-capacitance and finger metal} 410 1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 900 1300 0 0 {name=Mpb
 l=0.13u
 w=64u
@@ -389,7 +389,7 @@ T {Rgpb 15k: Rg*Cg 1.6 ns on the 105 fF gate,
 gate tracking 0.90 off} 1310 1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 1700 0 0 {name=Rt0b_1
 w=0.5u
-l=4.85u
+l=3.6u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -398,7 +398,7 @@ m=1
 }
 C {devices/lab_pin.sym} 0 1670 2 0 {name=p73 sig_type=std_logic lab=RFB}
 C {devices/lab_pin.sym} 0 1730 2 0 {name=p74 sig_type=std_logic lab=seg0_b}
-T {Rt0b_1 unit 2600 ohm: about 0.09 dB a step} -40 1760 0 0 0.2 0.2 {}
+T {Rt0b_1 unit 1970 ohm: about 0.09 dB a step} -40 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 450 1700 0 0 {name=Mt0b
 l=0.13u
 w=1u
@@ -412,7 +412,7 @@ C {devices/lab_pin.sym} 470 1670 2 0 {name=p75 sig_type=std_logic lab=seg0_b}
 C {devices/lab_pin.sym} 430 1700 0 0 {name=p76 sig_type=std_logic lab=gate_trim0_b}
 C {devices/lab_pin.sym} 470 1730 2 0 {name=p77 sig_type=std_logic lab=arm_b}
 C {devices/lab_pin.sym} 470 1700 2 0 {name=p78 sig_type=std_logic lab=VSS}
-T {Mt0b 1 x 1u: Ron 703 ohm, 21% of its segment} 410 1760 0 0 0.2 0.2 {}
+T {Mt0b 1 x 1u: Ron 703 ohm, 26% of its segment} 410 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 900 1700 0 0 {name=Rgt0b
 w=0.5u
 l=6.655u
@@ -428,7 +428,7 @@ T {Rgt0b 20k: scaled with the switch, gate
 tracking 0.79 on, 0.64 off} 860 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1350 1700 0 0 {name=Rt1b_1
 w=0.5u
-l=4.85u
+l=3.6u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -437,10 +437,10 @@ m=1
 }
 C {devices/lab_pin.sym} 1350 1670 2 0 {name=p81 sig_type=std_logic lab=RFB}
 C {devices/lab_pin.sym} 1350 1730 2 0 {name=p82 sig_type=std_logic lab=seg1_b}
-T {Rt1b_1 unit 2600 ohm: about 0.09 dB a step} 1310 1760 0 0 0.2 0.2 {}
+T {Rt1b_1 unit 1970 ohm: about 0.09 dB a step} 1310 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1800 1700 0 0 {name=Rt1b_2
 w=0.5u
-l=4.85u
+l=3.6u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -449,7 +449,7 @@ m=1
 }
 C {devices/lab_pin.sym} 1800 1670 2 0 {name=p83 sig_type=std_logic lab=RFB}
 C {devices/lab_pin.sym} 1800 1730 2 0 {name=p84 sig_type=std_logic lab=seg1_b}
-T {Rt1b_2 unit 2600 ohm: about 0.09 dB a step} 1760 1760 0 0 0.2 0.2 {}
+T {Rt1b_2 unit 1970 ohm: about 0.09 dB a step} 1760 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2250 1700 0 0 {name=Mt1b
 l=0.13u
 w=1u
@@ -463,7 +463,7 @@ C {devices/lab_pin.sym} 2270 1670 2 0 {name=p85 sig_type=std_logic lab=seg1_b}
 C {devices/lab_pin.sym} 2230 1700 0 0 {name=p86 sig_type=std_logic lab=gate_trim1_b}
 C {devices/lab_pin.sym} 2270 1730 2 0 {name=p87 sig_type=std_logic lab=arm_b}
 C {devices/lab_pin.sym} 2270 1700 2 0 {name=p88 sig_type=std_logic lab=VSS}
-T {Mt1b 2 x 1u: Ron 352 ohm, 21% of its segment} 2210 1760 0 0 0.2 0.2 {}
+T {Mt1b 2 x 1u: Ron 352 ohm, 26% of its segment} 2210 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2700 1700 0 0 {name=Rgt1b
 w=0.5u
 l=3.275u
@@ -479,7 +479,7 @@ T {Rgt1b 10k: scaled with the switch, gate
 tracking 0.79 on, 0.64 off} 2660 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3150 1700 0 0 {name=Rt2b_1
 w=0.5u
-l=4.85u
+l=3.6u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -488,10 +488,10 @@ m=1
 }
 C {devices/lab_pin.sym} 3150 1670 2 0 {name=p91 sig_type=std_logic lab=RFB}
 C {devices/lab_pin.sym} 3150 1730 2 0 {name=p92 sig_type=std_logic lab=seg2_b}
-T {Rt2b_1 unit 2600 ohm: about 0.09 dB a step} 3110 1760 0 0 0.2 0.2 {}
+T {Rt2b_1 unit 1970 ohm: about 0.09 dB a step} 3110 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3600 1700 0 0 {name=Rt2b_2
 w=0.5u
-l=4.85u
+l=3.6u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -500,10 +500,10 @@ m=1
 }
 C {devices/lab_pin.sym} 3600 1670 2 0 {name=p93 sig_type=std_logic lab=RFB}
 C {devices/lab_pin.sym} 3600 1730 2 0 {name=p94 sig_type=std_logic lab=seg2_b}
-T {Rt2b_2 unit 2600 ohm: about 0.09 dB a step} 3560 1760 0 0 0.2 0.2 {}
+T {Rt2b_2 unit 1970 ohm: about 0.09 dB a step} 3560 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 4050 1700 0 0 {name=Rt2b_3
 w=0.5u
-l=4.85u
+l=3.6u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -512,10 +512,10 @@ m=1
 }
 C {devices/lab_pin.sym} 4050 1670 2 0 {name=p95 sig_type=std_logic lab=RFB}
 C {devices/lab_pin.sym} 4050 1730 2 0 {name=p96 sig_type=std_logic lab=seg2_b}
-T {Rt2b_3 unit 2600 ohm: about 0.09 dB a step} 4010 1760 0 0 0.2 0.2 {}
+T {Rt2b_3 unit 1970 ohm: about 0.09 dB a step} 4010 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 4500 1700 0 0 {name=Rt2b_4
 w=0.5u
-l=4.85u
+l=3.6u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -524,7 +524,7 @@ m=1
 }
 C {devices/lab_pin.sym} 4500 1670 2 0 {name=p97 sig_type=std_logic lab=RFB}
 C {devices/lab_pin.sym} 4500 1730 2 0 {name=p98 sig_type=std_logic lab=seg2_b}
-T {Rt2b_4 unit 2600 ohm: about 0.09 dB a step} 4460 1760 0 0 0.2 0.2 {}
+T {Rt2b_4 unit 1970 ohm: about 0.09 dB a step} 4460 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 4950 1700 0 0 {name=Mt2b
 l=0.13u
 w=1u
@@ -538,7 +538,7 @@ C {devices/lab_pin.sym} 4970 1670 2 0 {name=p99 sig_type=std_logic lab=seg2_b}
 C {devices/lab_pin.sym} 4930 1700 0 0 {name=p100 sig_type=std_logic lab=gate_trim2_b}
 C {devices/lab_pin.sym} 4970 1730 2 0 {name=p101 sig_type=std_logic lab=arm_b}
 C {devices/lab_pin.sym} 4970 1700 2 0 {name=p102 sig_type=std_logic lab=VSS}
-T {Mt2b 4 x 1u: Ron 176 ohm, 21% of its segment} 4910 1760 0 0 0.2 0.2 {}
+T {Mt2b 4 x 1u: Ron 176 ohm, 26% of its segment} 4910 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 5400 1700 0 0 {name=Rgt2b
 w=0.5u
 l=1.585u

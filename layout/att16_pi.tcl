@@ -9,7 +9,9 @@ cellname create att16_pi
 load att16_pi
 
 # cell size and rows
-set W 70.6
+set cc_size 11.0
+set unit_length 3.6
+set W [expr {70.6 + 2 * ($cc_size - 9.0) / 2.0}]
 set band_y -3.0
 set chain_y 4.3
 set rf_bus_y 8.2
@@ -74,7 +76,10 @@ proc pin {name layer x1 y1 x2 y2} {
 
 # series band: Ms across the middle, Rs1 Rs2 Mx Rs3 Rs4 above it
 set xm [expr {$W / 2.0}]
-place Ms sg13_lv_rfnmos $xm $band_y 90 w 10 l 0.13 nf 12
+# The wide switches keep Metal2 off their fingers and take it only where a bar lands,
+# since full Metal2 strips double the drain-source coupling (2.9 against 1.5 fF for
+# each 10 um gap in Magic's extraction).
+place Ms sg13_lv_rfnmos $xm $band_y 90 w 10 l 0.13 nf 12 viasrc 0 viadrn 0
 set ms_strip {}
 for {set k 0} {$k <= 12} {incr k} {lappend ms_strip [expr {$band_y + ($k - 6) * 0.51}]}
 set ms_left [expr {$xm - 4.865}]
@@ -85,10 +90,12 @@ rect metal3 [expr {$ms_left + 0.2}] [expr {$band_y - 3.3}] [expr {$ms_left + 2.6
 rect metal3 [expr {$ms_right - 2.6}] [expr {$band_y - 3.3}] [expr {$ms_right - 0.2}] [expr {$band_y + 3.3}]
 foreach y $ms_strip k {0 1 2 3 4 5 6 7 8 9 10 11 12} {
     if {$k % 2 == 0} {
-        rect via2 [expr {$ms_left + 0.3}] [expr {$y - 0.1}] [expr {$ms_left + 2.5}] [expr {$y + 0.1}]
+        set x1 [expr {$ms_left + 0.3}]
     } else {
-        rect via2 [expr {$ms_right - 2.5}] [expr {$y - 0.1}] [expr {$ms_right - 0.3}] [expr {$y + 0.1}]
+        set x1 [expr {$ms_right - 2.5}]
     }
+    rect via1 $x1 [expr {$y - 0.1}] [expr {$x1 + 2.2}] [expr {$y + 0.1}]
+    rect via2 $x1 [expr {$y - 0.1}] [expr {$x1 + 2.2}] [expr {$y + 0.1}]
 }
 stack [expr {$ms_left + 1.4}] -1.2 3 7
 stack [expr {$ms_right - 1.4}] -1.2 3 7
@@ -112,7 +119,7 @@ foreach {name half gap} $chain {
 }
 place Rs1 rppd $centre(Rs1) $chain_y 90 w 4.28 l 0.55 bar 0
 place Rs2 rppd $centre(Rs2) $chain_y 90 w 4.28 l 0.55 bar 0
-place Mx sg13_lv_rfnmos $centre(Mx) $chain_y 90 w 9.6 l 0.13 nf 2
+place Mx sg13_lv_rfnmos $centre(Mx) $chain_y 90 w 9.6 l 0.13 nf 2 viasrc 0 viadrn 0
 place Rs3 rppd $centre(Rs3) $chain_y 90 w 4.28 l 0.55 bar 0
 place Rs4 rsil $centre(Rs4) $chain_y 90 w 4 l 3.63 bar 0 guard 0
 foreach name {Rs1 Rs2 Rs3} {
@@ -135,14 +142,16 @@ stack $rfb_chain_x [expr {$chain_y - 2.3}] 2 7
 # Mx: drains (outer strips) to Rs2, source (middle strip) to Rs3
 set mx_left [expr {$centre(Mx) - 4.665}]
 set mx_right [expr {$centre(Mx) + 4.665}]
-rect metal3 [expr {$right(Rs2) + 0.3}] [expr {$chain_y - 0.7}] [expr {$mx_left + 1.4}] [expr {$chain_y + 0.7}]
+rect metal3 [expr {$right(Rs2) + 0.3}] [expr {$chain_y - 0.7}] [expr {$mx_left + 2.3}] [expr {$chain_y + 0.7}]
 rect metal2 [expr {$right(Rs2) - 0.15}] [expr {$chain_y - 0.7}] [expr {$right(Rs2) + 1.0}] [expr {$chain_y + 0.7}]
 rect via2 [expr {$right(Rs2) + 0.4}] [expr {$chain_y - 0.6}] [expr {$right(Rs2) + 0.9}] [expr {$chain_y + 0.6}]
 foreach dy {-0.51 0.51} {
-    rect via2 [expr {$mx_left + 0.2}] [expr {$chain_y + $dy - 0.1}] [expr {$mx_left + 1.3}] [expr {$chain_y + $dy + 0.1}]
+    rect via1 [expr {$mx_left + 0.2}] [expr {$chain_y + $dy - 0.1}] [expr {$mx_left + 2.2}] [expr {$chain_y + $dy + 0.1}]
+    rect via2 [expr {$mx_left + 0.2}] [expr {$chain_y + $dy - 0.1}] [expr {$mx_left + 2.2}] [expr {$chain_y + $dy + 0.1}]
 }
-rect metal3 [expr {$mx_right - 1.4}] [expr {$chain_y - 0.3}] [expr {$left(Rs3) - 0.3}] [expr {$chain_y + 0.3}]
-rect via2 [expr {$mx_right - 1.3}] [expr {$chain_y - 0.1}] [expr {$mx_right - 0.2}] [expr {$chain_y + 0.1}]
+rect metal3 [expr {$mx_right - 2.3}] [expr {$chain_y - 0.3}] [expr {$left(Rs3) - 0.3}] [expr {$chain_y + 0.3}]
+rect via1 [expr {$mx_right - 2.2}] [expr {$chain_y - 0.1}] [expr {$mx_right - 0.2}] [expr {$chain_y + 0.1}]
+rect via2 [expr {$mx_right - 2.2}] [expr {$chain_y - 0.1}] [expr {$mx_right - 0.2}] [expr {$chain_y + 0.1}]
 rect metal2 [expr {$left(Rs3) - 1.0}] [expr {$chain_y - 0.7}] [expr {$left(Rs3) + 0.15}] [expr {$chain_y + 0.7}]
 rect via2 [expr {$left(Rs3) - 0.9}] [expr {$chain_y - 0.6}] [expr {$left(Rs3) - 0.4}] [expr {$chain_y + 0.6}]
 rect metal3 [expr {$left(Rs3) - 1.0}] [expr {$chain_y - 0.7}] [expr {$left(Rs3) - 0.3}] [expr {$chain_y + 0.7}]
@@ -167,6 +176,7 @@ foreach {x1 x2} [list 0.3 [expr {$xm - 6.0}] [expr {$xm + 6.0}] [expr {$W - 0.3}
 
 # shunt arms: arm a from RFA, arm b (turned by 180 degrees) from RFB
 set pattern {dummy 2 1 2 0 2 1 2 dummy}
+set rhigh_offset {shunt 5.27 2 8.27 1 11.27 0 14.27}
 set gate_line(2) [lindex $gate_lines 0]
 set gate_line(1) [lindex $gate_lines 1]
 set gate_line(0) [lindex $gate_lines 2]
@@ -177,42 +187,41 @@ foreach arm {a b} {
     set turn [expr {$arm eq "b"}]
 
     # Cc, with its top plate out to the arm's RF stack and its bottom plate up to the arm node
-    set cc_x 9.6
-    set cc_y [expr {$row_y + 5.1}]
-    place Cc$arm cap_cmim $cc_x $cc_y 0 w 9 l 9
-    set stack_x 16.6
+    set cc_half [expr {$cc_size / 2.0 + 0.6}]
+    set cc_x [expr {4.5 + $cc_half}]
+    set cc_y [expr {$row_y + $cc_half}]
+    place Cc$arm cap_cmim $cc_x $cc_y 0 w $cc_size l $cc_size
+    set stack_x [expr {$cc_x + $cc_half + 1.9}]
     stack $stack_x 9.6 3 7
     rect metal6 $cc_x 8.3 [expr {$stack_x + 1.3}] 11.2
     rect metal7 [expr {$stack_x - 1.3}] 0 [expr {$stack_x + 1.3}] 10.9
     set chain_stack [expr {$arm eq "a" ? $rfa_chain_x : $W - $rfb_chain_x}]
     rect metal7 [expr {$stack_x - 1.3}] 0 [expr {$chain_stack + 1.3}] [expr {$chain_y - 1.0}]
     rect metal3 [expr {$stack_x - 0.5}] [expr {$rf_bus_y - 0.4}] [expr {$stack_x + 0.5}] 10.1
-    rect metal5 [expr {$cc_x - 1.0}] [expr {$cc_y + 4.8}] [expr {$cc_x + 1.0}] [expr {$arm_bus_y + 0.6}]
+    rect metal5 [expr {$cc_x - 1.0}] [expr {$cc_y + $cc_half - 0.3}] [expr {$cc_x + 1.0}] [expr {$arm_bus_y + 0.6}]
     stack $cc_x $arm_bus_y 3 5
 
     # Rp
-    set rp_x 25.16
+    set rp_x [expr {$stack_x + 8.56}]
     set rp_y [expr {$row_y + 2.81}]
-    place Rp$arm rppd $rp_x $rp_y 0 w 12 l 3.64 bar 0
+    place Rp$arm rppd $rp_x $rp_y 0 w 12 l 3.84 bar 0
     rect metal2 [expr {$rp_x - 4.2}] [expr {$rf_bus_y - 0.2}] [expr {$rp_x + 4.2}] [expr {$rp_y - 1.9}]
     rect via2 [expr {$rp_x - 4.0}] [expr {$rf_bus_y - 0.1}] [expr {$rp_x + 4.0}] [expr {$rf_bus_y + 0.3}]
     rect metal2 [expr {$rp_x - 2.1}] [expr {$rp_y + 1.9}] [expr {$rp_x + 2.1}] [expr {$arm_bus_y + 0.3}]
     rect via2 [expr {$rp_x - 1.9}] [expr {$arm_bus_y - 0.2}] [expr {$rp_x + 1.9}] [expr {$arm_bus_y + 0.2}]
 
     # Mp: drains up to the arm node, sources to VSS through the rings between Rp and Mp
-    set mp_x 35.73
+    set mp_x [expr {$rp_x + 10.57}]
     set mp_y [expr {$row_y + 4.59}]
-    place Mp$arm sg13_lv_rfnmos $mp_x $mp_y 0 w 8 l 0.13 nf 8
+    place Mp$arm sg13_lv_rfnmos $mp_x $mp_y 0 w 8 l 0.13 nf 8 viasrc 0 viadrn 0
     rect metal3 [expr {$mp_x - 2.2}] [expr {$mp_y + 1.2}] [expr {$mp_x + 2.2}] [expr {$mp_y + 3.6}]
     rect metal3 [expr {$mp_x - 1.0}] [expr {$mp_y + 3.6}] [expr {$mp_x + 1.0}] [expr {$arm_bus_y + 0.3}]
     rect metal3 [expr {$mp_x - 3.9}] [expr {$mp_y - 3.6}] [expr {$mp_x + 2.2}] [expr {$mp_y - 1.2}]
     for {set k 0} {$k <= 8} {incr k} {
         set x [expr {$mp_x + ($k - 4) * 0.51}]
-        if {$k % 2 == 0} {
-            rect via2 [expr {$x - 0.1}] [expr {$mp_y + 1.3}] [expr {$x + 0.1}] [expr {$mp_y + 3.5}]
-        } else {
-            rect via2 [expr {$x - 0.1}] [expr {$mp_y - 3.5}] [expr {$x + 0.1}] [expr {$mp_y - 1.3}]
-        }
+        set y1 [expr {$k % 2 == 0 ? $mp_y + 1.3 : $mp_y - 3.5}]
+        rect via1 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] [expr {$y1 + 2.2}]
+        rect via2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] [expr {$y1 + 2.2}]
     }
     rect metal1 [expr {$rp_x + 6.5}] [expr {$mp_y - 3.4}] [expr {$mp_x - 3.13}] [expr {$mp_y - 1.4}]
     rect metal2 [expr {$mp_x - 3.9}] [expr {$mp_y - 3.2}] [expr {$mp_x - 3.15}] [expr {$mp_y - 1.6}]
@@ -225,33 +234,34 @@ foreach arm {a b} {
     rect via2 [expr {$mp_x - 0.15}] [expr {$gate_line(shunt) - 0.15}] [expr {$mp_x + 0.15}] [expr {$gate_line(shunt) + 0.15}]
 
     # trim units in one row, each with its unit switch above it
-    set unit_y [expr {$row_y + 3.415}]
+    set unit_half [expr {$unit_length / 2.0}]
+    set unit_y [expr {$row_y + $unit_half + 0.99}]
     set switch_y 19.6
     set seg_bus(2) 16.75
     set seg_bus(1) 17.65
     set k 0
     foreach segment $pattern {
-        set x [expr {40.55 + 3.2 * $k}]
+        set x [expr {$mp_x + 4.82 + 3.2 * $k}]
         set unit_x($k) $x
-        place Rt${arm}_$k rppd $x $unit_y 0 w 0.5 l 4.85 bar 0
+        place Rt${arm}_$k rppd $x $unit_y 0 w 0.5 l $unit_length bar 0
         if {$segment eq "dummy"} {
-            rect metal1 [expr {$x - 0.2}] [expr {$unit_y - 3.45}] [expr {$x + 0.2}] [expr {$unit_y - 2.6}]
-            rect metal1 [expr {$x - 0.2}] [expr {$unit_y + 2.6}] [expr {$x + 0.2}] [expr {$unit_y + 3.45}]
-            rect metal2 [expr {$x - 0.18}] [expr {$unit_y - 3.1}] [expr {$x + 0.18}] [expr {$unit_y - 2.48}]
-            rect metal2 [expr {$x - 0.18}] [expr {$unit_y + 2.48}] [expr {$x + 0.18}] [expr {$unit_y + 3.1}]
+            rect metal1 [expr {$x - 0.2}] [expr {$unit_y - $unit_half - 1.025}] [expr {$x + 0.2}] [expr {$unit_y - $unit_half - 0.175}]
+            rect metal1 [expr {$x - 0.2}] [expr {$unit_y + $unit_half + 0.175}] [expr {$x + 0.2}] [expr {$unit_y + $unit_half + 1.025}]
+            rect metal2 [expr {$x - 0.18}] [expr {$unit_y - $unit_half - 0.675}] [expr {$x + 0.18}] [expr {$unit_y - $unit_half - 0.055}]
+            rect metal2 [expr {$x - 0.18}] [expr {$unit_y + $unit_half + 0.055}] [expr {$x + 0.18}] [expr {$unit_y + $unit_half + 0.675}]
             incr k
             continue
         }
-        rect metal2 [expr {$x - 0.18}] [expr {$rf_bus_y - 0.2}] [expr {$x + 0.18}] [expr {$unit_y - 2.5}]
+        rect metal2 [expr {$x - 0.18}] [expr {$rf_bus_y - 0.2}] [expr {$x + 0.18}] [expr {$unit_y - $unit_half - 0.075}]
         rect via2 [expr {$x - 0.1}] [expr {$rf_bus_y - 0.1}] [expr {$x + 0.1}] [expr {$rf_bus_y + 0.3}]
         set sx [expr {$x + 1.2}]
         place Mt${arm}_$k sg13_lv_rfnmos $sx $switch_y 0 w 1 l 0.13 nf 1
-        rect metal2 [expr {$x - 0.18}] [expr {$unit_y + 2.5}] [expr {$x + 0.18}] [expr {$switch_y + 0.25}]
+        rect metal2 [expr {$x - 0.18}] [expr {$unit_y + $unit_half + 0.075}] [expr {$x + 0.18}] [expr {$switch_y + 0.25}]
         rect metal2 [expr {$x - 0.18}] [expr {$switch_y - 0.25}] [expr {$sx - 0.155}] [expr {$switch_y + 0.25}]
         rect metal2 [expr {$sx + 0.155}] [expr {$switch_y - 0.25}] [expr {$sx + 1.38}] [expr {$switch_y + 0.25}]
         rect metal2 [expr {$sx + 1.02}] [expr {$switch_y - 0.25}] [expr {$sx + 1.38}] [expr {$arm_bus_y + 0.3}]
         rect via2 [expr {$sx + 1.1}] [expr {$arm_bus_y - 0.2}] [expr {$sx + 1.3}] [expr {$arm_bus_y + 0.2}]
-        rect metal1 [expr {$x + 0.45}] [expr {$unit_y + 3.35}] [expr {$x + 0.75}] [expr {$switch_y - 1.05}]
+        rect metal1 [expr {$x + 0.45}] [expr {$unit_y + $unit_half + 0.925}] [expr {$x + 0.75}] [expr {$switch_y - 1.05}]
         rect metal2 [expr {$sx - 0.3}] [expr {$switch_y - 0.865}] [expr {$sx + 0.3}] [expr {$switch_y - 0.575}]
         rect metal2 [expr {$sx - 0.255}] [expr {$switch_y + 0.575}] [expr {$sx + 0.255}] [expr {$switch_y + 0.865}]
         rect metal2 [expr {$sx - 0.15}] [expr {$switch_y + 0.6}] [expr {$sx + 0.15}] [expr {$gate_line($segment) + 0.2}]
@@ -286,7 +296,7 @@ foreach arm {a b} {
         set x1 [lindex [lsort -real $gate_x($segment)] 0]
         set x2 [lindex [lsort -real $gate_x($segment)] end]
         if {$arm eq "a"} {
-            set rhigh_x($segment) [dict get {2 44.0 1 47.0 0 50.0 shunt 41.0} $segment]
+            set rhigh_x($segment) [expr {$mp_x + [dict get $rhigh_offset $segment]}]
             set x1 [expr {min($x1, $rhigh_x($segment))}]
             set x2 [expr {max($x2, $rhigh_x($segment))}]
         } else {
@@ -301,12 +311,12 @@ set turn 0
 
 # gate resistors in one row; arm a's drop onto their gate lines, arm b's go to the channel
 set rhigh {
-    Rgs  29.2  2.935 drive_series riser
-    Rgx  37.86 6.655 drive_shunt  riser
-    Rgpa 41.0  4.965 drive_shunt  shunt
-    Rgt2a 44.0 1.585 drive_trim2  2
-    Rgt1a 47.0 3.275 drive_trim1  1
-    Rgt0a 50.0 6.655 drive_trim0  0
+    Rgs  series 2.935 drive_series riser
+    Rgx  comp   6.655 drive_shunt  riser
+    Rgpa  shunt 4.965 drive_shunt  shunt
+    Rgt2a 2     1.585 drive_trim2  2
+    Rgt1a 1     3.275 drive_trim1  1
+    Rgt0a 0     6.655 drive_trim0  0
     Rgpb 6.0   4.965 drive_shunt  channel_shunt
     Rgt2b 8.6  1.585 drive_trim2  channel_2
     Rgt1b 11.2 3.275 drive_trim1  channel_1
@@ -316,6 +326,9 @@ set drive_line {drive_series 36.2 drive_shunt 36.9 drive_trim2 37.6 drive_trim1 
 set channel_line {shunt 26.6 2 25.9 1 25.2 0 24.5}
 set bottom_pad [expr {$rhigh_y + 0.75}]
 foreach {name x length drive target} $rhigh {
+    if {[dict exists $rhigh_offset $x]} {set x [expr {$mp_x + [dict get $rhigh_offset $x]}]}
+    if {$x eq "series"} {set x $gate_series_x}
+    if {$x eq "comp"} {set x $gate_comp_x}
     place $name rhigh $x [expr {$rhigh_y + $length / 2.0 + 0.99}] 0 w 0.5 l $length bar 0
     set top_pad [expr {$rhigh_y + $length + 1.23}]
     set y [dict get $drive_line $drive]
@@ -419,11 +432,12 @@ foreach {drive y} $drive_line {
     rect metal3 [expr {[lindex $xs 0] - 0.2}] [expr {$y - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$y + 0.2}]
 }
 
-# Mp sources up to the VSS rail on Metal5
-foreach arm {a b} sign {1 -1} {
+# Mp sources up to the VSS rail on Metal5, landing between the drivers' outputs
+foreach arm {a b} sign {1 -1} landing {31.0 37.5} {
     set x [expr {$arm eq "a" ? $vss_x(a) : $W - $vss_x(b)}]
-    rect metal5 [expr {$x - 0.3}] [expr {$sign * ($row_y + 4.59 - 2.4)}] [expr {$x + 0.3}] $vss_y
-    stack $x [expr {$vss_y - 0.5}] 1 5
+    rect metal5 [expr {$x - 0.3}] [expr {$sign * ($row_y + 4.59 - 2.4)}] [expr {$x + 0.3}] [expr {$vss_y - 0.2}]
+    rect metal5 [expr {min($x, $landing) - 0.3}] [expr {$vss_y - 0.8}] [expr {max($x, $landing) + 0.3}] [expr {$vss_y - 0.2}]
+    stack $landing [expr {$vss_y - 0.5}] 1 5
 }
 
 # rails
