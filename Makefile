@@ -118,10 +118,14 @@ build/lvs/%.spice: build/xschem/%.spice
 	mkdir -p build/lvs
 	grep -v '^Cw_' $< > $@
 
-build/extracted/%.spice: build/layout/%.gds build/lvs/%.spice
-	signoff extract signoff/$*.toml $*
+.PRECIOUS: build/magic/%.spice
 
-build/merged/%.spice: build/extracted/%.spice tcl/merge_fingers.tcl
+# Magic's own extraction goes to build/magic, since a signoff run writes the extracted
+# key (the merged netlist) to build/extracted.
+build/magic/%.spice: build/layout/%.gds build/lvs/%.spice
+	signoff extract -D merged= --to build/magic signoff/$*.toml $*
+
+build/merged/%.spice: build/magic/%.spice tcl/merge_fingers.tcl
 	mkdir -p build/merged
 	tclsh tcl/merge_fingers.tcl $< $@
 # end drawn cells

@@ -763,102 +763,109 @@ C {devices/lab_pin.sym} 4930 2500 0 0 {name=p166 sig_type=std_logic lab=trim0_in
 C {devices/lab_pin.sym} 4970 2470 2 0 {name=p167 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 4970 2500 2 0 {name=p168 sig_type=std_logic lab=VDD}
 T {Mpt0_2 1u: twice the nMOS} 4910 2560 0 0 0.2 0.2 {}
-T {Estimated wire loads until the cell is drawn} 0 2800 0 0 0.4 0.4 {}
+T {Wire loads of the drawn cell (Magic extraction), for the schematic only} 0 2800 0 0 0.4 0.4 {}
 C {devices/capa.sym} 0 2900 0 0 {name=Cw_RFA
 m=1
-value=4.0f}
+value=16.4f}
 C {devices/lab_pin.sym} 0 2870 2 0 {name=p200 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} 0 2930 2 0 {name=p201 sig_type=std_logic lab=VSS}
-T {TopMetal2 5 um x 20 um
-over the Metal1 plane and a Metal5 riser 2 um x 25 um to the arm, 4.0 fF} -40 2960 0 0 0.2 0.2 {}
+T {TopMetal2 line and Cc branch, stacks
+and Ms drain bar, 16.4 fF} -40 2960 0 0 0.2 0.2 {}
 C {devices/capa.sym} 450 2900 0 0 {name=Cw_RFB
 m=1
-value=4.0f}
+value=16.4f}
 C {devices/lab_pin.sym} 450 2870 2 0 {name=p202 sig_type=std_logic lab=RFB}
 C {devices/lab_pin.sym} 450 2930 2 0 {name=p203 sig_type=std_logic lab=VSS}
-T {TopMetal2 5 um x 20 um
-over the Metal1 plane and a Metal5 riser 2 um x 25 um to the arm, 4.0 fF} 410 2960 0 0 0.2 0.2 {}
+T {TopMetal2 line and Cc branch, stacks
+and Ms source bar, 16.4 fF} 410 2960 0 0 0.2 0.2 {}
 C {devices/capa.sym} 900 2900 0 0 {name=Cw_arm_a
 m=1
-value=2.5f}
+value=21.2f}
 C {devices/lab_pin.sym} 900 2870 2 0 {name=p204 sig_type=std_logic lab=arm_a}
 C {devices/lab_pin.sym} 900 2930 2 0 {name=p205 sig_type=std_logic lab=VSS}
-T {Metal3 2 um x 25 um
-along the arm, no plane under it, 2.5 fF} 860 2960 0 0 0.2 0.2 {}
+T {Metal3 arm bus 57 um, Mp fingers
+and Cc bottom plate, 21.2 fF} 860 2960 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1350 2900 0 0 {name=Cw_arm_b
 m=1
-value=2.5f}
+value=21.2f}
 C {devices/lab_pin.sym} 1350 2870 2 0 {name=p206 sig_type=std_logic lab=arm_b}
 C {devices/lab_pin.sym} 1350 2930 2 0 {name=p207 sig_type=std_logic lab=VSS}
-T {Metal3 2 um x 25 um
-along the arm, no plane under it, 2.5 fF} 1310 2960 0 0 0.2 0.2 {}
+T {Metal3 arm bus 57 um, Mp fingers
+and Cc bottom plate, 21.2 fF} 1310 2960 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1800 2900 0 0 {name=Cw_series_1
 m=1
 value=0.6f}
 C {devices/lab_pin.sym} 1800 2870 2 0 {name=p208 sig_type=std_logic lab=series_1}
 C {devices/lab_pin.sym} 1800 2930 2 0 {name=p209 sig_type=std_logic lab=VSS}
-T {Metal2 2 um x 8 um
-link between rppd pieces, 0.6 fF} 1760 2960 0 0 0.2 0.2 {}
+T {Metal2 link between rppd pieces
+inside the chain, 0.6 fF} 1760 2960 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2250 2900 0 0 {name=Cw_series_2
 m=1
-value=1.0f}
+value=1.4f}
 C {devices/lab_pin.sym} 2250 2870 2 0 {name=p210 sig_type=std_logic lab=series_2}
 C {devices/lab_pin.sym} 2250 2930 2 0 {name=p211 sig_type=std_logic lab=VSS}
-T {Metal2 2 um x 12 um
-link to the Mx drain, 1.0 fF} 2210 2960 0 0 0.2 0.2 {}
+T {Metal3 link from Rs2 to the Mx
+drains, 1.4 fF} 2210 2960 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2700 2900 0 0 {name=Cw_series_x
 m=1
-value=1.0f}
+value=1.2f}
 C {devices/lab_pin.sym} 2700 2870 2 0 {name=p212 sig_type=std_logic lab=series_x}
 C {devices/lab_pin.sym} 2700 2930 2 0 {name=p213 sig_type=std_logic lab=VSS}
-T {Metal2 2 um x 12 um
-link from the Mx source, 1.0 fF} 2660 2960 0 0 0.2 0.2 {}
+T {Metal3 link from the Mx source
+to Rs3, 1.2 fF} 2660 2960 0 0 0.2 0.2 {}
 C {devices/capa.sym} 3150 2900 0 0 {name=Cw_series_3
 m=1
-value=0.6f}
+value=1.7f}
 C {devices/lab_pin.sym} 3150 2870 2 0 {name=p214 sig_type=std_logic lab=series_3}
 C {devices/lab_pin.sym} 3150 2930 2 0 {name=p215 sig_type=std_logic lab=VSS}
-T {Metal2 2 um x 8 um
-link to the rsil, 0.6 fF} 3110 2960 0 0 0.2 0.2 {}
+T {Metal2 link from Rs3 to the
+rsil, 1.7 fF} 3110 2960 0 0 0.2 0.2 {}
 C {devices/capa.sym} 3600 2900 0 0 {name=Cw_seg0_a
 m=1
-value=0.3f}
+value=0.6f}
 C {devices/lab_pin.sym} 3600 2870 2 0 {name=p216 sig_type=std_logic lab=seg0_a}
 C {devices/lab_pin.sym} 3600 2930 2 0 {name=p217 sig_type=std_logic lab=VSS}
-T {Metal2 0.5 um x 8 um,
-one unit to its switch, 0.3 fF} 3560 2960 0 0 0.2 0.2 {}
+T {Metal2 riser from one unit
+to its switch, 0.6 fF} 3560 2960 0 0 0.2 0.2 {}
 C {devices/capa.sym} 4050 2900 0 0 {name=Cw_seg1_a
 m=1
-value=0.5f}
+value=1.5f}
 C {devices/lab_pin.sym} 4050 2870 2 0 {name=p218 sig_type=std_logic lab=seg1_a}
 C {devices/lab_pin.sym} 4050 2930 2 0 {name=p219 sig_type=std_logic lab=VSS}
-T {Metal2 0.5 um x 14 um
-over two interleaved units, 0.5 fF} 4010 2960 0 0 0.2 0.2 {}
+T {Metal2 risers and a Metal3 bus
+over two units, 1.5 fF} 4010 2960 0 0 0.2 0.2 {}
 C {devices/capa.sym} 4500 2900 0 0 {name=Cw_seg2_a
 m=1
-value=0.8f}
+value=3.1f}
 C {devices/lab_pin.sym} 4500 2870 2 0 {name=p220 sig_type=std_logic lab=seg2_a}
 C {devices/lab_pin.sym} 4500 2930 2 0 {name=p221 sig_type=std_logic lab=VSS}
-T {Metal2 0.5 um x 22 um
-over four interleaved units, 0.8 fF} 4460 2960 0 0 0.2 0.2 {}
+T {Metal2 risers and a Metal3 bus
+over four units, 3.1 fF} 4460 2960 0 0 0.2 0.2 {}
 C {devices/capa.sym} 4950 2900 0 0 {name=Cw_seg0_b
 m=1
-value=0.3f}
+value=0.6f}
 C {devices/lab_pin.sym} 4950 2870 2 0 {name=p222 sig_type=std_logic lab=seg0_b}
 C {devices/lab_pin.sym} 4950 2930 2 0 {name=p223 sig_type=std_logic lab=VSS}
-T {Metal2 0.5 um x 8 um,
-one unit to its switch, 0.3 fF} 4910 2960 0 0 0.2 0.2 {}
+T {Metal2 riser from one unit
+to its switch, 0.6 fF} 4910 2960 0 0 0.2 0.2 {}
 C {devices/capa.sym} 5400 2900 0 0 {name=Cw_seg1_b
 m=1
-value=0.5f}
+value=1.5f}
 C {devices/lab_pin.sym} 5400 2870 2 0 {name=p224 sig_type=std_logic lab=seg1_b}
 C {devices/lab_pin.sym} 5400 2930 2 0 {name=p225 sig_type=std_logic lab=VSS}
-T {Metal2 0.5 um x 14 um
-over two interleaved units, 0.5 fF} 5360 2960 0 0 0.2 0.2 {}
+T {Metal2 risers and a Metal3 bus
+over two units, 1.5 fF} 5360 2960 0 0 0.2 0.2 {}
 C {devices/capa.sym} 5850 2900 0 0 {name=Cw_seg2_b
 m=1
-value=0.8f}
+value=3.1f}
 C {devices/lab_pin.sym} 5850 2870 2 0 {name=p226 sig_type=std_logic lab=seg2_b}
 C {devices/lab_pin.sym} 5850 2930 2 0 {name=p227 sig_type=std_logic lab=VSS}
-T {Metal2 0.5 um x 22 um
-over four interleaved units, 0.8 fF} 5810 2960 0 0 0.2 0.2 {}
+T {Metal2 risers and a Metal3 bus
+over four units, 3.1 fF} 5810 2960 0 0 0.2 0.2 {}
+C {devices/capa.sym} 6300 2900 0 0 {name=Cw_RFA_RFB
+m=1
+value=19.2f}
+C {devices/lab_pin.sym} 6300 2870 2 0 {name=p300 sig_type=std_logic lab=RFA}
+C {devices/lab_pin.sym} 6300 2930 2 0 {name=p301 sig_type=std_logic lab=RFB}
+T {Ms finger metal, Metal1 strips,
+12 gaps of 10 um, 19.2 fF} 6260 2960 0 0 0.2 0.2 {}
