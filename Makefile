@@ -97,7 +97,7 @@ flow:
 DRAWN := att16_pi
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: layout drawn
+.PHONY: layout drawn plots
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
@@ -128,4 +128,9 @@ build/magic/%.spice: build/layout/%.gds build/lvs/%.spice
 build/merged/%.spice: build/magic/%.spice tcl/merge_fingers.tcl
 	mkdir -p build/merged
 	tclsh tcl/merge_fingers.tcl $< $@
+# pictures of the drawn cells for doc/
+plots: $(DRAWN:%=doc/%_layout.png)
+
+doc/%_layout.png: build/layout/%.gds doc/layout_png.py
+	klayout -zz -r doc/layout_png.py -rd cell=$*
 # end drawn cells
