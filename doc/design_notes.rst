@@ -114,10 +114,98 @@ coefficient with its corner but holds the contact resistance of the short
 rppd pieces, whose negative coefficient balances the rsil at typical, so the
 balance tips with the resistor corner. This is open (see the pending list).
 
-The cell now has Rp 12 x 3.64 um, Cc 9.0 um square (122 fF), Rs of three
-rppd pieces of 49.7 ohm and an rsil of 8.6 ohm, Mx 19.2 um and trim units of
-0.5 x 4.85 um. Its reference-state node capacitance went from 161.9 to
-164.0 fF, wire loads included.
+At this point the schematic cell had Rp 12 x 3.64 um, Cc 9.0 um square
+(122 fF), Rs of three rppd pieces of 49.7 ohm and an rsil of 8.6 ohm, Mx
+19.2 um and trim units of 0.5 x 4.85 um, and its reference-state node
+capacitance went from 161.9 to 164.0 fF, estimated wire loads included. The
+entries below took it on to the drawn cell.
+
+**Finger metal of the wide switches.** The first extraction of the drawn cell,
+merged, read -1.04 dB at +14.5 degrees in the core (tt, code 100), and the
+reference loss rose from 6.61 to 7.02 dB. Magic gives 2.9 fF of drain-source
+coupling for each 10 um gap of the generator's fingers, with Metal1 and Metal2
+on every strip, so Ms alone put 37 fF across Rs. The schematic's device
+(pre_layout=1) carries only 6.4 fF of its own for such a switch. Ms, Mx and
+Mp now keep Metal2 off their fingers and take it only under the bars that
+join them (1.45 fF a gap), which left 19.2 fF and read -0.40 dB at +6.9
+degrees.
+
+**Centre on the extracted cell.** The rest was taken up by the cell's values,
+since the drawn cell is what every row simulates: Cc went from 9 to 11 um
+square (182 fF) for the phase, and Rp from 3.64 to 3.84 um. The larger Cc
+shrank the trim steps to 0.061 dB, so the trim unit went from 4.85 to 3.6 um
+(1970 ohm), with steps of 0.068 to 0.095 dB. The merged extraction now reads
++0.007 dB at -0.27 degrees in the core, in the design deck, and
++0.012 dB at -0.24 degrees in the smallsig run at tt with the other cells as
+schematics. The reference loss is 6.88 dB and the worst return loss
+12.58 dB (against 6.63 and 16.10 dB with the schematic cell), because the
+drawn cell brings 16.4 fF at each port and 21 fF at each arm node against
+the 4 and 2.5 fF that were estimated. The schematic's wire loads now carry
+these extracted values and the Ms finger coupling (Cw_RFA_RFB, 19.2 fF), and
+with them the schematic reads -0.24 dB at +3.4 degrees, the rest being the
+coupling of the gate lines, which it does not carry.
+
+**Spread of the drawn cell.** With Cc at 182 fF the capacitor corner moves
+the bit by +0.177 and -0.155 dB (tt switches), against +0.084 and -0.078 dB
+at 122 fF. At 27 C and code 100 the extracted cell reads +0.244 dB at ss
+with wcs, -0.164 dB at ff with bcs, -0.109 dB at ss with bcs and +0.174 dB
+at ff with wcs, each within the codes 001 to 110. With the contact resistance
+scaled like the sheet it reads +0.378, -0.309, -0.257 and +0.305 dB, which
+needs codes 000 and 111, so no step is left at either end. The drift from
+27 C and 1.2 V is -0.019 and +0.020 dB at 85 C and -40 C and -0.010 and
++0.008 dB at 1.14 and 1.26 V (tt), but it grows with the resistor corner and
+the code, to +0.030 dB at slow_hot (code 001), +0.073 dB at fast_cold (code
+110) and -0.088 dB at fast_hot (code 111). Both are open (see the pending
+list). A smaller Cc would need less of the series capacitance that it
+cancels, that is a narrower Ms or less finger metal.
+
+Layout of the 16 dB cell
+------------------------
+
+The cell is drawn by layout/att16_pi.tcl. The RF path runs on TopMetal2 along
+the axis from RFA at the left edge to RFB at the right, over Ms, which lies
+across the axis with its drains barred to RFA and its sources to RFB. The
+series chain (Rs1, Rs2, Mx, Rs3, Rs4) lies just above Ms. Arm a sits above
+the axis and arm b below, arm b being arm a turned by 180 degrees so that
+each arm's Cc and RF stack sit at its own port and both ports carry the same
+wiring. Each arm holds Cc, Rp, Mp and a row of nine trim units (a dummy at
+each end, then segments 2 1 2 0 2 1 2 interleaved), each active unit with
+its own 1 um switch above it. All gate resistors and the drivers are in rows
+above arm a, with the VSS and VDD rails at the top edge, and arm b's gate
+lines run down a channel at the left edge. The dummy units have both ends on
+their own ring (VSS), and signoff drops them as shorted dummies. The cell is
+72.6 um along the RF path and 79.7 um across, so its ports sit on the long
+edges rather than the short ones that the plan asks for (see the pending
+list).
+
+**Resistor markers.** Magic's GDS carries rppd and rhigh without EXTBlock
+and rhigh without nSD, and its resistors then read as no device in LVS (0
+rppd and 0 rhigh against 10 each). A KLayout script adds both layers over the
+bounding box of each resistor's poly, grown 0.18 um. Over the poly heads
+alone they gave EXTBlock notches and Rhi.a errors.
+
+**Gate pads of the small drivers.** The generator's Metal2 gate pad on a
+0.5 um nMOS lies 0.2 um from its drain strip (M2.b), and with a guard ring
+there is no room to leave on Metal1. The drivers have no rings: their gates
+are joined on Metal1, and substrate and well taps run under the VSS and VDD
+rails.
+
+**Wide Metal1 against the rings.** The VSS plane and the Mp source pad first
+touched the rings of Ms and Mp, which made the rings wide lines and put them
+within 0.22 um of the gate ring inside (M1.e). The plane now has substrate
+taps of its own and keeps off Ms, and the Mp source pad lands only on Rp's
+ring.
+
+**Mp sources through the substrate.** LVS refused the shunt switches' sources,
+which reached VSS only through the substrate. Each arm now takes them up to
+the VSS rail on Metal5, landing between the drivers' outputs (the first
+landing shorted drive_trim2 to VSS).
+
+**Extraction and merge.** A whole signoff run writes the extracted key (the
+merged netlist) to build/extracted, so the merge once read its own output and
+dropped the unit switches' m. Magic's extraction now goes to build/magic, and
+the merge refuses a netlist with ng or m other than 1. The unit switches stay
+separate lines, since signoff compares a merged m=2 line as one 1 um device.
 
 Benches and measurement
 -----------------------
