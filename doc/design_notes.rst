@@ -159,6 +159,19 @@ the code, to +0.030 dB at slow_hot (code 001), +0.073 dB at fast_cold (code
 list). A smaller Cc would need less of the series capacitance that it
 cancels, that is a narrower Ms or less finger metal.
 
+**Whole-circuit benches with the drawn cell.** With the extracted 16 dB cell
+(the other cells as schematics) the tt benches took, in ngspice's "Total
+analysis time": smallsig 110 s, compress 7 s and settle 309 s (5.6 ns
+settling), against 48, 4 and 154 s in the last whole run, on a machine
+shared by four workers. The design deck takes the same 2.1 s on the
+schematic cell and on the merged extraction. The function deck stopped at
+601 ns with "timestep too small" at rfin after 59 s. The same deck stops
+with the 16 dB cell as it stood before this work, on the RF card and without
+wire loads, at 335 ns (line4_m), so the fault lies in the deck's time step on
+the RF card rather than in the drawn cell. With the drawn cell it also stops
+with xmu=0.49 (601 ns), gear (260 ns) and reltol=1e-4 (510 ns), each at a
+control edge. This is open (see the pending list).
+
 Layout of the 16 dB cell
 ------------------------
 
