@@ -8,10 +8,10 @@ drc off
 cellname create att16_pi
 load att16_pi
 
-# cell size and rows
+# cell size and rows; the cell grows with Cc
 set cc_size 11.0
 set unit_length 3.6
-set W [expr {70.6 + 2 * ($cc_size - 9.0) / 2.0}]
+set W [expr {61.6 + $cc_size}]
 set band_y -3.0
 set chain_y 4.3
 set rf_bus_y 8.2

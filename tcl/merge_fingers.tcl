@@ -5,9 +5,10 @@
 # Fingers with the same drain, gate, source, bulk, model and l become one device with
 # ng the finger count, w and junction areas and perimeters summed. Fingers that share
 # no diffusion with a neighbour are separate devices of the schematic (the trim unit
-# switches), and stay separate lines, each a device of its own. A device is an RF switch, and gets rfmode=1,
-# when its gate is fed through an rhigh resistor and by no drain or source. The
-# drivers' gates are driven by the inverters before them or by the cell's pins.
+# switches) and stay separate lines. A device is an RF switch, and gets rfmode=1, when
+# its gate is fed through an rhigh resistor and by no drain or source; the drivers'
+# gates are driven by the inverters before them or by the cell's pins. Every other
+# line, capacitors included, is kept as it is.
 
 namespace eval merge {}
 
