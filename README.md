@@ -68,7 +68,7 @@ The project is signed off by `signoff`, a sign-off command installed on the mach
 
 ## Drawn cells
 
-The 16 dB cell is drawn by a Magic script (`layout/att16_pi.tcl`, `make layout`) and signed off alone by `signoff/att16_pi.toml`: DRC, LVS, extraction and one row on the cell between 50 ohm ports. Magic extracts each finger of a switch as a device of its own, and the RF card's gate, bulk and junction terms scale with the finger count, so ten one-finger devices do not behave like one 100 um switch of ten fingers (24% less series capacitance and a quarter of the drain loss at 8.4 GHz). `tcl/merge_fingers.tcl` therefore joins the fingers of each switch back into one device (ng, rfmode=1, pre_layout=0), and the cell is signed off, and enters every row of the whole circuit, on that merged netlist. `tests/merge.test` compares one drawn switch, merged, with its schematic device. `make plots` draws `doc/att16_pi_layout.png`.
+The 16 dB cell is drawn by a Magic script (`layout/att16_pi.tcl`, `make layout`) and signed off alone by `signoff/att16_pi.toml`: DRC, LVS, extraction and one row on the cell between 50 ohm ports. Magic extracts each finger of a switch as a device of its own, and the RF card's gate, bulk and junction terms scale with the finger count, so ten one-finger devices do not behave like one 100 um switch of ten fingers (24% less series capacitance and a quarter of the drain loss at 8.4 GHz). `tcl/merge_fingers.tcl` therefore joins the fingers of each switch back into one device (ng, rfmode=1, pre_layout=0), and the cell is signed off, and enters every row of the whole circuit, on that merged netlist. `tests/merge.test` compares one drawn switch, merged, with its schematic device. `make plots` draws `doc/att16_pi_layout.png`. The results above were made before the cell was drawn, and the design notes give the drawn cell's figures.
 
 ## Layout of the repository
 
