@@ -93,6 +93,48 @@ flow:
 	tclsh flow/flow.tcl
 # end place and route
 
+# drawn cells
+DRAWN := att16_pi
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout drawn plots
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+drawn: $(DRAWN:%=build/merged/%.spice)
+
+build: drawn
+
+# Magic writes rppd and rhigh without EXTBlock and rhigh without nSD, so a KLayout
+# script adds them to the GDS.
+build/layout/%.gds: layout/%.tcl layout/resistor_marks.py
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) $(abspath $<) $(abspath $@) > $*.log 2>&1
+	test -s $@
+	klayout -zz -r layout/resistor_marks.py -rd gds=$@
+
+# The wire loads leave the LVS view, since the extraction brings the real ones.
+build/lvs/%.spice: build/xschem/%.spice
+	mkdir -p build/lvs
+	grep -v '^Cw_' $< > $@
+
+.PRECIOUS: build/magic/%.spice
+
+# Magic's own extraction goes to build/magic, since a signoff run writes the extracted
+# key (the merged netlist) to build/extracted.
+build/magic/%.spice: build/layout/%.gds build/lvs/%.spice
+	signoff extract -D merged= --to build/magic signoff/$*.toml $*
+
+build/merged/%.spice: build/magic/%.spice tcl/merge_fingers.tcl
+	mkdir -p build/merged
+	tclsh tcl/merge_fingers.tcl $< $@
+# pictures of the drawn cells for doc/
+plots: $(DRAWN:%=doc/%_layout.png)
+
+doc/%_layout.png: build/layout/%.gds doc/layout_png.py
+	klayout -zz -r doc/layout_png.py -rd cell=$*
+# end drawn cells
+
 # crossings, run once outside CI
 .PHONY: crossings
 
