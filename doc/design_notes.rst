@@ -67,6 +67,37 @@ minimum. The rsil is now 20 um wide (6 um in the 8 dB cell) and the rppd
 because the wider resistors had brought back a slope of about 0.013 dB over
 the temperature range.
 
+8 dB Pi cell
+-----------
+
+**Estimated wire loads.** The schematic now carries a capacitor to VSS at each
+RF node (Cw_ and the node's name), sized from the drawn floorplan: 5.4 fF at
+each port for its TopMetal2 stub and the arm's bus, 2.7 fF at each arm node,
+1.0 fF at each node of the series arm and 0.4, 1.4 and 2.4 fF at the nodes of
+the 1, 2 and 4 unit trim segments. With them the cell brings 71.2 fF to
+ground at each port in the reference state at 8.4 GHz, against 58.7 fF
+without (imaginary part of Y11 + Y12 of the cell alone, schematic, tt).
+
+**Centring on the RF card.** In the core at tt with code 100 the 8 dB bit read
++0.142 dB heavy at 8.4 GHz with a phase step of 1.48 degrees, and the trim
+steps ran from 0.045 to 0.069 dB (the 011 to 100 step was the largest).
+Scratch runs of the core at 8.4 GHz (each cell from its schematic) gave these
+slopes: Rp 5% longer, -0.116 dB; Cc 5% wider and longer, -0.43 degrees; the
+trim unit 10% longer, a step 0.006 dB smaller. The steps were uneven
+mostly because the segment nodes' wire loads were not in proportion to the
+segments, so an off segment with a larger load already conducted part of a
+unit through it. With 0.4, 1.4 and 2.4 fF (the interdigitated row) and the
+unit at 7.8 um (4.1 kohm) the steps are 0.041 to 0.052 dB. Rp went to
+1.485 um (113.6 ohm) and Cc to 5.52 um square (50 fF), which leaves the bit
++0.002 dB heavy at 8.4 GHz with a phase step of 0.61 degrees
+(``signoff sim`` smallsig at tt, schematic).
+
+**Temperature slope after centring.** The longer Rp and trim units raised the
+drift from 27 C and 1.2 V to slow_hot from +0.018 to +0.026 dB. Rs2 (rsil)
+went from 1.79 to 1.2 um and Rs1 (rppd) from 0.525 to 0.54 um, which keeps
+Rs and brings the drift to +0.017 dB at slow_hot and at most 0.007 dB
+elsewhere (scratch runs, schematic).
+
 Benches and measurement
 -----------------------
 
