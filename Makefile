@@ -92,3 +92,28 @@ ctrl-tb: $(CTRL_NETLISTS)
 flow:
 	tclsh flow/flow.tcl
 # end place and route
+
+# drawn cells
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+
+.PHONY: layout
+
+build: layout
+
+layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/lvs/%.spice)
+
+# Magic leaves EXTBlock and the rhigh nSD out of its GDS, so KLayout adds them afterwards.
+# A stale .mag would be loaded under the new drawing, so it goes first.
+build/layout/%.gds: layout/%.tcl layout/resistor_layers.py
+	mkdir -p build/layout
+	rm -f build/layout/$*.mag $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1 \
+	  || { tail -20 build/layout/$*.log; exit 1; }
+	test -s $@
+	klayout -zz -r layout/resistor_layers.py -rd gds=$@
+
+# LVS views: the schematic netlist without its estimated wire loads
+build/lvs/%.spice: build/xschem/%.spice
+	mkdir -p build/lvs
+	grep -v '^Cw_' $< > $@

@@ -113,7 +113,7 @@ and code 100} -40 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 450 500 0 0 {name=Cca model=cap_cmim w=5.52u l=5.52u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 450 470 2 0 {name=p19 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} 450 530 2 0 {name=p20 sig_type=std_logic lab=arm_a}
-T {Cca 47 fF: offsets the phase advance from
+T {Cca 50 fF: offsets the phase advance from
 the Ms off-capacitance} 410 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 900 500 0 0 {name=Mpa
 l=0.13u
@@ -324,7 +324,7 @@ and code 100} -40 1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 450 1300 0 0 {name=Ccb model=cap_cmim w=5.52u l=5.52u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 450 1270 2 0 {name=p61 sig_type=std_logic lab=RFB}
 C {devices/lab_pin.sym} 450 1330 2 0 {name=p62 sig_type=std_logic lab=arm_b}
-T {Ccb 47 fF: offsets the phase advance from
+T {Ccb 50 fF: offsets the phase advance from
 the Ms off-capacitance} 410 1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 900 1300 0 0 {name=Mpb
 l=0.13u
