@@ -94,26 +94,25 @@ flow:
 # end place and route
 
 # drawn cells
-MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+DRAWN := att8_pi
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: layout
 
-build: layout
+layout: $(DRAWN:%=build/layout/%.gds)
 
-layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/lvs/%.spice)
+build: layout $(DRAWN:%=build/lvs/%.spice)
 
-# Magic leaves EXTBlock and the rhigh nSD out of its GDS, so KLayout adds them afterwards.
-# A stale .mag would be loaded under the new drawing, so it goes first.
-build/layout/%.gds: layout/%.tcl layout/resistor_layers.py
+# Magic writes rppd and rhigh without EXTBlock and rhigh without nSD, so a KLayout
+# script adds them to the GDS.
+build/layout/%.gds: layout/%.tcl layout/resistor_marks.py
 	mkdir -p build/layout
-	rm -f build/layout/$*.mag $@
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1 \
-	  || { tail -20 build/layout/$*.log; exit 1; }
+	cd build/layout && $(MAGIC) $(abspath $<) $(abspath $@) > $*.log 2>&1
 	test -s $@
-	klayout -zz -r layout/resistor_layers.py -rd gds=$@
+	klayout -zz -r layout/resistor_marks.py -rd gds=$@
 
-# LVS views: the schematic netlist without its estimated wire loads
+# The wire loads leave the LVS view, since the extraction brings the real ones.
 build/lvs/%.spice: build/xschem/%.spice
 	mkdir -p build/lvs
 	grep -v '^Cw_' $< > $@
+# end drawn cells

@@ -99,7 +99,7 @@ T {Rgx 20k: Rg*Cg 1.3 ns on the 64 fF gate,
 gate tracking 0.90 off} 2210 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 500 0 0 {name=Rpa
 w=4.005u
-l=1.485u
+l=1.475u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -108,13 +108,13 @@ m=1
 }
 C {devices/lab_pin.sym} 0 470 2 0 {name=p17 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} 0 530 2 0 {name=p18 sig_type=std_logic lab=arm_a}
-T {Rpa 113.6 ohm: arm 120.5 ohm with the switch
+T {Rpa 113.0 ohm: arm 119.4 ohm with the switch
 and code 100} -40 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 450 500 0 0 {name=Cca model=cap_cmim w=5.52u l=5.52u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 450 500 0 0 {name=Cca model=cap_cmim w=6.95u l=6.95u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 450 470 2 0 {name=p19 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} 450 530 2 0 {name=p20 sig_type=std_logic lab=arm_a}
-T {Cca 50 fF: offsets the phase advance from
-the Ms off-capacitance} 410 560 0 0 0.2 0.2 {}
+T {Cca 78 fF: offsets the phase advance from
+the Ms off-capacitance and finger metal} 410 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 900 500 0 0 {name=Mpa
 l=0.13u
 w=36u
@@ -145,7 +145,7 @@ T {Rgpa 20k: Rg*Cg 1.2 ns on the 61 fF gate,
 gate tracking 0.90 off} 1310 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 900 0 0 {name=Rt0a_1
 w=0.5u
-l=7.8u
+l=7.2u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -154,7 +154,7 @@ m=1
 }
 C {devices/lab_pin.sym} 0 870 2 0 {name=p27 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} 0 930 2 0 {name=p28 sig_type=std_logic lab=seg0_a}
-T {Rt0a_1 unit 4100 ohm: about 0.045 dB a step} -40 960 0 0 0.2 0.2 {}
+T {Rt0a_1 unit 3800 ohm: about 0.04 dB a step} -40 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 450 900 0 0 {name=Mt0a
 l=0.13u
 w=1u
@@ -168,7 +168,7 @@ C {devices/lab_pin.sym} 470 870 2 0 {name=p29 sig_type=std_logic lab=seg0_a}
 C {devices/lab_pin.sym} 430 900 0 0 {name=p30 sig_type=std_logic lab=gate_trim0_a}
 C {devices/lab_pin.sym} 470 930 2 0 {name=p31 sig_type=std_logic lab=arm_a}
 C {devices/lab_pin.sym} 470 900 2 0 {name=p32 sig_type=std_logic lab=VSS}
-T {Mt0a 1 x 1u: Ron 703 ohm, 15% of its segment} 410 960 0 0 0.2 0.2 {}
+T {Mt0a 1 x 1u: Ron 703 ohm, 16% of its segment} 410 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 900 900 0 0 {name=Rgt0a
 w=0.5u
 l=6.655u
@@ -184,7 +184,7 @@ T {Rgt0a 20k: scaled with the switch, gate
 tracking 0.79 on, 0.64 off} 860 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1350 900 0 0 {name=Rt1a_1
 w=0.5u
-l=7.8u
+l=7.2u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -193,10 +193,10 @@ m=1
 }
 C {devices/lab_pin.sym} 1350 870 2 0 {name=p35 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} 1350 930 2 0 {name=p36 sig_type=std_logic lab=seg1_a}
-T {Rt1a_1 unit 4100 ohm: about 0.045 dB a step} 1310 960 0 0 0.2 0.2 {}
+T {Rt1a_1 unit 3800 ohm: about 0.04 dB a step} 1310 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1800 900 0 0 {name=Rt1a_2
 w=0.5u
-l=7.8u
+l=7.2u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -205,7 +205,7 @@ m=1
 }
 C {devices/lab_pin.sym} 1800 870 2 0 {name=p37 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} 1800 930 2 0 {name=p38 sig_type=std_logic lab=seg1_a}
-T {Rt1a_2 unit 4100 ohm: about 0.045 dB a step} 1760 960 0 0 0.2 0.2 {}
+T {Rt1a_2 unit 3800 ohm: about 0.04 dB a step} 1760 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2250 900 0 0 {name=Mt1a
 l=0.13u
 w=1u
@@ -219,7 +219,7 @@ C {devices/lab_pin.sym} 2270 870 2 0 {name=p39 sig_type=std_logic lab=seg1_a}
 C {devices/lab_pin.sym} 2230 900 0 0 {name=p40 sig_type=std_logic lab=gate_trim1_a}
 C {devices/lab_pin.sym} 2270 930 2 0 {name=p41 sig_type=std_logic lab=arm_a}
 C {devices/lab_pin.sym} 2270 900 2 0 {name=p42 sig_type=std_logic lab=VSS}
-T {Mt1a 2 x 1u: Ron 352 ohm, 15% of its segment} 2210 960 0 0 0.2 0.2 {}
+T {Mt1a 2 x 1u: Ron 352 ohm, 16% of its segment} 2210 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2700 900 0 0 {name=Rgt1a
 w=0.5u
 l=3.275u
@@ -235,7 +235,7 @@ T {Rgt1a 10k: scaled with the switch, gate
 tracking 0.79 on, 0.64 off} 2660 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3150 900 0 0 {name=Rt2a_1
 w=0.5u
-l=7.8u
+l=7.2u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -244,10 +244,10 @@ m=1
 }
 C {devices/lab_pin.sym} 3150 870 2 0 {name=p45 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} 3150 930 2 0 {name=p46 sig_type=std_logic lab=seg2_a}
-T {Rt2a_1 unit 4100 ohm: about 0.045 dB a step} 3110 960 0 0 0.2 0.2 {}
+T {Rt2a_1 unit 3800 ohm: about 0.04 dB a step} 3110 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3600 900 0 0 {name=Rt2a_2
 w=0.5u
-l=7.8u
+l=7.2u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -256,10 +256,10 @@ m=1
 }
 C {devices/lab_pin.sym} 3600 870 2 0 {name=p47 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} 3600 930 2 0 {name=p48 sig_type=std_logic lab=seg2_a}
-T {Rt2a_2 unit 4100 ohm: about 0.045 dB a step} 3560 960 0 0 0.2 0.2 {}
+T {Rt2a_2 unit 3800 ohm: about 0.04 dB a step} 3560 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 4050 900 0 0 {name=Rt2a_3
 w=0.5u
-l=7.8u
+l=7.2u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -268,10 +268,10 @@ m=1
 }
 C {devices/lab_pin.sym} 4050 870 2 0 {name=p49 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} 4050 930 2 0 {name=p50 sig_type=std_logic lab=seg2_a}
-T {Rt2a_3 unit 4100 ohm: about 0.045 dB a step} 4010 960 0 0 0.2 0.2 {}
+T {Rt2a_3 unit 3800 ohm: about 0.04 dB a step} 4010 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 4500 900 0 0 {name=Rt2a_4
 w=0.5u
-l=7.8u
+l=7.2u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -280,7 +280,7 @@ m=1
 }
 C {devices/lab_pin.sym} 4500 870 2 0 {name=p51 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} 4500 930 2 0 {name=p52 sig_type=std_logic lab=seg2_a}
-T {Rt2a_4 unit 4100 ohm: about 0.045 dB a step} 4460 960 0 0 0.2 0.2 {}
+T {Rt2a_4 unit 3800 ohm: about 0.04 dB a step} 4460 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 4950 900 0 0 {name=Mt2a
 l=0.13u
 w=1u
@@ -294,7 +294,7 @@ C {devices/lab_pin.sym} 4970 870 2 0 {name=p53 sig_type=std_logic lab=seg2_a}
 C {devices/lab_pin.sym} 4930 900 0 0 {name=p54 sig_type=std_logic lab=gate_trim2_a}
 C {devices/lab_pin.sym} 4970 930 2 0 {name=p55 sig_type=std_logic lab=arm_a}
 C {devices/lab_pin.sym} 4970 900 2 0 {name=p56 sig_type=std_logic lab=VSS}
-T {Mt2a 4 x 1u: Ron 176 ohm, 15% of its segment} 4910 960 0 0 0.2 0.2 {}
+T {Mt2a 4 x 1u: Ron 176 ohm, 16% of its segment} 4910 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 5400 900 0 0 {name=Rgt2a
 w=0.5u
 l=1.585u
@@ -310,7 +310,7 @@ T {Rgt2a 5k: scaled with the switch, gate
 tracking 0.79 on, 0.64 off} 5360 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 1300 0 0 {name=Rpb
 w=4.005u
-l=1.485u
+l=1.475u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -319,13 +319,13 @@ m=1
 }
 C {devices/lab_pin.sym} 0 1270 2 0 {name=p59 sig_type=std_logic lab=RFB}
 C {devices/lab_pin.sym} 0 1330 2 0 {name=p60 sig_type=std_logic lab=arm_b}
-T {Rpb 113.6 ohm: arm 120.5 ohm with the switch
+T {Rpb 113.0 ohm: arm 119.4 ohm with the switch
 and code 100} -40 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 450 1300 0 0 {name=Ccb model=cap_cmim w=5.52u l=5.52u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 450 1300 0 0 {name=Ccb model=cap_cmim w=6.95u l=6.95u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 450 1270 2 0 {name=p61 sig_type=std_logic lab=RFB}
 C {devices/lab_pin.sym} 450 1330 2 0 {name=p62 sig_type=std_logic lab=arm_b}
-T {Ccb 50 fF: offsets the phase advance from
-the Ms off-capacitance} 410 1360 0 0 0.2 0.2 {}
+T {Ccb 78 fF: offsets the phase advance from
+the Ms off-capacitance and finger metal} 410 1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 900 1300 0 0 {name=Mpb
 l=0.13u
 w=36u
@@ -356,7 +356,7 @@ T {Rgpb 20k: Rg*Cg 1.2 ns on the 61 fF gate,
 gate tracking 0.90 off} 1310 1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 1700 0 0 {name=Rt0b_1
 w=0.5u
-l=7.8u
+l=7.2u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -365,7 +365,7 @@ m=1
 }
 C {devices/lab_pin.sym} 0 1670 2 0 {name=p69 sig_type=std_logic lab=RFB}
 C {devices/lab_pin.sym} 0 1730 2 0 {name=p70 sig_type=std_logic lab=seg0_b}
-T {Rt0b_1 unit 4100 ohm: about 0.045 dB a step} -40 1760 0 0 0.2 0.2 {}
+T {Rt0b_1 unit 3800 ohm: about 0.04 dB a step} -40 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 450 1700 0 0 {name=Mt0b
 l=0.13u
 w=1u
@@ -379,7 +379,7 @@ C {devices/lab_pin.sym} 470 1670 2 0 {name=p71 sig_type=std_logic lab=seg0_b}
 C {devices/lab_pin.sym} 430 1700 0 0 {name=p72 sig_type=std_logic lab=gate_trim0_b}
 C {devices/lab_pin.sym} 470 1730 2 0 {name=p73 sig_type=std_logic lab=arm_b}
 C {devices/lab_pin.sym} 470 1700 2 0 {name=p74 sig_type=std_logic lab=VSS}
-T {Mt0b 1 x 1u: Ron 703 ohm, 15% of its segment} 410 1760 0 0 0.2 0.2 {}
+T {Mt0b 1 x 1u: Ron 703 ohm, 16% of its segment} 410 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 900 1700 0 0 {name=Rgt0b
 w=0.5u
 l=6.655u
@@ -395,7 +395,7 @@ T {Rgt0b 20k: scaled with the switch, gate
 tracking 0.79 on, 0.64 off} 860 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1350 1700 0 0 {name=Rt1b_1
 w=0.5u
-l=7.8u
+l=7.2u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -404,10 +404,10 @@ m=1
 }
 C {devices/lab_pin.sym} 1350 1670 2 0 {name=p77 sig_type=std_logic lab=RFB}
 C {devices/lab_pin.sym} 1350 1730 2 0 {name=p78 sig_type=std_logic lab=seg1_b}
-T {Rt1b_1 unit 4100 ohm: about 0.045 dB a step} 1310 1760 0 0 0.2 0.2 {}
+T {Rt1b_1 unit 3800 ohm: about 0.04 dB a step} 1310 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1800 1700 0 0 {name=Rt1b_2
 w=0.5u
-l=7.8u
+l=7.2u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -416,7 +416,7 @@ m=1
 }
 C {devices/lab_pin.sym} 1800 1670 2 0 {name=p79 sig_type=std_logic lab=RFB}
 C {devices/lab_pin.sym} 1800 1730 2 0 {name=p80 sig_type=std_logic lab=seg1_b}
-T {Rt1b_2 unit 4100 ohm: about 0.045 dB a step} 1760 1760 0 0 0.2 0.2 {}
+T {Rt1b_2 unit 3800 ohm: about 0.04 dB a step} 1760 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2250 1700 0 0 {name=Mt1b
 l=0.13u
 w=1u
@@ -430,7 +430,7 @@ C {devices/lab_pin.sym} 2270 1670 2 0 {name=p81 sig_type=std_logic lab=seg1_b}
 C {devices/lab_pin.sym} 2230 1700 0 0 {name=p82 sig_type=std_logic lab=gate_trim1_b}
 C {devices/lab_pin.sym} 2270 1730 2 0 {name=p83 sig_type=std_logic lab=arm_b}
 C {devices/lab_pin.sym} 2270 1700 2 0 {name=p84 sig_type=std_logic lab=VSS}
-T {Mt1b 2 x 1u: Ron 352 ohm, 15% of its segment} 2210 1760 0 0 0.2 0.2 {}
+T {Mt1b 2 x 1u: Ron 352 ohm, 16% of its segment} 2210 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2700 1700 0 0 {name=Rgt1b
 w=0.5u
 l=3.275u
@@ -446,7 +446,7 @@ T {Rgt1b 10k: scaled with the switch, gate
 tracking 0.79 on, 0.64 off} 2660 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3150 1700 0 0 {name=Rt2b_1
 w=0.5u
-l=7.8u
+l=7.2u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -455,10 +455,10 @@ m=1
 }
 C {devices/lab_pin.sym} 3150 1670 2 0 {name=p87 sig_type=std_logic lab=RFB}
 C {devices/lab_pin.sym} 3150 1730 2 0 {name=p88 sig_type=std_logic lab=seg2_b}
-T {Rt2b_1 unit 4100 ohm: about 0.045 dB a step} 3110 1760 0 0 0.2 0.2 {}
+T {Rt2b_1 unit 3800 ohm: about 0.04 dB a step} 3110 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3600 1700 0 0 {name=Rt2b_2
 w=0.5u
-l=7.8u
+l=7.2u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -467,10 +467,10 @@ m=1
 }
 C {devices/lab_pin.sym} 3600 1670 2 0 {name=p89 sig_type=std_logic lab=RFB}
 C {devices/lab_pin.sym} 3600 1730 2 0 {name=p90 sig_type=std_logic lab=seg2_b}
-T {Rt2b_2 unit 4100 ohm: about 0.045 dB a step} 3560 1760 0 0 0.2 0.2 {}
+T {Rt2b_2 unit 3800 ohm: about 0.04 dB a step} 3560 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 4050 1700 0 0 {name=Rt2b_3
 w=0.5u
-l=7.8u
+l=7.2u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -479,10 +479,10 @@ m=1
 }
 C {devices/lab_pin.sym} 4050 1670 2 0 {name=p91 sig_type=std_logic lab=RFB}
 C {devices/lab_pin.sym} 4050 1730 2 0 {name=p92 sig_type=std_logic lab=seg2_b}
-T {Rt2b_3 unit 4100 ohm: about 0.045 dB a step} 4010 1760 0 0 0.2 0.2 {}
+T {Rt2b_3 unit 3800 ohm: about 0.04 dB a step} 4010 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 4500 1700 0 0 {name=Rt2b_4
 w=0.5u
-l=7.8u
+l=7.2u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -491,7 +491,7 @@ m=1
 }
 C {devices/lab_pin.sym} 4500 1670 2 0 {name=p93 sig_type=std_logic lab=RFB}
 C {devices/lab_pin.sym} 4500 1730 2 0 {name=p94 sig_type=std_logic lab=seg2_b}
-T {Rt2b_4 unit 4100 ohm: about 0.045 dB a step} 4460 1760 0 0 0.2 0.2 {}
+T {Rt2b_4 unit 3800 ohm: about 0.04 dB a step} 4460 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 4950 1700 0 0 {name=Mt2b
 l=0.13u
 w=1u
@@ -505,7 +505,7 @@ C {devices/lab_pin.sym} 4970 1670 2 0 {name=p95 sig_type=std_logic lab=seg2_b}
 C {devices/lab_pin.sym} 4930 1700 0 0 {name=p96 sig_type=std_logic lab=gate_trim2_b}
 C {devices/lab_pin.sym} 4970 1730 2 0 {name=p97 sig_type=std_logic lab=arm_b}
 C {devices/lab_pin.sym} 4970 1700 2 0 {name=p98 sig_type=std_logic lab=VSS}
-T {Mt2b 4 x 1u: Ron 176 ohm, 15% of its segment} 4910 1760 0 0 0.2 0.2 {}
+T {Mt2b 4 x 1u: Ron 176 ohm, 16% of its segment} 4910 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 5400 1700 0 0 {name=Rgt2b
 w=0.5u
 l=1.585u
@@ -730,108 +730,120 @@ C {devices/lab_pin.sym} 4930 2500 0 0 {name=p162 sig_type=std_logic lab=trim0_in
 C {devices/lab_pin.sym} 4970 2470 2 0 {name=p163 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 4970 2500 2 0 {name=p164 sig_type=std_logic lab=VDD}
 T {Mpt0_2 1u: twice the nMOS} 4910 2560 0 0 0.2 0.2 {}
-T {Estimated wire loads, removed in the drawn cell's LVS view} 0 2840 0 0 0.4 0.4 {}
+T {Wire loads of the drawn cell (lumped from its extraction), left out of its LVS view} 0 2840 0 0 0.4 0.4 {}
 C {devices/capa.sym} 0 3000 0 0 {name=Cw_RFA
 m=1
-value=5.4f
+value=13.9f
 footprint=1206
 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 0 2970 2 0 {name=p200 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} 0 3030 2 0 {name=p201 sig_type=std_logic lab=VSS}
-T {TopMetal2 5 um x 30 um over the Metal1 plane
-TopMetal1 arm bus 3 um x 25 um, 5.4 fF} -40 3060 0 0 0.2 0.2 {}
+T {TopMetal2 stub 16 um x 5 um over the Metal1 plane,
+RF stack, Metal5 arm bus 36 um, 13.9 fF} -40 3060 0 0 0.2 0.2 {}
 C {devices/capa.sym} 450 3000 0 0 {name=Cw_RFB
 m=1
-value=5.4f
+value=13.5f
 footprint=1206
 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 450 2970 2 0 {name=p202 sig_type=std_logic lab=RFB}
 C {devices/lab_pin.sym} 450 3030 2 0 {name=p203 sig_type=std_logic lab=VSS}
-T {TopMetal2 5 um x 30 um over the Metal1 plane
-TopMetal1 arm bus 3 um x 25 um, 5.4 fF} 410 3060 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 3000 0 0 {name=Cw_arm_a
+T {TopMetal2 stub 16 um x 5 um over the Metal1 plane,
+RF stack, Metal5 arm bus 36 um, 13.5 fF} 410 3060 0 0 0.2 0.2 {}
+C {devices/capa.sym} 900 3000 0 0 {name=Cw_RFA_RFB
 m=1
-value=2.7f
+value=18.3f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 900 2970 2 0 {name=p204 sig_type=std_logic lab=arm_a}
-C {devices/lab_pin.sym} 900 3030 2 0 {name=p205 sig_type=std_logic lab=VSS}
-T {Metal2 1 um x 30 um along the switch row, 2.7 fF} 860 3060 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1350 3000 0 0 {name=Cw_arm_b
+C {devices/lab_pin.sym} 900 2970 2 0 {name=p204 sig_type=std_logic lab=RFA}
+C {devices/lab_pin.sym} 900 3030 2 0 {name=p205 sig_type=std_logic lab=RFB}
+T {Ms finger metal, Metal1 strips
+12 gaps of 9 um, 18.3 fF} 860 3060 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1350 3000 0 0 {name=Cw_arm_a
 m=1
-value=2.7f
+value=12.7f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1350 2970 2 0 {name=p206 sig_type=std_logic lab=arm_b}
+C {devices/lab_pin.sym} 1350 2970 2 0 {name=p206 sig_type=std_logic lab=arm_a}
 C {devices/lab_pin.sym} 1350 3030 2 0 {name=p207 sig_type=std_logic lab=VSS}
-T {Metal2 1 um x 30 um along the switch row, 2.7 fF} 1310 3060 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 3000 0 0 {name=Cw_series_1
+T {Mp finger metal, Metal3 arm bus 35 um, 12.7 fF} 1310 3060 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1800 3000 0 0 {name=Cw_arm_b
 m=1
-value=1.0f
+value=12.7f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1800 2970 2 0 {name=p208 sig_type=std_logic lab=series_1}
+C {devices/lab_pin.sym} 1800 2970 2 0 {name=p208 sig_type=std_logic lab=arm_b}
 C {devices/lab_pin.sym} 1800 3030 2 0 {name=p209 sig_type=std_logic lab=VSS}
-T {Metal2 1 um x 10 um
-Rs1 to Mx, 1.0 fF} 1760 3060 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2250 3000 0 0 {name=Cw_series_x
+T {Mp finger metal, Metal3 arm bus 35 um, 12.7 fF} 1760 3060 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2250 3000 0 0 {name=Cw_series_1
 m=1
-value=1.0f
+value=1.7f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2250 2970 2 0 {name=p210 sig_type=std_logic lab=series_x}
+C {devices/lab_pin.sym} 2250 2970 2 0 {name=p210 sig_type=std_logic lab=series_1}
 C {devices/lab_pin.sym} 2250 3030 2 0 {name=p211 sig_type=std_logic lab=VSS}
-T {Metal2 1 um x 10 um
-Mx to Rs2, 1.0 fF} 2210 3060 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2700 3000 0 0 {name=Cw_seg0_a
+T {Metal3 4 um from Rs1 to Mx, 1.7 fF} 2210 3060 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2700 3000 0 0 {name=Cw_series_x
 m=1
-value=0.4f
+value=1.6f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2700 2970 2 0 {name=p212 sig_type=std_logic lab=seg0_a}
+C {devices/lab_pin.sym} 2700 2970 2 0 {name=p212 sig_type=std_logic lab=series_x}
 C {devices/lab_pin.sym} 2700 3030 2 0 {name=p213 sig_type=std_logic lab=VSS}
-T {Metal1 0.3 um x 4 um, one unit, 0.4 fF} 2660 3060 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3150 3000 0 0 {name=Cw_seg1_a
+T {Metal3 4 um from Mx to Rs2, 1.6 fF} 2660 3060 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3150 3000 0 0 {name=Cw_series_1_x
 m=1
-value=1.4f
+value=6.3f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 3150 2970 2 0 {name=p214 sig_type=std_logic lab=seg1_a}
-C {devices/lab_pin.sym} 3150 3030 2 0 {name=p215 sig_type=std_logic lab=VSS}
-T {Metal2 0.3 um x 14 um
-over two units, 1.4 fF} 3110 3060 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3600 3000 0 0 {name=Cw_seg2_a
+C {devices/lab_pin.sym} 3150 2970 2 0 {name=p214 sig_type=std_logic lab=series_1}
+C {devices/lab_pin.sym} 3150 3030 2 0 {name=p215 sig_type=std_logic lab=series_x}
+T {Mx finger metal, Metal1 strips
+5 gaps of 7.7 um, 6.3 fF} 3110 3060 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3600 3000 0 0 {name=Cw_seg0_a
 m=1
-value=2.4f
+value=1.3f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 3600 2970 2 0 {name=p216 sig_type=std_logic lab=seg2_a}
+C {devices/lab_pin.sym} 3600 2970 2 0 {name=p216 sig_type=std_logic lab=seg0_a}
 C {devices/lab_pin.sym} 3600 3030 2 0 {name=p217 sig_type=std_logic lab=VSS}
-T {Metal2 0.3 um x 21 um
-over four units, 2.4 fF} 3560 3060 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4050 3000 0 0 {name=Cw_seg0_b
+T {Metal3 3 um, one unit switch, 1.3 fF} 3560 3060 0 0 0.2 0.2 {}
+C {devices/capa.sym} 4050 3000 0 0 {name=Cw_seg1_a
 m=1
-value=0.4f
+value=3.4f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 4050 2970 2 0 {name=p218 sig_type=std_logic lab=seg0_b}
+C {devices/lab_pin.sym} 4050 2970 2 0 {name=p218 sig_type=std_logic lab=seg1_a}
 C {devices/lab_pin.sym} 4050 3030 2 0 {name=p219 sig_type=std_logic lab=VSS}
-T {Metal1 0.3 um x 4 um, one unit, 0.4 fF} 4010 3060 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4500 3000 0 0 {name=Cw_seg1_b
+T {Metal4 join 11 um over two units, 3.4 fF} 4010 3060 0 0 0.2 0.2 {}
+C {devices/capa.sym} 4500 3000 0 0 {name=Cw_seg2_a
 m=1
-value=1.4f
+value=6.4f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 4500 2970 2 0 {name=p220 sig_type=std_logic lab=seg1_b}
+C {devices/lab_pin.sym} 4500 2970 2 0 {name=p220 sig_type=std_logic lab=seg2_a}
 C {devices/lab_pin.sym} 4500 3030 2 0 {name=p221 sig_type=std_logic lab=VSS}
-T {Metal2 0.3 um x 14 um
-over two units, 1.4 fF} 4460 3060 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4950 3000 0 0 {name=Cw_seg2_b
+T {Metal4 join 16 um over four units, 6.4 fF} 4460 3060 0 0 0.2 0.2 {}
+C {devices/capa.sym} 4950 3000 0 0 {name=Cw_seg0_b
 m=1
-value=2.4f
+value=1.3f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 4950 2970 2 0 {name=p222 sig_type=std_logic lab=seg2_b}
+C {devices/lab_pin.sym} 4950 2970 2 0 {name=p222 sig_type=std_logic lab=seg0_b}
 C {devices/lab_pin.sym} 4950 3030 2 0 {name=p223 sig_type=std_logic lab=VSS}
-T {Metal2 0.3 um x 21 um
-over four units, 2.4 fF} 4910 3060 0 0 0.2 0.2 {}
+T {Metal3 3 um, one unit switch, 1.3 fF} 4910 3060 0 0 0.2 0.2 {}
+C {devices/capa.sym} 5400 3000 0 0 {name=Cw_seg1_b
+m=1
+value=3.4f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 5400 2970 2 0 {name=p224 sig_type=std_logic lab=seg1_b}
+C {devices/lab_pin.sym} 5400 3030 2 0 {name=p225 sig_type=std_logic lab=VSS}
+T {Metal4 join 11 um over two units, 3.4 fF} 5360 3060 0 0 0.2 0.2 {}
+C {devices/capa.sym} 5850 3000 0 0 {name=Cw_seg2_b
+m=1
+value=6.4f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 5850 2970 2 0 {name=p226 sig_type=std_logic lab=seg2_b}
+C {devices/lab_pin.sym} 5850 3030 2 0 {name=p227 sig_type=std_logic lab=VSS}
+T {Metal4 join 16 um over four units, 6.4 fF} 5810 3060 0 0 0.2 0.2 {}

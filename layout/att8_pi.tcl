@@ -1,9 +1,12 @@
 # 8 dB switched Pi cell with its trim segments and drivers, drawn from the kit's device generators
 
-set cell att8_pi
-load $cell
-snap internal
+set out [lindex $argv end]
+if {![string match *.gds $out]} {set out build/layout/att8_pi.gds}
+
 drc off
+cellname create att8_pi
+load att8_pi
+snap internal
 
 proc rect {layer x1 y1 x2 y2} {
     box [expr {min($x1,$x2)}]um [expr {min($y1,$y2)}]um [expr {max($x1,$x2)}]um [expr {max($y1,$y2)}]um
@@ -45,6 +48,9 @@ set gate_track {0 28.6 1 29.4 2 30.2}
 set unit_x0 16.5
 set unit_pitch 2.6
 set unit_segments {dummy 2 1 2 0 2 1 2 dummy}
+set rp_length 1.475
+set unit_length 7.2
+set cc_side 6.95
 
 # VSS edge strips, joined by the straps of each row
 rect metal1 0.3 -46.0 1.3 46.0
@@ -57,13 +63,13 @@ rect metal1 0.3 -3.5 12.0 3.5
 rect metal1 38.0 -3.5 [expr {$width - 0.3}] 3.5
 
 # series switch Ms: RFA comb on top, RFB comb below and out on Metal4
-device sg13_lv_rfnmos Ms 21.0 0 w 9.17 l 0.13 nf 12
+device sg13_lv_rfnmos Ms 21.0 0 w 9.17 l 0.13 nf 12 viasrc 0 viadrn 0
 for {set k 0} {$k <= 12} {incr k} {
     set x [expr {21.0 - 3.06 + 0.51 * $k}]
     if {$k % 2 == 0} {
-        rect via2 [expr {$x - 0.1}] 0.5 [expr {$x + 0.1}] 4.25
+        stack 1 3 [expr {$x - 0.1}] 0.5 [expr {$x + 0.1}] 4.25
     } else {
-        rect via2 [expr {$x - 0.1}] -4.25 [expr {$x + 0.1}] -0.5
+        stack 1 3 [expr {$x - 0.1}] -4.25 [expr {$x + 0.1}] -0.5
     }
 }
 rect metal3 12.6 0.45 24.2 4.3
@@ -72,13 +78,13 @@ rect via3 18.5 -4.0 23.6 -0.8
 rect metal4 17.8 -4.3 37.4 -0.45
 
 # compensation switch Mx between Rs1 and Rs2
-device sg13_lv_rfnmos Mx 29.0 0 w 7.7 l 0.13 nf 5
+device sg13_lv_rfnmos Mx 29.0 0 w 7.7 l 0.13 nf 5 viasrc 0 viadrn 0
 for {set k 0} {$k <= 5} {incr k} {
     set x [expr {29.0 - 1.275 + 0.51 * $k}]
     if {$k % 2 == 0} {
-        rect via2 [expr {$x - 0.1}] 0.5 [expr {$x + 0.1}] 3.55
+        stack 1 3 [expr {$x - 0.1}] 0.5 [expr {$x + 0.1}] 3.55
     } else {
-        rect via2 [expr {$x - 0.1}] -3.55 [expr {$x + 0.1}] -0.5
+        stack 1 3 [expr {$x - 0.1}] -3.55 [expr {$x + 0.1}] -0.5
     }
 }
 rect metal3 27.6 0.45 30.4 3.6
@@ -135,57 +141,67 @@ rect metal1 28.0 7.0 29.15 7.6
 
 # one shunt arm, mirrored about the axis: s = 1 for arm a (RFA), -1 for arm b (RFB)
 proc arm {s side} {
-    global unit_x0 unit_pitch unit_segments gate_track track width
+    global unit_x0 unit_pitch unit_segments gate_track track width rp_length cc_side unit_length
 
     # RF bus on Metal5, VSS straps on Metal1
     rect metal5 2.0 [expr {$s * 11.5}] 38.2 [expr {$s * 12.5}]
     rect metal1 0.3 [expr {$s * 12.7}] 44.0 [expr {$s * 13.2}]
     rect metal1 0.3 [expr {$s * 30.9}] 44.0 [expr {$s * 31.5}]
-    rect metal3 7.3 [expr {$s * 27.0}] 42.5 [expr {$s * 27.6}]
+    rect metal3 [expr {$cc_side + 0.78}] [expr {$s * 27.0}] 42.5 [expr {$s * 27.6}]
 
     # phase capacitor: top plate to the RF bus, bottom plate up to the arm node
-    device cap_cmim Cc$side 5.36 [expr {$s * 16.5}] w 5.52 l 5.52
-    rect metal6 4.36 [expr {$s * 11.1}] 6.36 [expr {$s * 16.5}]
-    rect via5 4.86 [expr {$s * 11.6}] 5.86 [expr {$s * 12.4}]
-    rect metal5 7.0 [expr {$s * 19.8}] 8.72 [expr {$s * 21.6}]
-    stack 3 5 7.3 [expr {$s * 20.6}] 8.5 [expr {$s * 21.4}]
-    rect metal3 7.3 [expr {$s * 20.6}] 8.5 [expr {$s * 27.6}]
+    set plate [expr {$cc_side / 2.0 + 0.6}]
+    set cx [expr {1.0 + $plate}]
+    set cy [expr {13.14 + $plate}]
+    set right [expr {$cx + $plate}]
+    set top [expr {$cy + $plate}]
+    device cap_cmim Cc$side $cx [expr {$s * $cy}] w $cc_side l $cc_side
+    rect metal6 [expr {$cx - 1.0}] [expr {$s * 11.1}] [expr {$cx + 1.0}] [expr {$s * $cy}]
+    rect via5 [expr {$cx - 0.5}] [expr {$s * 11.6}] [expr {$cx + 0.5}] [expr {$s * 12.4}]
+    rect metal5 [expr {$right - 1.72}] [expr {$s * ($top - 0.06)}] $right [expr {$s * ($top + 1.74)}]
+    stack 3 5 [expr {$right - 1.42}] [expr {$s * ($top + 0.74)}] [expr {$right - 0.22}] [expr {$s * ($top + 1.54)}]
+    rect metal3 [expr {$right - 1.42}] [expr {$s * ($top + 0.74)}] [expr {$right - 0.22}] [expr {$s * 27.6}]
 
     # arm resistor
-    device rppd Rp$side 12.24 [expr {$s * 14.9}] w 4.005 l 1.485 bar 0
-    rect metal2 10.4 [expr {$s * 11.6}] 14.1 [expr {$s * 13.9}]
+    set end [expr {$rp_length / 2.0 + 0.28}]
+    device rppd Rp$side 12.24 [expr {$s * 14.9}] w 4.005 l $rp_length bar 0
+    rect metal2 10.4 [expr {$s * 11.6}] 14.1 [expr {$s * (14.9 - $end)}]
     stack 2 5 10.4 [expr {$s * 11.6}] 14.1 [expr {$s * 12.4}]
-    rect via2 10.4 [expr {$s * 15.79}] 14.1 [expr {$s * 15.99}]
-    rect metal3 10.4 [expr {$s * 15.7}] 11.4 [expr {$s * 27.6}]
+    rect via2 10.4 [expr {$s * (14.9 + $end - 0.1)}] 14.1 [expr {$s * (14.9 + $end + 0.1)}]
+    rect metal3 10.4 [expr {$s * (14.9 + $end - 0.1)}] 11.4 [expr {$s * 27.6}]
 
     # trim units, one switch above each, segments interdigitated
+    set end [expr {$unit_length / 2.0 + 0.28}]
+    set yu [expr {13.92 + $end}]
+    set pad [expr {$yu + $end - 0.04}]
+    set ring [expr {$yu + $end + 0.63}]
     set i 0
     foreach segment $unit_segments {
         set x [expr {$unit_x0 + $unit_pitch * $i}]
-        device rppd Ru${side}_$i $x [expr {$s * 18.1}] w 0.5 l 7.8 bar 0
+        device rppd Ru${side}_$i $x [expr {$s * $yu}] w 0.5 l $unit_length bar 0
         if {$i < [llength $unit_segments] - 1} {
             rect metal1 [expr {$x + 0.75}] [expr {$s * 15.1}] [expr {$x + $unit_pitch - 0.75}] [expr {$s * 21.1}]
         }
         if {$segment eq "dummy"} {
             # both ends on the unit's own ring
-            rect metal1 [expr {$x - 0.2}] [expr {$s * 22.2}] [expr {$x + 0.2}] [expr {$s * 23.0}]
+            rect metal1 [expr {$x - 0.2}] [expr {$s * ($pad - 0.04)}] [expr {$x + 0.2}] [expr {$s * ($ring + 0.09)}]
             rect metal1 [expr {$x - 0.2}] [expr {$s * 13.2}] [expr {$x + 0.2}] [expr {$s * 14.0}]
-            rect metal2 [expr {$x - 0.2}] [expr {$s * 21.95}] [expr {$x + 0.2}] [expr {$s * 22.5}]
+            rect metal2 [expr {$x - 0.2}] [expr {$s * ($pad - 0.29)}] [expr {$x + 0.2}] [expr {$s * ($pad + 0.26)}]
             rect metal2 [expr {$x - 0.2}] [expr {$s * 13.7}] [expr {$x + 0.2}] [expr {$s * 14.25}]
         } else {
             device sg13_lv_rfnmos Mt${side}_$i [expr {$x + 0.255}] [expr {$s * 25.0}] w 1.0 l 0.13 nf 1
-            rect metal1 [expr {$x + 0.55}] [expr {$s * 22.95}] [expr {$x + 0.85}] [expr {$s * 23.9}]
+            rect metal1 [expr {$x + 0.55}] [expr {$s * ($ring + 0.04)}] [expr {$x + 0.85}] [expr {$s * 23.9}]
             rect metal2 [expr {$x - 0.2}] [expr {$s * 11.6}] [expr {$x + 0.2}] [expr {$s * 14.0}]
             stack 2 5 [expr {$x - 0.2}] [expr {$s * 11.6}] [expr {$x + 0.2}] [expr {$s * 12.4}]
-            rect metal2 [expr {$x - 0.2}] [expr {$s * 21.95}] [expr {$x + 0.2}] [expr {$s * 22.5}]
-            rect via2 [expr {$x - 0.1}] [expr {$s * 22.14}] [expr {$x + 0.1}] [expr {$s * 22.34}]
-            rect metal3 [expr {$x - 0.17}] [expr {$s * 21.95}] [expr {$x + 0.12}] [expr {$s * 25.3}]
+            rect metal2 [expr {$x - 0.2}] [expr {$s * ($pad - 0.29)}] [expr {$x + 0.2}] [expr {$s * ($pad + 0.26)}]
+            rect via2 [expr {$x - 0.1}] [expr {$s * ($pad - 0.1)}] [expr {$x + 0.1}] [expr {$s * ($pad + 0.1)}]
+            rect metal3 [expr {$x - 0.17}] [expr {$s * ($pad - 0.29)}] [expr {$x + 0.12}] [expr {$s * 25.3}]
             rect metal2 [expr {$x + 0.005}] [expr {$s * 24.05}] [expr {$x + 0.505}] [expr {$s * 24.425}]
             rect via2 [expr {$x - 0.1}] [expr {$s * 24.7}] [expr {$x + 0.1}] [expr {$s * 25.3}]
             rect via2 [expr {$x + 0.41}] [expr {$s * 24.7}] [expr {$x + 0.61}] [expr {$s * 25.3}]
             rect metal3 [expr {$x + 0.36}] [expr {$s * 24.65}] [expr {$x + 0.66}] [expr {$s * 27.6}]
             if {$segment > 0} {
-                set join [expr {$segment == 1 ? 23.3 : 23.9}]
+                set join [expr {$segment == 1 ? 22.3 : 25.0}]
                 rect via3 [expr {$x - 0.15}] [expr {$s * ($join - 0.1)}] [expr {$x + 0.1}] [expr {$s * ($join + 0.1)}]
             }
             set ty [dict get $gate_track $segment]
@@ -194,20 +210,20 @@ proc arm {s side} {
         }
         incr i
     }
-    rect metal4 21.5 [expr {$s * 23.15}] 32.3 [expr {$s * 23.45}]
-    rect metal4 18.9 [expr {$s * 23.75}] 34.9 [expr {$s * 24.05}]
+    rect metal4 21.5 [expr {$s * 22.15}] 32.3 [expr {$s * 22.45}]
+    rect metal4 18.9 [expr {$s * 24.85}] 34.9 [expr {$s * 25.15}]
     rect metal4 19.1 [expr {$s * 30.0}] 35.2 [expr {$s * 30.4}]
     rect metal4 21.7 [expr {$s * 29.2}] 32.6 [expr {$s * 29.6}]
     rect metal4 25.8 [expr {$s * 28.4}] 27.4 [expr {$s * 28.8}]
 
     # shunt switch: drain comb up to the arm node, source comb out to VSS
-    device sg13_lv_rfnmos Mp$side 41.3 [expr {$s * 20.0}] w 9.0 l 0.13 nf 4
+    device sg13_lv_rfnmos Mp$side 41.3 [expr {$s * 20.0}] w 9.0 l 0.13 nf 4 viasrc 0 viadrn 0
     for {set k 0} {$k <= 4} {incr k} {
         set x [expr {41.3 - 1.02 + 0.51 * $k}]
         if {$k % 2 == 0} {
-            rect via2 [expr {$x - 0.1}] [expr {$s * 20.5}] [expr {$x + 0.1}] [expr {$s * 24.15}]
+            stack 1 3 [expr {$x - 0.1}] [expr {$s * 20.5}] [expr {$x + 0.1}] [expr {$s * 24.15}]
         } else {
-            rect via2 [expr {$x - 0.1}] [expr {$s * 15.85}] [expr {$x + 0.1}] [expr {$s * 19.5}]
+            stack 1 3 [expr {$x - 0.1}] [expr {$s * 15.85}] [expr {$x + 0.1}] [expr {$s * 19.5}]
         }
     }
     rect metal3 40.1 [expr {$s * 20.45}] 42.5 [expr {$s * 27.6}]
@@ -325,6 +341,5 @@ pin RFB metal7 [expr {$width - 1.0}] -$rf_edge $width $rf_edge
 pin VSS metal1 0.3 -46.0 1.3 46.0
 pin VDD metal1 15.5 55.6 40.5 56.4
 
-save $cell
-gds write $cell
+gds write $out
 quit -noprompt
