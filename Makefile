@@ -97,11 +97,13 @@ flow:
 DRAWN := att8_pi
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: layout
+.PHONY: layout drawn plots
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
-build: layout $(DRAWN:%=build/lvs/%.spice)
+drawn: $(DRAWN:%=build/merged/%.spice)
+
+build: drawn
 
 # Magic writes rppd and rhigh without EXTBlock and rhigh without nSD, so a KLayout
 # script adds them to the GDS.
@@ -115,4 +117,20 @@ build/layout/%.gds: layout/%.tcl layout/resistor_marks.py
 build/lvs/%.spice: build/xschem/%.spice
 	mkdir -p build/lvs
 	grep -v '^Cw_' $< > $@
+
+.PRECIOUS: build/magic/%.spice
+
+# Magic's own extraction goes to build/magic, since a signoff run writes the extracted
+# key (the merged netlist) to build/extracted.
+build/magic/%.spice: build/layout/%.gds build/lvs/%.spice
+	signoff extract -D merged= --to build/magic signoff/$*.toml $*
+
+build/merged/%.spice: build/magic/%.spice tcl/merge_fingers.tcl
+	mkdir -p build/merged
+	tclsh tcl/merge_fingers.tcl $< $@
+# pictures of the drawn cells for doc/
+plots: $(DRAWN:%=doc/%_layout.png)
+
+doc/%_layout.png: build/layout/%.gds doc/layout_png.py
+	klayout -zz -r doc/layout_png.py -rd cell=$*
 # end drawn cells
