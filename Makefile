@@ -94,7 +94,7 @@ flow:
 # end place and route
 
 # drawn cells
-DRAWN := att16_pi
+DRAWN := att16_pi att8_pi
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: layout drawn plots
