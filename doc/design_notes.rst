@@ -159,6 +159,81 @@ the code, to +0.030 dB at slow_hot (code 001), +0.073 dB at fast_cold (code
 list). A smaller Cc would need less of the series capacitance that it
 cancels, that is a narrower Ms or less finger metal.
 
+**Corners and crossings with the drawn cell.** The smallsig runs of the whole
+circuit with the extracted cell (the other cells as schematics, 8 dB cell not
+yet re-centred) give the 16 dB bit at code 100 and 8.4 GHz, and the 16 dB
+code that the search picked:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - bit at code 100
+     - code
+     - RMS after trim
+     - worst return loss
+   * - tt
+     - +0.012 dB
+     - 011
+     - 0.105 dB
+     - 12.58 dB
+   * - slow_hot
+     - +0.241 dB
+     - 000
+     - 0.214 dB
+     - 11.55 dB
+   * - slow_cold
+     - +0.246 dB
+     - 000
+     - 0.130 dB
+     - 11.19 dB
+   * - fast_cold
+     - -0.109 dB
+     - 101
+     - 0.117 dB
+     - 13.86 dB
+   * - fast_hot
+     - -0.216 dB
+     - 101
+     - 0.114 dB
+     - 14.38 dB
+   * - ss, bcs, 27 C
+     - -0.107 dB
+     - 100
+     - 0.125 dB
+     - 13.85 dB
+   * - ff, wcs, 27 C
+     - +0.180 dB
+     - 001
+     - 0.121 dB
+     - 11.32 dB
+   * - ss, bcs, contacts scaled
+     - -0.255 dB
+     - 110
+     - 0.095 dB
+     - 14.34 dB
+   * - ff, bcs, contacts scaled
+     - -0.306 dB
+     - 111
+     - 0.095 dB
+     - 14.64 dB
+   * - ss, wcs, contacts scaled
+     - +0.384 dB
+     - 000
+     - 0.287 dB
+     - 11.12 dB
+   * - ff, wcs, contacts scaled
+     - +0.311 dB
+     - 000
+     - 0.195 dB
+     - 11.07 dB
+
+The search minimises the RMS error of all 64 states, so its codes also carry
+the 8 dB cell, which still reads heavy and sits at code 000 in every run.
+Every row of the whole circuit holds in these runs (phase deviation at most
+6.5 degrees), but the 16 dB code reaches 000 and 111, as the spread entry
+above says.
+
 **Whole-circuit benches with the drawn cell.** With the extracted 16 dB cell
 (the other cells as schematics) the tt benches took, in ngspice's "Total
 analysis time": smallsig 110 s, compress 7 s and settle 309 s (5.6 ns

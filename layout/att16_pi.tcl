@@ -224,6 +224,7 @@ foreach arm {a b} {
         rect via2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] [expr {$y1 + 2.2}]
     }
     rect metal1 [expr {$rp_x + 6.5}] [expr {$mp_y - 3.4}] [expr {$mp_x - 3.13}] [expr {$mp_y - 1.4}]
+    rect metal1 [expr {$rp_x + 6.5}] [expr {$mp_y + 0.2}] [expr {$mp_x - 2.75}] [expr {$mp_y + 0.8}]
     rect metal2 [expr {$mp_x - 3.9}] [expr {$mp_y - 3.2}] [expr {$mp_x - 3.15}] [expr {$mp_y - 1.6}]
     rect via1 [expr {$mp_x - 3.8}] [expr {$mp_y - 3.1}] [expr {$mp_x - 3.35}] [expr {$mp_y - 1.7}]
     rect via2 [expr {$mp_x - 3.8}] [expr {$mp_y - 3.1}] [expr {$mp_x - 3.35}] [expr {$mp_y - 1.7}]
