@@ -140,7 +140,10 @@ shrank the trim steps to 0.061 dB, so the trim unit went from 4.85 to 3.6 um
 schematics. The reference loss is 6.88 dB and the worst return loss
 12.58 dB (against 6.63 and 16.10 dB with the schematic cell), because the
 drawn cell brings 16.4 fF at each port and 21 fF at each arm node against
-the 4 and 2.5 fF that were estimated. The schematic's wire loads now carry
+the 4 and 2.5 fF that were estimated. Its reference-state node capacitance
+(both ports driven together, 8.4 GHz, cell alone) is 256 fF, against 143.7 fF
+for the schematic before this work and 161.9 fF with its first wire-load
+estimates; the larger Cc and the port wiring account for most of it. The schematic's wire loads now carry
 these extracted values and the Ms finger coupling (Cw_RFA_RFB, 19.2 fF), and
 with them the schematic reads -0.24 dB at +3.4 degrees, the rest being the
 coupling of the gate lines, which it does not carry.
