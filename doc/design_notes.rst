@@ -70,11 +70,12 @@ the temperature range.
 16 dB cell on the RF card
 -------------------------
 
-The figures in this section come from the schematic with its estimated wire
-loads, in the core with the other cells unchanged, at 8.4 GHz and trim code
-100 unless stated. They were taken with a short design deck that runs only
-states 0 and 32 at every trim code (about 3 s a corner), and the signoff runs
-named below confirm them.
+The figures in this section are taken in the core with the other cells
+unchanged, at 8.4 GHz and trim code 100 unless stated, from the schematic
+with its estimated wire loads up to the entry on finger metal and from the
+merged extraction of the drawn cell after it. Most come from a short design
+deck that runs only states 0 and 32 at every trim code (about 3 s a corner);
+the smallsig runs named in the entries confirm them.
 
 **Centre.** On the RF card the 16 dB bit read +0.340 dB heavy with a phase
 step of +3.39 degrees, and the trim search ran into code 000. Lengthening Rpa
@@ -103,7 +104,10 @@ cover that with a spare code at each end, so the unit is now 4.85 um long
 (2600 ohm) and the steps are 0.085 to 0.102 dB. A 4.6 um unit gave steps up to
 0.107 dB. Doubling the unit switches to 2 um did not change the drift with
 code (next entry) and raised the reference loss by 0.06 dB, so they stayed at
-1 um.
+1 um. The smallsig runs of this schematic cell read +0.020 and +0.018 dB at
+the ss-bcs and ff-wcs crossings and -0.133 and -0.213 dB with scaled contacts
+at bcs (ss and ff), against +0.019, +0.015, -0.135 and -0.214 dB in the
+design deck.
 
 **Drift with code at the corners.** The drift to a corner depends on the
 resistor corner and on the code, by about 0.006 dB a code. At ss with wcs
@@ -143,10 +147,11 @@ drawn cell brings 16.4 fF at each port and 21 fF at each arm node against
 the 4 and 2.5 fF that were estimated. Its reference-state node capacitance
 (both ports driven together, 8.4 GHz, cell alone) is 256 fF, against 143.7 fF
 for the schematic before this work and 161.9 fF with its first wire-load
-estimates; the larger Cc and the port wiring account for most of it. The schematic's wire loads now carry
-these extracted values and the Ms finger coupling (Cw_RFA_RFB, 19.2 fF), and
-with them the schematic reads -0.24 dB at +3.4 degrees, the rest being the
-coupling of the gate lines, which it does not carry.
+estimates; the larger Cc and the port wiring account for most of it. The
+schematic's wire loads now carry these extracted values and the Ms finger
+coupling (Cw_RFA_RFB, 19.2 fF), and with them the schematic reads -0.24 dB
+at +3.4 degrees. The rest comes from couplings that it does not carry, such
+as the 7 fF from RFA to the gate of Ms.
 
 **Spread of the drawn cell.** With Cc at 182 fF the capacitor corner moves
 the bit by +0.177 and -0.155 dB (tt switches), against +0.084 and -0.078 dB
@@ -285,7 +290,7 @@ rails.
 touched the rings of Ms and Mp, which made the rings wide lines and put them
 within 0.22 um of the gate ring inside (M1.e). The plane now has substrate
 taps of its own and keeps off Ms, and the Mp source pad lands only on Rp's
-ring.
+ring, with a 0.6 um tie from there to Mp's ring.
 
 **Mp sources through the substrate.** LVS refused the shunt switches' sources,
 which reached VSS only through the substrate. Each arm now takes them up to
