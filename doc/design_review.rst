@@ -158,3 +158,54 @@ plan changed, and which test or run of this project covers each case now.
        gain at +3 dBm minus the gain at -20 dBm.
      - compress bench; Tcl test with one compressing and one expanding
        case
+
+Review of the first circuit
+---------------------------
+
+The first circuit was reviewed again after it landed, by running it. The
+table below is what that review found for the drawn cells, how the design
+changed, and what covers each case now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - Magic writes each finger of a switch as a device of its own, and on
+       the RF card ten one-finger devices are not one 100 um switch of ten
+       fingers: 12.7 fF series and 0.074 mS drain conductance against
+       16.8 fF and 0.261 mS at 8.4 GHz (off, device alone).
+     - Moves the 16 dB cell and its phase on the extracted core; CI time
+     - tcl/merge_fingers.tcl joins the fingers of each switch into one
+       device (ng, w and junction areas summed, rfmode=1 and pre_layout=0
+       on the switches whose gates are fed through an rhigh), and the drawn
+       cell is signed off and simulated on that netlist.
+     - tests/merge.test (one drawn switch against its schematic device, a
+       hand-written finger list, garbled and missing input);
+       signoff/att16_pi.toml pex and the whole circuit with the extracted
+       key
+   * - 17
+     - The trim reach leaned on the kit's fixed rppd contact resistance.
+       With the contacts scaled like the sheet, the drawn 8 dB cell at
+       code 100 moves to +0.091 dB (ss, wcs) and -0.064 dB (ff, bcs) in the
+       core.
+     - Trim reach gone at the ends
+     - The 8 dB trim unit is 7.2 um (3.8 kohm), so the widest case is
+       trimmed at code 001 and the other end at 110, each with a step to
+       spare.
+     - Scratch runs of the core with scaled contacts (design notes, 8 dB
+       cell); the committed crossing run is pending
+   * - 18
+     - The 8 dB cell's schematic carried 5.4 fF at each port and 2.7 fF at
+       each arm node, but the drawn cell brings 13.9 fF and 12.7 fF, and
+       18.3 fF of finger metal across Ms.
+     - Moves the cell and the return loss
+     - The cell enters every row extracted, with its fingers merged, and
+       its schematic carries the extraction's lumped loads.
+     - signoff/att8_pi.toml pex and its cell row; the whole circuit with
+       the extracted key

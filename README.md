@@ -66,6 +66,12 @@ The tools are ngspice, xschem, Yosys, Icarus Verilog and the IHP SG13G2 kit unde
 
 The project is signed off by `signoff`, a sign-off command installed on the machine (`signoff help`), which the project needs and does not contain. It simulates the benches at every corner of `signoff/cielo_step.limits.toml` and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. What is not met or not built yet is listed, with its reason, in `signoff/pending`, which `make test` prints.
 
+## Drawn cells
+
+The 16 dB cell is drawn by a Magic script (`layout/att16_pi.tcl`, `make layout`) and signed off alone by `signoff/att16_pi.toml`: DRC, LVS, extraction and one row on the cell between 50 ohm ports. Magic extracts each finger of a switch as a device of its own, and the RF card's gate, bulk and junction terms scale with the finger count, so ten one-finger devices do not behave like one 100 um switch of ten fingers (24% less series capacitance and a quarter of the drain loss at 8.4 GHz). `tcl/merge_fingers.tcl` therefore joins the fingers of each switch back into one device (ng, rfmode=1, pre_layout=0), and the cell is signed off, and enters every row of the whole circuit, on that merged netlist. `tests/merge.test` compares one drawn switch, merged, with its schematic device. `make plots` draws `doc/att16_pi_layout.png`.
+
+The 8 dB cell is drawn and signed off the same way, by `layout/att8_pi.tcl` and `signoff/att8_pi.toml`, with `doc/att8_pi_layout.png` as its picture. Its floorplan, the finger coupling of its series switch and its centring on the extraction are in the design notes.
+
 ## Layout of the repository
 
 | folder | content |
@@ -75,7 +81,8 @@ The project is signed off by `signoff`, a sign-off command installed on the mach
 | rtl/ | control logic in SystemVerilog |
 | flow/ | Yosys script of the transistor-level netlist, and the OpenROAD flow of the control logic with its constraints |
 | benches/ | ngspice decks of the transistor benches |
-| tcl/ | measurement code: raw-file reader, S-parameters, I/Q envelope, trim search, bench scripts |
+| tcl/ | measurement code: raw-file reader, S-parameters, I/Q envelope, trim search, bench scripts, finger merge |
+| layout/ | Magic scripts of the drawn cells, and the KLayout script that adds the resistor markers to their GDS |
 | tb/ | SystemVerilog testbench of the control logic |
 | tests/ | Tcl tests, their inputs (cases/) and the planted faults (faults/) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
