@@ -118,7 +118,7 @@ build/lvs/%.spice: build/xschem/%.spice
 	mkdir -p build/lvs
 	grep -v '^Cw_' $< > $@
 
-.PRECIOUS: build/magic/%.spice
+.PRECIOUS: build/magic/%.spice build/lvs/%.spice
 
 # Magic's own extraction goes to build/magic, since a signoff run writes the extracted
 # key (the merged netlist) to build/extracted.
