@@ -390,3 +390,13 @@ the rsil came 0.31 um rule-close to the pSD of the rsil's guard ring
 **Segments not joined.** The first drawing gave each unit its own switch and
 node, which LVS reported as extra resistors and switches. The units of each
 segment are now joined on Metal4 above their switches.
+
+**Simulation time of the drawn cell.** The merged extraction has 74 nets and
+347 capacitors against the schematic's 38 nets and 17 wire loads. At tt
+ngspice takes 97.1 s for smallsig, 6.8 s for compress and 239.8 s for
+settle with the drawn cell, against 63.3, 4.4 and 169.0 s with the schematic
+cell ("Total analysis time", ``signoff sim`` at tt, one thread). About half
+of the capacitors are below 0.05 fF (3.8 fF of 350 fF in all), and 34 nets
+are resistor bodies that Magic extracts with only capacitance on them.
+Without those capacitors compress took 5.0 s and printed the same figures.
+
