@@ -217,16 +217,18 @@ with an error rather than print slack that times nothing.
 The cell is drawn by ``layout/att8_pi.tcl`` from the kit's Magic device
 generators. The RF path runs on TopMetal2 along the axis from RFA at the left
 edge to RFB at the right edge. Ms sits on the axis with RFA and RFB stacked
-down to its two combs, and Rs1, Mx and Rs2 sit above and below it. Arm a lies
-above the axis and arm b below, each a mirror of the other: a Metal5 RF bus,
-Cc and Rp, the row of trim units (two dummies and seven units, segments
-ordered 2 1 2 0 2 1 2) with one unit switch above each, the Metal3 arm node,
-Mp, and the gate resistors. The drivers sit on their rails at the top edge,
-and the drive lines of arm b, Ms and Mx reach them through a channel of
-Metal2 lines at the right edge. The cell is 50 um along the axis and 104 um
-across it, so the RF ports are on its long edges. The arms and the drivers
-are stacked across the axis, and a shorter cell would have needed a driver
-row on each side.
+down to its two combs, Mx sits beside it, and Rs1 and Rs2 lie above and below
+them. Arm a lies above the axis and arm b below, each a mirror of the other: a
+Metal5 RF bus, Cc and Rp, the row of trim units (two dummies and seven units,
+segments ordered 2 1 2 0 2 1 2) with one unit switch above each, the Metal3
+arm node, Mp, and the gate resistors. The drivers sit on their rails at the
+top edge, and the drive lines of arm b, Ms and Mx reach them through a channel
+of Metal2 lines at the right edge, so those drivers are not beyond their
+resistors as seen from the RF path. Each dummy unit has both ends on its own
+guard ring (VSS), and LVS drops it as a shorted dummy. The cell is 50 um along
+the axis and 104 um across it, so the RF ports are on its long edges. The arms
+and the drivers are stacked across the axis, and a shorter cell would have
+needed a driver row on each side.
 
 **Estimated wire loads.** The first schematic carried a capacitor to VSS at
 each RF node (Cw_ and the node's name), sized from the floorplan: 5.4 fF at
@@ -392,7 +394,7 @@ node, which LVS reported as extra resistors and switches. The units of each
 segment are now joined on Metal4 above their switches.
 
 **Simulation time of the drawn cell.** The merged extraction has 74 nets and
-347 capacitors against the schematic's 38 nets and 17 wire loads. At tt
+347 capacitors against the schematic's 38 nets and 14 wire loads. At tt
 ngspice takes 97.1 s for smallsig, 6.8 s for compress and 239.8 s for
 settle with the drawn cell, against 63.3, 4.4 and 169.0 s with the schematic
 cell ("Total analysis time", ``signoff sim`` at tt, one thread). About half
