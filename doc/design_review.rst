@@ -193,3 +193,23 @@ changed, and what covers each case now.
        hand-written finger list, garbled and missing input);
        signoff/att16_pi.toml pex and the whole circuit with the extracted
        key
+   * - 17
+     - The trim reach leaned on the kit's fixed rppd contact resistance.
+       With the contacts scaled like the sheet, the drawn 8 dB cell at
+       code 100 moves to +0.091 dB (ss, wcs) and -0.064 dB (ff, bcs) in the
+       core.
+     - Trim reach gone at the ends
+     - The 8 dB trim unit is 7.2 um (3.8 kohm), so the widest case is
+       trimmed at code 001 and the other end at 110, each with a step to
+       spare.
+     - Scratch runs of the core with scaled contacts (design notes, 8 dB
+       cell); the committed crossing run is pending
+   * - 18
+     - The 8 dB cell's schematic carried 5.4 fF at each port and 2.7 fF at
+       each arm node, but the drawn cell brings 13.9 fF and 12.7 fF, and
+       18.3 fF of finger metal across Ms.
+     - Moves the cell and the return loss
+     - The cell enters every row extracted, with its fingers merged, and
+       its schematic carries the extraction's lumped loads.
+     - signoff/att8_pi.toml pex and its cell row; the whole circuit with
+       the extracted key
