@@ -101,7 +101,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
-drawn: $(DRAWN:%=build/merged/%.spice)
+drawn: $(DRAWN:%=build/merged/%.spice) $(DRAWN:%=build/lvs/%.spice)
 
 build: drawn
 
