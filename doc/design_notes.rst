@@ -296,6 +296,10 @@ signed-off netlist reads -0.008 dB at code 100 with a phase step of
 drawn cell), a reference loss of 6.81 dB and a worst return loss of
 15.15 dB.
 
+**Gate wiring of Ms.** The extraction puts 19 fF of wiring on Ms's gate
+(10.8 fF to VSS, 5.9 fF to RFA and 2.3 fF to RFB), so Rgs times the gate
+capacitance rises from 1.8 to 1.98 ns at tt, just inside the 2 ns rule.
+
 **Trim steps compressed by the segment nodes.** Extracted, the segment nodes
 carry 1.35, 3.4 and 6.4 fF (to VSS, to the arm node and to the gates
 together), and an off segment conducts part of its units through them. The

@@ -63,6 +63,8 @@ rect metal1 0.3 -3.5 12.0 3.5
 rect metal1 38.0 -3.5 [expr {$width - 0.3}] 3.5
 
 # series switch Ms: RFA comb on top, RFB comb below and out on Metal4
+# Vias go on each strip's own half only. With the generator's Metal2 over every strip the
+# fingers coupled RFA to RFB by 35 fF.
 device sg13_lv_rfnmos Ms 21.0 0 w 9.17 l 0.13 nf 12 viasrc 0 viadrn 0
 for {set k 0} {$k <= 12} {incr k} {
     set x [expr {21.0 - 3.06 + 0.51 * $k}]
@@ -96,6 +98,8 @@ rect metal3 26.6 3.0 27.8 7.45
 stack 2 4 22.8 8.21 24.0 8.41
 rect metal4 12.6 8.05 24.0 8.6
 
+# No guard ring: the EXTBlock that Magic draws around an rsil comes within 0.31 um of the
+# ring's pSD (EXTB.c).
 device rsil Rs2 25.0 -8.0 w 6 l 1.2 bar 0 guard 0
 rect via2 26.6 -7.3 27.6 -7.1
 rect metal3 26.6 -7.35 27.8 -3.0
@@ -196,6 +200,7 @@ proc arm {s side} {
             rect metal2 [expr {$x - 0.2}] [expr {$s * ($pad - 0.29)}] [expr {$x + 0.2}] [expr {$s * ($pad + 0.26)}]
             rect via2 [expr {$x - 0.1}] [expr {$s * ($pad - 0.1)}] [expr {$x + 0.1}] [expr {$s * ($pad + 0.1)}]
             rect metal3 [expr {$x - 0.17}] [expr {$s * ($pad - 0.29)}] [expr {$x + 0.12}] [expr {$s * 25.3}]
+            # the unused lower gate pad is too small alone (M2.d)
             rect metal2 [expr {$x + 0.005}] [expr {$s * 24.05}] [expr {$x + 0.505}] [expr {$s * 24.425}]
             rect via2 [expr {$x - 0.1}] [expr {$s * 24.7}] [expr {$x + 0.1}] [expr {$s * 25.3}]
             rect via2 [expr {$x + 0.41}] [expr {$s * 24.7}] [expr {$x + 0.61}] [expr {$s * 25.3}]
@@ -286,6 +291,8 @@ rect metal1 15.5 55.6 40.5 56.4
 rect nsubdiff 15.8 55.65 40.2 56.35
 rect nsubdiffcont 16.0 55.8 40.0 56.2
 
+# Gates are contacted on Metal1 only, because the generator's Metal2 gate pad lies 0.1 um from
+# the drain strip of a 0.5 um device (M2.b).
 proc inverter {name x wn wp out_side} {
     global n_y p_y mid_y
     set rail_via [expr {$out_side > 0 ? "viadrn" : "viasrc"}]
