@@ -167,8 +167,8 @@ Review of the first circuit
 ---------------------------
 
 The first circuit was reviewed again after it landed, by running it. The
-table below is what that review found for the drawn cells, how the design
-changed, and what covers each case now.
+table below is what that review found, how the design changed, and what
+covers each case now.
 
 .. list-table::
    :header-rows: 1
@@ -179,6 +179,28 @@ changed, and what covers each case now.
      - Severity
      - Fix
      - Covered by
+   * - 18
+     - No wire loads inside the cells. 5 fF at each cell port took the
+       worst return loss from 12.87 to 12.29 dB at tt, and 12 fF to
+       10.47 dB at slow_hot.
+     - The specification's wire-load rule; return-loss margin
+     - Each RF node and port of the 4 dB and bridged-T cells carries an
+       estimated wire-load capacitor (Cw and the node's name, 0.8 to
+       5.2 fF) with its geometry beside it, and the cells and line
+       sections were re-centred with them.
+     - smallsig rl_min_db and the bit errors at every corner
+   * - 19
+     - The line sections took the substrate surface as their ground and
+       counted conductor loss only. Twice that loss gave 5.33 dB of
+       reference loss.
+     - Margin
+     - Microstrip on TopMetal2 over a Metal1 plane on VSS. Inductance,
+       capacitance and the strip and return loss at 8.4 GHz come from the
+       kit's layer stack and stand beside each section in the core
+       netlist. The Rline and Rstub resistors stay plain values, which
+       the crossing runs double.
+     - smallsig il_ref_db and rl_min_db at every corner; the crossing run
+       with twice the line loss
    * - 24
      - Magic writes each finger of a switch as a device of its own, and on
        the RF card ten one-finger devices are not one 100 um switch of ten

@@ -19,11 +19,12 @@
 * return loss fell from 15.0 to 14.7 dB (compress and all 64 states at tt).
 *
 * In the reference state the cells bring about 33 ohm of series resistance and
-* 665 fF to ground at 8.4 GHz, wire loads included (5.0, 5.5, 4.8, 6.4, 5.8 and
-* 5.6 ohm, and 78, 71, 50, 49, 43 and 42 fF a side, from the 16 dB cell down),
-* which no lumped chain matches to 10 dB of return loss. The line sections L1 to L5
-* and the two port stubs turn that capacitance into an artificial line, each with
-* an inductance near Z0^2 times the capacitance beside it.
+* 840 fF to ground at 8.4 GHz (5.0, 5.5, 4.8, 6.5, 5.8 and 5.6 ohm, and 132, 104,
+* 50, 48, 42 and 42 fF a side, from the 16 dB cell down, the 16 and 8 dB cells as
+* extracted and the others with their wire loads), which no lumped chain matches
+* to 10 dB of return loss. The line sections L1 to L5 and the two port stubs turn
+* that capacitance into an artificial line, each with an inductance near Z0^2 times
+* the capacitance beside it.
 *
 * Each section is microstrip, a 5 um wide TopMetal2 line over a Metal1 plane on
 * VSS, which is its return and keeps the field out of the substrate. The strip is
@@ -34,13 +35,14 @@
 * 1.0 um, 11 mohm/sq at DC) and 1.6 in the plane, which is thinner than its skin
 * depth and carries the return at its DC 110 mohm/sq, about 0.2 dB a millimetre.
 * The passivation over the strip is left out and would add a few percent of
-* capacitance. The longest section is 10 degrees at 9.1 GHz, so each is one L and R
-* with half its capacitance at each end. The lengths are set for return loss over
-* 7.6 to 9.1 GHz in all 64 states.
+* capacitance. Each section is one L and R with half its capacitance at each end,
+* and one longer than 600 um (11 degrees at 9.1 GHz) is split into two such halves.
+* The lengths are set for return loss over 7.6 to 9.1 GHz in all 64 states.
 *
 * The crossing runs double every Rline and Rstub value, so these stay plain numbers.
 *
-* The cell netlists come from the xschem leaf schematics and are included by the benches.
+* The cell netlists come from the xschem leaf schematics, or from the extraction of a
+* drawn cell, and are included by the benches.
 
 .subckt cielo_step_core RFIN RFOUT A5 A4 A3 A2 A1 A0 TRIM16_2 TRIM16_1 TRIM16_0 TRIM8_2 TRIM8_1 TRIM8_0 VDD VSS
 
@@ -48,58 +50,67 @@
 XRbleed_in RFIN VSS VSS rppd w=0.5u l=19.2u m=1 b=0
 XRbleed_out RFOUT VSS VSS rppd w=0.5u l=19.2u m=1 b=0
 
-* input stub, 310 um of 5 um TopMetal2 9.77 um over Metal1, 0.06 dB at 8.4 GHz
-Lstub_in RFIN stub_in_m 140.1p
-Rstub_in stub_in_m in_2 1.177
-Cstub_in_a RFIN VSS 9.92f
-Cstub_in_b in_2 VSS 9.92f
+* input stub, 416 um of 5 um TopMetal2 9.77 um over Metal1, 0.08 dB at 8.4 GHz
+Lstub_in RFIN stub_in_m 188.0p
+Rstub_in stub_in_m in_2 1.580
+Cstub_in_a RFIN VSS 13.31f
+Cstub_in_b in_2 VSS 13.31f
 
 Xatt2 in_2 out_2 A2 VDD VSS att2_bt
 
-* L1, 504 um of 5 um TopMetal2 9.77 um over Metal1, 0.10 dB at 8.4 GHz
-Lline1 out_2 line1_m 227.8p
-Rline1 line1_m in_16 1.914
-Cline1_a out_2 VSS 16.13f
-Cline1_b in_16 VSS 16.13f
+* L1, 712 um of 5 um TopMetal2 9.77 um over Metal1, 0.14 dB at 8.4 GHz, in two halves
+Lline1a out_2 line1a_m 160.9p
+Rline1a line1a_m line1_c 1.352
+Lline1b line1_c line1b_m 160.9p
+Rline1b line1b_m in_16 1.352
+Cline1_a out_2 VSS 11.39f
+Cline1_c line1_c VSS 22.78f
+Cline1_b in_16 VSS 11.39f
 
 Xatt16 in_16 out_16 A5 TRIM16_2 TRIM16_1 TRIM16_0 VDD VSS att16_pi
 
-* L2, 520 um of 5 um TopMetal2 9.77 um over Metal1, 0.10 dB at 8.4 GHz
-Lline2 out_16 line2_m 235.0p
-Rline2 line2_m in_1 1.974
-Cline2_a out_16 VSS 16.64f
-Cline2_b in_1 VSS 16.64f
+* L2, 668 um of 5 um TopMetal2 9.77 um over Metal1, 0.13 dB at 8.4 GHz, in two halves
+Lline2a out_16 line2a_m 150.9p
+Rline2a line2a_m line2_c 1.268
+Lline2b line2_c line2b_m 150.9p
+Rline2b line2b_m in_1 1.268
+Cline2_a out_16 VSS 10.69f
+Cline2_c line2_c VSS 21.38f
+Cline2_b in_1 VSS 10.69f
 
 Xatt1 in_1 out_1 A1 VDD VSS att1_bt
 
-* L3, 565 um of 5 um TopMetal2 9.77 um over Metal1, 0.11 dB at 8.4 GHz
-Lline3 out_1 line3_m 255.3p
-Rline3 line3_m in_8 2.145
-Cline3_a out_1 VSS 18.08f
-Cline3_b in_8 VSS 18.08f
+* L3, 725 um of 5 um TopMetal2 9.77 um over Metal1, 0.14 dB at 8.4 GHz, in two halves
+Lline3a out_1 line3a_m 163.8p
+Rline3a line3a_m line3_c 1.376
+Lline3b line3_c line3b_m 163.8p
+Rline3b line3b_m in_8 1.376
+Cline3_a out_1 VSS 11.60f
+Cline3_c line3_c VSS 23.20f
+Cline3_b in_8 VSS 11.60f
 
 Xatt8 in_8 out_8 A4 TRIM8_2 TRIM8_1 TRIM8_0 VDD VSS att8_pi
 
-* L4, 565 um of 5 um TopMetal2 9.77 um over Metal1, 0.11 dB at 8.4 GHz
-Lline4 out_8 line4_m 255.3p
-Rline4 line4_m in_05 2.145
-Cline4_a out_8 VSS 18.08f
-Cline4_b in_05 VSS 18.08f
+* L4, 478 um of 5 um TopMetal2 9.77 um over Metal1, 0.09 dB at 8.4 GHz
+Lline4 out_8 line4_m 216.0p
+Rline4 line4_m in_05 1.815
+Cline4_a out_8 VSS 15.30f
+Cline4_b in_05 VSS 15.30f
 
 Xatt05 in_05 out_05 A0 VDD VSS att05_bt
 
-* L5, 312 um of 5 um TopMetal2 9.77 um over Metal1, 0.06 dB at 8.4 GHz
-Lline5 out_05 line5_m 141.0p
-Rline5 line5_m in_4 1.185
-Cline5_a out_05 VSS 9.98f
-Cline5_b in_4 VSS 9.98f
+* L5, 238 um of 5 um TopMetal2 9.77 um over Metal1, 0.05 dB at 8.4 GHz
+Lline5 out_05 line5_m 107.6p
+Rline5 line5_m in_4 0.904
+Cline5_a out_05 VSS 7.62f
+Cline5_b in_4 VSS 7.62f
 
 Xatt4 in_4 out_4 A3 VDD VSS att4_pi
 
-* output stub, 204 um of 5 um TopMetal2 9.77 um over Metal1, 0.04 dB at 8.4 GHz
-Lstub_out out_4 stub_out_m 92.2p
-Rstub_out stub_out_m RFOUT 0.775
-Cstub_out_a out_4 VSS 6.53f
-Cstub_out_b RFOUT VSS 6.53f
+* output stub, 156 um of 5 um TopMetal2 9.77 um over Metal1, 0.03 dB at 8.4 GHz
+Lstub_out out_4 stub_out_m 70.5p
+Rstub_out stub_out_m RFOUT 0.592
+Cstub_out_a out_4 VSS 4.99f
+Cstub_out_b RFOUT VSS 4.99f
 
 .ends cielo_step_core
