@@ -20,18 +20,18 @@ C {sg13g2_pr/rhigh.sym} 600 -300 0 0 {name=Rgs w=0.5u l=3.275u model=rhigh body=
 C {lab_pin.sym} 600 -330 0 1 {name=l10 sig_type=std_logic lab=gate_series}
 C {lab_pin.sym} 600 -270 0 1 {name=l11 sig_type=std_logic lab=drive_series}
 T {Rgs: Rg*Cg 1.2 ns with the 121 fF gate} 690 -320 0 0 0.25 0.25 {}
-C {sg13g2_pr/rsil.sym} 0 -100 0 0 {name=Rb1 w=26.145u l=0.535u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 -100 0 0 {name=Rb1 w=26.075u l=0.535u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -130 0 1 {name=l12 sig_type=std_logic lab=RFA}
 C {lab_pin.sym} 0 -70 0 1 {name=l13 sig_type=std_logic lab=bridge}
 T {Rb1 rsil 0.49 ohm: its positive drift sets the temperature slope to zero} 90 -120 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 600 -100 0 0 {name=Rb2 w=41.555u l=0.515u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 -100 0 0 {name=Rb2 w=41.445u l=0.515u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -130 0 1 {name=l14 sig_type=std_logic lab=bridge}
 C {lab_pin.sym} 600 -70 0 1 {name=l15 sig_type=std_logic lab=bridge_x}
-T {Rb2 rppd 4.91 ohm: fixed part of the bridge} 690 -120 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1800 -100 0 0 {name=Re w=5.775u l=0.515u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {Rb2 rppd 4.92 ohm: fixed part of the bridge} 690 -120 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1800 -100 0 0 {name=Re w=5.87u l=0.53u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 -130 0 1 {name=l50 sig_type=std_logic lab=bridge_x}
 C {lab_pin.sym} 1800 -70 0 1 {name=l51 sig_type=std_logic lab=RFB}
-T {Re rppd 35.28 ohm: keeps the bridge across Ms in the reference state, with Mx across it in attenuation} 1890 -120 0 0 0.25 0.25 {}
+T {Re rppd 35.38 ohm: keeps the bridge across Ms in the reference state, with Mx across it in attenuation} 1890 -120 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1200 -300 0 0 {name=Mx l=0.13u w=28.5u ng=6 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -330 0 1 {name=l52 sig_type=std_logic lab=bridge_x}
 C {lab_pin.sym} 1180 -300 0 0 {name=l53 sig_type=std_logic lab=gate_comp}
@@ -56,14 +56,14 @@ C {lab_pin.sym} -20 300 0 0 {name=l21 sig_type=std_logic lab=gate_shunt}
 C {lab_pin.sym} 20 330 0 1 {name=l22 sig_type=std_logic lab=shunt}
 C {lab_pin.sym} 20 300 0 1 {name=l23 sig_type=std_logic lab=VSS}
 T {Mp 32 um: Ron 20 ohm, 12% of the shunt arm to keep its drift small. Drain on mid, so its junction loads mid in both states} 90 280 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 600 300 0 0 {name=Rsh w=2.11u l=0.89u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 300 0 0 {name=Rsh w=2.07u l=0.865u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 270 0 1 {name=l24 sig_type=std_logic lab=shunt}
 C {lab_pin.sym} 600 330 0 1 {name=l25 sig_type=std_logic lab=VSS}
-T {Rsh 143 ohm: shunt arm 163 ohm with Mp, matched to the bridge} 690 280 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 100 0 0 {name=Cx model=cap_cmim w=3.4u l=3.4u m=1 spiceprefix=X}
+T {Rsh 142 ohm: shunt arm 162 ohm with Mp, matched to the bridge} 690 280 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 100 0 0 {name=Cx model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 70 0 1 {name=l26 sig_type=std_logic lab=shunt}
 C {lab_pin.sym} 1200 130 0 1 {name=l27 sig_type=std_logic lab=VSS}
-T {Cx 17.9 fF: phase trim, loads mid through Mp in the attenuation state only} 1290 80 0 0 0.25 0.25 {}
+T {Cx 14 fF: phase trim, loads mid through Mp in the attenuation state only} 1290 80 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 1200 300 0 0 {name=Rgp w=0.5u l=9.87u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 270 0 1 {name=l28 sig_type=std_logic lab=gate_shunt}
 C {lab_pin.sym} 1200 330 0 1 {name=l29 sig_type=std_logic lab=drive_shunt}

@@ -39,8 +39,8 @@ C {devices/lab_pin.sym} 450 130 2 0 {name=p6 sig_type=std_logic lab=drive_series
 T {Rgs 9k: Rg*Cg 1.8 ns on the 203 fF gate,
 gate tracking 0.91 off} 410 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 100 0 0 {name=Rs1
-w=11.78u
-l=0.6u
+w=11.8u
+l=0.605u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -49,9 +49,9 @@ m=1
 }
 C {devices/lab_pin.sym} 900 70 2 0 {name=p7 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} 900 130 2 0 {name=p8 sig_type=std_logic lab=series_1}
-T {Rs1 rppd 19.2 ohm: rest of the series arm} 860 160 0 0 0.2 0.2 {}
+T {Rs1 rppd 19.3 ohm: rest of the series arm} 860 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 1350 100 0 0 {name=Rs2
-w=20.145u
+w=20.065u
 l=1.21u
 model=rsil
 body=VSS
@@ -95,8 +95,8 @@ C {devices/lab_pin.sym} 2250 130 2 0 {name=p16 sig_type=std_logic lab=drive_shun
 T {Rgx 15k: Rg*Cg 1.9 ns on the 125 fF gate,
 gate tracking 0.90 off} 2210 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 500 0 0 {name=Rpa
-w=1.97u
-l=1.125u
+w=2.035u
+l=1.165u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -105,11 +105,11 @@ m=1
 }
 C {devices/lab_pin.sym} 0 470 2 0 {name=p17 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} 0 530 2 0 {name=p18 sig_type=std_logic lab=arm_a}
-T {Rpa 183.6 ohm: arm 213.4 ohm with the switch} -40 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 450 500 0 0 {name=Cca model=cap_cmim w=3.75u l=3.75u m=1 spiceprefix=X}
+T {Rpa 182.8 ohm: arm 212.6 ohm with the switch} -40 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 450 500 0 0 {name=Cca model=cap_cmim w=3.2u l=3.2u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 450 470 2 0 {name=p19 sig_type=std_logic lab=RFA}
 C {devices/lab_pin.sym} 450 530 2 0 {name=p20 sig_type=std_logic lab=arm_a}
-T {Cca 22 fF: offsets the phase advance from
+T {Cca 16 fF: offsets the phase advance from
 the Ms off-capacitance} 410 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 900 500 0 0 {name=Mpa
 l=0.13u
@@ -140,8 +140,8 @@ C {devices/lab_pin.sym} 1350 530 2 0 {name=p26 sig_type=std_logic lab=drive_shun
 T {Rgpa 20k: Rg*Cg 0.7 ns on the 36 fF gate,
 gate tracking 0.91 off} 1310 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 900 0 0 {name=Rpb
-w=1.97u
-l=1.125u
+w=2.035u
+l=1.165u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -150,11 +150,11 @@ m=1
 }
 C {devices/lab_pin.sym} 0 870 2 0 {name=p27 sig_type=std_logic lab=RFB}
 C {devices/lab_pin.sym} 0 930 2 0 {name=p28 sig_type=std_logic lab=arm_b}
-T {Rpb 183.6 ohm: arm 213.4 ohm with the switch} -40 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 450 900 0 0 {name=Ccb model=cap_cmim w=3.75u l=3.75u m=1 spiceprefix=X}
+T {Rpb 182.8 ohm: arm 212.6 ohm with the switch} -40 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 450 900 0 0 {name=Ccb model=cap_cmim w=3.2u l=3.2u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 450 870 2 0 {name=p29 sig_type=std_logic lab=RFB}
 C {devices/lab_pin.sym} 450 930 2 0 {name=p30 sig_type=std_logic lab=arm_b}
-T {Ccb 22 fF: offsets the phase advance from
+T {Ccb 16 fF: offsets the phase advance from
 the Ms off-capacitance} 410 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 900 900 0 0 {name=Mpb
 l=0.13u

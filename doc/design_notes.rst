@@ -489,11 +489,20 @@ sections every bit still read heavy, +0.017, +0.044, +0.047 and +0.078 dB at
 scaling its bridge (or series arm) down and its shunt arm up by the same
 factor, which keeps the bridged-T match (Rb·Rsh near Z0²) and keeps the rsil
 share of the bridge. The steps were 4.3, 5.9, 3.2 and 2.3% (0.5, 1, 2 and
-4 dB). When the Pi cells' wire loads came in,
-the bits read -0.005, -0.006, -0.010 and +0.002 dB, and a second step of 1.3,
-0.9 and 0.7% back on the bridged-T cells put all four within 0.002 dB at
-8.4 GHz. Over the band the 2 dB bit spans -0.004 to +0.005 dB and the 4 dB
-bit -0.006 to +0.009 dB.
+4 dB). When the Pi cells' wire loads came in, the bits read -0.005, -0.006,
+-0.010 and +0.002 dB, and a second step of 1.3, 0.9 and 0.7% back on the
+bridged-T cells put all four within 0.002 dB at 8.4 GHz, with the 2 dB bit
+spanning -0.004 to +0.005 dB over the band.
+
+**Bits light on the drawn Pi cells.** With the extracted 16 and 8 dB cells
+and the line sections retuned for them, the bridged-T bits read light,
+-0.009, -0.011 and -0.017 dB, and the 4 dB bit +0.001 dB. A third step of
+2.3, 1.6 and 1.1% on the bridged-T cells put all four within 0.001 dB at
+8.4 GHz. Over the band the bits now span up to ±0.009 dB (1 dB -0.008 to
++0.008, 2 dB -0.007 to +0.006, 4 dB -0.009 to +0.009), about twice what they
+did beside the schematic Pi cells. The slope is not the cells' own: the 1 dB
+cell's Cx at 6 instead of 9 fF moved its phase step by 0.11 degrees and left
+its slope as it was, so it comes from the reflections of the neighbours.
 
 **4 dB drift at slow_hot.** After the first re-centring the 4 dB cell moved
 by +0.017 dB from ss at 27 C and 1.2 V to slow_hot, against about 0.01 dB for
@@ -569,9 +578,23 @@ It saved only 0.05 dB (7.02 instead of 7.07 dB) and the worst return loss at
 slow_hot fell to 13.9 dB, so it was not kept. After the Pi cells' wire loads
 came in, the lengths were set by a search for at least 15 dB of return loss
 at tt and slow_hot: 310, 504, 520, 565, 565, 312 and 204 um (input stub, L1
-to L5, output stub). Note that the figures of this section come from the
-schematic, in the smallsig circuit at code 100/100, until the whole-circuit
-runs below.
+to L5, output stub).
+
+**Drawn Pi cells.** The extracted 16 and 8 dB cells bring 132 and 104 fF a
+side in the reference state, against 78 and 71 fF on their schematics. With
+the lengths above the worst return loss fell to 12.45 dB at tt and 11.94 dB
+at slow_hot, in state 56 at the input and 9.1 GHz, and the reference loss
+rose to 7.70 dB. The input side sets it. A longer input stub and L1 (416 and
+712 um) raised the worst return loss at slow_hot to 13.8 dB, and L1 beyond
+712 um gave nothing more. The other sections then only moved the reference
+loss, and the search settled on 416, 712, 668, 725, 478, 238 and 156 um. The
+three sections over 600 um are now two lumped halves each. At these lengths
+a single section read the reference loss within 0.003 dB and the worst return
+loss within 0.05 dB of the halves.
+
+Unless they say otherwise, the figures of this section come from the
+smallsig circuit at code 100/100, on the schematic cells and, from the entry
+above on, the extracted 16 and 8 dB cells.
 
 Control logic and whole-circuit benches
 ---------------------------------------
