@@ -582,8 +582,8 @@ spanning -0.004 to +0.005 dB over the band.
 and the line sections retuned for them, the bridged-T bits read light,
 -0.009, -0.011 and -0.017 dB, and the 4 dB bit +0.001 dB. A third step of
 2.3, 1.6 and 1.1% on the bridged-T cells put all four within 0.001 dB at
-8.4 GHz. Over the band the bits now span up to ±0.009 dB (1 dB -0.008 to
-+0.008, 2 dB -0.007 to +0.006, 4 dB -0.009 to +0.009), about twice what they
+8.4 GHz. Over the band the bits now span up to ±0.010 dB (1 dB -0.008 to
++0.008, 2 dB -0.006 to +0.007, 4 dB -0.010 to +0.008), about twice what they
 did beside the schematic Pi cells. The slope is not the cells' own: the 1 dB
 cell's Cx at 6 instead of 9 fF moved its phase step by 0.11 degrees and left
 its slope as it was, so it comes from the reflections of the neighbours.
@@ -600,21 +600,29 @@ every term past zero (-0.020 dB at 85 C, +0.019 dB at -40 C, -0.010 dB at
 1.14 V), which shows that Mx carries a large cancelling share of the cell's
 drift and is a fine knob for it, about 0.7 mdB of supply term a micron. Mx is
 now 76 um with Rs2 back at 0.87 ohm of rsil, and Rs1 takes up the 0.7 ohm
-that Mx lost. The cell moves by +0.004, -0.002, +0.005 and -0.006 dB from
-27 C and 1.2 V to slow_hot, slow_cold, fast_cold and fast_hot, and the three
-bridged-T cells by 0.004 dB or less (0.5 dB), 0.006 dB or less (1 dB) and
-0.008 dB or less (2 dB, at fast_hot). Mx's gate is now 125 fF, 1.9 ns with
-its 15 kohm Rgx.
+that Mx lost. Beside the drawn Pi cells and with the final values, the cell
+moves by +0.004, -0.002, +0.004 and -0.005 dB from 27 C and 1.2 V to
+slow_hot, slow_cold, fast_cold and fast_hot, and the three bridged-T cells by
+0.0044 dB or less (0.5 dB), 0.0071 dB or less (1 dB) and 0.0085 dB or less
+(2 dB, at fast_hot). Mx's gate is now 125 fF, 1.9 ns with its 15 kohm Rgx.
 
-**Phase step at fast_hot.** At fast_hot, code 100/100, state 63 read
-8.9 degrees, over the specification's 8 degrees, mostly from the 16 and 8 dB
-cells (5.7 and 2.1 degrees), but the 4 and 2 dB cells added +0.61 and
-+0.28 degrees there, because the capacitor corner lowers their phase
-capacitors. Cca went from 17 to 22 fF and the 2 dB cell's Cx from 14 to
-18 fF, each cell re-centred after. The two steps are now +0.21 and +0.14
-degrees at fast_hot and -0.30 and -0.08 degrees at tt, and state 63 reads
-4.09 instead of 4.75 degrees at tt (schematic, smallsig circuit, code
-100/100).
+**Phase steps against the Pi cells.** The small cells' phase capacitors
+(Cca of the 4 dB cell, Cx of the bridged-T cells) are set so that their
+steps offset the Pi cells' at the corner where the whole circuit is worst.
+With the schematic Pi cells, state 63 read 8.9 degrees at fast_hot, code
+100/100, over the specification's 8 degrees, mostly from the 16 and 8 dB
+cells (5.7 and 2.1 degrees), and the 4 and 2 dB cells added +0.61 and
++0.28 degrees there, because the capacitor corner lowers their capacitors.
+Cca went from 17 to 22 fF and the 2 dB cell's Cx from 14 to 18 fF, which
+brought the two steps to +0.21 and +0.14 degrees at fast_hot. The drawn 16
+and 8 dB cells turned the other way. At slow_cold, with the codes that the
+search picks there (001/000), they step by -3.9 and -2.6 degrees, and the
+smallsig run at slow_cold read 7.93 degrees (state 59), 0.07 degrees from
+the limit, with the small cells adding -1.5 degrees. Cca is now 16 fF, the
+2 dB cell's Cx 14 fF and the 1 dB cell's Cx 6.3 fF, each cell re-centred
+after. At tt the steps are +0.22, -0.01, -0.12 and -0.08 degrees (4 dB down
+to 0.5 dB), and the smallsig runs read 7.13 degrees at slow_cold and
+6.58 degrees at fast_hot.
 
 **Wider series switches.** To win back reference loss we tried the three
 bridged-T cells' Ms at 95 um instead of 75 um. The reference loss fell only
@@ -622,6 +630,28 @@ from 7.24 to 7.13 dB at tt, because each bridge already parallels its Ms and
 the wider junctions are lossy on the RF card, while the bits went 0.08 to
 0.10 dB heavy and each Mx balance would have had to be found again. Ms stays
 at 75 um.
+
+**Figures on the final values.** The smallsig and compress runs at each
+corner (``signoff sim`` with no mismatch samples, the 16 and 8 dB cells as
+extracted and merged, the other cells and the core from the schematic) read:
+
+============  =========  =======  =========  =========  =======  =======  =========
+corner        codes      RMS err  untrimmed  trim gain  ref.     worst    phase
+              (16/8)     (dB)     (dB)       (dB)       loss     RL (dB)  dev. (deg)
+============  =========  =======  =========  =========  =======  =======  =========
+tt            100/010    0.075    0.101      0.025      7.72     13.98    1.10
+slow_hot      001/000    0.160    0.314      0.155      8.75     13.21    4.41
+slow_cold     001/000    0.123    0.299      0.177      7.82     12.82    7.13
+fast_cold     110/010    0.071    0.103      0.031      7.00     14.49    3.45
+fast_hot      110/010    0.100    0.181      0.081      8.20     14.60    6.58
+============  =========  =======  =========  =========  =======  =======  =========
+
+The 8 dB cell's code sits at 000 at both slow corners. At tt the smallsig run
+with 8 mismatch samples read 0.077 to 0.101 dB of RMS error, a trim gain of
+0.040 dB (mean of the samples), 13.72 dB of worst return loss and at most
+1.77 degrees. At +3 dBm the gain moved by 0.031 dB (reference state),
+0.020 dB (31.5 dB state), 0.019 dB (state 32) and 0.018 dB (state 48) at tt,
+and by 0.041, 0.0003, 0.023 and 0.023 dB at fast_hot.
 
 Line sections
 -------------
@@ -636,9 +666,9 @@ from Wheeler's incremental inductance rule at 8.4 GHz. The strip's skin depth
 is 1.0 um (11 mohm/sq at DC), which gives 2.2 mohm a micron, and the Metal1
 return is 0.42 um thick, under its 1.2 um skin depth, so it carries the
 current through its whole thickness at 110 mohm/sq and adds 1.6 mohm a
-micron. The width was chosen on the loss for a given inductance, with the
-line's own capacitance counted, since every femtofarad of line asks for more
-inductance. That figure is flat from 3 to 5 um, and wider lines lose.
+micron. The loss for a given inductance, with the line's own capacitance
+counted (every femtofarad of line asks for more inductance), is flat from 3
+to 5 um and grows for wider lines, so the width stayed at 5 um.
 
 **Line sections too short.** Capped at the planned 132 pH, the line sections
 gave only 10.7 dB of return loss, because the cells bring about 610 fF rather
