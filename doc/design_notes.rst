@@ -706,9 +706,17 @@ three sections over 600 um are now two lumped halves each. At these lengths
 a single section read the reference loss within 0.003 dB and the worst return
 loss within 0.05 dB of the halves.
 
+**Function deck at a line node.** With the final core the function deck
+still stops at tt with "timestep too small" at 1786 ns, now at the middle node
+of L3's second half (line3b_m), as it did at line3_m before the split (see
+the pending list). A 1 kohm resistor across every line and stub inductor, to
+damp the trapezoidal rule's ringing in them, only moved the stop to 1498 ns
+at rfin, so it was not kept. The settle deck, which damps the rule itself,
+runs through at tt with the final core (5.38 ns).
+
 Unless they say otherwise, the figures of this section come from the
 smallsig circuit at code 100/100, on the schematic cells and, from the entry
-above on, the extracted 16 and 8 dB cells.
+on the drawn Pi cells on, the extracted 16 and 8 dB cells.
 
 Control logic and whole-circuit benches
 ---------------------------------------
