@@ -714,6 +714,18 @@ damp the trapezoidal rule's ringing in them, only moved the stop to 1498 ns
 at rfin, so it was not kept. The settle deck, which damps the rule itself,
 runs through at tt with the final core (5.38 ns).
 
+**Twice the line loss.** The crossing runs double every line and stub
+resistor. With the final lengths the reference loss then reads 10.04 dB at
+slow_hot (design figure, code 100/100) and 9.98 dB in the smallsig_lossy run
+of the crossings at ss_bcs_hot, 0.02 dB inside the specification's 10 dB.
+Two ways out were tried and not kept, because each takes most of the return
+loss margin at slow_cold (12.82 dB with the codes picked there, 001/000). All
+sections 10% shorter gave 9.91 dB at slow_hot and about 12.2 dB of return
+loss at slow_cold, and the bridged-T cells' Ms at 100 um instead of 75 um
+gave 9.85 dB at slow_hot and 9.93 dB at ss_bcs_hot with 12.27 dB of return
+loss at slow_cold, before the re-centring and the Mx balance that it would
+need. The case stands in the pending list.
+
 Unless they say otherwise, the figures of this section come from the
 smallsig circuit at code 100/100, on the schematic cells and, from the entry
 on the drawn Pi cells on, the extracted 16 and 8 dB cells.
