@@ -720,7 +720,7 @@ slow_hot (design figure, code 100/100) and 9.98 dB in the smallsig_lossy run
 of the crossings at ss_bcs_hot, 0.02 dB inside the specification's 10 dB.
 Two ways out were tried and not kept, because each takes most of the return
 loss margin at slow_cold (12.82 dB with the codes picked there, 001/000). All
-sections 10% shorter gave 9.91 dB at slow_hot and about 12.2 dB of return
+sections 10% shorter gave 9.91 dB at slow_hot and 12.20 dB of return
 loss at slow_cold, and the bridged-T cells' Ms at 100 um instead of 75 um
 gave 9.85 dB at slow_hot and 9.93 dB at ss_bcs_hot with 12.27 dB of return
 loss at slow_cold, before the re-centring and the Mx balance that it would
