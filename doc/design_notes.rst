@@ -309,16 +309,18 @@ separate lines, since signoff compares a merged m=2 line as one 1 um device.
 The cell is drawn by ``layout/att8_pi.tcl`` from the kit's Magic device
 generators. The RF path runs on TopMetal2 along the axis from RFA at the left
 edge to RFB at the right edge. Ms sits on the axis with RFA and RFB stacked
-down to its two combs, and Rs1, Mx and Rs2 sit above and below it. Arm a lies
-above the axis and arm b below, each a mirror of the other: a Metal5 RF bus,
-Cc and Rp, the row of trim units (two dummies and seven units, segments
-ordered 2 1 2 0 2 1 2) with one unit switch above each, the Metal3 arm node,
-Mp, and the gate resistors. The drivers sit on their rails at the top edge,
-and the drive lines of arm b, Ms and Mx reach them through a channel of
-Metal2 lines at the right edge. The cell is 50 um along the axis and 104 um
-across it, so the RF ports are on its long edges. The arms and the drivers
-are stacked across the axis, and a shorter cell would have needed a driver
-row on each side.
+down to its two combs, Mx sits beside it, and Rs1 and Rs2 lie above and below
+them. Arm a lies above the axis and arm b below, each a mirror of the other: a
+Metal5 RF bus, Cc and Rp, the row of trim units (two dummies and seven units,
+segments ordered 2 1 2 0 2 1 2) with one unit switch above each, the Metal3
+arm node, Mp, and the gate resistors. The drivers sit on their rails at the
+top edge, and the drive lines of arm b, Ms and Mx reach them through a channel
+of Metal2 lines at the right edge, so those drivers are not beyond their
+resistors as seen from the RF path. Each dummy unit has both ends on its own
+guard ring (VSS), and LVS drops it as a shorted dummy. The cell is 50 um along
+the axis and 104 um across it, so the RF ports are on its long edges. The arms
+and the drivers are stacked across the axis, and a shorter cell would have
+needed a driver row on each side.
 
 **Estimated wire loads.** The first schematic carried a capacitor to VSS at
 each RF node (Cw_ and the node's name), sized from the floorplan: 5.4 fF at
@@ -364,15 +366,31 @@ and the phase step to 3.0 degrees. Mp and Mx are drawn the same way.
 read -0.170 dB at code 100 and 2.98 degrees. Cc went from 5.52 to 6.95 um
 square (78 fF) against the extra finger coupling, Rp from 1.485 to 1.475 um
 (113.0 ohm) and the trim unit from 7.8 to 7.2 um (3.8 kohm). The bit now
-reads -0.002 dB with a phase step of 0.14 degrees (scratch run, extracted
-with merged fingers) and -0.002 dB with 0.14 degrees in ``signoff sim``
-smallsig at tt. The schematic's wire loads now hold the extraction's lumped
+reads -0.002 dB with a phase step of 0.14 degrees (scratch run, extracted,
+with the trim switches of a segment merged into one device, see the next
+entry). The schematic's wire loads now hold the extraction's lumped
 values, including the finger coupling across Ms (18.3 fF) and Mx (6.3 fF),
 and it reads +0.007 dB and 0.82 degrees in the same scratch run. The
 reference-state node capacitance of the drawn cell is 103.1 fF against
 71.2 fF with the estimated loads, mostly Mp's off capacitance and finger
 metal seen through the larger Cc, and the worst return loss at tt fell from
 16.8 to 15.2 dB.
+
+**Merged fingers and rounded lengths.** The fingers of Ms, Mx and Mp are
+merged into one device each by ``tcl/merge_fingers.tcl``, and the trim unit
+switches stay one device per unit, as in the schematic (m=2 and m=4). Merged
+into one 4-finger device instead, the 4-unit segment made the 011 to 100 step
+0.042 dB rather than 0.031 dB and the bit 0.006 dB heavier. Magic writes
+resistor lengths rounded to 10 nm, so the extraction sees Rp at 1.48 um for
+both 1.475 and 1.48 um, and Rp moves the bit in steps of about 0.016 dB. The
+signed-off netlist reads -0.008 dB at code 100 with a phase step of
+0.30 degrees (``signoff sim`` smallsig at tt, the whole circuit with the
+drawn cell), a reference loss of 6.81 dB and a worst return loss of
+15.15 dB.
+
+**Gate wiring of Ms.** The extraction puts 19 fF of wiring on Ms's gate
+(10.8 fF to VSS, 5.9 fF to RFA and 2.3 fF to RFB), so Rgs times the gate
+capacitance rises from 1.8 to 1.98 ns at tt, just inside the 2 ns rule.
 
 **Trim steps compressed by the segment nodes.** Extracted, the segment nodes
 carry 1.35, 3.4 and 6.4 fF (to VSS, to the arm node and to the gates
@@ -384,11 +402,11 @@ apart (2.2 fF between them) and now run 2.7 um apart (0.6 fF). The shorter
 unit brings the steps to 0.027 to 0.042 dB at tt and at most 0.049 dB at
 fast_cold.
 
-The drawn cell in the core, code 100, 8.4 GHz (scratch runs, extracted with
-merged fingers). Reach is the change from code 100 to codes 000 and 111,
-drift the change from 27 C and 1.2 V to the corner at the same code, and
-the rz cases scale the rppd contact resistance with the sheet
-(rzspec 31.5e-6 at bcs, 38.5e-6 at wcs).
+The drawn cell in the core, code 100, 8.4 GHz (scratch runs, extracted and
+merged as signed off, the other cells from their schematics). Reach is the
+change from code 100 to codes 000 and 111, drift the change from 27 C and
+1.2 V to the corner at the same code, and the rz cases scale the rppd contact
+resistance with the sheet (rzspec 31.5e-6 at bcs, 38.5e-6 at wcs).
 
 .. list-table::
    :header-rows: 1
@@ -398,65 +416,68 @@ the rz cases scale the rppd contact resistance with the sheet
      - reach (dB)
      - largest step (dB)
      - drift (dB)
-     - phase step (deg)
+     - phase step at 27 C (deg)
    * - tt
-     - -0.002
-     - -0.159, +0.097
-     - 0.042
+     - -0.008
+     - -0.148, +0.097
+     - 0.040
      -
-     - +0.14
+     - +0.30
    * - slow_hot, slow_cold (ss, wcs)
-     - +0.033
-     - -0.136, +0.081
+     - +0.029
+     - -0.126, +0.081
      - 0.035
-     - +0.008, -0.006
-     - -0.89
+     - +0.007, -0.006
+     - -0.73
    * - fast_cold, fast_hot (ff, bcs)
-     - -0.001
-     - -0.180, +0.111
-     - 0.049
-     - +0.011, -0.014
-     - +1.31
+     - -0.008
+     - -0.167, +0.112
+     - 0.045
+     - +0.012, -0.015
+     - +1.47
    * - ss switches, bcs passives
-     - +0.005
-     - -0.171, +0.106
-     - 0.046
+     - -0.000
+     - -0.159, +0.107
+     - 0.043
      -
-     - +1.42
+     - +1.60
    * - ff switches, wcs passives
-     - +0.013
-     - -0.144, +0.085
-     - 0.038
+     - +0.007
+     - -0.133, +0.086
+     - 0.037
      -
-     - -1.08
+     - -0.93
    * - ff, bcs, contacts scaled
-     - -0.057
-     - -0.179, +0.111
-     - 0.049
-     -
-     - +1.36
-   * - ss, wcs, contacts scaled
-     - +0.095
-     - -0.136, +0.081
-     - 0.035
-     -
-     - -0.92
-   * - ss, bcs, contacts scaled
-     - -0.053
-     - -0.169, +0.105
+     - -0.064
+     - -0.166, +0.111
      - 0.045
      -
-     - +1.46
-   * - ff, wcs, contacts scaled
-     - +0.073
-     - -0.145, +0.086
-     - 0.038
+     - +1.51
+   * - ss, wcs, contacts scaled
+     - +0.091
+     - -0.127, +0.082
+     - 0.035
      -
-     - -1.12
+     - -0.76
+   * - ss, bcs, contacts scaled
+     - -0.059
+     - -0.158, +0.106
+     - 0.043
+     -
+     - +1.64
+   * - ff, wcs, contacts scaled
+     - +0.067
+     - -0.134, +0.086
+     - 0.037
+     -
+     - -0.97
 
 The widest case, ss with wcs and scaled contacts, is trimmed best at code 001
-and keeps 000 to spare. The phase step stays within 1.5 degrees, but beyond
-the budget's 1.2 degrees at the fast and crossed corners.
+(-0.001 dB) and keeps 000 to spare, and ff with bcs and scaled contacts at
+110 (+0.008 dB) with 111 to spare. In the whole circuit (``signoff sim``
+smallsig, drawn cell) the bit's phase step at the corners themselves is
+-0.16 (slow_hot), -0.82 (slow_cold), +1.08 (fast_cold) and +1.92 degrees
+(fast_hot), so it leaves the 1.2 degree budget at the fast corners.
 
 **Resistor markers.** Magic writes rppd and rhigh without EXTBlock and rhigh
 without nSD, so LVS found no resistor at all. ``layout/resistor_marks.py``
@@ -468,6 +489,14 @@ the rsil came 0.31 um rule-close to the pSD of the rsil's guard ring
 node, which LVS reported as extra resistors and switches. The units of each
 segment are now joined on Metal4 above their switches.
 
+**Simulation time of the drawn cell.** The merged extraction has 74 nets and
+347 capacitors against the schematic's 38 nets and 14 wire loads. At tt
+ngspice takes 97.1 s for smallsig, 6.8 s for compress and 239.8 s for
+settle with the drawn cell, against 63.3, 4.4 and 169.0 s with the schematic
+cell ("Total analysis time", ``signoff sim`` at tt, one thread). About half
+of the capacitors are below 0.05 fF (3.8 fF of 350 fF in all), and 34 nets
+are resistor bodies that Magic extracts with only capacitance on them.
+Without those capacitors compress took 5.0 s and printed the same figures.
 
 Benches and measurement
 -----------------------
@@ -712,6 +741,51 @@ against 120 s. ``reltol=2e-3`` brings it to about 104 s but stops the function
 deck at slow_cold, so it is not used. The figure itself is 4 to 10 ns against
 the 20 ns limit.
 
+**Transients stop on the RF switch card.** Once the RF-path switches moved to
+the kit's RF card, the function deck stopped with "timestep too small" at tt
+(at 335 ns, line4_m, with every cell from its schematic, and at 625 ns, rfout,
+with both Pi cells drawn), and the settle deck at slow_cold and fast_cold. The
+node named changes from run to run (line middle nodes, rfin, rfout, a cell's
+shunt node, a control pin). We ran the tt function deck with each change below,
+then the three worst corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - result
+   * - DC card (rfmode=0) on every switch
+     - runs through (85 s at tt)
+   * - RF card, tone at -200 dBm
+     - runs through
+   * - RF card with NQS off (swnqs=0 in a copy of the kit's card, for the
+       diagnosis only)
+     - runs through at slow_cold, fast_cold and fast_hot
+   * - RF card on the trim switches only, or on the switches of any one cell
+     - runs through to 500 ns at fast_cold
+   * - gear, xmu=0.49, itl4=100, gmin=1e-10, chgtol=1e-12, trtol=20,
+       abstol=1e-9, KLU, rshunt=1e12, 1 fF on each line's middle node, a
+       0.25 ns maximum step
+     - stops at tt or at a corner
+   * - vntol=1e-4 (default 1e-6)
+     - runs through at tt and slow_hot, stops at slow_cold, fast_cold and
+       fast_hot; with gear or xmu added it still stops at two of them
+   * - vntol=1e-3
+     - stops at slow_cold and fast_cold
+   * - a 20 ps maximum step
+     - runs through to 400 ns at fast_cold, at 14 ms a time point (about
+       10 minutes for the deck)
+
+So the stop comes from the RF card's non-quasi-static charges (swnqs=5) on the
+wide switches together, with the tone or an edge moving them, and no ngspice
+option we found clears it at every corner. The kit's own issue tracker has the
+same report for rfmode=1 transients. Both decks keep vntol=1e-4, which lets tt
+and slow_hot through, and the function levels then agree with the smallsig
+bench's .ac within 0.04 dB. The corners where a deck still stops are in the
+pending list with this reason. The small-signal, compression and IIP3 benches
+run on the RF card at every corner (compress and iip3 hold a fixed maximum step
+of 4 and 3 ps).
+
 Flow of the control logic
 -------------------------
 
@@ -732,199 +806,3 @@ database instead. A flip-flop moved by 2.4 um gave 9 markers.
 **The LEN clock.** Without LEN declared a clock the timer reports 6
 unclocked latch pins and 12 unconstrained endpoints, and the flow bench stops
 with an error rather than print slack that times nothing.
-
-8 dB Pi cell
------------
-
-The cell is drawn by ``layout/att8_pi.tcl`` from the kit's Magic device
-generators. The RF path runs on TopMetal2 along the axis from RFA at the left
-edge to RFB at the right edge. Ms sits on the axis with RFA and RFB stacked
-down to its two combs, Mx sits beside it, and Rs1 and Rs2 lie above and below
-them. Arm a lies above the axis and arm b below, each a mirror of the other: a
-Metal5 RF bus, Cc and Rp, the row of trim units (two dummies and seven units,
-segments ordered 2 1 2 0 2 1 2) with one unit switch above each, the Metal3
-arm node, Mp, and the gate resistors. The drivers sit on their rails at the
-top edge, and the drive lines of arm b, Ms and Mx reach them through a channel
-of Metal2 lines at the right edge, so those drivers are not beyond their
-resistors as seen from the RF path. Each dummy unit has both ends on its own
-guard ring (VSS), and LVS drops it as a shorted dummy. The cell is 50 um along
-the axis and 104 um across it, so the RF ports are on its long edges. The arms
-and the drivers are stacked across the axis, and a shorter cell would have
-needed a driver row on each side.
-
-**Estimated wire loads.** The first schematic carried a capacitor to VSS at
-each RF node (Cw_ and the node's name), sized from the floorplan: 5.4 fF at
-each port for its TopMetal2 stub and the arm's bus, 2.7 fF at each arm node,
-1.0 fF at each node of the series arm and 0.4, 1.4 and 2.4 fF at the nodes of
-the 1, 2 and 4 unit trim segments. With them the cell brought 71.2 fF to
-ground at each port in the reference state at 8.4 GHz, against 58.7 fF
-without (imaginary part of Y11 + Y12 of the cell alone, schematic, tt). Since
-the cell is drawn, the schematic carries the extraction's lumped values
-instead (next entries), and its LVS view leaves every Cw_ out.
-
-**Centring on the RF card.** In the core at tt with code 100 the 8 dB bit read
-+0.142 dB heavy at 8.4 GHz with a phase step of 1.48 degrees, and the trim
-steps ran from 0.045 to 0.069 dB (the 011 to 100 step was the largest).
-Scratch runs of the core at 8.4 GHz (each cell from its schematic) gave these
-slopes: Rp 5% longer, -0.116 dB; Cc 5% wider and longer, -0.43 degrees; the
-trim unit 10% longer, a step 0.006 dB smaller. The steps were uneven
-mostly because the segment nodes' wire loads were not in proportion to the
-segments, so an off segment with a larger load already conducted part of a
-unit through it. With 0.4, 1.4 and 2.4 fF and the unit at 7.8 um (4.1 kohm)
-the steps were 0.041 to 0.052 dB. Rp went to 1.485 um and Cc to 5.52 um
-square, which left the bit +0.002 dB heavy with a phase step of 0.61 degrees
-(``signoff sim`` smallsig at tt, schematic). The node capacitance stayed at
-71.0 fF.
-
-**Temperature slope after centring.** The longer Rp and trim units raised the
-drift from 27 C and 1.2 V to slow_hot from +0.018 to +0.026 dB. Rs2 (rsil)
-went from 1.79 to 1.2 um and Rs1 (rppd) from 0.525 to 0.54 um, which keeps
-Rs and brings the drift to +0.017 dB at slow_hot and at most 0.007 dB
-elsewhere (scratch runs, schematic).
-
-**Finger metal of the series switch.** The first drawing coupled RFA to RFB
-by 34.7 fF, because the kit's generator puts Metal1 and Metal2 over every
-source and drain strip of Ms, and the twelve gaps between them run 9 um each
-(Ms alone with its gate grounded reads 4.5 fF). The cell alone read a step of
-7.72 dB with a phase step of 5.0 degrees (extraction with merged fingers,
-tt). The switches are now generated without vias on their strips, and via1
-and Metal2 are drawn only on each strip's own half: RFA strips under the
-upper comb, RFB strips under the lower one. The coupling fell to 18.3 fF,
-and the phase step to 3.0 degrees. Mp and Mx are drawn the same way.
-
-**Centring on the extraction.** In the core at tt the extracted cell then
-read -0.170 dB at code 100 and 2.98 degrees. Cc went from 5.52 to 6.95 um
-square (78 fF) against the extra finger coupling, Rp from 1.485 to 1.475 um
-(113.0 ohm) and the trim unit from 7.8 to 7.2 um (3.8 kohm). The bit now
-reads -0.002 dB with a phase step of 0.14 degrees (scratch run, extracted,
-with the trim switches of a segment merged into one device, see the next
-entry). The schematic's wire loads now hold the extraction's lumped
-values, including the finger coupling across Ms (18.3 fF) and Mx (6.3 fF),
-and it reads +0.007 dB and 0.82 degrees in the same scratch run. The
-reference-state node capacitance of the drawn cell is 103.1 fF against
-71.2 fF with the estimated loads, mostly Mp's off capacitance and finger
-metal seen through the larger Cc, and the worst return loss at tt fell from
-16.8 to 15.2 dB.
-
-**Merged fingers and rounded lengths.** The fingers of Ms, Mx and Mp are
-merged into one device each by ``tcl/merge_fingers.tcl``, and the trim unit
-switches stay one device per unit, as in the schematic (m=2 and m=4). Merged
-into one 4-finger device instead, the 4-unit segment made the 011 to 100 step
-0.042 dB rather than 0.031 dB and the bit 0.006 dB heavier. Magic writes
-resistor lengths rounded to 10 nm, so the extraction sees Rp at 1.48 um for
-both 1.475 and 1.48 um, and Rp moves the bit in steps of about 0.016 dB. The
-signed-off netlist reads -0.008 dB at code 100 with a phase step of
-0.30 degrees (``signoff sim`` smallsig at tt, the whole circuit with the
-drawn cell), a reference loss of 6.81 dB and a worst return loss of
-15.15 dB.
-
-**Gate wiring of Ms.** The extraction puts 19 fF of wiring on Ms's gate
-(10.8 fF to VSS, 5.9 fF to RFA and 2.3 fF to RFB), so Rgs times the gate
-capacitance rises from 1.8 to 1.98 ns at tt, just inside the 2 ns rule.
-
-**Trim steps compressed by the segment nodes.** Extracted, the segment nodes
-carry 1.35, 3.4 and 6.4 fF (to VSS, to the arm node and to the gates
-together), and an off segment conducts part of its units through them. The
-steps were 0.022 to 0.038 dB, with the 110 to 111 step the smallest. With the
-segment nodes' capacitance removed from the extraction they were 0.043 to
-0.057 dB. The Metal4 joins of the 2 and 4 unit segments first ran 0.3 um
-apart (2.2 fF between them) and now run 2.7 um apart (0.6 fF). The shorter
-unit brings the steps to 0.027 to 0.042 dB at tt and at most 0.049 dB at
-fast_cold.
-
-The drawn cell in the core, code 100, 8.4 GHz (scratch runs, extracted and
-merged as signed off, the other cells from their schematics). Reach is the
-change from code 100 to codes 000 and 111, drift the change from 27 C and
-1.2 V to the corner at the same code, and the rz cases scale the rppd contact
-resistance with the sheet (rzspec 31.5e-6 at bcs, 38.5e-6 at wcs).
-
-.. list-table::
-   :header-rows: 1
-
-   * - case
-     - error at 100 (dB)
-     - reach (dB)
-     - largest step (dB)
-     - drift (dB)
-     - phase step at 27 C (deg)
-   * - tt
-     - -0.008
-     - -0.148, +0.097
-     - 0.040
-     -
-     - +0.30
-   * - slow_hot, slow_cold (ss, wcs)
-     - +0.029
-     - -0.126, +0.081
-     - 0.035
-     - +0.007, -0.006
-     - -0.73
-   * - fast_cold, fast_hot (ff, bcs)
-     - -0.008
-     - -0.167, +0.112
-     - 0.045
-     - +0.012, -0.015
-     - +1.47
-   * - ss switches, bcs passives
-     - -0.000
-     - -0.159, +0.107
-     - 0.043
-     -
-     - +1.60
-   * - ff switches, wcs passives
-     - +0.007
-     - -0.133, +0.086
-     - 0.037
-     -
-     - -0.93
-   * - ff, bcs, contacts scaled
-     - -0.064
-     - -0.166, +0.111
-     - 0.045
-     -
-     - +1.51
-   * - ss, wcs, contacts scaled
-     - +0.091
-     - -0.127, +0.082
-     - 0.035
-     -
-     - -0.76
-   * - ss, bcs, contacts scaled
-     - -0.059
-     - -0.158, +0.106
-     - 0.043
-     -
-     - +1.64
-   * - ff, wcs, contacts scaled
-     - +0.067
-     - -0.134, +0.086
-     - 0.037
-     -
-     - -0.97
-
-The widest case, ss with wcs and scaled contacts, is trimmed best at code 001
-(-0.001 dB) and keeps 000 to spare, and ff with bcs and scaled contacts at
-110 (+0.008 dB) with 111 to spare. In the whole circuit (``signoff sim``
-smallsig, drawn cell) the bit's phase step at the corners themselves is
--0.16 (slow_hot), -0.82 (slow_cold), +1.08 (fast_cold) and +1.92 degrees
-(fast_hot), so it leaves the 1.2 degree budget at the fast corners.
-
-**Resistor markers.** Magic writes rppd and rhigh without EXTBlock and rhigh
-without nSD, so LVS found no resistor at all. ``layout/resistor_marks.py``
-adds both, 0.18 um around each resistor's poly. Magic's own EXTBlock around
-the rsil came 0.31 um rule-close to the pSD of the rsil's guard ring
-(EXTB.c), so Rs2 is drawn without a ring, on the substrate.
-
-**Segments not joined.** The first drawing gave each unit its own switch and
-node, which LVS reported as extra resistors and switches. The units of each
-segment are now joined on Metal4 above their switches.
-
-**Simulation time of the drawn cell.** The merged extraction has 74 nets and
-347 capacitors against the schematic's 38 nets and 14 wire loads. At tt
-ngspice takes 97.1 s for smallsig, 6.8 s for compress and 239.8 s for
-settle with the drawn cell, against 63.3, 4.4 and 169.0 s with the schematic
-cell ("Total analysis time", ``signoff sim`` at tt, one thread). About half
-of the capacitors are below 0.05 fF (3.8 fF of 350 fF in all), and 34 nets
-are resistor bodies that Magic extracts with only capacitance on them.
-Without those capacitors compress took 5.0 s and printed the same figures.
-
