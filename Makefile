@@ -146,13 +146,16 @@ build/crossings/netlists: netlists ctrl tcl/crossings.tcl spice/cielo_step_core.
 	touch $@
 
 # One bench's corners in turn, because a bench's run folder is shared by its corners.
+# Every corner runs even after a miss, and the summary fails the target at the end.
 build/crossings/%.log: build/crossings/netlists
-	rm -f $@
+	rm -f $@ $@.part
 	for corner in $(CROSSING_CORNERS); do \
-	  signoff sim benches/crossings.toml $* --corner $$corner --samples 0 >> $@.part 2>&1 || exit 1; \
+	  signoff sim benches/crossings.toml $* --corner $$corner --samples 0 >> $@.part 2>&1; \
+	  echo "exit $$? at $$corner" >> $@.part; \
 	done
 	mv $@.part $@
 
 crossings: $(CROSSING_BENCHES:%=build/crossings/%.log)
-	grep -h '^row\|^[a-z_0-9]* [a-z_0-9]*:' $^ > build/crossings/summary.txt
+	grep -h '^row\|^[a-z_0-9]* [a-z_0-9]*:\|^exit' $^ > build/crossings/summary.txt
 	cat build/crossings/summary.txt
+	! grep -q 'missed\|not measured\|^exit [1-9]' build/crossings/summary.txt

@@ -304,7 +304,7 @@ the merge refuses a netlist with ng or m other than 1. The unit switches stay
 separate lines, since signoff compares a merged m=2 line as one 1 um device.
 
 8 dB Pi cell
------------
+------------
 
 The cell is drawn by ``layout/att8_pi.tcl`` from the kit's Magic device
 generators. The RF path runs on TopMetal2 along the axis from RFA at the left
@@ -530,8 +530,11 @@ point and its neighbours against cos and sin exactly, which leaves 0.04% at
 1 dB cell's series-switch gate resistor on the shunt driver. The cell then
 gave about 0.4 dB instead of 1 dB, and the RMS error rose only to 0.41 dB,
 under the 0.7 dB limit, so sign-off rejected the fault. The same slip in the
-16 dB cell gives about 21 dB of RMS error at every corner and is the planted
-fault now.
+16 dB cell gave about 21 dB of RMS error at every corner. Once the 16 dB cell
+entered the benches as its extracted layout, a slip in its schematic no longer
+reached the simulated netlist, so the planted circuit fault is now the same slip
+in the 4 dB cell, which is still simulated from its schematic and whose series
+path then opens in the reference state.
 
 **Sp analysis with one port.** ngspice refuses an ``sp`` analysis with only
 one port source, so every S-parameter deck has both ports.

@@ -143,7 +143,7 @@ plan changed, and which test or run of this project covers each case now.
        temperature or supply for the search.
      - Tcl tests with a search written at 50 C by ngspice and with a
        search at 1.14 V, which must fail
-   * - 16
+   * - A
      - TRIM16 and TRIM8 crossed in the top netlist pass every row, because
        smallsig trims the core and the model is compared at code 100 only.
        Codes found on the core then reach the wrong cells (about 0.6 dB on
@@ -153,7 +153,7 @@ plan changed, and which test or run of this project covers each case now.
        driven at its macro trim pins, at unequal codes such as 001/110 and
        110/001, inside err_max_db.
      - model bench (pending; the rule stands in its pending row)
-   * - 17
+   * - B
      - A one-sided maximum on gain deviation passes a 1.5 dB compression if
        the figure is signed one way, and a 1.5 dB expansion if signed the
        other.
@@ -168,7 +168,8 @@ Review of the first circuit
 
 The first circuit was reviewed again after it landed, by running it. The
 table below is what that review found, how the design changed, and what
-covers each case now.
+covers each case now. Numbers follow the review's own list, and the last row
+gathers its smaller findings.
 
 .. list-table::
    :header-rows: 1
@@ -179,15 +180,37 @@ covers each case now.
      - Severity
      - Fix
      - Covered by
+   * - 16
+     - Every RF switch was simulated on the kit's DC card. On the RF card
+       the reference loss read 6.55 dB instead of 4.68 dB, every bit read
+       heavy (16 dB bit +0.34 dB) and the trim search ran into 000/000.
+     - Margins and trim reach gone
+     - Every RF-path switch (series, shunt, compensation and trim) uses
+       the RF card, and the six cells and the line sections were
+       re-centred on it, the Pi cells on their extracted layouts.
+     - smallsig at every corner and on the mismatch samples; compress and
+       iip3 on the same card. The function and settle decks stop on this
+       card at some corners (pending list, design notes).
+   * - 17
+     - The trim reach leaned on the kit's fixed rppd contact resistance.
+       With the contacts scaled like the sheet the first 16 dB cell moved
+       -0.13 and +0.17 dB instead of +0.03 and +0.02 dB.
+     - Trim reach gone at the ends
+     - The crossing runs scale every rppd contact (contact_scale 0.9 at
+       bcs, 1.1 at wcs). The 8 dB unit is 7.2 um and keeps a spare code
+       at each end. The drawn 16 dB cell does not: it needs codes 000 and
+       111 with scaled contacts.
+     - make crossings (doc/crossings.rst); the 16 dB miss is in the
+       pending list
    * - 18
      - No wire loads inside the cells. 5 fF at each cell port took the
        worst return loss from 12.87 to 12.29 dB at tt, and 12 fF to
        10.47 dB at slow_hot.
      - The specification's wire-load rule; return-loss margin
-     - Each RF node and port of the 4 dB and bridged-T cells carries an
-       estimated wire-load capacitor (Cw and the node's name, 0.8 to
-       5.2 fF) with its geometry beside it, and the cells and line
-       sections were re-centred with them.
+     - Each RF node and port of the schematic cells carries an estimated
+       wire-load capacitor (Cw and the node's name) with its geometry
+       beside it. The drawn Pi cells lose them in their LVS view and bring
+       their extracted wiring instead.
      - smallsig rl_min_db and the bit errors at every corner
    * - 19
      - The line sections took the substrate surface as their ground and
@@ -197,41 +220,65 @@ covers each case now.
      - Microstrip on TopMetal2 over a Metal1 plane on VSS. Inductance,
        capacitance and the strip and return loss at 8.4 GHz come from the
        kit's layer stack and stand beside each section in the core
-       netlist. The Rline and Rstub resistors stay plain values, which
-       the crossing runs double.
+       netlist.
      - smallsig il_ref_db and rl_min_db at every corner; the crossing run
-       with twice the line loss
+       with twice the line loss (smallsig_lossy)
+   * - 20
+     - The compress bench missed state 32, which puts the whole input
+       across the off 16 dB series switch (+0.32 dB at +6 dBm at
+       fast_hot).
+     - Coverage
+     - States 32 and 48 run beside the reference and 31.5 dB states and
+       are printed (gain_dev_state32_db, gain_dev_state48_db).
+     - compress bench; Tcl tests with both states and a bench without
+       state 32, which must fail
+   * - 21
+     - The control testbench gated nothing: with the LEN fault it printed
+       ctrl_failures = 318 and exited 0.
+     - A broken SDO or shift register passes
+     - A goal holds logic.ctrl_failures at 0, and a planted fault takes
+       SDO on the rising CLK edge, which only the testbench sees
+       (524 failures).
+     - goals; fault sdo_on_rising_clk
+   * - 22
+     - The flow's DRC left the kit's antenna rules out and said nothing of
+       it.
+     - A check skipped without record
+     - run_drc.py runs with --antenna, its markers count in violations,
+       and the flow bench stops when the antenna deck left no log.
+     - flow bench (0 antenna markers)
+   * - 23
+     - Changing max to min in the RMS over the band passed every test,
+       because the known core was flat over frequency; point_at had no
+       test.
+     - A later edit can understate the headline figure
+     - Tests with the worst band point first and last, point_at at the
+       first, middle and last points and off the band, and a known core
+       with 0.3 nH at RFIN whose reference loss at 8.4 GHz and worst
+       return loss at 9.1 GHz are known.
+     - tests/smallsig.test (both edits now fail it)
    * - 24
      - Magic writes each finger of a switch as a device of its own, and on
        the RF card ten one-finger devices are not one 100 um switch of ten
        fingers: 12.7 fF series and 0.074 mS drain conductance against
        16.8 fF and 0.261 mS at 8.4 GHz (off, device alone).
-     - Moves the 16 dB cell and its phase on the extracted core; CI time
+     - Moves the drawn cells and their phase; CI time
      - tcl/merge_fingers.tcl joins the fingers of each switch into one
        device (ng, w and junction areas summed, rfmode=1 and pre_layout=0
-       on the switches whose gates are fed through an rhigh), and the drawn
-       cell is signed off and simulated on that netlist.
+       on the switches whose gates are fed through an rhigh), and the
+       drawn cells are signed off and simulated on that netlist.
      - tests/merge.test (one drawn switch against its schematic device, a
        hand-written finger list, garbled and missing input);
-       signoff/att16_pi.toml pex and the whole circuit with the extracted
-       key
-   * - 17
-     - The trim reach leaned on the kit's fixed rppd contact resistance.
-       With the contacts scaled like the sheet, the drawn 8 dB cell at
-       code 100 moves to +0.091 dB (ss, wcs) and -0.064 dB (ff, bcs) in the
-       core.
-     - Trim reach gone at the ends
-     - The 8 dB trim unit is 7.2 um (3.8 kohm), so the widest case is
-       trimmed at code 001 and the other end at 110, each with a step to
-       spare.
-     - Scratch runs of the core with scaled contacts (design notes, 8 dB
-       cell); the committed crossing run is pending
-   * - 18
-     - The 8 dB cell's schematic carried 5.4 fF at each port and 2.7 fF at
-       each arm node, but the drawn cell brings 13.9 fF and 12.7 fF, and
-       18.3 fF of finger metal across Ms.
-     - Moves the cell and the return loss
-     - The cell enters every row extracted, with its fingers merged, and
-       its schematic carries the extraction's lumped loads.
-     - signoff/att8_pi.toml pex and its cell row; the whole circuit with
-       the extracted key
+       signoff/att16_pi.toml and signoff/att8_pi.toml pex and the whole
+       circuit with the extracted key
+   * - –
+     - The testbench printed failure times 100 times too large; its LEN
+       setup and hold case ran CLK at 100 MHz and checked event order
+       only; the settle deck read the tone 0.25 dB low without saying so;
+       rows 10 and 12 of the first table were stale; the README lacked
+       tools and targets.
+     - Documentation
+     - $timeformat in ns; setup and hold cases at 25 MHz with a comment
+       that they check event order; a note in the settle deck; rows 10
+       and 12 rewritten; the README's tools and make targets.
+     - the control testbench in the logic bench

@@ -9,7 +9,7 @@ namespace eval crossings {
     variable cells {att16_pi att8_pi att4_pi att2_bt att1_bt att05_bt}
 
     # Drawn cells enter as their finger-merged extraction, the others as schematics.
-    variable drawn {}
+    variable drawn {att16_pi att8_pi}
 
     # The kit's rppd holds its contact resistance (rzspec, ohm m) fixed over the
     # resistor corners. The crossing corners scale it with contact_scale, as the

@@ -67,6 +67,8 @@ A frame is six bits, 16 dB bit first. A bit at 1 switches its cell into attenuat
 | `make flow` | the control logic through the stock OpenROAD flow, its DRC and timing |
 | `make trim` | the production trim of one die (`PROCESS`, `RES`, `SEED`), codes in `build/trim/codes.txt` |
 | `make trim-samples` | the same on the mismatch samples `SEEDS` |
+| `make layout`, `make plots` | the drawn cells' GDS, and their pictures in `doc/` |
+| `make crossings` | the crossing runs of `benches/crossings.toml`, once outside CI (`make -j5 crossings`), results in `build/crossings/` |
 
 The tools are ngspice, xschem, Yosys, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts (under `FLOW_HOME`, default `/opt/orfs/flow`), KLayout with its Python module (`PYTHON_EXE`) for the kit's DRC deck, Magic and Netgen, and the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), with Tcl 8.6 and GNU make from Debian. `.ci/run` installs the Debian packages, checks that the other tools are there, and calls `make test`.
 
@@ -86,10 +88,10 @@ The 8 dB cell is drawn and signed off the same way, by `layout/att8_pi.tcl` and 
 | spice/ | the core (`cielo_step_core.spice`) and the macro (`cielo_step.spice`) |
 | rtl/ | control logic in SystemVerilog |
 | flow/ | Yosys script of the transistor-level netlist, and the OpenROAD flow of the control logic with its constraints |
-| benches/ | ngspice decks of the transistor benches |
+| benches/ | ngspice decks of the transistor benches, the cell benches of the drawn cells and the configuration of the crossing runs |
 | tcl/ | measurement code: raw-file reader, S-parameters, I/Q envelope, trim search, bench scripts, finger merge |
 | layout/ | Magic scripts of the drawn cells, and the KLayout script that adds the resistor markers to their GDS |
 | tb/ | SystemVerilog testbench of the control logic |
 | tests/ | Tcl tests, their inputs (cases/) and the planted faults (faults/) |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design notes, bench times |
+| signoff/ | sign-off configurations (the whole macro and the two drawn cells), the locked limits and the pending list |
+| doc/ | design review, design notes, crossings, bench times, pictures of the drawn cells with their generator |
