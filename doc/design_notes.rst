@@ -532,9 +532,17 @@ gave about 0.4 dB instead of 1 dB, and the RMS error rose only to 0.41 dB,
 under the 0.7 dB limit, so sign-off rejected the fault. The same slip in the
 16 dB cell gave about 21 dB of RMS error at every corner. Once the 16 dB cell
 entered the benches as its extracted layout, a slip in its schematic no longer
-reached the simulated netlist, so the planted circuit fault is now the same slip
-in the 4 dB cell, which is still simulated from its schematic and whose series
-path then opens in the reference state.
+reached the simulated netlist. The same slip in the 4 dB cell opened that
+cell's series path in the reference state (Mx is off there too), and the
+smallsig bench then stopped on its trim composition check, which is no catch.
+The planted circuit fault is now the slip in the 2 dB cell, still simulated
+from its schematic: 2.01 dB of RMS error at tt.
+
+**LEN fault no longer caught by the function deck.** With the switches on the
+RF card the function deck stops at tt under the LEN fault's frame sequence
+("timestep too small", next entries), so its row gives no value. The control
+testbench sees the same fault (A changes at the LEN rise), and the fault is
+now held by its goal.
 
 **Sp analysis with one port.** ngspice refuses an ``sp`` analysis with only
 one port source, so every S-parameter deck has both ports.

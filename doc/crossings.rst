@@ -1,0 +1,135 @@
+Crossings
+=========
+
+The corners of the specification move the switches and the passives
+together. Before the corners count as closed, every block's shortest bench
+runs once at the crossings that the ranges allow: ss switches with bcs
+resistors and capacitors, and ff switches with wcs ones, each at -40 and
+85 C and at the low supply of 1.14 V. ``make -j5 crossings`` runs them from
+``benches/crossings.toml`` and prints a summary (``build/crossings/``). It
+is not part of CI.
+
+How the crossings are built
+---------------------------
+
+The kit's rppd model holds each piece's contact resistance (``rzspec``,
+35 ohm um) fixed across the resistor corners, while the sheet resistance
+moves by about 10%. Short rppd pieces, such as the 16 dB cell's series
+pieces, then barely follow their corner in simulation, although their
+contacts will on silicon. ``tcl/crossings.tcl`` therefore copies every cell
+netlist (the finger-merged extractions of the two drawn Pi cells, the
+schematics of the others) and gives each rppd instance
+``rzspec={35e-6*contact_scale}``. The crossing corners set ``contact_scale``
+to 0.9 with bcs passives and to 1.1 with wcs passives, as the sheet moves.
+The same script writes a core whose line and stub resistors are doubled
+(``smallsig_lossy``), for the case where the line sections lose twice the
+estimate. The trim codes are searched at 27 C and 1.2 V on the same
+crossing, as at every corner.
+
+Results
+-------
+
+All figures come from the run of ``make -j5 crossings`` on the circuit of
+this landing (16 dB and 8 dB cells extracted and merged, the other cells
+from their schematics), at the corners named.
+
+Small signal, line sections as estimated (``smallsig``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - codes 16/8
+     - RMS error (untrimmed), dB
+     - reference loss, dB
+     - return loss, dB
+     - phase deviation, deg
+   * - ss_bcs_cold
+     - 111/100
+     - 0.039 (0.222)
+     - 7.89
+     - 14.43
+     - 6.25
+   * - ss_bcs_hot
+     - 111/100
+     - 0.098 (0.262)
+     - 8.81
+     - 14.43
+     - 8.63, missed
+   * - ff_wcs_cold
+     - 000/000
+     - 0.126 (0.372)
+     - 7.22
+     - 12.44
+     - 8.81, missed
+   * - ff_wcs_hot
+     - 000/000
+     - 0.163 (0.370)
+     - 8.13
+     - 12.86
+     - 6.33
+
+Small signal, twice the line loss (``smallsig_lossy``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - codes 16/8
+     - RMS error (untrimmed), dB
+     - reference loss, dB
+     - return loss, dB
+     - phase deviation, deg
+   * - ss_bcs_cold
+     - 111/101
+     - 0.045 (0.246)
+     - 9.19
+     - 14.37
+     - 6.77
+   * - ss_bcs_hot
+     - 111/101
+     - 0.117 (0.294)
+     - 10.10, missed
+     - 14.43
+     - 9.11, missed
+   * - ff_wcs_cold
+     - 000/001
+     - 0.145 (0.352)
+     - 8.49
+     - 13.72
+     - 9.12, missed
+   * - ff_wcs_hot
+     - 000/001
+     - 0.146 (0.339)
+     - 9.38
+     - 13.68
+     - 6.61
+
+Compression (``compress``) stays within 0.05 dB at every crossing (worst
+0.050 dB in the reference state at ss_bcs_hot, 0.043 dB in state 32 at
+ff_wcs_hot). The static current (``idd``) is 1.14 to 1.64 uA. The function
+deck stops with "timestep too small" at all four crossings (at 335 to
+610 ns, mostly at line4_m), as it does at the cold and fast corners, so the
+control path has no crossing figure (design notes, transients on the RF
+switch card).
+
+What the crossings show
+-----------------------
+
+The RMS error stays far inside the specification's 0.7 dB everywhere, but
+the trim has no step to spare: the 16 dB code sits at 111 with ss switches
+and bcs passives and at 000 with ff switches and wcs passives, and the 8 dB
+code at 000 with ff and wcs. The 16 dB cell moves most, because the 182 fF
+of Cc that cancels its series switch's finger metal follows the capacitor
+corner (+0.18 and -0.16 dB on its own) and the scaled contacts of its short
+series pieces follow the resistor corner.
+
+The phase deviation misses the specification's 8 degrees at ss_bcs_hot
+(8.63) and ff_wcs_cold (8.81), and at both with twice the line loss (9.11
+and 9.12). The 16 dB and 8 dB cells' phase steps grow with the capacitor
+corner against the switch corner, for the same reason. With twice the line
+loss the reference loss reaches 10.10 dB at ss_bcs_hot, over the 10 dB
+limit.
+
+None of these was mended in this landing. Each stands in the pending list
+with its figure.
