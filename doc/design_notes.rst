@@ -540,7 +540,7 @@ from its schematic: 2.01 dB of RMS error at tt.
 
 **LEN fault no longer caught by the function deck.** With the switches on the
 RF card the function deck stops at tt under the LEN fault's frame sequence
-("timestep too small", next entries), so its row gives no value. The control
+("timestep too small", see the entry on transients on the RF switch card), so its row gives no value. The control
 testbench sees the same fault (A changes at the LEN rise), and the fault is
 now held by its goal.
 

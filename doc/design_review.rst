@@ -97,10 +97,11 @@ plan changed, and which test or run of this project covers each case now.
      - A row passes with a broken latch
      - Frames are loaded with LEN high, and S21 just before the fall must
        still show the previous state.
-     - function bench at every corner, and its planted fault (the latch on
-       the rising LEN edge gives bits_wrong = 11); the control testbench in
-       the logic bench checks A[5:0] stable while LEN is high, and a goal
-       holds its count of failed checks (ctrl_failures) at 0
+     - function bench (bits_wrong) at every corner where it runs; the
+       control testbench in the logic bench checks A[5:0] stable while LEN
+       is high, a goal holds its count of failed checks (ctrl_failures) at
+       0, and the planted fault (the latch on the rising LEN edge) is held
+       by that goal
    * - 11
      - SDO taken on the rising CLK edge races a second macro chained on
        the same clock (0.07 to 0.16 ns of margin against the skew).
