@@ -38,12 +38,12 @@ SEEDS ?= 1 2 3 4 5 6 7 8
 
 .PHONY: trim trim-samples
 
-trim: netlists
+trim: build
 	tclsh tcl/trim_procedure.tcl -process $(PROCESS) -res $(RES) $(if $(SEED),-seed $(SEED)) \
 	  -out build/trim/codes.txt
 
 # the same on mismatch samples, RMS error at 27 C before and after trim
-trim-samples: netlists
+trim-samples: build
 	for seed in $(SEEDS); do \
 	  tclsh tcl/trim_procedure.tcl -process $(PROCESS) -res $(RES) -seed $$seed \
 	    -out build/trim/codes_$(PROCESS)_$(RES)_seed$$seed.txt || exit 1; \

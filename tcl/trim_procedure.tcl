@@ -51,12 +51,17 @@ proc procedure::header {directory options} {
     close $channel
 }
 
+# The drawn cells enter as their finger-merged extractions, as in every bench.
 proc procedure::cells {root directory} {
     set channel [open [file join $directory cells.spice] w]
     foreach cell {att16_pi att8_pi att4_pi att2_bt att1_bt att05_bt} {
-        set netlist [file join $root build xschem $cell.spice]
+        if {$cell in {att16_pi att8_pi}} {
+            set netlist [file join $root build merged $cell.spice]
+        } else {
+            set netlist [file join $root build xschem $cell.spice]
+        }
         if {![file exists $netlist]} {
-            error "trim: $netlist is missing; run make netlists first"
+            error "trim: $netlist is missing; run make build first"
         }
         set source [open $netlist]
         puts $channel [read $source]
