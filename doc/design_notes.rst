@@ -542,7 +542,12 @@ from its schematic: 2.01 dB of RMS error at tt.
 RF card the function deck stops at tt under the LEN fault's frame sequence
 ("timestep too small", see the entry on transients on the RF switch card), so its row gives no value. The control
 testbench sees the same fault (A changes at the LEN rise), and the fault is
-now held by its goal.
+now held by its row (control_testbench).
+
+**A goal that saw nothing.** The control testbench's count was first bounded
+by a goal on logic.ctrl_failures. The whole run found no such figure, because
+signoff's goals read only the figures of rows, and the goal failed on a clean
+copy. A row of our own (control_testbench, at most 0, at tt) holds it now.
 
 **Sp analysis with one port.** ngspice refuses an ``sp`` analysis with only
 one port source, so every S-parameter deck has both ports.

@@ -99,9 +99,9 @@ plan changed, and which test or run of this project covers each case now.
        still show the previous state.
      - function bench (bits_wrong) at every corner where it runs; the
        control testbench in the logic bench checks A[5:0] stable while LEN
-       is high, a goal holds its count of failed checks (ctrl_failures) at
-       0, and the planted fault (the latch on the rising LEN edge) is held
-       by that goal
+       is high, a row of our own (control_testbench) holds its count of
+       failed checks at 0, and the planted fault (the latch on the rising
+       LEN edge) is held by that row
    * - 11
      - SDO taken on the rising CLK edge races a second macro chained on
        the same clock (0.07 to 0.16 ns of margin against the skew).
@@ -237,10 +237,11 @@ gathers its smaller findings.
      - The control testbench gated nothing: with the LEN fault it printed
        ctrl_failures = 318 and exited 0.
      - A broken SDO or shift register passes
-     - A goal holds logic.ctrl_failures at 0, and a planted fault takes
-       SDO on the rising CLK edge, which only the testbench sees
-       (524 failures).
-     - goals; fault sdo_on_rising_clk
+     - A row of our own (control_testbench) holds logic.ctrl_failures at
+       0, since signoff's goals read only the rows' figures, and a planted
+       fault takes SDO on the rising CLK edge, which only the testbench
+       sees (524 failures).
+     - control_testbench row; fault sdo_on_rising_clk
    * - 22
      - The flow's DRC left the kit's antenna rules out and said nothing of
        it.
