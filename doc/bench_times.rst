@@ -5,8 +5,8 @@ Bench times
 
 Simulator time of each bench at the typical corner on one core, as ngspice
 reports it ("Total analysis time"), from the whole run of ``make test`` in a
-clean clone on an 8-core machine. The run took 632 s of wall time and
-3698 s of CPU time in all, with every corner, the mismatch samples and the
+clean clone on an 8-core machine. The run took 2150 s of wall time and
+9140 s of CPU time in all, with every corner, the mismatch samples and the
 planted faults.
 
 .. list-table::
@@ -16,22 +16,22 @@ planted faults.
      - seconds at tt
      - budget
    * - smallsig
-     - 48
+     - 191
      - 60
    * - compress
-     - 4
+     - 9
      - 30
    * - function
-     - 98
+     - 291
      - 120
    * - settle
-     - 154
+     - 439
      - 120
    * - idd
-     - 16
+     - 21
      - 60
    * - iip3
-     - 26
+     - 117
      - 180
 
-Over budget: settle. The design notes give the reason.
+Over budget: smallsig, function, settle. The design notes give the reason.

@@ -852,6 +852,16 @@ pending list with this reason. The small-signal, compression and IIP3 benches
 run on the RF card at every corner (compress and iip3 hold a fixed maximum step
 of 4 and 3 ps).
 
+**Benches over their CPU budgets.** In the whole clean-clone run of this
+landing the benches took 191 s (smallsig), 291 s (function, which stopped at
+1786 ns) and 439 s (settle) of simulator time at tt against 60, 120 and 120 s,
+and the run 35.8 minutes of wall time on 8 cores. The first landing's run took
+48, 98 and 154 s. The RF card's gate, junction and NQS terms, the drawn cells'
+extracted capacitors (about 350 a cell, half of them under 0.05 fF) and a
+machine with every core busy all add to it. Leaving out the smallest
+capacitors took compress from 6.8 to 5.0 s with the same figures, and is the
+first step still to take. The pending list carries both.
+
 Flow of the control logic
 -------------------------
 

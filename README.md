@@ -18,29 +18,33 @@ The Pi cells (16, 8 and 4 dB) and the bridged-T cells (2, 1 and 0.5 dB) sit on a
 
 ## Results
 
-All figures come from the schematic (xschem leaf netlists with the kit's junction areas, the hand-written core with its estimated line sections, and the synthesised control on the kit's cell SPICE). They were made by the whole `make test` run in a clean clone whose times are in `doc/bench_times.rst`; no cell is drawn yet, so no figure is from an extracted layout. The worst corner is the worst of tt, slow_hot, slow_cold, fast_cold and fast_hot (see `signoff/cielo_step.limits.toml`). Errors are taken after trim, with the codes found at 27 C and 1.2 V held at the corner.
+The 16 dB and 8 dB cells are drawn, and every figure below simulates them as their extracted layouts with the fingers of each switch merged (see Drawn cells). The other four cells are xschem schematics with the kit's junction areas and estimated wire loads, the line sections are hand estimates of microstrip in the core netlist, and the control is the synthesised netlist on the kit's cell SPICE. All RF switches use the kit's RF card. The figures come from the whole `make test` run in a clean clone whose times are in `doc/bench_times.rst`, except where a note says otherwise. The worst corner is the worst of tt, slow_hot, slow_cold, fast_cold and fast_hot (see `signoff/cielo_step.limits.toml`). Errors are taken after trim, with the codes found at 27 C and 1.2 V held at the corner.
 
 | figure | limit | tt | worst corner | met |
 |---|---|---|---|---|
-| single-bit frames decoded wrong through the serial interface | 0 | 0 | 0 | yes |
-| RMS amplitude error, 64 states, 7.6 to 9.1 GHz | 0.7 dB (stretch 0.4) | 0.036 dB | 0.076 dB, fast_hot | yes |
-| the same, 8 mismatch samples at tt, slow_hot, fast_cold | 0.7 dB | 0.049 dB | 0.089 dB, fast_cold | yes |
-| RMS amplitude error untrimmed (code 100) | printed | 0.036 dB | 0.181 dB, fast_cold | |
-| trim gain, mean of 8 mismatch samples | at least 0.01 dB | 0.022 dB | 0.018 dB, slow_hot | yes |
-| reference insertion loss at 8.4 GHz | 10 dB | 4.68 dB | 5.49 dB, slow_hot | yes |
-| return loss, both ports, all states, in band | at least 10 dB | 12.87 dB | 11.72 dB, slow_hot | yes |
-| peak phase deviation at 8.4 GHz | 8 deg | 0.50 deg | 4.69 deg, fast_hot | yes |
-| gain change at +3 dBm, reference state | 1 dB | 0.042 dB | 0.076 dB, slow_hot | yes |
-| gain change at +3 dBm, 31.5 dB state | 1 dB | 0.018 dB | 0.041 dB, slow_hot | yes |
-| IIP3, worst of reference and 31.5 dB states | stretch 15 dBm | 23.3 dBm | (tt only) | yes |
-| settling after the LEN fall, within 0.1 dB | 20 ns | 6.2 ns | 9.5 ns, slow_cold | yes |
+| single-bit frames decoded wrong through the serial interface | 0 | stops (1) | 0 at slow_hot, stops at the other corners (1) | pending |
+| RMS amplitude error, 64 states, 7.6 to 9.1 GHz | 0.7 dB (stretch 0.4) | 0.076 dB | 0.160 dB, slow_hot | yes |
+| the same, 8 mismatch samples at tt, slow_hot, fast_cold | 0.7 dB | 0.101 dB | 0.181 dB, slow_hot | yes |
+| RMS amplitude error untrimmed (code 100) | printed | 0.101 dB | 0.314 dB, slow_hot | |
+| trim gain, mean of 8 mismatch samples | at least 0.01 dB | 0.040 dB | 0.013 dB, fast_cold | yes |
+| reference insertion loss at 8.4 GHz | 10 dB | 7.72 dB | 8.75 dB, slow_hot | yes |
+| return loss, both ports, all states, in band | at least 10 dB | 13.98 dB | 12.82 dB, slow_cold | yes |
+| peak phase deviation at 8.4 GHz | 8 deg | 1.10 deg | 7.13 deg, slow_cold | yes |
+| gain change at +3 dBm, reference state | 1 dB | 0.031 dB | 0.054 dB, slow_hot | yes |
+| gain change at +3 dBm, 31.5 dB state | 1 dB | 0.020 dB | 0.041 dB, slow_hot | yes |
+| IIP3, worst of reference and 31.5 dB states | stretch 15 dBm | 28.2 dBm | (tt only) | yes |
+| settling after the LEN fall, within 0.1 dB | 20 ns | 5.4 ns | 6.0 ns, slow_hot; stops at slow_cold and fast_cold (1) | pending |
 | static supply current | 100 uA | 1.2 uA | (tt only) | yes |
+| failed checks of the control testbench, RTL and netlist | 0 | 0 | | yes |
 | outputs unknown after reset, RTL and netlist | 0 | 0 | | yes |
 | control logic after the stock flow: violations, worst setup and hold slack (slow, fast) | 0, at least 0 | 0; 3.62, 4.32; 0.56, 0.31 ns | | yes |
+| 16 dB and 8 dB cells alone, DRC, LVS, extraction and step at code 100 | 15.5 to 16.5 dB, 7.85 to 8.15 dB | signed off | | yes |
 | model against transistors | 0.2 dB | not built | | pending |
 | self-checking bench around the model | 0 | not built | | pending |
 
-The gain change at +3 dBm is the absolute value of the gain at +3 dBm available minus the gain at -20 dBm, so a compression and an expansion both count.
+(1) ngspice stops the function and settle decks with "timestep too small" at the corners named, once the switches are on the RF card (design notes, transients on the RF switch card). The function figure at slow_hot and the settling times are from the runs of the same whole `make test` that did run through.
+
+The gain change at +3 dBm is the absolute value of the gain at +3 dBm available minus the gain at -20 dBm, so a compression and an expansion both count. The crossings of passives against transistors, run once outside CI, are in `doc/crossings.rst`. There the RMS error stays under 0.17 dB, but the phase deviation reaches 8.8 degrees and the trim codes reach their ends, which the pending list carries.
 
 ## Ports
 
