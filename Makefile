@@ -141,7 +141,7 @@ doc/%_layout.png: build/layout/%.gds doc/layout_png.py
 CROSSING_CORNERS := ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot
 CROSSING_BENCHES := smallsig smallsig_lossy compress function idd
 
-build/crossings/netlists: netlists ctrl tcl/crossings.tcl spice/cielo_step_core.spice
+build/crossings/netlists: build tcl/crossings.tcl tcl/cells.tcl spice/cielo_step_core.spice
 	tclsh tcl/crossings.tcl build/crossings
 	touch $@
 

@@ -4,13 +4,9 @@
 #   tclsh tcl/crossings.tcl OUT_DIR
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl cells.tcl]
 
 namespace eval crossings {
-    variable cells {att16_pi att8_pi att4_pi att2_bt att1_bt att05_bt}
-
-    # Drawn cells enter as their finger-merged extraction, the others as schematics.
-    variable drawn {att16_pi att8_pi}
-
     # The kit's rppd holds its contact resistance (rzspec, ohm m) fixed over the
     # resistor corners. The crossing corners scale it with contact_scale, as the
     # sheet resistance moves.
@@ -60,18 +56,9 @@ proc crossings::double_line_loss {text} {
 }
 
 proc crossings::main {root out} {
-    variable cells
-    variable drawn
     file mkdir [file join $out cells]
-    foreach cell $cells {
-        if {$cell in $drawn} {
-            set source [file join $root build merged $cell.spice]
-        } else {
-            set source [file join $root build xschem $cell.spice]
-        }
-        if {![file exists $source]} {
-            error "crossings: $source is missing"
-        }
+    foreach cell $::cells::names {
+        set source [::cells::netlist $root $cell]
         lassign [scale_contacts [read_file $source]] text count
         if {$count == 0} {
             error "crossings: no rppd instance in $source"

@@ -8,6 +8,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl smallsig.tcl]
+source [file join $root tcl cells.tcl]
 
 namespace eval procedure {}
 
@@ -51,18 +52,10 @@ proc procedure::header {directory options} {
     close $channel
 }
 
-# The drawn cells enter as their finger-merged extractions, as in every bench.
 proc procedure::cells {root directory} {
     set channel [open [file join $directory cells.spice] w]
-    foreach cell {att16_pi att8_pi att4_pi att2_bt att1_bt att05_bt} {
-        if {$cell in {att16_pi att8_pi}} {
-            set netlist [file join $root build merged $cell.spice]
-        } else {
-            set netlist [file join $root build xschem $cell.spice]
-        }
-        if {![file exists $netlist]} {
-            error "trim: $netlist is missing; run make build first"
-        }
+    foreach cell $::cells::names {
+        set netlist [::cells::netlist $root $cell]
         set source [open $netlist]
         puts $channel [read $source]
         close $source
