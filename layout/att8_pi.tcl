@@ -33,6 +33,16 @@ proc device {generator name x y args} {
     select clear
 }
 
+# vias from Metal1 to Metal3 on each strip of a switch, every other strip on its own
+# half: even strips span the first y range, odd strips the second
+proc finger_vias {first_x nf even odd} {
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [expr {$first_x + 0.51 * $k}]
+        lassign [expr {$k % 2 == 0 ? $even : $odd}] y1 y2
+        stack 1 3 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+    }
+}
+
 proc pin {name layer x1 y1 x2 y2} {
     box [expr {min($x1,$x2)}]um [expr {min($y1,$y2)}]um [expr {max($x1,$x2)}]um [expr {max($y1,$y2)}]um
     label $name FreeSans 0.4 0 0 0 c $layer
@@ -66,14 +76,7 @@ rect metal1 38.0 -3.5 [expr {$width - 0.3}] 3.5
 # Vias go on each strip's own half only. With the generator's Metal2 over every strip the
 # fingers coupled RFA to RFB by 35 fF.
 device sg13_lv_rfnmos Ms 21.0 0 w 9.17 l 0.13 nf 12 viasrc 0 viadrn 0
-for {set k 0} {$k <= 12} {incr k} {
-    set x [expr {21.0 - 3.06 + 0.51 * $k}]
-    if {$k % 2 == 0} {
-        stack 1 3 [expr {$x - 0.1}] 0.5 [expr {$x + 0.1}] 4.25
-    } else {
-        stack 1 3 [expr {$x - 0.1}] -4.25 [expr {$x + 0.1}] -0.5
-    }
-}
+finger_vias [expr {21.0 - 3.06}] 12 {0.5 4.25} {-4.25 -0.5}
 rect metal3 12.6 0.45 24.2 4.3
 rect metal3 17.8 -4.3 24.2 -0.45
 rect via3 18.5 -4.0 23.6 -0.8
@@ -81,14 +84,7 @@ rect metal4 17.8 -4.3 37.4 -0.45
 
 # compensation switch Mx between Rs1 and Rs2
 device sg13_lv_rfnmos Mx 29.0 0 w 7.7 l 0.13 nf 5 viasrc 0 viadrn 0
-for {set k 0} {$k <= 5} {incr k} {
-    set x [expr {29.0 - 1.275 + 0.51 * $k}]
-    if {$k % 2 == 0} {
-        stack 1 3 [expr {$x - 0.1}] 0.5 [expr {$x + 0.1}] 3.55
-    } else {
-        stack 1 3 [expr {$x - 0.1}] -3.55 [expr {$x + 0.1}] -0.5
-    }
-}
+finger_vias [expr {29.0 - 1.275}] 5 {0.5 3.55} {-3.55 -0.5}
 rect metal3 27.6 0.45 30.4 3.6
 rect metal3 27.6 -3.6 30.4 -0.45
 
@@ -223,14 +219,8 @@ proc arm {s side} {
 
     # shunt switch: drain comb up to the arm node, source comb out to VSS
     device sg13_lv_rfnmos Mp$side 41.3 [expr {$s * 20.0}] w 9.0 l 0.13 nf 4 viasrc 0 viadrn 0
-    for {set k 0} {$k <= 4} {incr k} {
-        set x [expr {41.3 - 1.02 + 0.51 * $k}]
-        if {$k % 2 == 0} {
-            stack 1 3 [expr {$x - 0.1}] [expr {$s * 20.5}] [expr {$x + 0.1}] [expr {$s * 24.15}]
-        } else {
-            stack 1 3 [expr {$x - 0.1}] [expr {$s * 15.85}] [expr {$x + 0.1}] [expr {$s * 19.5}]
-        }
-    }
+    finger_vias [expr {41.3 - 1.02}] 4 [list [expr {$s * 20.5}] [expr {$s * 24.15}]] \
+        [list [expr {$s * 15.85}] [expr {$s * 19.5}]]
     rect metal3 40.1 [expr {$s * 20.45}] 42.5 [expr {$s * 27.6}]
     rect metal3 40.1 [expr {$s * 15.8}] 44.3 [expr {$s * 19.55}]
     stack 1 3 43.5 [expr {$s * 16.0}] 44.3 [expr {$s * 16.8}]
