@@ -135,6 +135,19 @@ doc/%_layout.png: build/layout/%.gds doc/layout_png.py
 	klayout -zz -r doc/layout_png.py -rd cell=$*
 # end drawn cells
 
+# Touchstone files of the 64 states in build/touchstone/CORNER, outside CI,
+# for example make touchstone CORNER=slow_hot TRIM16=3 TRIM8=5
+.PHONY: touchstone
+
+CORNER ?= tt
+TRIM16 ?= 4
+TRIM8 ?= 4
+
+touchstone: build
+	TRIM16=$(TRIM16) TRIM8=$(TRIM8) signoff sim benches/datasheet.toml touchstone \
+	  --corner $(CORNER) --samples 0 --out build/signoff/touchstone_$(CORNER)
+	ls build/touchstone/$(CORNER)/cielo_step_state63.s2p
+
 # crossings, run once outside CI
 .PHONY: crossings
 
