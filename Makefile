@@ -129,7 +129,7 @@ build/merged/%.spice: build/magic/%.spice tcl/merge_fingers.tcl
 	mkdir -p build/merged
 	tclsh tcl/merge_fingers.tcl $< $@
 # pictures of the drawn cells for doc/
-plots: $(DRAWN:%=doc/%_layout.png)
+plots: $(DRAWN:%=doc/%_layout.png) datasheet-plots
 
 doc/%_layout.png: build/layout/%.gds doc/layout_png.py
 	klayout -zz -r doc/layout_png.py -rd cell=$*
@@ -147,6 +147,19 @@ touchstone: build
 	TRIM16=$(TRIM16) TRIM8=$(TRIM8) signoff sim benches/datasheet.toml touchstone \
 	  --corner $(CORNER) --samples 0 --out build/signoff/touchstone_$(CORNER)
 	ls build/touchstone/$(CORNER)/cielo_step_state63.s2p
+
+# Datasheet curves, outside CI: the runs go to build/plots, the PNGs to doc/.
+.PHONY: datasheet-plots
+
+PLOT_CORNERS := tt,slow_hot,slow_cold,fast_cold,fast_hot
+
+datasheet-plots: build
+	signoff sim signoff/cielo_step.toml smallsig --corner $(PLOT_CORNERS) --samples 0 -j 2 \
+	  --out build/plots/smallsig
+	signoff sim benches/datasheet.toml power_sweep --corner tt,fast_hot --samples 0 -j 2 \
+	  --out build/plots/power_sweep
+	signoff sim signoff/cielo_step.toml settle --corner tt --samples 0 --out build/plots/settle
+	tclsh tcl/plots.tcl build/plots doc
 
 # crossings, run once outside CI
 .PHONY: crossings

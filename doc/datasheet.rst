@@ -1,0 +1,335 @@
+CIELO-STEP datasheet
+====================
+
+CIELO-STEP is a 6-bit digital step attenuator hard macro for IHP SG13G2. It
+sets 0 to 31.5 dB of attenuation in 0.5 dB steps between two 50 ohm ports
+from 7.6 to 9.1 GHz, and is placed once in every element channel of an
+X-band phased-array core chip. The RF path holds six cells on an artificial
+50 ohm line: switched Pi cells for the 16, 8 and 4 dB bits and bridged-T
+cells for the 2, 1 and 0.5 dB bits. Each cell is built from sg13_lv nMOS
+switches whose off-capacitance is part of the cell's design values, rppd and
+rsil resistors, and MIM capacitors. Every switch gate is fed through its own
+rhigh resistor so that it floats with the RF swing, and the RF path sits at
+0 V DC, so the ports need no blocking capacitors. A serial interface in
+standard cells sets the state, and six static trim pins set the 16 dB and
+8 dB cells once in production.
+
+Block diagram
+-------------
+
+::
+
+                        TRIM16[2:0]                 TRIM8[2:0]
+                             |                          |
+   RFIN -[att2_bt]-L1-[att16_pi]-L2-[att1_bt]-L3-[att8_pi]-L4-[att05_bt]-L5-[att4_pi]- RFOUT
+             |               |              |              |              |               |
+            A[2]            A[5]           A[1]           A[4]           A[0]            A[3]
+             +---------------+--------------+--------------+--------------+---------------+
+                                         cielo_step_ctrl
+                 DIN, CLK, LEN, RST -> 6-bit shift register -> LEN latch -> A[5:0]
+                                                  `-> SDO (on the falling CLK edge)
+
+The 2 dB cell comes first because its on series switch carries the full
+input swing with little voltage across it, and the 16 dB cell second, so
+that the cells behind it see 16 dB less in the high states. L1 to L5 and the
+two port stubs are microstrip on TopMetal2 over a Metal1 plane; with the
+cells' node capacitance they form the 50 ohm line. Each cell has its CMOS
+driver inverters on the 1.2 V supply beside it.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - RFIN, RFOUT
+     - RF
+     - 50 ohm ports at 0 V DC, held there by 10 kohm to VSS inside the
+       macro; the path is passive and either port can be the input
+   * - VDD, VSS
+     - supply
+     - 1.2 V (1.14 to 1.26 V) and ground; VSS is also the substrate and the
+       return of the line sections
+   * - DIN
+     - input
+     - serial data, sampled on the rising edge of CLK, 16 dB bit first
+   * - CLK
+     - input
+     - shift clock, up to 25 MHz
+   * - LEN
+     - input
+     - latch enable; A[5:0] take the shift register on its falling edge
+   * - RST
+     - input
+     - asynchronous, active high; clears the shift register, the latch
+       and SDO (reference state)
+   * - SDO
+     - output
+     - last shift-register stage, changed on the falling CLK edge, for
+       chaining macros on one DIN line
+   * - TRIM16[2:0], TRIM8[2:0]
+     - input
+     - static trim codes of the 16 dB and 8 dB cells; 100 is the design
+       centre
+
+The inputs are CMOS levels on VDD and must be driven by standard cells of
+the same supply. There is no power-on reset, so RST must be asserted after
+power-up before the first frame.
+
+Serial interface
+----------------
+
+A frame is six bits, shifted in MSB first (the 16 dB bit first), and takes
+effect on the falling edge of LEN. A bit at 1 switches its cell into
+attenuation, so the attenuation relative to state 0 is 0.5 dB times the
+frame's value. Extra clocks before LEN shift the earlier bits out through
+SDO, and only the last six bits count.
+
+::
+
+             0    40   80   120  160  200  240  280      (ns, 25 MHz)
+   CLK     __/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\_______
+   DIN     --<b5 >-<b4 >-<b3 >-<b2 >-<b1 >-<b0 >------
+   LEN     ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____/‾‾‾
+                                               |
+                                  A[5:0] and the RF path change here
+   RST     _ (low; a high pulse clears everything at any time)
+
+.. list-table:: Serial timing (VDD 1.14 to 1.26 V, -40 to 85 C)
+   :header-rows: 1
+
+   * - parameter
+     - value
+     - source
+   * - CLK frequency
+     - 25 MHz maximum, 50% duty
+     - flow timing, slow and fast libraries, 5% derate
+   * - DIN and RST changes after the rising CLK edge
+     - 0.5 ns minimum, 5 ns maximum (setup 35 ns, hold 0.5 ns)
+     - flow timing
+   * - LEN fall after the last rising CLK edge of a frame
+     - 10 ns minimum
+     - flow timing
+   * - LEN fall before the next rising CLK edge
+     - 10 ns minimum
+     - flow timing
+   * - LEN high before its fall
+     - 20 ns minimum
+     - control testbench
+   * - RST pulse
+     - 20 ns minimum, released at least 30 ns before the first rising CLK edge
+     - whole-circuit benches
+   * - SDO at the DIN of a chained macro
+     - valid with the second macro's CLK 2 ns late or early
+     - flow timing, control testbench
+   * - A[5:0] after the LEN fall
+     - 5 ns maximum
+     - flow timing
+   * - RF settled within 0.1 dB after the LEN fall
+     - 20 ns maximum (specification), see Electrical characteristics
+     - settle bench
+
+The flow timing is the control logic after the kit's stock OpenROAD flow,
+with a 5% derate, at the slow and fast libraries (``make flow``); the worst
+slacks of the run named under Electrical characteristics were 3.62 ns setup
+and 0.31 ns hold.
+
+.. list-table:: Frame bits
+   :header-rows: 1
+
+   * - frame bit (order shifted in)
+     - control
+     - cell
+     - weight
+   * - 1 (first)
+     - A[5]
+     - att16_pi
+     - 16 dB
+   * - 2
+     - A[4]
+     - att8_pi
+     - 8 dB
+   * - 3
+     - A[3]
+     - att4_pi
+     - 4 dB
+   * - 4
+     - A[2]
+     - att2_bt
+     - 2 dB
+   * - 5
+     - A[1]
+     - att1_bt
+     - 1 dB
+   * - 6 (last)
+     - A[0]
+     - att05_bt
+     - 0.5 dB
+
+For example, 22 dB is state 44, frame 101100, shifted in as 1, 0, 1, 1, 0, 0.
+
+Electrical characteristics
+--------------------------
+
+The figures below are simulated in ngspice with the kit's models at five
+corners: tt (27 C, 1.2 V), slow_hot (ss, 85 C, 1.14 V), slow_cold (ss,
+-40 C, 1.14 V), fast_cold (ff, -40 C, 1.26 V) and fast_hot (ff, 85 C,
+1.26 V), with the resistors and capacitors at their typical values and
+every RF switch on the kit's RF model card. The 16 dB and 8 dB cells are
+their extracted layouts, the other four cells are schematics with the kit's
+junction areas and estimated wire loads, and the line sections are the
+estimates in the core netlist. Errors are taken after trim, with the codes
+found at 27 C and 1.2 V held at the corner; the untrimmed figure is at code
+100 on both cells. No figure here comes from silicon.
+
+.. include:: characteristics.rst
+
+.. list-table:: Further figures
+   :header-rows: 1
+
+   * - parameter
+     - value
+     - source
+   * - settling after the LEN fall, within 0.1 dB, states 0 to 63 and back
+     - SETTLE_TT ns at tt
+     - settle bench, whole circuit with its logic, in the run of the plots below
+   * - input for 1 dB of gain change, 8.4 GHz
+     - P1DB_TEXT
+     - power sweep, ``make plots``
+   * - RMS error after trim, 40 mismatch samples
+     - MISMATCH_TEXT
+     - ``make mismatch``, see Production trim
+
+Typical curves
+--------------
+
+All curves come from one ``make plots`` run (``tcl/plots.tcl`` drives gnuplot
+over the run folders that it leaves in ``build/plots``), on the circuit
+described above, at commit PLOTS_COMMIT.
+
+.. figure:: plot_s21.png
+
+   |S21| of the 64 states across the band at tt, after trim.
+
+.. figure:: plot_error.png
+
+   Attenuation error of each state at 8.4 GHz (attenuation relative to
+   state 0 minus 0.5 dB times the state), after trim, at each corner.
+
+.. figure:: plot_phase.png
+
+   Insertion phase of each state relative to state 0 at 8.4 GHz, after trim,
+   at each corner.
+
+.. figure:: plot_return_loss.png
+
+   Worst return loss of both ports over the 64 states across the band, at
+   each corner.
+
+.. figure:: plot_power.png
+
+   Gain change against available input power at 8.4 GHz for states 0, 32
+   and 63, at tt and fast_hot, from the gain at -20 dBm.
+
+.. figure:: plot_settle.png
+
+   S21 at 8.4 GHz against time after the LEN fall, from state 0 to 63 and
+   back, whole circuit with its logic at tt. The tone is demodulated over
+   four periods, so the first half nanosecond is smeared.
+
+.. figure:: plot_trim.png
+
+   RMS amplitude error before trim (code 100) and after trim on 40 mismatch
+   samples at tt, slow_hot and fast_cold.
+
+Largest RF input
+----------------
+
+The specification's rating is +3 dBm available at 8.4 GHz, where the gain
+changes by less than 0.06 dB in states 0 and 63 at every corner. Above
+about +6 dBm the off series switch of the 16 dB cell begins to conduct on
+the peaks in the states where that cell attenuates with the lower cells
+idle (state 32 is the worst), so the attenuation falls and the gain
+expands. RF_LIMIT_TEXT The peak RF voltage at a port is about
+sqrt(100 P), so +10 dBm puts 1.0 V peak across the off switches, below the
+1.2 V of the sg13_lv devices. We therefore give +10 dBm available as the
+largest input that the switches bear, and +3 dBm as the input for the
+figures above.
+
+Supply
+------
+
+The macro draws current from VDD only while the control logic and the
+drivers switch. With CLK stopped it draws STATIC_TEXT at tt (leakage of
+the standard cells and drivers). The RF path takes no supply current.
+
+Production trim
+---------------
+
+The 16 dB and 8 dB cells carry binary-weighted shunt segments (about 0.1 dB
+a step for the 16 dB cell and 0.04 dB for the 8 dB cell) that a tester sets
+once per die through TRIM16 and TRIM8. The procedure is ``make trim`` in
+simulation and reads the same on a tester:
+
+1. Hold the die at 27 C and VDD at 1.2 V, with a network analyser on RFIN
+   and RFOUT at 8.4 GHz, -20 dBm or less.
+2. Load and measure S21 for the 544 settings of the trim plan: the 64 states
+   at codes 100/100, then each other code of one cell in every state where
+   that cell attenuates with the other at 100, the idle offset of each code in
+   state 0, and 18 check settings at the extreme codes. Each setting is one
+   frame (six CLK cycles and a LEN fall, 0.3 us at 25 MHz) and one S21 point.
+3. Compose the S21 of every state at each of the 64 code pairs from these
+   runs, in dB, and check the composition against the 18 check settings
+   (within 0.005 dB).
+4. Choose the code pair with the least RMS error over the 64 states at
+   8.4 GHz; a tie goes to the pair nearer 100/100.
+5. Write TRIM16 and TRIM8 (three bits each, the design centre is 100) into
+   the chip's configuration, to be driven on the trim pins from power-up.
+
+``make trim`` writes the codes to ``build/trim/codes.txt`` with the RMS error
+before and after; ``PROCESS``, ``RES`` and ``SEED`` choose a corner die or a
+mismatch sample. The simulation takes TRIM_TIME_TEXT. On a tester the
+time is set by the analyser: 544 points at a few milliseconds each take a
+few seconds per die.
+
+On 40 mismatch samples at each of tt, slow_hot and fast_cold, the codes
+chosen at 27 C and 1.2 V lowered the RMS error as follows (``make mismatch``,
+``doc/mismatch.rst``). TRIM_RECORD_TEXT
+
+Drawn cells
+-----------
+
+.. figure:: att16_pi_layout.png
+
+   The 16 dB Pi cell with its trim segments and drivers (``make layout``).
+
+.. figure:: att8_pi_layout.png
+
+   The 8 dB Pi cell.
+
+The core, the other four cells and the line sections are not drawn yet, so
+the macro's outline and pin positions are open; see Open items.
+
+Real-number model
+-----------------
+
+MODEL_TEXT
+
+Touchstone files
+----------------
+
+``make touchstone`` writes one two-port Touchstone file a state
+(``build/touchstone/CORNER/cielo_step_stateNN.s2p``, 1 to 18 GHz in 0.1 GHz
+steps, real and imaginary parts, 50 ohm) from the same circuit as the
+figures above, for example ``make touchstone CORNER=slow_hot TRIM16=3
+TRIM8=5``. The corner is one of the five above, and the trim codes default
+to 100/100. Each file's header names the state, the codes, the temperature,
+the supply and which cells are extracted.
+
+Open items
+----------
+
+OPEN_TEXT
