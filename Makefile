@@ -26,6 +26,35 @@ build/xschem/%.spice: cells/%.sch | build/xschem/.home
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath build/xschem) -N $*.spice $<
 	grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@
 
+# macro sheet, for reading only: netlisted as a check, never simulated
+# XSCHEM_USER_LIBRARY_PATH lets xschem find the cell symbols that the sheet places.
+netlists: build/xschem/top/cielo_step.spice
+
+build/xschem/top/cielo_step.spice: cells/cielo_step.sch $(wildcard cells/*.sym) $(CELLS:%=cells/%.sch) | build/xschem/.home
+	mkdir -p build/xschem/top
+	HOME=$(abspath build/xschem/.home) XSCHEM_USER_LIBRARY_PATH=$(abspath cells) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath build/xschem/top) -N cielo_step.spice $<
+	grep -q '^\.subckt cielo_step ' $@ && test $$(grep -c '^\.subckt att' $@) -eq 6
+
+# the cells' netlists at another revision against the present ones, for example
+# make schematic-compare REV=a7efa59
+REV ?= main
+.PHONY: schematic-compare
+
+schematic-compare: $(NETLISTS) | build/xschem/.home
+	rm -rf build/compare
+	mkdir -p build/compare/cells
+	for cell in $(CELLS); do \
+	  git show $(REV):cells/$$cell.sch > build/compare/cells/$$cell.sch || exit 1; \
+	  HOME=$(abspath build/xschem/.home) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath build/compare) -N $$cell.spice \
+	    build/compare/cells/$$cell.sch || exit 1; \
+	done
+	status=0; for cell in $(CELLS); do \
+	  echo "$$cell against $(REV):"; \
+	  tclsh tcl/netlist_compare.tcl build/compare/$$cell.spice build/xschem/$$cell.spice || status=1; \
+	done; exit $$status
+
 # main job at typical: the whole circuit loads single-bit frames
 typical: build
 	signoff sim signoff/cielo_step.toml function --corner tt
