@@ -164,6 +164,15 @@ doc/%_layout.png: build/layout/%.gds doc/layout_png.py
 	klayout -zz -r doc/layout_png.py -rd cell=$*
 # end drawn cells
 
+# pictures of the macro sheet and of one cell of each kind for doc/
+SCHEMATIC_PLOTS := cielo_step att4_pi att2_bt
+.PHONY: schematic-plots
+
+schematic-plots: $(SCHEMATIC_PLOTS:%=doc/%_schematic.png)
+
+doc/%_schematic.png: cells/%.sch $(wildcard cells/*.sym) doc/schematic_png.tcl
+	tclsh doc/schematic_png.tcl $< $@ 1.0
+
 # crossings, run once outside CI
 .PHONY: crossings
 

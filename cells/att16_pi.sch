@@ -98,9 +98,10 @@ tracking 0.90 off} -90 540 0 0 0.2 0.2 {}
 T {Mpa 64u: Ron 9.4 ohm
 (11% of the arm), Coff
 29 fF} -330 390 0 0 0.2 0.2 {}
-T {Metal3 arm bus 57 um, Mp
-fingers and Cc bottom
-plate, 21.2 fF} 70 460 0 0 0.16 0.16 {}
+T {Metal3 arm bus 57
+um, Mp fingers and
+Cc bottom plate,
+21.2 fF} 140 325 0 0 0.16 0.16 {}
 T {Rt0b_1 unit 1970 ohm: about
 0.09 dB a step} 2300 -60 0 0 0.2 0.2 {}
 T {Mt0b 1 x 1u: Ron 703

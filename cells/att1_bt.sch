@@ -38,7 +38,7 @@ um x 8 um over
 Metal1, 0.8 fF} 700 230 0 0 0.16 0.16 {}
 T {Cw_mid: Metal5 2
 um x 15 um over
-Metal1, 1.4 fF} 740 75 0 0 0.16 0.16 {}
+Metal1, 1.4 fF} 740 95 0 0 0.16 0.16 {}
 T {Cw_RFA: TopMetal2 8 um x 15 um
 and Metal5 2 um x 30 um along
 Rb1 (two rows) over Metal1,

@@ -41,9 +41,9 @@ tracking 0.91 off} -90 540 0 0 0.2 0.2 {}
 T {Mpa 20u: Ron 29.8 ohm
 (14% of the arm), Coff
 10 fF} -330 390 0 0 0.2 0.2 {}
-T {Cw_arm_a: Metal5 2 um x
-12 um over Metal1, 1.1
-fF} 40 430 0 0 0.16 0.16 {}
+T {Cw_arm_a: Metal5 2
+um x 12 um over
+Metal1, 1.1 fF} 140 325 0 0 0.16 0.16 {}
 T {Rpb 182.8 ohm: arm 212.6 ohm
 with the switch} 1440 -170 0 0 0.2 0.2 {}
 T {Ccb 16 fF: offsets the phase

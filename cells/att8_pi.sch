@@ -76,8 +76,9 @@ tracking 0.90 off} -90 540 0 0 0.2 0.2 {}
 T {Mpa 36u: Ron 16.7 ohm
 (14% of the arm), Coff
 17 fF} -330 390 0 0 0.2 0.2 {}
-T {Mp finger metal, Metal3
-arm bus 35 um, 12.7 fF} 70 460 0 0 0.16 0.16 {}
+T {Mp finger metal,
+Metal3 arm bus 35
+um, 12.7 fF} 140 325 0 0 0.16 0.16 {}
 T {Rt0b_1 unit 3800 ohm: about
 0.04 dB a step} 1700 -60 0 0 0.2 0.2 {}
 T {Mt0b 1 x 1u: Ron 703
