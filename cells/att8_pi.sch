@@ -5,27 +5,30 @@ V {}
 S {}
 E {}
 T {Rs1 rppd 43.7 ohm: rest of the
-series arm} 300 -500 0 0 0.2 0.2 {}
+series arm} 400 -500 0 0 0.2 0.2 {}
 T {Metal3 4 um from Rs1
-to Mx, 1.7 fF} 510 -150 0 0 0.16 0.16 {}
-T {Mx 38.5u: Ron 15.7 ohm, on in
-attenuation only. Its rise at
-low supply adds series
-resistance, which offsets the
-lighter shunt arms and the
+to Mx, 1.7 fF} 660 -150 0 0 0.16 0.16 {}
+T {Mx 38.5u: Ron 15.7
+ohm, on in attenuation
+only. Its rise at low
+supply adds series
+resistance, which
+offsets the lighter
+shunt arms and the
 higher Ms loss of the
-reference state. Junctions 23
-fF} 600 -500 0 0 0.2 0.2 {}
+reference state.
+Junctions 23 fF} 1000 -500 0 0 0.2 0.2 {}
 T {Metal3 4 um from Mx to
-Rs2, 1.6 fF} 810 -150 0 0 0.16 0.16 {}
+Rs2, 1.6 fF} 1060 -150 0 0 0.16 0.16 {}
 T {Rs2 rsil 2.9 ohm: its +3100
 ppm/K sets the temperature
-slope to zero} 900 -500 0 0 0.2 0.2 {}
-T {Mx finger metal, Metal1 strips
-5 gaps of 7.7 um, 6.3 fF} 620 -510 0 0 0.16 0.16 {}
+slope to zero} 1200 -500 0 0 0.2 0.2 {}
+T {Mx finger metal,
+Metal1 strips 5 gaps
+of 7.7 um, 6.3 fF} 610 -500 0 0 0.16 0.16 {}
 T {Ms 110u: Ron 5.4 ohm, Coff 21 fF, junctions 60 fF} 150 -630 0 0 0.2 0.2 {}
 T {Ms finger metal, Metal1 strips 12 gaps
-of 9 um, 18.3 fF} 760 -710 0 0 0.16 0.16 {}
+of 9 um, 18.3 fF} 960 -710 0 0 0.16 0.16 {}
 T {TopMetal2 stub 16 um x 5 um
 over the Metal1 plane, RF
 stack, Metal5 arm bus 36 um,
@@ -33,7 +36,7 @@ stack, Metal5 arm bus 36 um,
 T {TopMetal2 stub 16 um x 5 um
 over the Metal1 plane, RF
 stack, Metal5 arm bus 36 um,
-13.5 fF} 1200 -90 0 0 0.16 0.16 {}
+13.5 fF} 1600 -90 0 0 0.16 0.16 {}
 T {Rt0a_1 unit 3800 ohm: about
 0.04 dB a step} -500 -60 0 0 0.2 0.2 {}
 T {Mt0a 1 x 1u: Ron 703
@@ -80,55 +83,55 @@ T {Mp finger metal,
 Metal3 arm bus 35
 um, 12.7 fF} 140 325 0 0 0.16 0.16 {}
 T {Rt0b_1 unit 3800 ohm: about
-0.04 dB a step} 1700 -60 0 0 0.2 0.2 {}
+0.04 dB a step} 2100 -60 0 0 0.2 0.2 {}
 T {Mt0b 1 x 1u: Ron 703
-ohm, 16% of its segment} 1710 330 0 0 0.2 0.2 {}
+ohm, 16% of its segment} 2110 330 0 0 0.2 0.2 {}
 T {Metal3 3 um, one unit
-switch, 1.3 fF} 1710 380 0 0 0.16 0.16 {}
+switch, 1.3 fF} 2110 380 0 0 0.16 0.16 {}
 T {Rgt0b 20k: scaled with
 the switch, gate
 tracking 0.79 on, 0.64
-off} 1690 540 0 0 0.2 0.2 {}
+off} 2090 540 0 0 0.2 0.2 {}
 T {Rt1b_1 to Rt1b_2 unit 3800 ohm:
-about 0.04 dB a step} 1940 -60 0 0 0.2 0.2 {}
+about 0.04 dB a step} 2340 -60 0 0 0.2 0.2 {}
 T {Mt1b 2 x 1u: Ron 352
-ohm, 16% of its segment} 1950 330 0 0 0.2 0.2 {}
+ohm, 16% of its segment} 2350 330 0 0 0.2 0.2 {}
 T {Metal4 join 11 um over
-two units, 3.4 fF} 1950 380 0 0 0.16 0.16 {}
+two units, 3.4 fF} 2350 380 0 0 0.16 0.16 {}
 T {Rgt1b 10k: scaled with
 the switch, gate
 tracking 0.79 on, 0.64
-off} 1930 540 0 0 0.2 0.2 {}
+off} 2330 540 0 0 0.2 0.2 {}
 T {Rt2b_1 to Rt2b_4 unit 3800 ohm:
-about 0.04 dB a step} 2240 -60 0 0 0.2 0.2 {}
+about 0.04 dB a step} 2640 -60 0 0 0.2 0.2 {}
 T {Mt2b 4 x 1u: Ron 176
-ohm, 16% of its segment} 2250 330 0 0 0.2 0.2 {}
+ohm, 16% of its segment} 2650 330 0 0 0.2 0.2 {}
 T {Metal4 join 16 um over
-four units, 6.4 fF} 2250 380 0 0 0.16 0.16 {}
+four units, 6.4 fF} 2650 380 0 0 0.16 0.16 {}
 T {Rgt2b 5k: scaled with
 the switch, gate
 tracking 0.79 on, 0.64
-off} 2230 540 0 0 0.2 0.2 {}
+off} 2630 540 0 0 0.2 0.2 {}
 T {Rpb 113.0 ohm: arm 119.4 ohm
-with the switch and code 100} 1440 -170 0 0 0.2 0.2 {}
+with the switch and code 100} 1840 -170 0 0 0.2 0.2 {}
 T {Ccb 78 fF: offsets the phase
 advance from the Ms
 off-capacitance and finger
-metal} 1440 -100 0 0 0.2 0.2 {}
+metal} 1840 -100 0 0 0.2 0.2 {}
 T {Rgpb 20k: Rg*Cg 1.2 ns
 on the 61 fF gate, gate
-tracking 0.90 off} 1310 540 0 0 0.2 0.2 {}
+tracking 0.90 off} 1710 540 0 0 0.2 0.2 {}
 T {Mpb 36u: Ron 16.7 ohm
 (14% of the arm), Coff
-17 fF} 1070 390 0 0 0.2 0.2 {}
+17 fF} 1470 390 0 0 0.2 0.2 {}
 T {Mp finger metal, Metal3
-arm bus 35 um, 12.7 fF} 1460 400 0 0 0.16 0.16 {}
+arm bus 35 um, 12.7 fF} 1860 400 0 0 0.16 0.16 {}
 T {Rgs 10k: Rg*Cg 1.8 ns on
 the 179 fF gate, gate
 tracking 0.91 off} 260 540 0 0 0.2 0.2 {}
 T {Rgx 20k: Rg*Cg 1.3 ns on
 the 64 fF gate, gate
-tracking 0.90 off} 710 540 0 0 0.2 0.2 {}
+tracking 0.90 off} 910 540 0 0 0.2 0.2 {}
 T {Mp1 4u: twice Mn1 for
 equal edges} 160 1220 0 0 0.2 0.2 {}
 T {Mn1 2u: drives Ms
@@ -166,7 +169,7 @@ two trim gates} 1860 1270 0 0 0.2 0.2 {}
 T {8 dB switched Pi with trim} -200 -860 0 0 0.6 0.6 {}
 T {Cw_*: Wire loads of the drawn cell (lumped from its extraction), left out of its LVS view} -200 -780 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -200 -300 2 0 {name=p900 lab=RFA}
-C {devices/iopin.sym} 1600 -300 0 0 {name=p901 lab=RFB}
+C {devices/iopin.sym} 2000 -300 0 0 {name=p901 lab=RFB}
 C {devices/ipin.sym} 120 1080 0 0 {name=p902 lab=A}
 C {devices/ipin.sym} 620 1080 0 0 {name=p903 lab=T2}
 C {devices/ipin.sym} 1120 1080 0 0 {name=p904 lab=T1}
@@ -191,7 +194,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {sg13g2_pr/rppd.sym} 400 -300 3 0 {name=Rs1
+C {sg13g2_pr/rppd.sym} 500 -300 3 0 {name=Rs1
 w=4.815u
 l=0.54u
 model=rppd
@@ -200,7 +203,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {sg13g2_pr/rsil.sym} 1000 -300 3 0 {name=Rs2
+C {sg13g2_pr/rsil.sym} 1300 -300 3 0 {name=Rs2
 w=6u
 l=1.2u
 model=rsil
@@ -209,7 +212,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 700 -280 3 0 {name=Mx
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 900 -280 3 0 {name=Mx
 l=0.13u
 w=38.5u
 ng=5
@@ -218,7 +221,7 @@ rfmode=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/rhigh.sym} 700 620 0 0 {name=Rgx
+C {sg13g2_pr/rhigh.sym} 900 620 0 0 {name=Rgx
 w=0.5u
 l=6.655u
 model=rhigh
@@ -372,7 +375,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {sg13g2_pr/rppd.sym} 1450 150 0 0 {name=Rpb
+C {sg13g2_pr/rppd.sym} 1850 150 0 0 {name=Rpb
 w=4.005u
 l=1.475u
 model=rppd
@@ -381,8 +384,8 @@ spiceprefix=X
 b=0
 m=1
 }
-C {sg13g2_pr/cap_cmim.sym} 1590 150 0 0 {name=Ccb model=cap_cmim w=6.95u l=6.95u m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1340 400 0 0 {name=Mpb
+C {sg13g2_pr/cap_cmim.sym} 1990 150 0 0 {name=Ccb model=cap_cmim w=6.95u l=6.95u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1740 400 0 0 {name=Mpb
 l=0.13u
 w=36u
 ng=4
@@ -391,7 +394,7 @@ rfmode=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/rhigh.sym} 1300 620 0 0 {name=Rgpb
+C {sg13g2_pr/rhigh.sym} 1700 620 0 0 {name=Rgpb
 w=0.5u
 l=6.655u
 model=rhigh
@@ -400,7 +403,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {sg13g2_pr/rppd.sym} 1740 80 0 0 {name=Rt0b_1
+C {sg13g2_pr/rppd.sym} 2140 80 0 0 {name=Rt0b_1
 w=0.5u
 l=7.2u
 model=rppd
@@ -409,7 +412,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1720 200 0 0 {name=Mt0b
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2120 200 0 0 {name=Mt0b
 l=0.13u
 w=1u
 ng=1
@@ -418,7 +421,7 @@ rfmode=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/rhigh.sym} 1680 620 0 0 {name=Rgt0b
+C {sg13g2_pr/rhigh.sym} 2080 620 0 0 {name=Rgt0b
 w=0.5u
 l=6.655u
 model=rhigh
@@ -427,7 +430,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {sg13g2_pr/rppd.sym} 1980 80 0 0 {name=Rt1b_1
+C {sg13g2_pr/rppd.sym} 2380 80 0 0 {name=Rt1b_1
 w=0.5u
 l=7.2u
 model=rppd
@@ -436,7 +439,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {sg13g2_pr/rppd.sym} 2040 80 0 0 {name=Rt1b_2
+C {sg13g2_pr/rppd.sym} 2440 80 0 0 {name=Rt1b_2
 w=0.5u
 l=7.2u
 model=rppd
@@ -445,7 +448,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1960 200 0 0 {name=Mt1b
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2360 200 0 0 {name=Mt1b
 l=0.13u
 w=1u
 ng=1
@@ -454,7 +457,7 @@ rfmode=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/rhigh.sym} 1920 620 0 0 {name=Rgt1b
+C {sg13g2_pr/rhigh.sym} 2320 620 0 0 {name=Rgt1b
 w=0.5u
 l=3.275u
 model=rhigh
@@ -463,7 +466,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {sg13g2_pr/rppd.sym} 2280 80 0 0 {name=Rt2b_1
+C {sg13g2_pr/rppd.sym} 2680 80 0 0 {name=Rt2b_1
 w=0.5u
 l=7.2u
 model=rppd
@@ -472,7 +475,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {sg13g2_pr/rppd.sym} 2340 80 0 0 {name=Rt2b_2
+C {sg13g2_pr/rppd.sym} 2740 80 0 0 {name=Rt2b_2
 w=0.5u
 l=7.2u
 model=rppd
@@ -481,7 +484,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {sg13g2_pr/rppd.sym} 2400 80 0 0 {name=Rt2b_3
+C {sg13g2_pr/rppd.sym} 2800 80 0 0 {name=Rt2b_3
 w=0.5u
 l=7.2u
 model=rppd
@@ -490,7 +493,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {sg13g2_pr/rppd.sym} 2460 80 0 0 {name=Rt2b_4
+C {sg13g2_pr/rppd.sym} 2860 80 0 0 {name=Rt2b_4
 w=0.5u
 l=7.2u
 model=rppd
@@ -499,7 +502,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2260 200 0 0 {name=Mt2b
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2660 200 0 0 {name=Mt2b
 l=0.13u
 w=1u
 ng=1
@@ -508,7 +511,7 @@ rfmode=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/rhigh.sym} 2220 620 0 0 {name=Rgt2b
+C {sg13g2_pr/rhigh.sym} 2620 620 0 0 {name=Rgt2b
 w=0.5u
 l=1.585u
 model=rhigh
@@ -650,12 +653,12 @@ m=1
 value=13.9f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/capa.sym} 1320 -150 0 0 {name=Cw_RFB
+C {devices/capa.sym} 1720 -150 0 0 {name=Cw_RFB
 m=1
 value=13.5f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/capa.sym} 700 -670 3 0 {name=Cw_RFA_RFB
+C {devices/capa.sym} 900 -670 3 0 {name=Cw_RFA_RFB
 m=1
 value=18.3f
 footprint=1206
@@ -665,22 +668,22 @@ m=1
 value=12.7f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/capa.sym} 1440 360 0 0 {name=Cw_arm_b
+C {devices/capa.sym} 1840 360 0 0 {name=Cw_arm_b
 m=1
 value=12.7f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/capa.sym} 550 -200 0 0 {name=Cw_series_1
+C {devices/capa.sym} 700 -200 0 0 {name=Cw_series_1
 m=1
 value=1.7f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/capa.sym} 850 -200 0 0 {name=Cw_series_x
+C {devices/capa.sym} 1100 -200 0 0 {name=Cw_series_x
 m=1
 value=1.6f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/capa.sym} 700 -420 3 0 {name=Cw_series_1_x
+C {devices/capa.sym} 900 -420 3 0 {name=Cw_series_1_x
 m=1
 value=6.3f
 footprint=1206
@@ -700,47 +703,47 @@ m=1
 value=6.4f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/capa.sym} 1810 200 0 0 {name=Cw_seg0_b
+C {devices/capa.sym} 2210 200 0 0 {name=Cw_seg0_b
 m=1
 value=1.3f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/capa.sym} 2110 200 0 0 {name=Cw_seg1_b
+C {devices/capa.sym} 2510 200 0 0 {name=Cw_seg1_b
 m=1
 value=3.4f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/capa.sym} 2530 200 0 0 {name=Cw_seg2_b
+C {devices/capa.sym} 2930 200 0 0 {name=Cw_seg2_b
 m=1
 value=6.4f
 footprint=1206
 device="ceramic capacitor"}
 N 0 -560 0 0 {lab=RFA}
-N 1400 -560 1400 0 {lab=RFB}
+N 1800 -560 1800 0 {lab=RFB}
 N -200 -300 0 -300 {lab=RFA}
-N 1400 -300 1600 -300 {lab=RFB}
-N 0 -300 370 -300 {lab=RFA}
-N 550 -300 550 -230 {lab=series_1}
-N 430 -300 670 -300 {lab=series_1}
-N 700 -300 700 -350 {lab=VSS}
-N 850 -300 850 -230 {lab=series_x}
-N 730 -300 970 -300 {lab=series_x}
-N 1030 -300 1400 -300 {lab=RFB}
-N 610 -300 610 -420 {lab=series_1}
-N 610 -420 670 -420 {lab=series_1}
-N 730 -420 790 -420 {lab=series_x}
-N 790 -420 790 -300 {lab=series_x}
+N 1800 -300 2000 -300 {lab=RFB}
+N 0 -300 470 -300 {lab=RFA}
+N 700 -300 700 -230 {lab=series_1}
+N 530 -300 870 -300 {lab=series_1}
+N 900 -300 900 -350 {lab=VSS}
+N 1100 -300 1100 -230 {lab=series_x}
+N 930 -300 1270 -300 {lab=series_x}
+N 1330 -300 1800 -300 {lab=RFB}
+N 810 -300 810 -420 {lab=series_1}
+N 810 -420 870 -420 {lab=series_1}
+N 930 -420 990 -420 {lab=series_x}
+N 990 -420 990 -300 {lab=series_x}
 N 0 -560 220 -560 {lab=RFA}
-N 280 -560 1400 -560 {lab=RFB}
+N 280 -560 1800 -560 {lab=RFB}
 N 250 -560 250 -590 {lab=VSS}
 N 0 -560 0 -670 {lab=RFA}
-N 0 -670 670 -670 {lab=RFA}
-N 730 -670 1400 -670 {lab=RFB}
-N 1400 -670 1400 -560 {lab=RFB}
+N 0 -670 870 -670 {lab=RFA}
+N 930 -670 1800 -670 {lab=RFB}
+N 1800 -670 1800 -560 {lab=RFB}
 N 0 -220 80 -220 {lab=RFA}
 N 80 -220 80 -180 {lab=RFA}
-N 1400 -220 1320 -220 {lab=RFB}
-N 1320 -220 1320 -180 {lab=RFB}
+N 1800 -220 1720 -220 {lab=RFB}
+N 1720 -220 1720 -180 {lab=RFB}
 N -90 0 -90 120 {lab=RFA}
 N -90 180 -90 300 {lab=arm_a}
 N -230 0 -230 120 {lab=RFA}
@@ -794,62 +797,62 @@ N -100 400 -100 590 {lab=gate_shunt_a}
 N -100 650 -100 760 {lab=drive_shunt}
 N -40 300 60 300 {lab=arm_a}
 N 60 300 60 330 {lab=arm_a}
-N 1450 0 1450 120 {lab=RFB}
-N 1450 180 1450 300 {lab=arm_b}
-N 1590 0 1590 120 {lab=RFB}
-N 1590 180 1590 300 {lab=arm_b}
-N 1740 0 1740 50 {lab=RFB}
-N 1740 110 1740 140 {lab=seg0_b}
-N 1740 140 1810 140 {lab=seg0_b}
-N 1810 140 1810 170 {lab=seg0_b}
-N 1740 140 1740 170 {lab=seg0_b}
-N 1740 200 1750 200 {lab=VSS}
-N 1740 230 1740 300 {lab=arm_b}
-N 1700 200 1680 200 {lab=gate_trim0_b}
-N 1680 200 1680 590 {lab=gate_trim0_b}
-N 1680 650 1680 800 {lab=drive_trim0}
-N 1980 0 1980 50 {lab=RFB}
-N 1980 110 1980 140 {lab=seg1_b}
-N 2040 0 2040 50 {lab=RFB}
-N 2040 110 2040 140 {lab=seg1_b}
-N 1980 140 2110 140 {lab=seg1_b}
-N 2110 140 2110 170 {lab=seg1_b}
-N 1980 140 1980 170 {lab=seg1_b}
-N 1980 200 1990 200 {lab=VSS}
-N 1980 230 1980 300 {lab=arm_b}
-N 1940 200 1920 200 {lab=gate_trim1_b}
-N 1920 200 1920 590 {lab=gate_trim1_b}
-N 1920 650 1920 840 {lab=drive_trim1}
-N 2280 0 2280 50 {lab=RFB}
-N 2280 110 2280 140 {lab=seg2_b}
-N 2340 0 2340 50 {lab=RFB}
-N 2340 110 2340 140 {lab=seg2_b}
-N 2400 0 2400 50 {lab=RFB}
-N 2400 110 2400 140 {lab=seg2_b}
-N 2460 0 2460 50 {lab=RFB}
-N 2460 110 2460 140 {lab=seg2_b}
-N 2280 140 2530 140 {lab=seg2_b}
-N 2530 140 2530 170 {lab=seg2_b}
-N 2280 140 2280 170 {lab=seg2_b}
-N 2280 200 2290 200 {lab=VSS}
-N 2280 230 2280 300 {lab=arm_b}
-N 2240 200 2220 200 {lab=gate_trim2_b}
-N 2220 200 2220 590 {lab=gate_trim2_b}
-N 2220 650 2220 880 {lab=drive_trim2}
-N 1450 0 2460 0 {lab=RFB}
-N 1450 300 2280 300 {lab=arm_b}
-N 1400 0 1450 0 {lab=RFB}
-N 1360 370 1360 300 {lab=arm_b}
-N 1360 300 1450 300 {lab=arm_b}
-N 1360 400 1380 400 {lab=VSS}
-N 1320 400 1300 400 {lab=gate_shunt_b}
-N 1300 400 1300 590 {lab=gate_shunt_b}
-N 1300 650 1300 760 {lab=drive_shunt}
-N 1440 300 1440 330 {lab=arm_b}
+N 1850 0 1850 120 {lab=RFB}
+N 1850 180 1850 300 {lab=arm_b}
+N 1990 0 1990 120 {lab=RFB}
+N 1990 180 1990 300 {lab=arm_b}
+N 2140 0 2140 50 {lab=RFB}
+N 2140 110 2140 140 {lab=seg0_b}
+N 2140 140 2210 140 {lab=seg0_b}
+N 2210 140 2210 170 {lab=seg0_b}
+N 2140 140 2140 170 {lab=seg0_b}
+N 2140 200 2150 200 {lab=VSS}
+N 2140 230 2140 300 {lab=arm_b}
+N 2100 200 2080 200 {lab=gate_trim0_b}
+N 2080 200 2080 590 {lab=gate_trim0_b}
+N 2080 650 2080 800 {lab=drive_trim0}
+N 2380 0 2380 50 {lab=RFB}
+N 2380 110 2380 140 {lab=seg1_b}
+N 2440 0 2440 50 {lab=RFB}
+N 2440 110 2440 140 {lab=seg1_b}
+N 2380 140 2510 140 {lab=seg1_b}
+N 2510 140 2510 170 {lab=seg1_b}
+N 2380 140 2380 170 {lab=seg1_b}
+N 2380 200 2390 200 {lab=VSS}
+N 2380 230 2380 300 {lab=arm_b}
+N 2340 200 2320 200 {lab=gate_trim1_b}
+N 2320 200 2320 590 {lab=gate_trim1_b}
+N 2320 650 2320 840 {lab=drive_trim1}
+N 2680 0 2680 50 {lab=RFB}
+N 2680 110 2680 140 {lab=seg2_b}
+N 2740 0 2740 50 {lab=RFB}
+N 2740 110 2740 140 {lab=seg2_b}
+N 2800 0 2800 50 {lab=RFB}
+N 2800 110 2800 140 {lab=seg2_b}
+N 2860 0 2860 50 {lab=RFB}
+N 2860 110 2860 140 {lab=seg2_b}
+N 2680 140 2930 140 {lab=seg2_b}
+N 2930 140 2930 170 {lab=seg2_b}
+N 2680 140 2680 170 {lab=seg2_b}
+N 2680 200 2690 200 {lab=VSS}
+N 2680 230 2680 300 {lab=arm_b}
+N 2640 200 2620 200 {lab=gate_trim2_b}
+N 2620 200 2620 590 {lab=gate_trim2_b}
+N 2620 650 2620 880 {lab=drive_trim2}
+N 1850 0 2860 0 {lab=RFB}
+N 1850 300 2680 300 {lab=arm_b}
+N 1800 0 1850 0 {lab=RFB}
+N 1760 370 1760 300 {lab=arm_b}
+N 1760 300 1850 300 {lab=arm_b}
+N 1760 400 1780 400 {lab=VSS}
+N 1720 400 1700 400 {lab=gate_shunt_b}
+N 1700 400 1700 590 {lab=gate_shunt_b}
+N 1700 650 1700 760 {lab=drive_shunt}
+N 1840 300 1840 330 {lab=arm_b}
 N 250 -520 250 590 {lab=gate_series}
 N 250 650 250 720 {lab=drive_series}
-N 700 -260 700 590 {lab=gate_comp}
-N 700 650 700 760 {lab=drive_shunt}
+N 900 -260 900 590 {lab=gate_comp}
+N 900 650 900 760 {lab=drive_shunt}
 N 180 1020 180 1140 {lab=A}
 N 220 1050 220 1110 {lab=drive_series}
 N 120 1080 180 1080 {lab=A}
@@ -885,18 +888,18 @@ N 1920 1050 1920 1110 {lab=drive_trim0}
 N 1920 1080 1980 1080 {lab=drive_trim0}
 N 1980 1080 1980 800 {lab=drive_trim0}
 N 250 720 280 720 {lab=drive_series}
-N -100 760 1300 760 {lab=drive_shunt}
-N -520 800 1980 800 {lab=drive_trim0}
-N -820 840 1920 840 {lab=drive_trim1}
-N -1240 880 2220 880 {lab=drive_trim2}
-C {devices/lab_pin.sym} 550 -170 2 0 {name=l1 sig_type=std_logic lab=VSS}
-C {devices/lab_wire.sym} 490 -300 0 0 {name=l2 sig_type=std_logic lab=series_1}
-C {devices/lab_pin.sym} 700 -350 2 0 {name=l3 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 850 -170 2 0 {name=l4 sig_type=std_logic lab=VSS}
-C {devices/lab_wire.sym} 790 -300 0 0 {name=l5 sig_type=std_logic lab=series_x}
+N -100 760 1700 760 {lab=drive_shunt}
+N -520 800 2080 800 {lab=drive_trim0}
+N -820 840 2320 840 {lab=drive_trim1}
+N -1240 880 2620 880 {lab=drive_trim2}
+C {devices/lab_pin.sym} 700 -170 2 0 {name=l1 sig_type=std_logic lab=VSS}
+C {devices/lab_wire.sym} 640 -300 0 0 {name=l2 sig_type=std_logic lab=series_1}
+C {devices/lab_pin.sym} 900 -350 2 0 {name=l3 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1100 -170 2 0 {name=l4 sig_type=std_logic lab=VSS}
+C {devices/lab_wire.sym} 1040 -300 0 0 {name=l5 sig_type=std_logic lab=series_x}
 C {devices/lab_pin.sym} 250 -590 2 0 {name=l6 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 80 -120 2 0 {name=l7 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1320 -120 0 0 {name=l8 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1720 -120 0 0 {name=l8 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} -430 140 0 0 {name=l9 sig_type=std_logic lab=seg0_a}
 C {devices/lab_pin.sym} -390 230 2 0 {name=l10 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -450 200 2 0 {name=l11 sig_type=std_logic lab=VSS}
@@ -914,25 +917,25 @@ C {devices/lab_pin.sym} -20 400 2 0 {name=l22 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -40 430 2 0 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} -100 480 0 0 {name=l24 sig_type=std_logic lab=gate_shunt_a}
 C {devices/lab_pin.sym} 60 390 2 0 {name=l25 sig_type=std_logic lab=VSS}
-C {devices/lab_wire.sym} 1770 140 0 0 {name=l26 sig_type=std_logic lab=seg0_b}
-C {devices/lab_pin.sym} 1810 230 2 0 {name=l27 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1750 200 2 0 {name=l28 sig_type=std_logic lab=VSS}
-C {devices/lab_wire.sym} 1680 440 0 0 {name=l29 sig_type=std_logic lab=gate_trim0_b}
-C {devices/lab_wire.sym} 2070 140 0 0 {name=l30 sig_type=std_logic lab=seg1_b}
-C {devices/lab_pin.sym} 2110 230 2 0 {name=l31 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1990 200 2 0 {name=l32 sig_type=std_logic lab=VSS}
-C {devices/lab_wire.sym} 1920 440 0 0 {name=l33 sig_type=std_logic lab=gate_trim1_b}
-C {devices/lab_wire.sym} 2490 140 0 0 {name=l34 sig_type=std_logic lab=seg2_b}
-C {devices/lab_pin.sym} 2530 230 2 0 {name=l35 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2290 200 2 0 {name=l36 sig_type=std_logic lab=VSS}
-C {devices/lab_wire.sym} 2220 440 0 0 {name=l37 sig_type=std_logic lab=gate_trim2_b}
-C {devices/lab_wire.sym} 1450 300 0 0 {name=l38 sig_type=std_logic lab=arm_b}
-C {devices/lab_pin.sym} 1380 400 2 0 {name=l39 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1360 430 2 0 {name=l40 sig_type=std_logic lab=VSS}
-C {devices/lab_wire.sym} 1300 480 0 0 {name=l41 sig_type=std_logic lab=gate_shunt_b}
-C {devices/lab_pin.sym} 1440 390 2 0 {name=l42 sig_type=std_logic lab=VSS}
+C {devices/lab_wire.sym} 2170 140 0 0 {name=l26 sig_type=std_logic lab=seg0_b}
+C {devices/lab_pin.sym} 2210 230 2 0 {name=l27 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2150 200 2 0 {name=l28 sig_type=std_logic lab=VSS}
+C {devices/lab_wire.sym} 2080 440 0 0 {name=l29 sig_type=std_logic lab=gate_trim0_b}
+C {devices/lab_wire.sym} 2470 140 0 0 {name=l30 sig_type=std_logic lab=seg1_b}
+C {devices/lab_pin.sym} 2510 230 2 0 {name=l31 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2390 200 2 0 {name=l32 sig_type=std_logic lab=VSS}
+C {devices/lab_wire.sym} 2320 440 0 0 {name=l33 sig_type=std_logic lab=gate_trim1_b}
+C {devices/lab_wire.sym} 2890 140 0 0 {name=l34 sig_type=std_logic lab=seg2_b}
+C {devices/lab_pin.sym} 2930 230 2 0 {name=l35 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2690 200 2 0 {name=l36 sig_type=std_logic lab=VSS}
+C {devices/lab_wire.sym} 2620 440 0 0 {name=l37 sig_type=std_logic lab=gate_trim2_b}
+C {devices/lab_wire.sym} 1850 300 0 0 {name=l38 sig_type=std_logic lab=arm_b}
+C {devices/lab_pin.sym} 1780 400 2 0 {name=l39 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1760 430 2 0 {name=l40 sig_type=std_logic lab=VSS}
+C {devices/lab_wire.sym} 1700 480 0 0 {name=l41 sig_type=std_logic lab=gate_shunt_b}
+C {devices/lab_pin.sym} 1840 390 2 0 {name=l42 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 250 480 0 0 {name=l43 sig_type=std_logic lab=gate_series}
-C {devices/lab_wire.sym} 700 480 0 0 {name=l44 sig_type=std_logic lab=gate_comp}
+C {devices/lab_wire.sym} 900 480 0 0 {name=l44 sig_type=std_logic lab=gate_comp}
 C {devices/lab_pin.sym} 220 990 2 0 {name=l45 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 220 1020 2 0 {name=l46 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 220 1170 2 0 {name=l47 sig_type=std_logic lab=VSS}

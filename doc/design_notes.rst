@@ -882,3 +882,59 @@ database instead. A flip-flop moved by 2.4 um gave 9 markers.
 **The LEN clock.** Without LEN declared a clock the timer reports 6
 unclocked latch pins and 12 unconstrained endpoints, and the flow bench stops
 with an error rather than print slack that times nothing.
+
+Readable schematics
+-------------------
+
+The six leaf schematics were first a column of devices, each with a label on
+every pin, so the circuit could only be read from the netlist. They are now
+drawn the way we sketch the cells. The series path runs left to right from RFA
+to RFB, with Ms drawn across it. In the Pi cells each shunt arm hangs from its
+port node, with Rp and Cc next to the node and the trim segments beside them,
+and the shunt switch below the arm node. In the bridged-T cells the bridge row
+sits above the two 50 ohm arms and the shunt arm hangs from the middle node.
+Every gate runs by wire to its rhigh resistor, the resistors drop onto one
+bus for each drive net, and the CMOS drivers sit in a row below. Labels are
+used only for VDD, VSS and the control pins, plus one name on each internal
+net so that the netlist keeps its node names. The wire loads stay beside the
+node they load, and the notes on sizes stay beside their devices. The seven
+identical notes of a trim segment's units became one note over the segment.
+
+Each cell also has a symbol with the pins in the order of its ``.subckt``
+line, and ``cells/cielo_step.sch`` places the six symbols in the core's order,
+with the line sections drawn as labelled inductors and the control as one
+block. That sheet is only for reading. ``make netlists`` netlists it, so a pin
+order that no longer matches the core shows as a failed build, but nothing
+simulates it.
+
+``make schematic-compare REV=a7efa59`` netlists the cells as they were before
+the redraw and compares each with today's netlist through
+``tcl/netlist_compare.tcl``. The script matches devices by instance name,
+compares model, value and parameters, and maps every node position by
+position. Ports must keep their names, and an internal net may change its name
+only where the old name was an xschem default (net1 and so on), in which case
+the one-to-one mapping is printed. All six cells came out identical after
+sorting, and in fact line for line apart from the ``sch_path`` comment, so no
+net was renamed.
+
+=========  ==========================  =============
+cell       devices (with wire loads)   comparison
+=========  ==========================  =============
+att16_pi   73                          identical
+att8_pi    70                          identical
+att4_pi    24                          identical
+att2_bt    23                          identical
+att1_bt    21                          identical
+att05_bt   21                          identical
+=========  ==========================  =============
+
+**Global labels.** The ground symbol of xschem's own library, relabelled VSS,
+added ``.GLOBAL VSS`` to the netlist, since it is a global label. VSS is a pin
+of every cell, so the sheets use plain pin labels for VDD and VSS instead.
+
+**Pictures.** ImageMagick stopped on xschem's SVG with "vector graphics nested
+too deeply" once a sheet had a few hundred styled elements.
+``doc/schematic_png.tcl`` therefore writes each style class out as attributes
+of its elements before the conversion. Pin labels turned by 90 degrees land
+away from their wire in xschem's SVG export, so every label on the sheets is
+horizontal.

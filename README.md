@@ -72,9 +72,11 @@ A frame is six bits, 16 dB bit first. A bit at 1 switches its cell into attenuat
 | `make trim` | the production trim of one die (`PROCESS`, `RES`, `SEED`), codes in `build/trim/codes.txt` |
 | `make trim-samples` | the same on the mismatch samples `SEEDS` |
 | `make layout`, `make plots` | the drawn cells' GDS, and their pictures in `doc/` |
+| `make schematic-plots` | pictures of the macro sheet, the 4 dB Pi and the 2 dB bridged-T in `doc/` |
+| `make schematic-compare REV=...` | the cells' netlists at another revision against today's, device by device |
 | `make crossings` | the crossing runs of `benches/crossings.toml`, once outside CI (`make -j5 crossings`), results in `build/crossings/` |
 
-The tools are ngspice, xschem, Yosys, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts (under `FLOW_HOME`, default `/opt/orfs/flow`), KLayout with its Python module (`PYTHON_EXE`) for the kit's DRC deck, Magic and Netgen, and the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), with Tcl 8.6 and GNU make from Debian. `.ci/run` installs the Debian packages, checks that the other tools are there, and calls `make test`.
+The tools are ngspice, xschem, Yosys, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts (under `FLOW_HOME`, default `/opt/orfs/flow`), KLayout with its Python module (`PYTHON_EXE`) for the kit's DRC deck, Magic and Netgen, ImageMagick for the schematic pictures, and the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), with Tcl 8.6 and GNU make from Debian. `.ci/run` installs the Debian packages, checks that the other tools are there, and calls `make test`.
 
 The project is signed off by `signoff`, a sign-off command installed on the machine (`signoff help`), which the project needs and does not contain. It simulates the benches at every corner of `signoff/cielo_step.limits.toml` and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. What is not met or not built yet is listed, with its reason, in `signoff/pending`, which `make test` prints.
 
@@ -88,7 +90,7 @@ The 8 dB cell is drawn and signed off the same way, by `layout/att8_pi.tcl` and 
 
 | folder | content |
 |---|---|
-| cells/ | xschem leaf schematics of the six RF cells |
+| cells/ | xschem leaf schematics of the six RF cells, their symbols, and a macro sheet for reading (`cielo_step.sch`, not simulated) |
 | spice/ | the core (`cielo_step_core.spice`) and the macro (`cielo_step.spice`) |
 | rtl/ | control logic in SystemVerilog |
 | flow/ | Yosys script of the transistor-level netlist, and the OpenROAD flow of the control logic with its constraints |
