@@ -872,36 +872,52 @@ N 1000 -260 1000 590 {lab=gate_comp}
 N 1000 650 1000 760 {lab=drive_shunt}
 N 180 1020 180 1140 {lab=A}
 N 220 1050 220 1110 {lab=drive_series}
+N 220 990 220 960 {lab=VDD}
+N 220 1170 220 1190 {lab=VSS}
 N 120 1080 180 1080 {lab=A}
 N 220 1080 280 1080 {lab=drive_series}
 N 280 1080 280 720 {lab=drive_series}
 N 220 1080 380 1080 {lab=drive_series}
 N 380 1020 380 1140 {lab=drive_series}
 N 420 1050 420 1110 {lab=drive_shunt}
+N 420 990 420 960 {lab=VDD}
+N 420 1170 420 1190 {lab=VSS}
 N 420 1080 480 1080 {lab=drive_shunt}
 N 480 1080 480 760 {lab=drive_shunt}
 N 680 1020 680 1140 {lab=T2}
 N 720 1050 720 1110 {lab=trim2_inv}
+N 720 990 720 960 {lab=VDD}
+N 720 1170 720 1190 {lab=VSS}
 N 620 1080 680 1080 {lab=T2}
 N 720 1080 880 1080 {lab=trim2_inv}
 N 880 1020 880 1140 {lab=trim2_inv}
 N 920 1050 920 1110 {lab=drive_trim2}
+N 920 990 920 960 {lab=VDD}
+N 920 1170 920 1190 {lab=VSS}
 N 920 1080 980 1080 {lab=drive_trim2}
 N 980 1080 980 880 {lab=drive_trim2}
 N 1180 1020 1180 1140 {lab=T1}
 N 1220 1050 1220 1110 {lab=trim1_inv}
+N 1220 990 1220 960 {lab=VDD}
+N 1220 1170 1220 1190 {lab=VSS}
 N 1120 1080 1180 1080 {lab=T1}
 N 1220 1080 1380 1080 {lab=trim1_inv}
 N 1380 1020 1380 1140 {lab=trim1_inv}
 N 1420 1050 1420 1110 {lab=drive_trim1}
+N 1420 990 1420 960 {lab=VDD}
+N 1420 1170 1420 1190 {lab=VSS}
 N 1420 1080 1480 1080 {lab=drive_trim1}
 N 1480 1080 1480 840 {lab=drive_trim1}
 N 1680 1020 1680 1140 {lab=T0}
 N 1720 1050 1720 1110 {lab=trim0_inv}
+N 1720 990 1720 960 {lab=VDD}
+N 1720 1170 1720 1190 {lab=VSS}
 N 1620 1080 1680 1080 {lab=T0}
 N 1720 1080 1880 1080 {lab=trim0_inv}
 N 1880 1020 1880 1140 {lab=trim0_inv}
 N 1920 1050 1920 1110 {lab=drive_trim0}
+N 1920 990 1920 960 {lab=VDD}
+N 1920 1170 1920 1190 {lab=VSS}
 N 1920 1080 1980 1080 {lab=drive_trim0}
 N 1980 1080 1980 800 {lab=drive_trim0}
 N 250 720 280 720 {lab=drive_series}
@@ -957,40 +973,40 @@ C {devices/lab_wire.sym} 1900 480 0 0 {name=l45 sig_type=std_logic lab=gate_shun
 C {devices/lab_pin.sym} 2040 390 2 0 {name=l46 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 250 480 0 0 {name=l47 sig_type=std_logic lab=gate_series}
 C {devices/lab_wire.sym} 1000 480 0 0 {name=l48 sig_type=std_logic lab=gate_comp}
-C {devices/lab_pin.sym} 220 990 2 0 {name=l49 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 220 960 0 0 {name=l49 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 220 1020 2 0 {name=l50 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 220 1170 2 0 {name=l51 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 220 1190 0 0 {name=l51 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 1140 2 0 {name=l52 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 420 990 2 0 {name=l53 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 420 960 0 0 {name=l53 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 420 1020 2 0 {name=l54 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 420 1170 2 0 {name=l55 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 1190 0 0 {name=l55 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 420 1140 2 0 {name=l56 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 720 990 2 0 {name=l57 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 720 960 0 0 {name=l57 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 720 1020 2 0 {name=l58 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 720 1170 2 0 {name=l59 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 720 1190 0 0 {name=l59 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 720 1140 2 0 {name=l60 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 800 1080 0 0 {name=l61 sig_type=std_logic lab=trim2_inv}
-C {devices/lab_pin.sym} 920 990 2 0 {name=l62 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 920 960 0 0 {name=l62 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 920 1020 2 0 {name=l63 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 920 1170 2 0 {name=l64 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 920 1190 0 0 {name=l64 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 1140 2 0 {name=l65 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1220 990 2 0 {name=l66 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1220 960 0 0 {name=l66 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1220 1020 2 0 {name=l67 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1220 1170 2 0 {name=l68 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 1190 0 0 {name=l68 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1220 1140 2 0 {name=l69 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 1300 1080 0 0 {name=l70 sig_type=std_logic lab=trim1_inv}
-C {devices/lab_pin.sym} 1420 990 2 0 {name=l71 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1420 960 0 0 {name=l71 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1420 1020 2 0 {name=l72 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1420 1170 2 0 {name=l73 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1420 1190 0 0 {name=l73 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1420 1140 2 0 {name=l74 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1720 990 2 0 {name=l75 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1720 960 0 0 {name=l75 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1720 1020 2 0 {name=l76 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1720 1170 2 0 {name=l77 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1720 1190 0 0 {name=l77 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1720 1140 2 0 {name=l78 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 1800 1080 0 0 {name=l79 sig_type=std_logic lab=trim0_inv}
-C {devices/lab_pin.sym} 1920 990 2 0 {name=l80 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1920 960 0 0 {name=l80 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1920 1020 2 0 {name=l81 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1920 1170 2 0 {name=l82 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1920 1190 0 0 {name=l82 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1920 1140 2 0 {name=l83 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 270 720 0 0 {name=l84 sig_type=std_logic lab=drive_series}
 C {devices/lab_wire.sym} -80 760 0 0 {name=l85 sig_type=std_logic lab=drive_shunt}

@@ -279,12 +279,16 @@ N 700 -260 700 590 {lab=gate_comp}
 N 700 650 700 760 {lab=drive_shunt}
 N 180 940 180 1060 {lab=A}
 N 220 970 220 1030 {lab=drive_series}
+N 220 910 220 880 {lab=VDD}
+N 220 1090 220 1110 {lab=VSS}
 N 120 1000 180 1000 {lab=A}
 N 220 1000 280 1000 {lab=drive_series}
 N 280 1000 280 720 {lab=drive_series}
 N 220 1000 380 1000 {lab=drive_series}
 N 380 940 380 1060 {lab=drive_series}
 N 420 970 420 1030 {lab=drive_shunt}
+N 420 910 420 880 {lab=VDD}
+N 420 1090 420 1110 {lab=VSS}
 N 420 1000 480 1000 {lab=drive_shunt}
 N 480 1000 480 760 {lab=drive_shunt}
 N 250 720 280 720 {lab=drive_series}
@@ -309,13 +313,13 @@ C {devices/lab_wire.sym} 1300 480 0 0 {name=l17 sig_type=std_logic lab=gate_shun
 C {devices/lab_pin.sym} 1440 390 2 0 {name=l18 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 250 480 0 0 {name=l19 sig_type=std_logic lab=gate_series}
 C {devices/lab_wire.sym} 700 480 0 0 {name=l20 sig_type=std_logic lab=gate_comp}
-C {devices/lab_pin.sym} 220 910 2 0 {name=l21 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 220 880 0 0 {name=l21 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 220 940 2 0 {name=l22 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 220 1090 2 0 {name=l23 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 220 1110 0 0 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 1060 2 0 {name=l24 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 420 910 2 0 {name=l25 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 420 880 0 0 {name=l25 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 420 940 2 0 {name=l26 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 420 1090 2 0 {name=l27 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 1110 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 420 1060 2 0 {name=l28 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 270 720 0 0 {name=l29 sig_type=std_logic lab=drive_series}
 C {devices/lab_wire.sym} -80 760 0 0 {name=l30 sig_type=std_logic lab=drive_shunt}
