@@ -915,7 +915,10 @@ position. Ports must keep their names, and an internal net may change its name
 only where the old name was an xschem default (net1 and so on), in which case
 the one-to-one mapping is printed. All six cells came out identical after
 sorting, and in fact line for line apart from the ``sch_path`` comment, so no
-net was renamed.
+net was renamed. The two drawn cells were signed off again on the redrawn
+netlists (``signoff run`` on ``signoff/att16_pi.toml`` and
+``signoff/att8_pi.toml``): both passed, with LVS matched and the planted
+layout fault of each caught.
 
 =========  ==========================  =============
 cell       devices (with wire loads)   comparison
