@@ -178,6 +178,7 @@ touchstone: build
 	ls build/touchstone/$(CORNER)/cielo_step_state63.s2p
 
 # Datasheet curves, outside CI: the runs go to build/plots, the PNGs to doc/.
+# The trim plot reads the record of make mismatch, which must have run before.
 .PHONY: datasheet-plots
 
 PLOT_CORNERS := tt,slow_hot,slow_cold,fast_cold,fast_hot
@@ -188,7 +189,7 @@ datasheet-plots: build
 	signoff sim benches/datasheet.toml power_sweep --corner tt,fast_hot --samples 0 -j 2 \
 	  --out build/plots/power_sweep
 	signoff sim signoff/cielo_step.toml settle --corner tt --samples 0 --out build/plots/settle
-	tclsh tcl/plots.tcl build/plots doc
+	tclsh tcl/plots.tcl build/plots build/mismatch/summary.csv doc
 
 # pictures of the macro sheet and of one cell of each kind for doc/
 SCHEMATIC_PLOTS := cielo_step att4_pi att2_bt

@@ -1,7 +1,9 @@
 #!/usr/bin/env tclsh
 # Datasheet curves: data from signoff run folders, PNGs by gnuplot
 #
-#   tclsh tcl/plots.tcl RUNS DOC     RUNS as make plots leaves it, PNGs into DOC
+#   tclsh tcl/plots.tcl RUNS MISMATCH DOC
+#
+# RUNS as make plots leaves it, MISMATCH the summary.csv of make mismatch, PNGs into DOC
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here rawfile.tcl]
@@ -17,7 +19,7 @@ namespace eval plots {
 
 proc plots::require {path} {
     if {![file exists $path]} {
-        error "plots: $path is missing; run make plots"
+        error "plots: $path is missing"
     }
     return $path
 }
@@ -206,7 +208,39 @@ set key bottom right
 plot [join $curves ,], 0.1 with lines dt 2 lc rgb 'black' notitle, -0.1 with lines dt 2 lc rgb 'black' notitle"
 }
 
-proc plots::main {runs doc} {
+# RMS error after trim against before trim, one point a mismatch sample
+proc plots::trim {summary data doc} {
+    set channel [open [require $summary]]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {![string match "corner,sample,rms_untrimmed_db,rms_trimmed_db,*" [lindex $lines 0]]} {
+        error "plots: $summary does not start with the mismatch summary header"
+    }
+    set points [dict create]
+    foreach line [lrange $lines 1 end] {
+        lassign [split $line ,] corner sample before after
+        if {![string is double -strict $before] || ![string is double -strict $after]} {
+            error "plots: unparsed mismatch line '$line'"
+        }
+        dict lappend points $corner "$before $after"
+    }
+    set curves {}
+    dict for {corner values} $points {
+        set file [write_data [file join $data trim_$corner.dat] \
+                      [list "# RMS error (dB) at code 100/100, after trim (make mismatch, $corner)" {*}$values]]
+        lappend curves "'$file' using 1:2 with points pt 7 ps 0.7 title '$corner, [llength $values] samples'"
+    }
+    gnuplot "[terminal [file join $doc plot_trim.png]]
+set xlabel 'RMS error at code 100/100 (dB)'
+set ylabel 'RMS error after trim (dB)'
+set xrange \[0:*\]
+set yrange \[0:*\]
+set size ratio -1
+set key top left
+plot [join $curves ,], x with lines dt 2 lc rgb 'black' title 'no change'"
+}
+
+proc plots::main {runs summary doc} {
     set data [file join $runs data]
     file mkdir $data $doc
     s21 $runs $data $doc
@@ -214,11 +248,12 @@ proc plots::main {runs doc} {
     return_loss $runs $data $doc
     power $runs $data $doc
     settling $runs $data $doc
+    trim $summary $data $doc
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 2} {
-        puts stderr "usage: plots.tcl RUNS DOC"
+    if {[llength $argv] != 3} {
+        puts stderr "usage: plots.tcl RUNS MISMATCH DOC"
         exit 2
     }
     if {[catch {plots::main {*}$argv} message]} {
