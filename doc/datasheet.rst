@@ -251,13 +251,15 @@ Largest RF input
 The specification's rating is +3 dBm available at 8.4 GHz, where the gain
 changes by less than 0.06 dB in states 0 and 63 at every corner. Above
 about +6 dBm the off series switch of the 16 dB cell begins to conduct on
-the peaks in the states where that cell attenuates with the lower cells
-idle (state 32 is the worst), so the attenuation falls and the gain
-expands. RF_LIMIT_TEXT The peak RF voltage at a port is about
-sqrt(100 P), so +10 dBm puts 1.0 V peak across the off switches, below the
-1.2 V of the sg13_lv devices. We therefore give +10 dBm available as the
-largest input that the switches bear, and +3 dBm as the input for the
-figures above.
+the peaks in the states where that cell attenuates with the cells behind it
+idle (state 32 is the worst), so the attenuation falls and the gain expands.
+In the power sweep of ``make plots`` the gain first moves by 1 dB at
+P1DB_WORST in state 32 at fast_hot (P1DB_TT at tt); state 0 compresses
+instead and moves 1 dB only above +13 dBm. We therefore give +9 dBm
+available as the largest input for which every state stays within 1 dB of
+its small-signal gain, and +3 dBm as the input of the figures above. At
++9 dBm the peak voltage at a matched port is about 0.9 V (sqrt(100 P)),
+below the 1.2 V supply of the sg13_lv devices that stand off it.
 
 Supply
 ------

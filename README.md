@@ -71,12 +71,15 @@ A frame is six bits, 16 dB bit first. A bit at 1 switches its cell into attenuat
 | `make flow` | the control logic through the stock OpenROAD flow, its DRC and timing |
 | `make trim` | the production trim of one die (`PROCESS`, `RES`, `SEED`), codes in `build/trim/codes.txt` |
 | `make trim-samples` | the same on the mismatch samples `SEEDS` |
-| `make layout`, `make plots` | the drawn cells' GDS, and their pictures in `doc/` |
+| `make layout` | the drawn cells' GDS |
+| `make plots` | the datasheet's curves and the drawn cells' pictures in `doc/` (runs in `build/plots`; needs `make mismatch` first) |
+| `make touchstone` | a two-port Touchstone file of each of the 64 states in `build/touchstone/CORNER` (`CORNER`, `TRIM16`, `TRIM8`) |
+| `make mismatch` | the small-signal bench on 40 mismatch samples at tt, slow_hot and fast_cold, recorded in `doc/mismatch.rst` (about two hours on three cores) |
 | `make schematic-plots` | pictures of the macro sheet, the 4 dB Pi and the 2 dB bridged-T in `doc/` |
 | `make schematic-compare REV=...` | the cells' netlists at another revision against today's, device by device |
 | `make crossings` | the crossing runs of `benches/crossings.toml`, once outside CI (`make -j5 crossings`), results in `build/crossings/` |
 
-The tools are ngspice, xschem, Yosys, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts (under `FLOW_HOME`, default `/opt/orfs/flow`), KLayout with its Python module (`PYTHON_EXE`) for the kit's DRC deck, Magic and Netgen, ImageMagick for the schematic pictures, and the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), with Tcl 8.6 and GNU make from Debian. `.ci/run` installs the Debian packages, checks that the other tools are there, and calls `make test`.
+The tools are ngspice, xschem, Yosys, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts (under `FLOW_HOME`, default `/opt/orfs/flow`), KLayout with its Python module (`PYTHON_EXE`) for the kit's DRC deck, Magic and Netgen, ImageMagick for the schematic pictures, gnuplot for the datasheet's curves, and the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), with Tcl 8.6 and GNU make from Debian. `.ci/run` installs the Debian packages, checks that the other tools are there, and calls `make test`.
 
 The project is signed off by `signoff`, a sign-off command installed on the machine (`signoff help`), which the project needs and does not contain. It simulates the benches at every corner of `signoff/cielo_step.limits.toml` and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. What is not met or not built yet is listed, with its reason, in `signoff/pending`, which `make test` prints.
 
