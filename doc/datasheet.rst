@@ -194,13 +194,13 @@ found at 27 C and 1.2 V held at the corner; the untrimmed figure is at code
      - value
      - source
    * - settling after the LEN fall, within 0.1 dB, states 0 to 63 and back
-     - SETTLE_TT ns at tt
-     - settle bench, whole circuit with its logic, in the run of the plots below
+     - 5.4 ns at tt (4.9 ns up, 5.4 ns down)
+     - settle bench, whole circuit with its logic, the ``make plots`` run below
    * - input for 1 dB of gain change, 8.4 GHz
-     - P1DB_TEXT
+     - +9.7 dBm (state 32, fast_hot), +11.6 dBm (state 32, tt)
      - power sweep, ``make plots``
    * - RMS error after trim, 40 mismatch samples
-     - MISMATCH_TEXT
+     - 0.111, 0.225 and 0.095 dB worst at tt, slow_hot and fast_cold
      - ``make mismatch``, see Production trim
 
 Typical curves
@@ -208,7 +208,8 @@ Typical curves
 
 All curves come from one ``make plots`` run (``tcl/plots.tcl`` drives gnuplot
 over the run folders that it leaves in ``build/plots``), on the circuit
-described above, at commit PLOTS_COMMIT.
+described above, at commit d7daf64, except the trim plot, which reads the ``make mismatch``
+record (commit 1bafbe9). The circuit is the same in both.
 
 .. figure:: plot_s21.png
 
@@ -254,7 +255,7 @@ about +6 dBm the off series switch of the 16 dB cell begins to conduct on
 the peaks in the states where that cell attenuates with the cells behind it
 idle (state 32 is the worst), so the attenuation falls and the gain expands.
 In the power sweep of ``make plots`` the gain first moves by 1 dB at
-P1DB_WORST in state 32 at fast_hot (P1DB_TT at tt); state 0 compresses
++9.7 dBm in state 32 at fast_hot (+11.6 dBm at tt); state 0 compresses
 instead and moves 1 dB only above +13 dBm. We therefore give +9 dBm
 available as the largest input for which every state stays within 1 dB of
 its small-signal gain, and +3 dBm as the input of the figures above. At
@@ -265,14 +266,15 @@ Supply
 ------
 
 The macro draws current from VDD only while the control logic and the
-drivers switch. With CLK stopped it draws STATIC_TEXT at tt (leakage of
+drivers switch. With CLK stopped it draws 1.2 uA at tt (leakage of
 the standard cells and drivers). The RF path takes no supply current.
 
 Production trim
 ---------------
 
-The 16 dB and 8 dB cells carry binary-weighted shunt segments (about 0.1 dB
-a step for the 16 dB cell and 0.04 dB for the 8 dB cell) that a tester sets
+The 16 dB and 8 dB cells carry binary-weighted shunt segments (at tt the 16 dB cell
+spans 15.64 to 16.23 dB over its eight codes, about 0.085 dB a step, and the
+8 dB cell 7.93 to 8.15 dB, about 0.032 dB a step) that a tester sets
 once per die through TRIM16 and TRIM8. The procedure is ``make trim`` in
 simulation and reads the same on a tester:
 
@@ -293,13 +295,41 @@ simulation and reads the same on a tester:
 
 ``make trim`` writes the codes to ``build/trim/codes.txt`` with the RMS error
 before and after; ``PROCESS``, ``RES`` and ``SEED`` choose a corner die or a
-mismatch sample. The simulation takes TRIM_TIME_TEXT. On a tester the
+mismatch sample. The simulation takes about 75 s of one core for a die. On a tester the
 time is set by the analyser: 544 points at a few milliseconds each take a
 few seconds per die.
 
 On 40 mismatch samples at each of tt, slow_hot and fast_cold, the codes
 chosen at 27 C and 1.2 V lowered the RMS error as follows (``make mismatch``,
-``doc/mismatch.rst``). TRIM_RECORD_TEXT
+``doc/mismatch.rst``). The figures
+are schematic with the 16 dB and 8 dB cells extracted, in dB over the 40
+samples.
+
+.. list-table:: Trim on mismatch samples (make mismatch, commit 1bafbe9)
+   :header-rows: 1
+
+   * - corner
+     - before trim, mean / worst
+     - after trim, mean / worst
+     - trim gain, mean / least
+   * - tt
+     - 0.138 / 0.184
+     - 0.090 / 0.111
+     - 0.048 / -0.001
+   * - slow_hot
+     - 0.358 / 0.412
+     - 0.171 / 0.225
+     - 0.187 / 0.153
+   * - fast_cold
+     - 0.080 / 0.114
+     - 0.068 / 0.095
+     - 0.012 / -0.018
+
+The trim lowers the error on average at every corner, but it has little to
+give on fast dies, where 10 of the 40 fast_cold samples came out slightly
+worse with the codes found at 27 C and 1.2 V held at -40 C and 1.26 V. On
+slow dies it runs out of range: the 16 dB code went to its end (000) on 38 of
+the 40 slow_hot samples and the 8 dB code on 35. Both are open items.
 
 Drawn cells
 -----------
