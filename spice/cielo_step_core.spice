@@ -41,76 +41,101 @@
 *
 * The crossing runs double every Rline and Rstub value, so these stay plain numbers.
 *
+* Each line section, stub and bleed is a subcircuit of its own, named as in the
+* real-number model's parameter file, so that the model's block runs simulate
+* exactly these elements. Their ports are A (towards RFIN), B and VSS.
+*
 * The cell netlists come from the xschem leaf schematics, or from the extraction of a
 * drawn cell, and are included by the benches.
 
 .subckt cielo_step_core RFIN RFOUT A5 A4 A3 A2 A1 A0 TRIM16_2 TRIM16_1 TRIM16_0 TRIM8_2 TRIM8_1 TRIM8_0 VDD VSS
+Xbleed_in RFIN VSS bleed_in
+Xstub_in RFIN in_2 VSS stub_in
+Xatt2 in_2 out_2 A2 VDD VSS att2_bt
+Xline1 out_2 in_16 VSS line1
+Xatt16 in_16 out_16 A5 TRIM16_2 TRIM16_1 TRIM16_0 VDD VSS att16_pi
+Xline2 out_16 in_1 VSS line2
+Xatt1 in_1 out_1 A1 VDD VSS att1_bt
+Xline3 out_1 in_8 VSS line3
+Xatt8 in_8 out_8 A4 TRIM8_2 TRIM8_1 TRIM8_0 VDD VSS att8_pi
+Xline4 out_8 in_05 VSS line4
+Xatt05 in_05 out_05 A0 VDD VSS att05_bt
+Xline5 out_05 in_4 VSS line5
+Xatt4 in_4 out_4 A3 VDD VSS att4_pi
+Xstub_out out_4 RFOUT VSS stub_out
+Xbleed_out RFOUT VSS bleed_out
+.ends cielo_step_core
 
 * port bleeds, 10 kohm, hold the RF path at 0 V
-XRbleed_in RFIN VSS VSS rppd w=0.5u l=19.2u m=1 b=0
-XRbleed_out RFOUT VSS VSS rppd w=0.5u l=19.2u m=1 b=0
+.subckt bleed_in RF VSS
+XRbleed_in RF VSS VSS rppd w=0.5u l=19.2u m=1 b=0
+.ends bleed_in
+
+.subckt bleed_out RF VSS
+XRbleed_out RF VSS VSS rppd w=0.5u l=19.2u m=1 b=0
+.ends bleed_out
 
 * input stub, 416 um of 5 um TopMetal2 9.77 um over Metal1, 0.08 dB at 8.4 GHz
-Lstub_in RFIN stub_in_m 188.0p
-Rstub_in stub_in_m in_2 1.580
-Cstub_in_a RFIN VSS 13.31f
-Cstub_in_b in_2 VSS 13.31f
-
-Xatt2 in_2 out_2 A2 VDD VSS att2_bt
+.subckt stub_in A B VSS
+Lstub_in A stub_in_m 188.0p
+Rstub_in stub_in_m B 1.580
+Cstub_in_a A VSS 13.31f
+Cstub_in_b B VSS 13.31f
+.ends stub_in
 
 * L1, 712 um of 5 um TopMetal2 9.77 um over Metal1, 0.14 dB at 8.4 GHz, in two halves
-Lline1a out_2 line1a_m 160.9p
+.subckt line1 A B VSS
+Lline1a A line1a_m 160.9p
 Rline1a line1a_m line1_c 1.352
 Lline1b line1_c line1b_m 160.9p
-Rline1b line1b_m in_16 1.352
-Cline1_a out_2 VSS 11.39f
+Rline1b line1b_m B 1.352
+Cline1_a A VSS 11.39f
 Cline1_c line1_c VSS 22.78f
-Cline1_b in_16 VSS 11.39f
-
-Xatt16 in_16 out_16 A5 TRIM16_2 TRIM16_1 TRIM16_0 VDD VSS att16_pi
+Cline1_b B VSS 11.39f
+.ends line1
 
 * L2, 668 um of 5 um TopMetal2 9.77 um over Metal1, 0.13 dB at 8.4 GHz, in two halves
-Lline2a out_16 line2a_m 150.9p
+.subckt line2 A B VSS
+Lline2a A line2a_m 150.9p
 Rline2a line2a_m line2_c 1.268
 Lline2b line2_c line2b_m 150.9p
-Rline2b line2b_m in_1 1.268
-Cline2_a out_16 VSS 10.69f
+Rline2b line2b_m B 1.268
+Cline2_a A VSS 10.69f
 Cline2_c line2_c VSS 21.38f
-Cline2_b in_1 VSS 10.69f
-
-Xatt1 in_1 out_1 A1 VDD VSS att1_bt
+Cline2_b B VSS 10.69f
+.ends line2
 
 * L3, 725 um of 5 um TopMetal2 9.77 um over Metal1, 0.14 dB at 8.4 GHz, in two halves
-Lline3a out_1 line3a_m 163.8p
+.subckt line3 A B VSS
+Lline3a A line3a_m 163.8p
 Rline3a line3a_m line3_c 1.376
 Lline3b line3_c line3b_m 163.8p
-Rline3b line3b_m in_8 1.376
-Cline3_a out_1 VSS 11.60f
+Rline3b line3b_m B 1.376
+Cline3_a A VSS 11.60f
 Cline3_c line3_c VSS 23.20f
-Cline3_b in_8 VSS 11.60f
-
-Xatt8 in_8 out_8 A4 TRIM8_2 TRIM8_1 TRIM8_0 VDD VSS att8_pi
+Cline3_b B VSS 11.60f
+.ends line3
 
 * L4, 478 um of 5 um TopMetal2 9.77 um over Metal1, 0.09 dB at 8.4 GHz
-Lline4 out_8 line4_m 216.0p
-Rline4 line4_m in_05 1.815
-Cline4_a out_8 VSS 15.30f
-Cline4_b in_05 VSS 15.30f
-
-Xatt05 in_05 out_05 A0 VDD VSS att05_bt
+.subckt line4 A B VSS
+Lline4 A line4_m 216.0p
+Rline4 line4_m B 1.815
+Cline4_a A VSS 15.30f
+Cline4_b B VSS 15.30f
+.ends line4
 
 * L5, 238 um of 5 um TopMetal2 9.77 um over Metal1, 0.05 dB at 8.4 GHz
-Lline5 out_05 line5_m 107.6p
-Rline5 line5_m in_4 0.904
-Cline5_a out_05 VSS 7.62f
-Cline5_b in_4 VSS 7.62f
-
-Xatt4 in_4 out_4 A3 VDD VSS att4_pi
+.subckt line5 A B VSS
+Lline5 A line5_m 107.6p
+Rline5 line5_m B 0.904
+Cline5_a A VSS 7.62f
+Cline5_b B VSS 7.62f
+.ends line5
 
 * output stub, 156 um of 5 um TopMetal2 9.77 um over Metal1, 0.03 dB at 8.4 GHz
-Lstub_out out_4 stub_out_m 70.5p
-Rstub_out stub_out_m RFOUT 0.592
-Cstub_out_a out_4 VSS 4.99f
-Cstub_out_b RFOUT VSS 4.99f
-
-.ends cielo_step_core
+.subckt stub_out A B VSS
+Lstub_out A stub_out_m 70.5p
+Rstub_out stub_out_m B 0.592
+Cstub_out_a A VSS 4.99f
+Cstub_out_b B VSS 4.99f
+.ends stub_out
