@@ -30,6 +30,11 @@ build/xschem/%.spice: cells/%.sch | build/xschem/.home
 typical: build
 	signoff sim signoff/cielo_step.toml function --corner tt
 
+# the real-number model against the transistors at typical
+.PHONY: model
+model: build
+	signoff sim signoff/cielo_step.toml model --corner tt
+
 # production trim of one die, for example make trim PROCESS=ss RES=bcs SEED=3
 PROCESS ?= tt
 RES ?= typ

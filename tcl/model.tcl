@@ -14,18 +14,20 @@ namespace eval model {
     variable frame 48
 
     # Whole-macro transient, times in ns. RST falls at 20, the frame's rising CLK edges
-    # come every 40 ns from 50 (25 MHz) and LEN falls at 290. The tone comes on at 312,
-    # and each trim setting is read over 5 ns (42 periods) once settled.
+    # come every 40 ns from 50 (25 MHz) and LEN falls at 280. The tone comes on at 302,
+    # and each trim setting {code16 code8 from read_from read_to} is read over 2 ns
+    # (16 periods). At tt the state is flat 22 ns after the LEN fall, and the trim steps
+    # settle within 2 mdB in 5 ns (100/100 to 001/110) and 2 ns (on to 110/001).
     variable reset_fall 20
     variable first_edge 50
     variable clock_period 40
-    variable len_fall 290
-    variable tone_on 312
-    variable stop 360
+    variable len_fall 280
+    variable tone_on 302
+    variable stop 319
     variable settings {
-        {4 4   0 318 323}
-        {1 6 324 336 341}
-        {6 1 342 354 359}
+        {4 4     0 303 305}
+        {1 6 305.5 311 313}
+        {6 1 313.5 317 319}
     }
     variable tone_dbm -10
     variable edge 0.5
@@ -163,11 +165,17 @@ proc model::tran_deck {root header netlist vdd} {
         lappend text "Xdrive_$pin $pin ${pin}_source vdrive 0 sg13g2_buf_1"
     }
 
-    # A fixed maximum step of 4 ps gives the tone about 30 points a period, as in the
-    # compress bench, because at the error control's 8 points a period the tone reads
-    # tenths of a dB low against .ac and the comparison needs absolute levels.
+    # The comparison needs absolute levels, and at the error control's own 8 points a
+    # period the tone reads tenths of a dB low against .ac. A fixed 4 ps maximum step
+    # over the whole run took over 7 minutes at tt. Instead an isolated RC driven at four
+    # times the tone frequency, on only with the tone, holds the error control to about
+    # 4 ps (30 points a carrier period) while the levels are read, and leaves the frame
+    # load to the error control.
+    lappend text "" "* step control, no connection to the macro"
+    lappend text "Bstep step_source 0 v = v(gate) * sin(2 * pi * [expr {4 * $frequency}] * time)"
+    lappend text "Rstep step_source step 1" "Cstep step 0 1p"
     lappend text "" ".options vntol=1e-4"
-    lappend text ".control" "save v(rfout) v(tone)" "tran 1p ${stop}n 0 4p" \
+    lappend text ".control" "save v(rfout) v(tone)" "tran 1n ${stop}n" \
         "write tran.raw v(rfout) v(tone)" "rusage time" "quit" ".endc" ".end"
     return [join $text \n]
 }
@@ -182,9 +190,10 @@ proc model::bench_text {} {
     variable clock_period
     variable len_fall
     variable frame
+    lassign [lindex $settings 0] first16 first8
     set text [list "`timescale 1ns / 1ps" "module model_bench;"]
     lappend text "    logic DIN = 0, CLK = 0, LEN = 1, RST = 1;" "    logic SDO;" \
-        "    logic \[2:0\] TRIM16 = 3'd$centre, TRIM8 = 3'd$centre;" "    logic \[5:0\] A;" \
+        "    logic \[2:0\] TRIM16 = 3'd$first16, TRIM8 = 3'd$first8;" "    logic \[5:0\] A;" \
         "    real frequency_hz = $frequency;" "    real s21_db, s21_deg;"
     lappend text "    cielo_step_model dut (.DIN(DIN), .CLK(CLK), .LEN(LEN), .RST(RST), .SDO(SDO),\
                       .TRIM16(TRIM16), .TRIM8(TRIM8), .A(A), .frequency_hz(frequency_hz),\
@@ -206,7 +215,9 @@ proc model::bench_text {} {
     lappend text "        load(6'd$frame, 0);"
     foreach setting $settings {
         lassign $setting code16 code8 time start end
-        lappend text "        #($time - \$realtime) TRIM16 = 3'd$code16; TRIM8 = 3'd$code8;"
+        if {$time > 0} {
+            lappend text "        #($time - \$realtime) TRIM16 = 3'd$code16; TRIM8 = 3'd$code8;"
+        }
         lappend text "        #($start - \$realtime) \$display(\"tran %0d %0d %0d %.6f %.6f\", A, TRIM16, TRIM8, s21_db, s21_deg);"
     }
     lappend text "        TRIM16 = 3'd$centre; TRIM8 = 3'd$centre;"

@@ -175,7 +175,7 @@ proc model_params::label {plot name} {
 proc model_params::ratio {value source} {
     lassign $value vr vi
     lassign $source sr si
-    set denominator [expr {$sr * $sr + $si * $si}]
+    set denominator [expr {double($sr * $sr + $si * $si)}]
     if {$denominator == 0.0} {
         error "model_params: a port source reads zero"
     }
