@@ -174,7 +174,10 @@ proc model::tran_deck {root header netlist vdd} {
     lappend text "" "* step control, no connection to the macro"
     lappend text "Bstep step_source 0 v = v(gate) * sin(2 * pi * [expr {4 * $frequency}] * time)"
     lappend text "Rstep step_source step 1" "Cstep step 0 1p"
-    lappend text "" ".options vntol=1e-4"
+    # vntol as in the function and settle decks. xmu damps the trapezoidal rule a little,
+    # as in the settle deck, because at slow_cold the input stub rang on the last CLK
+    # fall with the tone off and stopped the run with a timestep too small at rfin.
+    lappend text "" ".options vntol=1e-4 xmu=0.49"
     lappend text ".control" "save v(rfout) v(tone)" "tran 1n ${stop}n" \
         "write tran.raw v(rfout) v(tone)" "rusage time" "quit" ".endc" ".end"
     return [join $text \n]
