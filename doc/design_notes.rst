@@ -862,6 +862,53 @@ machine with every core busy all add to it. Leaving out the smallest
 capacitors took compress from 6.8 to 5.0 s with the same figures, and is the
 first step still to take. The pending list carries both.
 
+Real-number model
+-----------------
+
+The model (``model/cielo_step_model.sv``) runs the control RTL on its serial
+pins and, for the RF path, multiplies the ABCD matrices of the fifteen blocks
+from RFIN to RFOUT at the chosen band point, each block in its present state
+and trim code. The S-parameters come from block runs at the corner
+(``tcl/model_params.tcl``): each cell alone between 50 ohm ports with its
+pins driven through the kit's buffers, and each line section, stub and bleed
+from its own subcircuit in the core netlist. The model bench
+(``tcl/model.tcl``) compares the model with the core at 8.4 GHz in all 64
+states at codes 100/100, and with the whole macro in one transient that loads
+frame 48 through the serial pins and then steps the trim pins through
+100/100, 001/110 and 110/001 with the tone on.
+
+Since the blocks share only ideal supplies, the cascade is exact for the
+small-signal core, and the 64 states agree with the core's .ac to 0.0000 dB
+at every corner run. What is left in err_max_db is the transient's reading of
+the tone.
+
+**Thirty ports in one sp analysis.** The first parameter deck put every block
+between its own pair of ngspice port sources and ran ``sp``. Its operating
+point took seconds, but the analysis had not finished after 5 minutes at tt.
+Each port is now a source behind 50 ohm, each configuration is two ``.ac``
+runs (from port A, then from port B), and the S-parameters come from the port
+voltages (S11 = 2 V1 / E - 1, S21 = 2 V2 / E). The 16 configurations take
+about 16 s.
+
+**A fixed step through the frame load.** The first transient held a 4 ps
+maximum step over all 360 ns, so that the tone's level reads true, and had not
+finished after 9.5 minutes at tt. Every Newton iteration of the macro on the
+RF card costs about 4 ms there. An isolated capacitor driven at four times the
+tone frequency, gated with the tone, now holds the error control to about
+4 ps only while the tone is on, and the frame load takes about 500 time
+points. The readings were then shortened to 2 ns (16 periods), once a run at
+tt had shown the trim steps settled within 2 mdB after 5 ns and the state flat
+22 ns after the LEN fall. At that step the tone reads 0.020 dB under the
+core's .ac at tt in every window (-31.817 against -31.797 dB for frame 48 at
+100/100).
+
+**Stop at slow_cold.** The first run at slow_cold stopped with "timestep too
+small" at rfin at 270.6 ns, on the last CLK fall with the tone still off, as
+the settle deck once did at fast_cold. The deck now sets ``xmu=0.49`` as the
+settle deck does, and slow_cold runs through. The slight damping lowers the
+tone's reading to 0.05 dB under .ac, which is the whole of err_max_db at
+every corner below.
+
 Flow of the control logic
 -------------------------
 

@@ -307,3 +307,15 @@ proc model_params::write {header netlist core directory} {
     }
     return [file join $directory $output]
 }
+
+# tclsh tcl/model_params.tcl HEADER NETLIST CORE DIRECTORY, for a parameter file outside the benches
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 4} {
+        puts stderr "usage: model_params.tcl HEADER NETLIST CORE DIRECTORY"
+        exit 2
+    }
+    if {[catch {puts [model_params::write {*}$argv]} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -184,4 +184,14 @@ test s-from-voltages-order {S21 and S12 come from the runs from port A and port 
     lmap value $values expected {0 0 0.5 0 0.25 0 0 0} {near $value $expected 1e-12}
 } -result {1 1 1 1 1 1 1 1}
 
+test params-missing-input {the block runs fail without their header} -body {
+    set directory [scratch model_params_missing]
+    model_params::write [file join $directory header.spice] [file join $directory cells.spice] \
+        [file join $::root spice cielo_step_core.spice] $directory
+} -returnCodes error -match glob -result {*cannot read*header.spice*}
+
+test params-short-runs {block runs short of their 32 plots fail} -body {
+    model_params::lines [lrange [list a b c] 0 1]
+} -returnCodes error -match glob -result {*expected 32 runs, found 2*}
+
 cleanupTests
