@@ -176,9 +176,11 @@ proc model::tran_deck {root header netlist vdd} {
     lappend text "Rstep step_source step 1" "Cstep step 0 1p"
     # vntol as in the function and settle decks. xmu damps the trapezoidal rule a little,
     # as in the settle deck, because at slow_cold the input stub rang on the last CLK
-    # fall with the tone off and stopped the run with a timestep too small at rfin.
+    # fall with the tone off and stopped the run with a timestep too small at rfin. The
+    # 50 ps maximum step keeps the step from collapsing out of a long one: at fast_cold
+    # the run stopped at the LEN fall, or wherever the step control came on, without it.
     lappend text "" ".options vntol=1e-4 xmu=0.49"
-    lappend text ".control" "save v(rfout) v(tone)" "tran 1n ${stop}n" \
+    lappend text ".control" "save v(rfout) v(tone)" "tran 1n ${stop}n 0 50p" \
         "write tran.raw v(rfout) v(tone)" "rusage time" "quit" ".endc" ".end"
     return [join $text \n]
 }
@@ -372,7 +374,9 @@ proc model::simulate {deck log} {
     set channel [open $log]
     set text [read $channel]
     close $channel
-    if {[regexp -line {^.*(Error|error:|Fatal|aborted|singular|too small).*$} $text line]} {
+    # A singular matrix at the first operating point is only a warning, since gmin
+    # stepping then takes over, so the stops are looked for by name.
+    if {[regexp -line {^.*(too small|Error|error:|Fatal|aborted|stepping failed).*$} $text line]} {
         error "model: ngspice reported '$line' on $deck; see $log"
     }
 }
