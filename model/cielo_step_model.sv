@@ -1,8 +1,7 @@
-// Real-number model of the CIELO-STEP attenuator macro.
-// The serial pins drive the control RTL unchanged, and its latched state A, with the trim pins,
-// selects each block's measured two-port at the chosen band point. The blocks' S-parameters
-// become ABCD matrices, are multiplied from RFIN to RFOUT, and the product gives S21 between
-// 50 ohm ports. The outputs follow A, TRIM16, TRIM8 and frequency_hz at once, with no RF delay.
+// Real-number model of the CIELO-STEP macro. Its serial pins drive the control RTL unchanged,
+// and the latched state A with the trim pins selects each block's measured two-port at the chosen
+// band point. The blocks' ABCD matrices are multiplied from RFIN to RFOUT, and the product gives
+// S21 between 50 ohm ports, following A, TRIM16, TRIM8 and frequency_hz at once with no RF delay.
 //
 // Parameters: +model_params=PATH names the file that tcl/model_params.tcl writes, read once at
 // time 0. An unknown A or trim pin gives NaN at s21_db and s21_deg.
@@ -104,7 +103,6 @@ module cielo_step_model (
     initial begin
         string path, line, name, extra;
         int file, count, number, block, state, code, point, index;
-        int required;
         real frequency;
         real values [0:7];
 

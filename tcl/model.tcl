@@ -17,7 +17,7 @@ namespace eval model {
     # come every 40 ns from 50 (25 MHz) and LEN falls at 280. The tone comes on at 302,
     # and each trim setting {code16 code8 from read_from read_to} is read over 2 ns
     # (16 periods). At tt the state is flat 22 ns after the LEN fall, and the trim steps
-    # settle within 2 mdB in 5 ns (100/100 to 001/110) and 2 ns (on to 110/001).
+    # settle within 2 mdB in 5 ns (100/100 to 001/110) and 2 ns (001/110 to 110/001).
     variable reset_fall 20
     variable first_edge 50
     variable clock_period 40
