@@ -902,12 +902,59 @@ tt had shown the trim steps settled within 2 mdB after 5 ns and the state flat
 core's .ac at tt in every window (-31.817 against -31.797 dB for frame 48 at
 100/100).
 
-**Stop at slow_cold.** The first run at slow_cold stopped with "timestep too
-small" at rfin at 270.6 ns, on the last CLK fall with the tone still off, as
-the settle deck once did at fast_cold. The deck now sets ``xmu=0.49`` as the
-settle deck does, and slow_cold runs through. The slight damping lowers the
-tone's reading to 0.05 dB under .ac, which is the whole of err_max_db at
-every corner below.
+**Stops at slow_cold and fast_cold.** The model bench's transient met the
+known stop on the RF switch card ("timestep too small", see the entry on
+transients on the RF switch card) at the cold corners, each time with the
+tone still off. We ran the following, each at the corner named:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner and deck
+     - result
+   * - slow_cold, vntol=1e-4
+     - stops at 270.6 ns at rfin, on the last CLK fall
+   * - slow_cold, vntol=1e-4 and xmu=0.49 (as in the settle deck)
+     - runs through, err_max_db 0.055
+   * - fast_cold, the same
+     - stops at 280.3 ns at the 4 dB cell's arm_a, on the LEN fall
+   * - fast_cold, step control on from 276 ns at the tone frequency
+     - stops at 278.9 ns at the middle node of L5
+   * - fast_cold, step control on from 276 ns at four times the tone
+       frequency
+     - stops at 276.6 ns at the 4 dB cell's arm_a, as the step control comes on
+   * - fast_cold, 20 ps maximum step
+     - runs through to 300 ns (159 s)
+   * - fast_cold, 50 ps maximum step
+     - runs through to 300 ns (64 s), and the whole bench then gives
+       err_max_db 0.050
+
+So the stop follows a sudden fall of the step from a nanosecond to a few
+picoseconds, at an edge or wherever the step control begins, and a 50 ps
+maximum step avoids it. The bench keeps vntol=1e-4, xmu=0.49 and the 50 ps
+maximum step. The slight damping of xmu lowers the tone's reading to about
+0.05 dB under .ac, which is the whole of err_max_db in the runs below.
+
+**Figures.** The model bench at each corner (``signoff sim`` runs of the
+bench alone, no mismatch sample, the 16 dB and 8 dB cells extracted and
+merged, the others schematics), and the same bench with the crossed-trim
+fault patched into a copy. The core's 64 states agree with the model to
+0.0000 dB in every run, so each figure is the transient's. The time is the
+whole bench on one core with four workers on the machine.
+
+============  ==========  ============  ===============  ========
+corner        err_max_db  where         crossed trims    time (s)
+============  ==========  ============  ===============  ========
+tt            0.052       001/110       0.325            158
+slow_hot      0.053       001/110                        153
+slow_cold     0.055       110/001       0.286           433
+fast_cold     0.050       001/110                        170
+fast_hot      0.049       001/110       0.322            162
+============  ==========  ============  ===============  ========
+
+With the buses crossed, the macro at 001/110 reads what the model gives at
+110/001 (-31.904 against -31.854 dB at tt), and the model's own 001/110 lies
+0.275 dB away (-31.579 dB), so the fault shows by more than the limit.
 
 Flow of the control logic
 -------------------------
