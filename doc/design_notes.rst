@@ -947,7 +947,7 @@ corner        err_max_db  where         crossed trims    time (s)
 ============  ==========  ============  ===============  ========
 tt            0.052       001/110       0.325            158
 slow_hot      0.053       001/110                        153
-slow_cold     0.055       110/001       0.286           433
+slow_cold     0.055       110/001       0.286            433
 fast_cold     0.050       001/110                        170
 fast_hot      0.049       001/110       0.322            162
 ============  ==========  ============  ===============  ========
