@@ -862,6 +862,100 @@ machine with every core busy all add to it. Leaving out the smallest
 capacitors took compress from 6.8 to 5.0 s with the same figures, and is the
 first step still to take. The pending list carries both.
 
+Real-number model
+-----------------
+
+The model (``model/cielo_step_model.sv``) runs the control RTL on its serial
+pins and, for the RF path, multiplies the ABCD matrices of the fifteen blocks
+from RFIN to RFOUT at the chosen band point, each block in its present state
+and trim code. The S-parameters come from block runs at the corner
+(``tcl/model_params.tcl``): each cell alone between 50 ohm ports with its
+pins driven through the kit's buffers, and each line section, stub and bleed
+from its own subcircuit in the core netlist. The model bench
+(``tcl/model.tcl``) compares the model with the core at 8.4 GHz in all 64
+states at codes 100/100, and with the whole macro in one transient that loads
+frame 48 through the serial pins and then steps the trim pins through
+100/100, 001/110 and 110/001 with the tone on.
+
+Since the blocks share only ideal supplies, the cascade is exact for the
+small-signal core, and the 64 states agree with the core's .ac to 0.0000 dB
+at every corner run. What is left in err_max_db is the transient's reading of
+the tone.
+
+**Thirty ports in one sp analysis.** The first parameter deck put every block
+between its own pair of ngspice port sources and ran ``sp``. Its operating
+point took seconds, but the analysis had not finished after 5 minutes at tt.
+Each port is now a source behind 50 ohm, each configuration is two ``.ac``
+runs (from port A, then from port B), and the S-parameters come from the port
+voltages (S11 = 2 V1 / E - 1, S21 = 2 V2 / E). The 16 configurations take
+about 16 s.
+
+**A fixed step through the frame load.** The first transient held a 4 ps
+maximum step over all 360 ns, so that the tone's level reads true, and had not
+finished after 9.5 minutes at tt. Every Newton iteration of the macro on the
+RF card costs about 4 ms there. An isolated capacitor driven at four times the
+tone frequency, gated with the tone, now holds the error control to about
+4 ps only while the tone is on, and the frame load takes about 500 time
+points. The readings were then shortened to 2 ns (16 periods), once a run at
+tt had shown the trim steps settled within 2 mdB after 5 ns and the state flat
+22 ns after the LEN fall. At that step the tone reads 0.020 dB under the
+core's .ac at tt in every window (-31.817 against -31.797 dB for frame 48 at
+100/100).
+
+**Stops at slow_cold and fast_cold.** The model bench's transient met the
+known stop on the RF switch card ("timestep too small", see the entry on
+transients on the RF switch card) at the cold corners, each time with the
+tone still off. We ran the following, each at the corner named:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner and deck
+     - result
+   * - slow_cold, vntol=1e-4
+     - stops at 270.6 ns at rfin, on the last CLK fall
+   * - slow_cold, vntol=1e-4 and xmu=0.49 (as in the settle deck)
+     - runs through, err_max_db 0.055
+   * - fast_cold, the same
+     - stops at 280.3 ns at the 4 dB cell's arm_a, on the LEN fall
+   * - fast_cold, step control on from 276 ns at the tone frequency
+     - stops at 278.9 ns at the middle node of L5
+   * - fast_cold, step control on from 276 ns at four times the tone
+       frequency
+     - stops at 276.6 ns at the 4 dB cell's arm_a, as the step control comes on
+   * - fast_cold, 20 ps maximum step
+     - runs through to 300 ns (159 s)
+   * - fast_cold, 50 ps maximum step
+     - runs through to 300 ns (64 s), and the whole bench then gives
+       err_max_db 0.050
+
+So the stop follows a sudden fall of the step from a nanosecond to a few
+picoseconds, at an edge or wherever the step control begins, and a 50 ps
+maximum step avoids it. The bench keeps vntol=1e-4, xmu=0.49 and the 50 ps
+maximum step. The slight damping of xmu lowers the tone's reading to about
+0.05 dB under .ac, which is the whole of err_max_db in the runs below.
+
+**Figures.** The model bench at each corner (``signoff sim`` runs of the
+bench alone, no mismatch sample, the 16 dB and 8 dB cells extracted and
+merged, the others schematics), and the same bench with the crossed-trim
+fault patched into a copy. The core's 64 states agree with the model to
+0.0000 dB in every run, so each figure is the transient's. The time is the
+whole bench on one core with four workers on the machine.
+
+============  ==========  ============  ===============  ========
+corner        err_max_db  where         crossed trims    time (s)
+============  ==========  ============  ===============  ========
+tt            0.052       001/110       0.325            158
+slow_hot      0.053       001/110                        153
+slow_cold     0.055       110/001       0.286            433
+fast_cold     0.050       001/110                        170
+fast_hot      0.049       001/110       0.322            162
+============  ==========  ============  ===============  ========
+
+With the buses crossed, the macro at 001/110 reads what the model gives at
+110/001 (-31.904 against -31.854 dB at tt), and the model's own 001/110 lies
+0.275 dB away (-31.579 dB), so the fault shows by more than the limit.
+
 Flow of the control logic
 -------------------------
 
