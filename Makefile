@@ -85,6 +85,27 @@ ctrl-tb: $(CTRL_NETLISTS)
 	done
 # end control logic
 
+# mismatch run of the small-signal bench, once outside CI (about 2 hours on 3 cores)
+.PHONY: mismatch
+
+MISMATCH_CORNERS := tt,slow_hot,fast_cold
+MISMATCH_SAMPLES := 40
+MISMATCH_JOBS ?= 3
+MISMATCH_COMMAND = signoff sim signoff/cielo_step.toml smallsig --corner $(MISMATCH_CORNERS) \
+  --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out build/mismatch
+
+# signoff empties its folder first, so the record of the run goes in beside it afterwards.
+# The summary is written even when a sample misses a limit, and fails on a missing figure.
+mismatch: build
+	git rev-parse HEAD > build/mismatch.commit
+	git status --porcelain --untracked-files=no | grep -q . && echo "+changes" >> build/mismatch.commit || true
+	date -u '+%Y-%m-%d %H:%M UTC' > build/mismatch.date
+	status=0; $(MISMATCH_COMMAND) > build/mismatch.log 2>&1 || status=$$?; \
+	  mv build/mismatch.log build/mismatch.commit build/mismatch.date build/mismatch/; \
+	  echo '$(MISMATCH_COMMAND)' > build/mismatch/command; \
+	  tclsh tcl/mismatch.tcl build/mismatch doc/mismatch.rst build/mismatch/summary.csv && exit $$status
+# end mismatch run
+
 # place and route
 .PHONY: flow
 
