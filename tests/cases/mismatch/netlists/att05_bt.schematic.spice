@@ -1,0 +1,1 @@
+* att05_bt schematic

@@ -1,0 +1,1 @@
+* att16_pi extracted

@@ -1,0 +1,1 @@
+* att1_bt schematic

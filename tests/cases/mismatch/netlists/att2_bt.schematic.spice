@@ -1,0 +1,1 @@
+* att2_bt schematic

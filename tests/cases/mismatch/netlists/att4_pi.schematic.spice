@@ -1,0 +1,1 @@
+* att4_pi schematic

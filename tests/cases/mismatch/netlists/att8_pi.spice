@@ -1,0 +1,1 @@
+* att8_pi extracted
