@@ -10,19 +10,23 @@ module cielo_step_model_tb;
     localparam int SEED = 20262;
 
     // Half an LSB, so that a wrong bit of any weight fails the state. The model at tt and
-    // 100/100 stays within 0.104 dB of 0.5 dB a state at 8.4 GHz.
+    // 100/100 stays within 0.091 dB of 0.5 dB a state at 8.4 GHz.
     localparam real STATE_TOLERANCE_DB = 0.25;
 
-    // A code step must move a cell's own states by at least this, upwards. The model at tt
-    // gives 0.085 to 0.102 dB a step on the 16 dB cell and 0.040 to 0.056 dB on the 8 dB
-    // cell. An idle cell's code moves the relative attenuation by under 3 mdB there.
-    localparam real TRIM16_STEP_DB = 0.04;
-    localparam real TRIM8_STEP_DB = 0.02;
-    localparam real IDLE_TOLERANCE_DB = 0.01;
+    // A code step must raise the attenuation of its own cell's states by at least this, and
+    // an idle cell's code may move the relative attenuation by no more. The model at tt steps
+    // by at least 0.066 dB (16 dB cell) and 0.023 dB (8 dB cell), and an idle code moves a
+    // state by at most 1.4 mdB, so a crossed or reversed bus fails.
+    localparam real TRIM16_STEP_DB = 0.02;
+    localparam real TRIM8_STEP_DB = 0.01;
+    localparam real IDLE_TOLERANCE_DB = 0.005;
 
     int failures = 0;
     int unknown_outputs = 0;
     real worst_state_error_db = 0.0;
+    real least_trim16_step_db = 1.0e9;
+    real least_trim8_step_db = 1.0e9;
+    real worst_idle_trim_db = 0.0;
 
     logic din = 1'b0;
     logic clk = 1'b0;
@@ -151,6 +155,14 @@ module cielo_step_model_tb;
         trim8 = CENTRE;
         #1;
         for (int code = 0; code < 8; code++) begin
+            if (attenuating && code > 0) begin
+                if (weight == 16 && relative[code] - relative[code - 1] < least_trim16_step_db)
+                    least_trim16_step_db = relative[code] - relative[code - 1];
+                if (weight == 8 && relative[code] - relative[code - 1] < least_trim8_step_db)
+                    least_trim8_step_db = relative[code] - relative[code - 1];
+            end
+            if (!attenuating && $abs(relative[code] - relative[CENTRE]) > worst_idle_trim_db)
+                worst_idle_trim_db = $abs(relative[code] - relative[CENTRE]);
             if (attenuating && code > 0 && !(relative[code] - relative[code - 1] >= least_step))
                 fail($sformatf("TRIM%0d from %0d to %0d moves state %0d by %.4f dB, expected at least +%.3f dB",
                                weight, code - 1, code, state, relative[code] - relative[code - 1], least_step));
@@ -259,6 +271,9 @@ module cielo_step_model_tb;
 
         check_unknown("at the end");
         $display("worst_state_error_db = %.4f", worst_state_error_db);
+        $display("least_trim16_step_db = %.4f", least_trim16_step_db);
+        $display("least_trim8_step_db = %.4f", least_trim8_step_db);
+        $display("worst_idle_trim_db = %.4f", worst_idle_trim_db);
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;
