@@ -107,7 +107,25 @@ mismatch: build
 # end mismatch run
 
 # place and route
-.PHONY: flow
+.PHONY: flow routed
+
+# The routed netlist alone, for the logic bench's reset test. The flow bench routes the
+# same design in its own run folder, which no other bench can read.
+FLOW_HOME ?= /opt/orfs/flow
+ROUTED := build/routed/results/ihp-sg13g2/cielo_step_ctrl/base/6_final.v
+
+routed: $(ROUTED)
+
+build: routed
+
+# Yosys's abc hangs with a long TMPDIR and no terminal, and the stock flow must not see
+# this make's flags.
+$(ROUTED): rtl/cielo_step_ctrl.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl)
+	rm -rf build/routed
+	mkdir -p build/routed
+	cd build/routed && MAKEFLAGS= TMPDIR=/tmp FLOW_HOME=$(FLOW_HOME) make -f $(FLOW_HOME)/Makefile \
+	  DESIGN_CONFIG=$(abspath flow/config.mk) NUM_CORES=2 > flow.log 2>&1 || { tail -20 flow.log; exit 1; }
+	test -s $@
 
 # ORFS flow of the control logic, then its DRC and timing at the slow and fast libraries
 flow:

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Logic bench: the model's testbench at tt, and the control testbench on the RTL and the netlist
+# Logic bench: the model's testbench at tt, and the control testbench on the RTL and both netlists
 #
 #   tclsh tcl/logic.tcl                  as signoff runs it, with SIGNOFF_HEADER and SIGNOFF_NETLIST
 #   tclsh tcl/logic.tcl params PATH      with a parameter file of one's own
@@ -10,6 +10,7 @@ source [file join $root tcl model_params.tcl]
 namespace eval logic {
     variable model_bench tb/cielo_step_model_tb.sv
     variable ctrl_bench tb/cielo_step_ctrl_tb.sv
+    variable routed build/routed/results/ihp-sg13g2/cielo_step_ctrl/base/6_final.v
 }
 
 proc logic::environment {name} {
@@ -66,19 +67,23 @@ proc logic::model {root params directory} {
     return [simulate model $sources $directory [list +model_params=[file normalize $params]]]
 }
 
-# the control testbench on the RTL and on the synthesised netlist with the kit's cell models
+# the control testbench on the RTL, the synthesised and the routed netlist, the netlists
+# with the kit's cell models
 proc logic::control {root directory} {
     variable ctrl_bench
+    variable routed
     set cells [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell verilog]
+    set models [list [file join $cells sg13g2_stdcell.v] [file join $cells sg13g2_udp.v]]
     set bench [file join $root $ctrl_bench]
-    set netlist [file join $root build ctrl cielo_step_ctrl.v]
-    if {![file exists $netlist]} {
-        error "logic: $netlist is missing; run make ctrl first"
+    set results [list [simulate rtl [list $bench [file join $root rtl cielo_step_ctrl.sv]] $directory]]
+    foreach {name netlist target} [list netlist build/ctrl/cielo_step_ctrl.v ctrl routed $routed routed] {
+        set path [file join $root $netlist]
+        if {![file exists $path]} {
+            error "logic: $path is missing; run make $target first"
+        }
+        lappend results [simulate $name [list $bench $path {*}$models] $directory]
     }
-    set rtl [simulate rtl [list $bench [file join $root rtl cielo_step_ctrl.sv]] $directory]
-    set gates [simulate netlist [list $bench $netlist [file join $cells sg13g2_stdcell.v] \
-                                    [file join $cells sg13g2_udp.v]] $directory]
-    return [list $rtl $gates]
+    return $results
 }
 
 proc logic::main {root {params ""}} {
@@ -97,15 +102,19 @@ proc logic::main {root {params ""}} {
     }
 
     set model [model $root $params $directory]
-    lassign [control $root $directory] rtl gates
+    set control [control $root $directory]
 
     set unknown 0
-    foreach counts [list $model $rtl $gates] {
+    set ctrl_failures 0
+    foreach counts [list $model {*}$control] {
         incr unknown [dict get $counts unknown_outputs]
+    }
+    foreach counts $control {
+        incr ctrl_failures [dict get $counts failures]
     }
     puts "failures = [dict get $model failures]"
     puts "unknown_outputs = $unknown"
-    puts "ctrl_failures = [expr {[dict get $rtl failures] + [dict get $gates failures]}]"
+    puts "ctrl_failures = $ctrl_failures"
 }
 
 if {![info exists ::env(PDK_ROOT)]} {
