@@ -862,6 +862,76 @@ machine with every core busy all add to it. Leaving out the smallest
 capacitors took compress from 6.8 to 5.0 s with the same figures, and is the
 first step still to take. The pending list carries both.
 
+Logic bench around the model
+----------------------------
+
+The logic bench (``tcl/logic.tcl``) writes the model's parameter file at tt in
+its own run folder and runs ``tb/cielo_step_model_tb.sv`` on the model, which
+compiles ``rtl/cielo_step_ctrl.sv`` itself. The testbench loads each of the 64
+states once through DIN, CLK and LEN at 25 MHz, with the setup and hold of the
+control testbench, and after every LEN fall checks A and the relative
+attenuation at 8.4 GHz (S21 in state 0 minus S21 in the state) against 0.5 dB
+a state within half an LSB. In every state it steps TRIM16 and TRIM8 through
+their eight codes, and a code step must raise the attenuation of its own
+cell's states and leave the others alone. It also asserts RST in the middle of
+a frame, gives extra clocks ahead of LEN, and loads 12-bit frames into a second
+model chained on SDO. The control testbench runs beside it on the RTL, the
+Yosys netlist and the routed netlist (``make routed``). The model at tt
+(``signoff sim`` of the logic bench with the model's first cut, parameter file
+from the drawn cells' merged extractions and the other cells' schematics)
+gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - testbench limit
+     - model at tt
+   * - failed checks (logic.failures)
+     - 0
+     - 0
+   * - worst state error, trim 100/100
+     - 0.25 dB
+     - 0.091 dB
+   * - least trim step, 16 dB cell
+     - at least +0.02 dB
+     - +0.066 dB
+   * - least trim step, 8 dB cell
+     - at least +0.01 dB
+     - +0.023 dB
+   * - largest move of a state by the idle cell's code
+     - 0.005 dB
+     - 0.0014 dB
+
+The relative attenuation is taken against state 0 at the same codes, because
+the idle cell's code moves state 0 by a few millidecibels (see the trim search
+plan above). The planted logic faults are held by its row (logic_bench), with these
+counts in a faults-only signoff run on the model:
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - logic.failures
+   * - LEN latch on the rising edge
+     - 246
+   * - SDO on the rising CLK edge
+     - 573
+   * - shift register not cleared by RST
+     - 12
+
+**Parameter runs on the old core.** The first signoff run of the bench
+stopped in the parameter runs with "unknown subckt: xbleed_in", because the
+core did not yet hold each line section, stub and bleed as a subcircuit of its
+own. The bench needs the core that came with the model.
+
+**Routed netlist beside the bench.** The flow bench routes the control in its
+own run folder, and no other bench can read it, so ``make routed`` runs the
+stock flow alone into ``build/routed`` before signoff (37 s), and the logic
+bench simulates that netlist. The LEN fault stops the stock flow in clock-tree
+repair (RSZ-0060, maximum buffer count), so that fault is built without it and
+the control testbench then sees the clean routed netlist.
+
 Flow of the control logic
 -------------------------
 
