@@ -552,6 +552,17 @@ copy. A row of our own (control_testbench, at most 0, at tt) holds it now.
 **Sp analysis with one port.** ngspice refuses an ``sp`` analysis with only
 one port source, so every S-parameter deck has both ports.
 
+**Trim gain on 40 mismatch samples.** The mismatch run (``make mismatch``,
+figures in ``doc/mismatch.rst``, 16 dB and 8 dB cells extracted, the others
+schematics) gives a mean trim gain of 0.048 dB at tt, 0.187 dB at slow_hot and
+0.012 dB at fast_cold against the row's 0.01 dB, so fast_cold has 0.002 dB to
+spare (0.013 dB with the 8 samples of CI). At fast_cold 10 of the 40 samples
+come out worse after trim, by up to 0.018 dB, and one at tt by 0.001 dB,
+because the codes found at 27 C and 1.2 V are held at -40 C and 1.26 V. At
+slow_hot the search set the 16 dB cell to its end code 000 on 38 samples and
+the 8 dB cell on 35, so the trim has no step to spare on the ss, wcs die.
+Neither is mended yet, and the pending list carries both.
+
 Bridged-T cells and core
 ------------------------
 
