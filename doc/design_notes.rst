@@ -561,7 +561,7 @@ come out worse after trim, by up to 0.018 dB, and one at tt by 0.001 dB,
 because the codes found at 27 C and 1.2 V are held at -40 C and 1.26 V. At
 slow_hot the search set the 16 dB cell to its end code 000 on 38 samples and
 the 8 dB cell on 35, so the trim has no step to spare on the ss, wcs die.
-Neither is mended yet, and the pending list carries both.
+Neither is mended yet.
 
 Bridged-T cells and core
 ------------------------
