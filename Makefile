@@ -85,7 +85,7 @@ ctrl-tb: $(CTRL_NETLISTS)
 	done
 # end control logic
 
-# mismatch run of the small-signal bench, once outside CI (about 2 hours on 3 cores)
+# mismatch run of the small-signal bench, once outside CI (about 75 minutes on 3 cores)
 .PHONY: mismatch
 
 MISMATCH_CORNERS := tt,slow_hot,fast_cold

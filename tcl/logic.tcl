@@ -1,8 +1,5 @@
 #!/usr/bin/env tclsh
 # Logic bench: the model's testbench at tt, and the control testbench on the RTL and both netlists
-#
-#   tclsh tcl/logic.tcl                  as signoff runs it, with SIGNOFF_HEADER and SIGNOFF_NETLIST
-#   tclsh tcl/logic.tcl params PATH      with a parameter file of one's own
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl model_params.tcl]
