@@ -119,8 +119,47 @@ ctrl-tb: $(CTRL_NETLISTS)
 	done
 # end control logic
 
+# mismatch run of the small-signal bench, once outside CI (about 75 minutes on 3 cores)
+.PHONY: mismatch
+
+MISMATCH_CORNERS := tt,slow_hot,fast_cold
+MISMATCH_SAMPLES := 40
+MISMATCH_JOBS ?= 3
+MISMATCH_COMMAND = signoff sim signoff/cielo_step.toml smallsig --corner $(MISMATCH_CORNERS) \
+  --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out build/mismatch
+
+# signoff empties its folder first, so the record of the run goes in beside it afterwards.
+# The summary is written even when a sample misses a limit, and fails on a missing figure.
+mismatch: build
+	git rev-parse HEAD > build/mismatch.commit
+	git status --porcelain --untracked-files=no | grep -q . && echo "+changes" >> build/mismatch.commit || true
+	date -u '+%Y-%m-%d %H:%M UTC' > build/mismatch.date
+	status=0; $(MISMATCH_COMMAND) > build/mismatch.log 2>&1 || status=$$?; \
+	  mv build/mismatch.log build/mismatch.commit build/mismatch.date build/mismatch/; \
+	  echo '$(MISMATCH_COMMAND)' > build/mismatch/command; \
+	  tclsh tcl/mismatch.tcl build/mismatch doc/mismatch.rst build/mismatch/summary.csv && exit $$status
+# end mismatch run
+
 # place and route
-.PHONY: flow
+.PHONY: flow routed
+
+# The routed netlist alone, for the logic bench's reset test. The flow bench routes the
+# same design in its own run folder, which no other bench can read.
+FLOW_HOME ?= /opt/orfs/flow
+ROUTED := build/routed/results/ihp-sg13g2/cielo_step_ctrl/base/6_final.v
+
+routed: $(ROUTED)
+
+build: routed
+
+# Yosys's abc hangs with a long TMPDIR and no terminal, and the stock flow must not see
+# this make's flags.
+$(ROUTED): rtl/cielo_step_ctrl.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl)
+	rm -rf build/routed
+	mkdir -p build/routed
+	cd build/routed && MAKEFLAGS= TMPDIR=/tmp FLOW_HOME=$(FLOW_HOME) make -f $(FLOW_HOME)/Makefile \
+	  DESIGN_CONFIG=$(abspath flow/config.mk) NUM_CORES=2 > flow.log 2>&1 || { tail -20 flow.log; exit 1; }
+	test -s $@
 
 # ORFS flow of the control logic, then its DRC and timing at the slow and fast libraries
 flow:

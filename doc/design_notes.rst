@@ -552,6 +552,17 @@ copy. A row of our own (control_testbench, at most 0, at tt) holds it now.
 **Sp analysis with one port.** ngspice refuses an ``sp`` analysis with only
 one port source, so every S-parameter deck has both ports.
 
+**Trim gain on 40 mismatch samples.** The mismatch run (``make mismatch``,
+figures in ``doc/mismatch.rst``, 16 dB and 8 dB cells extracted, the others
+schematics) gives a mean trim gain of 0.048 dB at tt, 0.187 dB at slow_hot and
+0.012 dB at fast_cold against the row's 0.01 dB, so fast_cold has 0.002 dB to
+spare (0.013 dB with the 8 samples of CI). At fast_cold 10 of the 40 samples
+come out worse after trim, by up to 0.018 dB, and one at tt by 0.001 dB,
+because the codes found at 27 C and 1.2 V are held at -40 C and 1.26 V. At
+slow_hot the search set the 16 dB cell to its end code 000 on 38 samples and
+the 8 dB cell on 35, so the trim has no step to spare on the ss, wcs die.
+Neither is mended yet.
+
 Bridged-T cells and core
 ------------------------
 
@@ -955,6 +966,76 @@ fast_hot      0.049       001/110       0.322            162
 With the buses crossed, the macro at 001/110 reads what the model gives at
 110/001 (-31.904 against -31.854 dB at tt), and the model's own 001/110 lies
 0.275 dB away (-31.579 dB), so the fault shows by more than the limit.
+
+Logic bench around the model
+----------------------------
+
+The logic bench (``tcl/logic.tcl``) writes the model's parameter file at tt in
+its own run folder and runs ``tb/cielo_step_model_tb.sv`` on the model, which
+compiles ``rtl/cielo_step_ctrl.sv`` itself. The testbench loads each of the 64
+states once through DIN, CLK and LEN at 25 MHz, with the setup and hold of the
+control testbench, and after every LEN fall checks A and the relative
+attenuation at 8.4 GHz (S21 in state 0 minus S21 in the state) against 0.5 dB
+a state within half an LSB. In every state it steps TRIM16 and TRIM8 through
+their eight codes, and a code step must raise the attenuation of its own
+cell's states and leave the others alone. It also asserts RST in the middle of
+a frame, gives extra clocks ahead of LEN, and loads 12-bit frames into a second
+model chained on SDO. The control testbench runs beside it on the RTL, the
+Yosys netlist and the routed netlist (``make routed``). The model at tt
+(``signoff sim`` of the logic bench with the model's first cut, parameter file
+from the drawn cells' merged extractions and the other cells' schematics)
+gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - testbench limit
+     - model at tt
+   * - failed checks (logic.failures)
+     - 0
+     - 0
+   * - worst state error, trim 100/100
+     - 0.25 dB
+     - 0.091 dB
+   * - least trim step, 16 dB cell
+     - at least +0.02 dB
+     - +0.066 dB
+   * - least trim step, 8 dB cell
+     - at least +0.01 dB
+     - +0.023 dB
+   * - largest move of a state by the idle cell's code
+     - 0.005 dB
+     - 0.0014 dB
+
+The relative attenuation is taken against state 0 at the same codes, because
+the idle cell's code moves state 0 by a few millidecibels (see the trim search
+plan above). The planted logic faults are held by its row (logic_bench), with these
+counts in a faults-only signoff run on the model:
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - logic.failures
+   * - LEN latch on the rising edge
+     - 246
+   * - SDO on the rising CLK edge
+     - 573
+   * - shift register not cleared by RST
+     - 12
+
+**Parameter runs on the old core.** The first signoff run of the bench
+stopped in the parameter runs with "unknown subckt: xbleed_in", because the
+core did not yet hold each line section, stub and bleed as a subcircuit of its
+own. The bench needs the core that came with the model.
+
+**Routed netlist beside the bench.** The flow bench routes the control in its
+own run folder, and no other bench can read it, so ``make routed`` runs the
+stock flow alone into ``build/routed`` before signoff (37 s), and the logic
+bench simulates that netlist. The LEN fault stops the stock flow in clock-tree
+repair (RSZ-0060, maximum buffer count), so that fault is built without it and
+the control testbench then sees the clean routed netlist.
 
 Flow of the control logic
 -------------------------
