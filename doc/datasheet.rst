@@ -175,13 +175,45 @@ Electrical characteristics
 --------------------------
 
 The figures below are simulated in ngspice with the kit's models at five
-corners: tt (27 C, 1.2 V), slow_hot (ss, 85 C, 1.14 V), slow_cold (ss,
--40 C, 1.14 V), fast_cold (ff, -40 C, 1.26 V) and fast_hot (ff, 85 C,
-1.26 V), with the resistors and capacitors at their typical values and
-every RF switch on the kit's RF model card. The 16 dB and 8 dB cells are
-their extracted layouts, the other four cells are schematics with the kit's
-junction areas and estimated wire loads, and the line sections are the
-estimates in the core netlist. Errors are taken after trim, with the codes
+corners, every RF switch on the kit's RF model card:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - MOS
+     - resistors and capacitors
+     - supply
+     - temperature
+   * - tt
+     - typical
+     - typical
+     - 1.2 V
+     - 27 C
+   * - slow_hot
+     - ss
+     - wcs
+     - 1.14 V
+     - 85 C
+   * - slow_cold
+     - ss
+     - wcs
+     - 1.14 V
+     - -40 C
+   * - fast_cold
+     - ff
+     - bcs
+     - 1.26 V
+     - -40 C
+   * - fast_hot
+     - ff
+     - bcs
+     - 1.14 V
+     - 85 C
+
+The 16 dB and 8 dB cells are their extracted layouts, the other four cells
+are schematics with the kit's junction areas and estimated wire loads, and
+the line sections are the estimates in the core netlist. Errors are taken after trim, with the codes
 found at 27 C and 1.2 V held at the corner; the untrimmed figure is at code
 100 on both cells. No figure here comes from silicon.
 
@@ -348,7 +380,52 @@ the macro's outline and pin positions are open; see Open items.
 Real-number model
 -----------------
 
-MODEL_TEXT
+``model/cielo_step_model.sv`` is a real-number SystemVerilog model of the
+macro for chip simulations. Its serial pins run the control RTL itself, and
+its RF side multiplies the ABCD matrices of the fifteen blocks from RFIN to
+RFOUT (bleeds, stubs, six cells and five line sections), each cell in its
+present state and trim code, at one of the sixteen band points from 7.6 to
+9.1 GHz. The blocks' S-parameters come from a parameter file that block runs
+of the transistor netlists write at one corner.
+
+.. list-table:: Model ports
+   :header-rows: 1
+
+   * - port
+     - type
+     - function
+   * - DIN, CLK, LEN, RST, SDO
+     - logic
+     - the macro's serial pins, with the timing above
+   * - TRIM16[2:0], TRIM8[2:0]
+     - logic
+     - the trim pins
+   * - A[5:0]
+     - logic, output
+     - the latched state
+   * - frequency_hz
+     - real, input
+     - the band point, 7.6e9 to 9.1e9 in 0.1e9 steps
+   * - s21_db, s21_deg
+     - real, output
+     - S21 between 50 ohm ports, magnitude and phase
+
+The outputs follow A, the trim pins and frequency_hz at once, so the RF
+settling after LEN is not modelled, and an unknown control or trim bit gives
+NaN. A frequency off the band points, or a parameter file with a missing,
+repeated or unreadable line, stops the simulation with $fatal. To use it::
+
+    make model                      # block runs at tt, and the model bench
+    iverilog -g2012 -o chip.vvp model/cielo_step_model.sv rtl/cielo_step_ctrl.sv chip_tb.sv
+    vvp -n chip.vvp +model_params=build/signoff/cielo_step.sim.model/spec/model/tt/model_params.txt
+
+For another corner, run ``signoff sim signoff/cielo_step.toml model --corner
+slow_hot`` and take the file from that corner's run folder. The model bench
+holds the model to the transistors at every corner: within MODEL_WORST dB of
+|S21| over the 64 states on the core at 8.4 GHz and over three trim settings
+(100/100, 001/110 and 110/001) on the whole macro in one transient (see
+Electrical characteristics). The logic bench checks the model's state and
+attenuation after every LEN fall through its serial pins.
 
 Touchstone files
 ----------------

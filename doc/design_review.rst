@@ -273,6 +273,28 @@ gathers its smaller findings.
        hand-written finger list, garbled and missing input);
        signoff/att16_pi.toml and signoff/att8_pi.toml pex and the whole
        circuit with the extracted key
+   * - 25
+     - Model runs at slow_hot and fast_cold side by side would share one
+       parameter file in model/ and overwrite it, and about 0.8 dB of
+       error would come from the other corner's cells.
+     - Breaks model_agreement by run order
+     - The model bench and the logic bench each write their own parameter
+       file in their run folder from block runs at their corner, and pass
+       it to the model by plusarg. model/ holds only the model's source,
+       and nothing generated is committed.
+     - model bench at every corner (err_max_db 0.049 to 0.055 dB); logic
+       bench at tt
+   * - 26
+     - Comparing the model only at trim codes 100/100 hides crossed trim
+       buses, since both cells then see the same code.
+     - A wiring slip passes every row
+     - The model bench also runs the whole macro in one transient with an
+       8.4 GHz tone: frame 48 through the serial pins, then the trim pins
+       at 100/100, 001/110 and 110/001, and err_max_db takes the worst of
+       these too.
+     - planted fault trim_buses_crossed (TRIM16 and TRIM8 crossed in the
+       macro netlist) on model_agreement; err_max_db 0.286 to 0.325 dB
+       with it at tt, slow_cold and fast_hot
    * - –
      - The testbench printed failure times 100 times too large; its LEN
        setup and hold case ran CLK at 100 MHz and checked event order

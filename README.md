@@ -35,12 +35,12 @@ The 16 dB and 8 dB cells are drawn, and every figure below simulates them as the
 | IIP3, worst of reference and 31.5 dB states | stretch 15 dBm | 28.2 dBm | (tt only) | yes |
 | settling after the LEN fall, within 0.1 dB | 20 ns | 5.4 ns | 6.0 ns, slow_hot; stops at slow_cold and fast_cold (1) | pending |
 | static supply current | 100 uA | 1.2 uA | (tt only) | yes |
-| failed checks of the control testbench, RTL and netlist | 0 | 0 | | yes |
-| outputs unknown after reset, RTL and netlist | 0 | 0 | | yes |
+| failed checks of the control testbench, RTL, synthesised and routed netlists | 0 | 0 | | yes |
+| outputs unknown after reset, RTL, synthesised and routed netlists | 0 | 0 | | yes |
 | control logic after the stock flow: violations, worst setup and hold slack (slow, fast) | 0, at least 0 | 0; 3.62, 4.32; 0.56, 0.31 ns | | yes |
 | 16 dB and 8 dB cells alone, DRC, LVS, extraction and step at code 100 | 15.5 to 16.5 dB, 7.85 to 8.15 dB | signed off | | yes |
-| model against transistors | 0.2 dB | not built | | pending |
-| self-checking bench around the model | 0 | not built | | pending |
+| model against transistors, \|S21\| over 64 states on the core and three trim settings on the whole macro | 0.2 dB | 0.052 dB | 0.055 dB, slow_cold | yes |
+| self-checking bench around the model, failed checks | 0 | 0 | (tt only) | yes |
 
 (1) ngspice stops the function and settle decks with "timestep too small" at the corners named, once the switches are on the RF card (design notes, transients on the RF switch card). The function figure at slow_hot and the settling times are from the runs of the same whole `make test` that did run through.
 
@@ -68,6 +68,8 @@ A frame is six bits, 16 dB bit first. A bit at 1 switches its cell into attenuat
 | `make` | xschem netlists, control synthesis, then the function bench at typical |
 | `make test` | Tcl tests, `signoff run` on every configuration in `signoff/`, then `signoff/pending` |
 | `make ctrl-tb` | the control testbench on the RTL and on the synthesised netlist |
+| `make routed` | the control logic through the stock flow alone, for the routed netlist that the logic bench simulates (part of `make build`) |
+| `make model` | the model bench at tt: block runs, the model's parameter file and its comparison with the transistors |
 | `make flow` | the control logic through the stock OpenROAD flow, its DRC and timing |
 | `make trim` | the production trim of one die (`PROCESS`, `RES`, `SEED`), codes in `build/trim/codes.txt` |
 | `make trim-samples` | the same on the mismatch samples `SEEDS` |
@@ -82,6 +84,10 @@ A frame is six bits, 16 dB bit first. A bit at 1 switches its cell into attenuat
 The tools are ngspice, xschem, Yosys, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts (under `FLOW_HOME`, default `/opt/orfs/flow`), KLayout with its Python module (`PYTHON_EXE`) for the kit's DRC deck, Magic and Netgen, ImageMagick for the schematic pictures, gnuplot for the datasheet's curves, and the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), with Tcl 8.6 and GNU make from Debian. `.ci/run` installs the Debian packages, checks that the other tools are there, and calls `make test`.
 
 The project is signed off by `signoff`, a sign-off command installed on the machine (`signoff help`), which the project needs and does not contain. It simulates the benches at every corner of `signoff/cielo_step.limits.toml` and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. What is not met or not built yet is listed, with its reason, in `signoff/pending`, which `make test` prints.
+
+## Model and datasheet
+
+`model/cielo_step_model.sv` is a real-number model of the macro for chip simulations: the control RTL on its serial pins, and the ABCD matrices of the RF path's fifteen blocks multiplied at a band point, from a parameter file that block runs at a corner write (`tcl/model_params.tcl`). The model bench compares it with the transistors at every corner, and the logic bench (`tb/cielo_step_model_tb.sv`) checks it after every LEN fall. `doc/datasheet.rst` is the datasheet, with its curves from `make plots`, and `doc/mismatch.rst` the record of the trim on 40 mismatch samples a corner.
 
 ## Drawn cells
 
@@ -100,7 +106,8 @@ The 8 dB cell is drawn and signed off the same way, by `layout/att8_pi.tcl` and 
 | benches/ | ngspice decks of the transistor benches, the cell benches of the drawn cells and the configuration of the crossing runs |
 | tcl/ | measurement code: raw-file reader, S-parameters, I/Q envelope, trim search, bench scripts, finger merge |
 | layout/ | Magic scripts of the drawn cells, and the KLayout script that adds the resistor markers to their GDS |
-| tb/ | SystemVerilog testbench of the control logic |
+| model/ | the real-number model |
+| tb/ | SystemVerilog testbenches of the control logic and of the model |
 | tests/ | Tcl tests, their inputs (cases/) and the planted faults (faults/) |
 | signoff/ | sign-off configurations (the whole macro and the two drawn cells), the locked limits and the pending list |
-| doc/ | design review, design notes, crossings, bench times, pictures of the drawn cells with their generator |
+| doc/ | datasheet, design review, design notes, crossings, mismatch record, bench times, and the pictures and curves with their generators |
