@@ -59,20 +59,17 @@ Xdrive_t8_2 trim8_2 vdrive vdrive 0 sg13g2_buf_1
 Xdrive_t8_1 trim8_1 0 vdrive 0 sg13g2_buf_1
 Xdrive_t8_0 trim8_0 0 vdrive 0 sg13g2_buf_1
 
-* The step is left to the error control, which gives the tone about eight points a
-* period. A fixed maximum step would force them through the frame loads too, and both a
-* maximum step of 10 ns and reltol=2e-3 stopped at slow_cold with a timestep too small.
-* With the switches on the RF card and the tone on, Newton's iteration stops
-* converging at some control edge and the step collapses ('timestep too small' at a
-* line node), while the DC card, or the RF card without the tone, runs through. Gear
-* integration, xmu=0.49, itl4=100 and a 0.25 ns maximum step did not help, and a
-* voltage tolerance of 100 uV (vntol) does. The relative
-* levels then agree with the smallsig bench's .ac at tt within 0.04 dB, far inside the
-* 0.25 dB that separates a bit from its neighbours.
+* With the switches on the RF card and the tone on, the step collapses ('timestep too
+* small' at a line node) where it falls from a nanosecond to a few picoseconds, at a
+* control edge or where the tone begins. A 50 ps maximum step keeps it from falling so
+* far and lets every corner through, at about four times the CPU time of a free step.
+* A voltage tolerance of 100 uV (vntol) alone let only tt and slow_hot through. The
+* relative levels agree with the smallsig bench's .ac at tt within 0.04 dB, far inside
+* the 0.25 dB that separates a bit from its neighbours.
 .options vntol=1e-4
 .control
 save v(rfout) v(len) v(gate)
-tran 1n 1800n
+tran 1n 1800n 0 50p
 write function.raw v(rfout) v(len) v(gate)
 rusage time
 .endc

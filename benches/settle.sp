@@ -55,15 +55,14 @@ Xdrive_t8_0 trim8_0 0 vdrive 0 sg13g2_buf_1
 * 'timestep too small' at rfin.
 .options xmu=0.49
 
-* The step is left to the error control, which gives the tone about eight points a
-* period. A fixed maximum step would force them through the frame loads too. Against
-* runs at tighter tolerances the settling time moves by less than 0.4 ns, since the
-* last 0.1 dB comes on a slow tail. At that step the tone reads about 0.25 dB below
-* its .ac level (slow_cold). The figure compares the envelope with its own final value
-* in the same run, so the offset drops out, but absolute levels from this deck are low.
+* A 50 ps maximum step, because the RF switch card's step collapses ('timestep too
+* small') where a free step falls from a nanosecond to a few picoseconds at an edge, as
+* it did at slow_cold and fast_cold. The settling time compares the envelope with its
+* own final value in the same run, so the tone's small offset from its .ac level
+* (about 0.25 dB low at slow_cold with a free step) drops out.
 .control
 save v(rfout) v(len) v(gate)
-tran 1n 650n
+tran 1n 650n 0 50p
 write settle.raw v(rfout) v(len) v(gate)
 rusage time
 .endc

@@ -852,16 +852,25 @@ then the three worst corners:
    * - a 20 ps maximum step
      - runs through to 400 ns at fast_cold, at 14 ms a time point (about
        10 minutes for the deck)
+   * - a 50 ps maximum step (from the model bench, see the real-number
+       model), vntol=1e-4 kept
+     - function runs through at tt, slow_hot, fast_cold and fast_hot
+       (bits_wrong = 0, 936 to 970 s each with five runs side by side,
+       442 s at fast_cold alone), and had not finished at slow_cold after
+       30 minutes; settle runs through at fast_cold (4.4 ns, 366 s) and
+       slow_cold (8.1 ns, 1768 s)
 
 So the stop comes from the RF card's non-quasi-static charges (swnqs=5) on the
-wide switches together, with the tone or an edge moving them, and no ngspice
-option we found clears it at every corner. The kit's own issue tracker has the
-same report for rfmode=1 transients. Both decks keep vntol=1e-4, which lets tt
-and slow_hot through, and the function levels then agree with the smallsig
-bench's .ac within 0.04 dB. The corners where a deck still stops are in the
-pending list with this reason. The small-signal, compression and IIP3 benches
-run on the RF card at every corner (compress and iip3 hold a fixed maximum step
-of 4 and 3 ps).
+wide switches together, with the tone or an edge moving them, where the step
+falls suddenly from a nanosecond to a few picoseconds. The kit's own issue
+tracker has the same report for rfmode=1 transients. Both decks now keep
+vntol=1e-4 and a 50 ps maximum step, which keeps the step from falling so far.
+The function deck then runs through at every corner but slow_cold, where it
+is still running when signoff's 30-minute time-out ends it, and the settle
+deck at every corner, with 45 minutes allowed for slow_cold. The function
+levels agree with the smallsig bench's .ac within 0.04 dB. The small-signal,
+compression and IIP3 benches run on the RF card at every corner (compress and
+iip3 hold a fixed maximum step of 4 and 3 ps).
 
 **Benches over their CPU budgets.** In the whole clean-clone run of this
 landing the benches took 191 s (smallsig), 291 s (function, which stopped at

@@ -1,6 +1,7 @@
 # Parameter file of the real-number model from block runs at one corner
 
 source [file join [file dirname [file normalize [info script]]] rawfile.tcl]
+source [file join [file dirname [file normalize [info script]]] smallsig.tcl]
 
 namespace eval model_params {
     # blocks from RFIN to RFOUT, with the subcircuit that each one simulates
@@ -154,18 +155,6 @@ proc model_params::deck {header netlist core} {
     return [join $text \n]
 }
 
-proc model_params::spiceinit {directory} {
-    set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
-    set channel [open [file join $directory .spiceinit] w]
-    puts $channel "set num_threads=1"
-    puts $channel "set ng_nomodcheck"
-    puts $channel "set norefvalue"
-    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
-        puts $channel "osdi [file join $osdi $model.osdi]"
-    }
-    close $channel
-}
-
 proc model_params::label {plot name} {
     set value [lindex [rawfile::vector $plot $name] 0]
     return [expr {int(round([lindex $value 0]))}]
@@ -278,19 +267,11 @@ proc model_params::write {header netlist core directory} {
     cd $directory
     set status [catch {
         file delete -force model_params.raw $output
-        spiceinit $directory
+        smallsig::spiceinit $directory
         set channel [open $deck w]
         puts $channel [model_params::deck $header $netlist $core]
         close $channel
-        if {[catch {exec ngspice -b $deck >& model_params.log} message]} {
-            error "model_params: ngspice failed ($message); see [file join $directory model_params.log]"
-        }
-        set channel [open model_params.log]
-        set log [read $channel]
-        close $channel
-        if {[regexp -line {^.*(Error|error:|Fatal|aborted|singular).*$} $log line]} {
-            error "model_params: ngspice reported '$line'; see [file join $directory model_params.log]"
-        }
+        smallsig::simulate $deck model_params.log model_params
         set lines [lines [rawfile::read model_params.raw]]
         set channel [open $output w]
         puts $channel "# CIELO-STEP model parameters, written by tcl/model_params.tcl"

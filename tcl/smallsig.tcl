@@ -295,6 +295,19 @@ proc smallsig::spiceinit {directory} {
     close $channel
 }
 
+# ngspice in batch on a deck in the present folder; a stop or an error in its log fails
+proc smallsig::simulate {deck log label} {
+    if {[catch {exec ngspice -b $deck >& $log} message]} {
+        error "$label: ngspice failed ($message); see [file join [pwd] $log]"
+    }
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    if {[regexp -line {^.*(Error|error:|Fatal|aborted|singular).*$} $text line]} {
+        error "$label: ngspice reported '$line'; see [file join [pwd] $log]"
+    }
+}
+
 proc smallsig::run {root {core ""}} {
     if {$core eq ""} {
         set core [file join $root spice cielo_step_core.spice]
@@ -312,15 +325,7 @@ proc smallsig::run {root {core ""}} {
     set channel [open smallsig.sp w]
     puts $channel [deck $root $core $header $netlist $temp $vdd]
     close $channel
-    if {[catch {exec ngspice -b smallsig.sp >& smallsig.log} message]} {
-        error "smallsig: ngspice failed ($message); see [file join $directory smallsig.log]"
-    }
-    set log [open smallsig.log]
-    set text [read $log]
-    close $log
-    if {[regexp -line {^.*(Error|error:|Fatal|aborted|singular).*$} $text line]} {
-        error "smallsig: ngspice reported '$line'; see [file join $directory smallsig.log]"
-    }
+    simulate smallsig.sp smallsig.log smallsig
 
     # the pick again from the search, which must agree with what ngspice loaded
     set best [trim::search [search_table search.raw]]

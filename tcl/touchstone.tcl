@@ -120,15 +120,7 @@ proc touchstone::run {root {core ""} {folder ""}} {
     set channel [open touchstone.sp w]
     puts $channel [deck $core $header $netlist $temp $vdd $code16 $code8]
     close $channel
-    if {[catch {exec ngspice -b touchstone.sp >& touchstone.log} message]} {
-        error "touchstone: ngspice failed ($message); see [file join $directory touchstone.log]"
-    }
-    set log [open touchstone.log]
-    set text [read $log]
-    close $log
-    if {[regexp -line {^.*(Error|error:|Fatal|aborted|singular).*$} $text line]} {
-        error "touchstone: ngspice reported '$line'; see [file join $directory touchstone.log]"
-    }
+    smallsig::simulate touchstone.sp touchstone.log touchstone
 
     set about [list "corner $corner, core [file tail $core]" \
                    "extracted cells (fingers merged): $cells::drawn; the other cells from their schematics"]
