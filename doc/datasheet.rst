@@ -90,13 +90,15 @@ SDO, and only the last six bits count.
 
 ::
 
-             0    40   80   120  160  200  240  280      (ns, 25 MHz)
-   CLK     __/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\_______
-   DIN     --<b5 >-<b4 >-<b3 >-<b2 >-<b1 >-<b0 >------
-   LEN     ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____/‾‾‾
-                                               |
-                                  A[5:0] and the RF path change here
-   RST     _ (low; a high pulse clears everything at any time)
+   time (ns)  0        40       80      ...     240      280 290
+   CLK        ____/‾‾‾‾\____/‾‾‾‾\__ ... __/‾‾‾‾\____________
+   DIN        ==X== b5 ==X== b4 ==X ... X== b0 ==X============
+   LEN        ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾ ... ‾‾‾‾‾‾‾‾‾‾‾‾‾\______
+                                                        |
+                                   A[5:0] and S21 change here
+
+DIN changes just after each rising CLK edge and is sampled on the next one.
+LEN falls between two rising CLK edges, at least 10 ns from either.
 
 .. list-table:: Serial timing (VDD 1.14 to 1.26 V, -40 to 85 C)
    :header-rows: 1
@@ -421,7 +423,7 @@ repeated or unreadable line, stops the simulation with $fatal. To use it::
 
 For another corner, run ``signoff sim signoff/cielo_step.toml model --corner
 slow_hot`` and take the file from that corner's run folder. The model bench
-holds the model to the transistors at every corner: within MODEL_WORST dB of
+holds the model to the transistors at every corner: within 0.055 dB of
 |S21| over the 64 states on the core at 8.4 GHz and over three trim settings
 (100/100, 001/110 and 110/001) on the whole macro in one transient (see
 Electrical characteristics). The logic bench checks the model's state and
@@ -441,4 +443,17 @@ the supply and which cells are extracted.
 Open items
 ----------
 
-OPEN_TEXT
+These items are open and listed in the project's pending list with their
+figures:
+
+- The function deck does not finish at slow_cold within signoff's 30-minute
+  time-out, so the serial path has no whole-circuit figure there; it loads
+  every frame correctly at the other four corners.
+- At the crossings of passives against switches the phase deviation reaches
+  8.6 to 9.1 degrees against 8, and with twice the estimated line loss the
+  reference loss 10.1 dB against 10.
+- The trim has no step to spare on slow dies (end code on 38 of 40 slow_hot
+  samples) nor at the crossings.
+- The core, the 4 dB and bridged-T cells and the line sections are not drawn,
+  and the drawn cells' floorplans put the RF ports on their long edges.
+- The benches and CI run over their CPU budgets.
