@@ -4,9 +4,10 @@ Bench times
 .. This file is written by tcl/bench_times.tcl from the logs of a whole signoff run.
 
 Simulator time of each bench at the typical corner on one core, as ngspice
-reports it ("Total analysis time"), from the whole run of ``make test`` in a
-clean clone on an 8-core machine. The run took 2150 s of wall time and
-9140 s of CPU time in all, with every corner, the mismatch samples and the
+reports it ("Total analysis time", summed over the model bench's three decks),
+from the whole run of ``make test`` in a
+clean clone on an 8-core machine. The run took 4871 s of wall time and
+19600 s of CPU time in all, with every corner, the mismatch samples and the
 planted faults.
 
 .. list-table::
@@ -16,22 +17,25 @@ planted faults.
      - seconds at tt
      - budget
    * - smallsig
-     - 191
+     - 175
      - 60
    * - compress
-     - 9
+     - 13
      - 30
    * - function
-     - 291
+     - 733
      - 120
    * - settle
-     - 439
+     - 662
      - 120
    * - idd
-     - 21
+     - 29
      - 60
    * - iip3
-     - 117
+     - 110
      - 180
+   * - model
+     - 345
+     - 120
 
-Over budget: smallsig, function, settle. The design notes give the reason.
+Over budget: smallsig, function, settle, model. The design notes give the reason.

@@ -227,9 +227,6 @@ found at 27 C and 1.2 V held at the corner; the untrimmed figure is at code
    * - parameter
      - value
      - source
-   * - settling after the LEN fall, within 0.1 dB, states 0 to 63 and back
-     - 5.4 ns at tt (4.9 ns up, 5.4 ns down)
-     - settle bench, whole circuit with its logic, the ``make plots`` run below
    * - input for 1 dB of gain change, 8.4 GHz
      - +9.7 dBm (state 32, fast_hot), +11.6 dBm (state 32, tt)
      - power sweep, ``make plots``

@@ -323,7 +323,7 @@ and the drivers are stacked across the axis, and a shorter cell would have
 needed a driver row on each side.
 
 **Estimated wire loads.** The first schematic carried a capacitor to VSS at
-each RF node (Cw_ and the node's name), sized from the floorplan: 5.4 fF at
+each RF node (``Cw_`` and the node's name), sized from the floorplan: 5.4 fF at
 each port for its TopMetal2 stub and the arm's bus, 2.7 fF at each arm node,
 1.0 fF at each node of the series arm and 0.4, 1.4 and 2.4 fF at the nodes of
 the 1, 2 and 4 unit trim segments. With them the cell brought 71.2 fF to

@@ -20,6 +20,7 @@ namespace eval characteristics {
         compression_reference {Gain change at +3 dBm available, state 0} {8.4 GHz, from -20 dBm}
         compression_max_attenuation {Gain change at +3 dBm available, state 63} {8.4 GHz, from -20 dBm}
         iip3 {Input third-order intercept} {8.4 GHz, worst of states 0 and 63}
+        settling {Settling of S21 after the LEN fall, within 0.1 dB} {whole circuit, state 0 to 63 and back}
         static_current {Supply current, CLK stopped} {1.2 V}
         model_agreement {Model against transistors, S21 magnitude} {8.4 GHz, largest difference}
     }

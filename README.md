@@ -22,18 +22,18 @@ The 16 dB and 8 dB cells are drawn, and every figure below simulates them as the
 
 | figure | limit | tt | worst corner | met |
 |---|---|---|---|---|
-| single-bit frames decoded wrong through the serial interface | 0 | stops (1) | 0 at slow_hot, stops at the other corners (1) | pending |
+| single-bit frames decoded wrong through the serial interface | 0 | 0 | 0 at slow_hot, fast_cold and fast_hot; slow_cold does not finish (1) | tt yes, corners pending |
 | RMS amplitude error, 64 states, 7.6 to 9.1 GHz | 0.7 dB (stretch 0.4) | 0.076 dB | 0.160 dB, slow_hot | yes |
-| the same, 8 mismatch samples at tt, slow_hot, fast_cold | 0.7 dB | 0.101 dB | 0.181 dB, slow_hot | yes |
+| the same, 8 mismatch samples at tt, slow_hot, fast_cold | 0.7 dB | 0.109 dB (worst sample) | 0.234 dB, slow_hot sample 8 | yes |
 | RMS amplitude error untrimmed (code 100) | printed | 0.101 dB | 0.314 dB, slow_hot | |
-| trim gain, mean of 8 mismatch samples | at least 0.01 dB | 0.040 dB | 0.013 dB, fast_cold | yes |
+| trim gain, mean of 8 mismatch samples | at least 0.01 dB | 0.045 dB | 0.022 dB, fast_cold | yes |
 | reference insertion loss at 8.4 GHz | 10 dB | 7.72 dB | 8.75 dB, slow_hot | yes |
 | return loss, both ports, all states, in band | at least 10 dB | 13.98 dB | 12.82 dB, slow_cold | yes |
 | peak phase deviation at 8.4 GHz | 8 deg | 1.10 deg | 7.13 deg, slow_cold | yes |
 | gain change at +3 dBm, reference state | 1 dB | 0.031 dB | 0.054 dB, slow_hot | yes |
 | gain change at +3 dBm, 31.5 dB state | 1 dB | 0.020 dB | 0.041 dB, slow_hot | yes |
 | IIP3, worst of reference and 31.5 dB states | stretch 15 dBm | 28.2 dBm | (tt only) | yes |
-| settling after the LEN fall, within 0.1 dB | 20 ns | 5.4 ns | 6.0 ns, slow_hot; stops at slow_cold and fast_cold (1) | pending |
+| settling after the LEN fall, within 0.1 dB | 20 ns | 5.3 ns | 8.1 ns, slow_cold | yes |
 | static supply current | 100 uA | 1.2 uA | (tt only) | yes |
 | failed checks of the control testbench, RTL, synthesised and routed netlists | 0 | 0 | | yes |
 | outputs unknown after reset, RTL, synthesised and routed netlists | 0 | 0 | | yes |
@@ -42,7 +42,7 @@ The 16 dB and 8 dB cells are drawn, and every figure below simulates them as the
 | model against transistors, \|S21\| over 64 states on the core and three trim settings on the whole macro | 0.2 dB | 0.052 dB | 0.055 dB, slow_cold | yes |
 | self-checking bench around the model, failed checks | 0 | 0 | (tt only) | yes |
 
-(1) ngspice stops the function and settle decks with "timestep too small" at the corners named, once the switches are on the RF card (design notes, transients on the RF switch card). The function figure at slow_hot and the settling times are from the runs of the same whole `make test` that did run through.
+(1) On the RF switch card the function and settle decks need a 50 ps maximum step to run through (design notes, transients on the RF switch card). At that step the function deck at slow_cold is still running when signoff's 30-minute time-out ends it, so that corner gives no figure.
 
 The gain change at +3 dBm is the absolute value of the gain at +3 dBm available minus the gain at -20 dBm, so a compression and an expansion both count. The crossings of passives against transistors, run once outside CI, are in `doc/crossings.rst`. There the RMS error stays under 0.17 dB, but the phase deviation reaches 8.8 degrees and the trim codes reach their ends, which the pending list carries.
 
