@@ -244,7 +244,7 @@ record (commit 1bafbe9). The circuit is the same in both.
 
 .. figure:: plot_s21.png
 
-   |S21| of the 64 states across the band at tt, after trim.
+   Magnitude of S21 of the 64 states across the band at tt, after trim.
 
 .. figure:: plot_error.png
 
@@ -421,7 +421,7 @@ repeated or unreadable line, stops the simulation with $fatal. To use it::
 For another corner, run ``signoff sim signoff/cielo_step.toml model --corner
 slow_hot`` and take the file from that corner's run folder. The model bench
 holds the model to the transistors at every corner: within 0.055 dB of
-|S21| over the 64 states on the core at 8.4 GHz and over three trim settings
+S21 magnitude over the 64 states on the core at 8.4 GHz and over three trim settings
 (100/100, 001/110 and 110/001) on the whole macro in one transient (see
 Electrical characteristics). The logic bench checks the model's state and
 attenuation after every LEN fall through its serial pins.

@@ -330,7 +330,7 @@ the 1, 2 and 4 unit trim segments. With them the cell brought 71.2 fF to
 ground at each port in the reference state at 8.4 GHz, against 58.7 fF
 without (imaginary part of Y11 + Y12 of the cell alone, schematic, tt). Since
 the cell is drawn, the schematic carries the extraction's lumped values
-instead (next entries), and its LVS view leaves every Cw_ out.
+instead (next entries), and its LVS view leaves every ``Cw_`` capacitor out.
 
 **Centring on the RF card.** In the core at tt with code 100 the 8 dB bit read
 +0.142 dB heavy at 8.4 GHz with a phase step of 1.48 degrees, and the trim
@@ -1125,3 +1125,11 @@ too deeply" once a sheet had a few hundred styled elements.
 of its elements before the conversion. Pin labels turned by 90 degrees land
 away from their wire in xschem's SVG export, so every label on the sheets is
 horizontal.
+
+**A stale fault patch.** The planted fault of the 2 dB cell was a patch on the
+old sheet, which moved the label at the series gate resistor's lower end.
+After the redraw that resistor reaches its driver by a wire, so the patch no
+longer applied, and the whole clean-clone run at commit e1c7ed0 failed on it
+(the fault could not be built). The patch now moves the resistor's wire from
+the series driver's bus to the shunt driver's, and its netlist differs from
+the good one in that one connection only (XRgs on drive_shunt).
