@@ -215,9 +215,10 @@ corners, every RF switch on the kit's RF model card:
 
 The 16 dB and 8 dB cells are their extracted layouts, the other four cells
 are schematics with the kit's junction areas and estimated wire loads, and
-the line sections are the estimates in the core netlist. Errors are taken after trim, with the codes
-found at 27 C and 1.2 V held at the corner; the untrimmed figure is at code
-100 on both cells. No figure here comes from silicon.
+the line sections are the estimates in the core netlist. Errors are taken
+after trim, with the codes found at 27 C and 1.2 V held at the corner, and
+the untrimmed figure is at code 100 on both cells. No figure here comes from
+silicon.
 
 .. include:: characteristics.rst
 
@@ -237,10 +238,11 @@ found at 27 C and 1.2 V held at the corner; the untrimmed figure is at code
 Typical curves
 --------------
 
-All curves come from one ``make plots`` run (``tcl/plots.tcl`` drives gnuplot
-over the run folders that it leaves in ``build/plots``), on the circuit
-described above, at commit d7daf64, except the trim plot, which reads the ``make mismatch``
-record (commit 1bafbe9). The circuit is the same in both.
+All curves come from one ``make plots`` run at commit d7daf64
+(``tcl/plots.tcl`` drives gnuplot over the run folders that it leaves in
+``build/plots``), on the circuit described above. The trim plot reads the
+``make mismatch`` record (commit 1bafbe9), and the circuit is the same in
+both.
 
 .. figure:: plot_s21.png
 
@@ -270,7 +272,9 @@ record (commit 1bafbe9). The circuit is the same in both.
 
    S21 at 8.4 GHz against time after the LEN fall, from state 0 to 63 and
    back, whole circuit with its logic at tt. The tone is demodulated over
-   four periods, so the first half nanosecond is smeared.
+   four periods, so the first half nanosecond is smeared. This run predates
+   the settle deck's 50 ps maximum step (5.4 ns here, 5.3 ns in the whole
+   run of the table above).
 
 .. figure:: plot_trim.png
 
