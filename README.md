@@ -76,7 +76,7 @@ A frame is six bits, 16 dB bit first. A bit at 1 switches its cell into attenuat
 | `make layout` | the drawn cells' GDS |
 | `make plots` | the datasheet's curves and the drawn cells' pictures in `doc/` (runs in `build/plots`; needs `make mismatch` first) |
 | `make touchstone` | a two-port Touchstone file of each of the 64 states in `build/touchstone/CORNER` (`CORNER`, `TRIM16`, `TRIM8`) |
-| `make mismatch` | the small-signal bench on 40 mismatch samples at tt, slow_hot and fast_cold, recorded in `doc/mismatch.rst` (about two hours on three cores) |
+| `make mismatch` | the small-signal bench on 40 mismatch samples at tt, slow_hot and fast_cold, recorded in `doc/mismatch.rst` (about 75 minutes on three cores) |
 | `make schematic-plots` | pictures of the macro sheet, the 4 dB Pi and the 2 dB bridged-T in `doc/` |
 | `make schematic-compare REV=...` | the cells' netlists at another revision against today's, device by device |
 | `make crossings` | the crossing runs of `benches/crossings.toml`, once outside CI (`make -j5 crossings`), results in `build/crossings/` |
