@@ -282,8 +282,8 @@ gathers its smaller findings.
        file in their run folder from block runs at their corner, and pass
        it to the model by plusarg. model/ holds only the model's source,
        and nothing generated is committed.
-     - model bench at every corner (err_max_db 0.049 to 0.055 dB); logic
-       bench at tt
+     - model bench at every corner (err_max_db 0.049 to 0.055 dB in the
+       same run); logic bench at tt
    * - 26
      - Comparing the model only at trim codes 100/100 hides crossed trim
        buses, since both cells then see the same code.
@@ -293,8 +293,8 @@ gathers its smaller findings.
        at 100/100, 001/110 and 110/001, and err_max_db takes the worst of
        these too.
      - planted fault trim_buses_crossed (TRIM16 and TRIM8 crossed in the
-       macro netlist) on model_agreement; err_max_db 0.286 to 0.325 dB
-       with it at tt, slow_cold and fast_hot
+       macro netlist) on model_agreement: err_max_db 0.252 to 0.386 dB
+       with it at the five corners (whole clean-clone run at e1c7ed0)
    * - –
      - The testbench printed failure times 100 times too large; its LEN
        setup and hold case ran CLK at 100 MHz and checked event order
