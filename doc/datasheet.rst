@@ -118,9 +118,6 @@ LEN falls between two rising CLK edges, at least 10 ns from either.
    * - LEN fall before the next rising CLK edge
      - 10 ns minimum
      - flow timing
-   * - LEN high before its fall
-     - 20 ns minimum
-     - control testbench
    * - RST pulse
      - 20 ns minimum, released at least 30 ns before the first rising CLK edge
      - whole-circuit benches
