@@ -18,7 +18,7 @@ The Pi cells (16, 8 and 4 dB) and the bridged-T cells (2, 1 and 0.5 dB) sit on a
 
 ## Results
 
-The 16 dB and 8 dB cells are drawn, and every figure below simulates them as their extracted layouts with the fingers of each switch merged (see Drawn cells). The other four cells are xschem schematics with the kit's junction areas and estimated wire loads, the line sections are hand estimates of microstrip in the core netlist, and the control is the synthesised netlist on the kit's cell SPICE. All RF switches use the kit's RF card. The figures come from the whole `make test` run in a clean clone whose times are in `doc/bench_times.rst`, except where a note says otherwise. The worst corner is the worst of tt, slow_hot, slow_cold, fast_cold and fast_hot (see `signoff/cielo_step.limits.toml`). Errors are taken after trim, with the codes found at 27 C and 1.2 V held at the corner.
+The 16 dB and 8 dB cells are drawn, and every figure below simulates them as their extracted layouts with the fingers of each switch merged (see Drawn cells). The other four cells are xschem schematics with the kit's junction areas and estimated wire loads, the line sections are hand estimates of microstrip in the core netlist, and the control is the synthesised netlist on the kit's cell SPICE. All RF switches use the kit's RF card. The figures come from the whole `make test` run in a clean clone at commit e1c7ed0, whose times are in `doc/bench_times.rst`, except where a note says otherwise. That run ended SIGNOFF FAIL on one planted fault, whose patch no longer applied to the redrawn 2 dB schematic; the patch was redrawn afterwards (design notes, readable schematics). The worst corner is the worst of tt, slow_hot, slow_cold, fast_cold and fast_hot (see `signoff/cielo_step.limits.toml`). Errors are taken after trim, with the codes found at 27 C and 1.2 V held at the corner.
 
 | figure | limit | tt | worst corner | met |
 |---|---|---|---|---|
