@@ -381,6 +381,16 @@ proc model::simulate {deck log} {
     }
 }
 
+# NAME.sp written and simulated, in milliseconds
+proc model::timed {name text} {
+    set channel [open $name.sp w]
+    puts $channel $text
+    close $channel
+    set mark [clock milliseconds]
+    simulate $name.sp $name.log
+    return [expr {[clock milliseconds] - $mark}]
+}
+
 proc model::run {root} {
     variable settings
     set directory [environment SIGNOFF_DIR]
@@ -401,18 +411,8 @@ proc model::run {root} {
 
     # transistors: core AC, then the whole macro
     smallsig::spiceinit $directory
-    set channel [open model_ac.sp w]
-    puts $channel [ac_deck $core $header $netlist $vdd]
-    close $channel
-    set mark [clock milliseconds]
-    simulate model_ac.sp model_ac.log
-    lappend times ac [expr {[clock milliseconds] - $mark}]
-    set channel [open model_tran.sp w]
-    puts $channel [tran_deck $root $header $netlist $vdd]
-    close $channel
-    set mark [clock milliseconds]
-    simulate model_tran.sp model_tran.log
-    lappend times tran [expr {[clock milliseconds] - $mark}]
+    lappend times ac [timed model_ac [ac_deck $core $header $netlist $vdd]]
+    lappend times tran [timed model_tran [tran_deck $root $header $netlist $vdd]]
 
     set core_db [read_core core.raw]
     set tran_db [read_tran tran.raw]
