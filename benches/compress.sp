@@ -41,6 +41,7 @@ Rload RFOUT 0 50
 * States 0 and 63 give the figures. State 4 puts the input cell's shunt switch under
 * the full swing, and 31 every cell but the 16 dB one into attenuation. State 32 puts
 * the whole input across the off 16 dB series switch, and 48 adds the 8 dB one.
+.options klu
 .control
 set appendwrite
 shell rm -f compress.raw

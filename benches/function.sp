@@ -66,7 +66,10 @@ Xdrive_t8_0 trim8_0 0 vdrive 0 sg13g2_buf_1
 * A voltage tolerance of 100 uV (vntol) alone let only tt and slow_hot through. The
 * relative levels agree with the smallsig bench's .ac at tt within 0.04 dB, far inside
 * the 0.25 dB that separates a bit from its neighbours.
-.options vntol=1e-4
+* KLU in place of the default sparse solver: factoring the 4600 equations (mostly internal
+* nodes of the PSP devices) took three fifths of the run, and KLU takes the same time points
+* about four times faster at slow_cold.
+.options vntol=1e-4 klu
 .control
 save v(rfout) v(len) v(gate)
 tran 1n 1800n 0 50p

@@ -40,6 +40,6 @@ Xdrive_t8_0 trim8_0 0 vdrive 0 sg13g2_buf_1
 .tran 1n 600n
 .meas tran idd_mean avg i(Vdd) from=400n to=600n
 .meas tran idd_ua param='-1e6 * idd_mean'
-.options acct
+.options acct klu
 
 .end

@@ -45,7 +45,7 @@ Rload RFOUT 0 50
 * against a 1.5 ps step, which moved IM3 by less than 0.02 dB, and against a drive
 * 6 dB lower, which moved IM3 by 18.3 dB as a cubic term must. The 8.30 and 8.55 GHz
 * bins stay at least 30 dB under IM3.
-.options method=trap reltol=1e-6 vntol=1e-9 abstol=1e-15 trtol=1000
+.options method=trap reltol=1e-6 vntol=1e-9 abstol=1e-15 trtol=1000 klu
 
 .control
 set appendwrite

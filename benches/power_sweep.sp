@@ -38,6 +38,7 @@ Vsource source 0 dc 0 sin(0 {sqrt(0.4*pwr(10, drive/10))} 8.4e9)
 Rsource source RFIN 50
 Rload RFOUT 0 50
 
+.options klu
 .control
 set appendwrite
 shell rm -f power_sweep.raw

@@ -882,6 +882,45 @@ machine with every core busy all add to it. Leaving out the smallest
 capacitors took compress from 6.8 to 5.0 s with the same figures, and is the
 first step still to take. The pending list carries both.
 
+**Function deck at slow_cold.** With the 50 ps maximum step the function
+deck still ran past signoff's 30-minute time-out at slow_cold. We ran its
+first 400 ns at slow_cold (ngspice's own counts, with about six other runs on
+the machine):
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - time points (rejected)
+     - analysis time, s
+   * - 50 ps maximum step, default sparse solver
+     - 9244 (283)
+     - 708, of which the matrix factor 446
+   * - 100 ps maximum step
+     - 5352 (287)
+     - 443, of which the factor 273
+   * - free step, a 2.5 GHz sine on an isolated capacitor gated on with
+       2 ns ramps around every source edge and ahead of every tone window
+     - 5266 (1231)
+     - 448
+   * - 50 ps maximum step, KLU
+     - 9244 (283)
+     - 184, of which the factor 15
+
+The circuit has 4609 equations, most of them internal nodes of the PSP
+devices, and the default solver spent three fifths of the run factoring
+them. KLU takes exactly the same time points, so the figures do not move, at
+a quarter of the time. The gated step control held the step no longer than
+a fixed cap did. The function deck now sets ``klu`` and runs through at
+slow_cold with bits_wrong = 0 in 806 s, and at tt in 779 s (``signoff sim``
+runs of this landing, the two side by side on a busy machine). The other
+transients (settle, compress, IIP3, idd, power sweep and the model bench's
+transient) set it too. compress gave the same figures at tt (0.031 and
+0.0198 dB) in 12.1 s of analysis against 21.4 s, and IIP3 28.21 dBm as
+before. The small-signal decks keep the default solver, because their ``sp``
+analyses took 328 s with KLU against 289 s without (smallsig at tt, the same
+figures).
+
 Real-number model
 -----------------
 
@@ -1058,6 +1097,20 @@ violations, all of them density rules, even with the flow's metal fill. The
 macro's density is set by the chip's fill, so the flow bench runs the kit's
 DRC deck without its density rules, and the skipped rules stand in the
 pending list.
+
+We then tried the kit's own KLayout filler (``filler.py`` with its Activ,
+metal and TopMetal macros) on the routed block, outside the flow, and ran the
+kit's density rules alone (``run_drc.py --density_only``) on the result. On
+the block as routed it filled nothing, because it fills the inside of the
+chip's edge seal (EdgeSeal holes), which a macro does not have. With a
+temporary seal ring drawn around the 140 um block for the fill and removed
+afterwards, it reached Activ 30.8%, GatPoly 22.7%, Metal1 24.5%, Metal2
+36.6%, Metal3 29.4%, Metal4 32.3%, Metal5 31.3%, TopMetal1 31.9% and
+TopMetal2 30.3%, so five rules (AFil.g, M1.j, M3.j, M4.j and M5.j, at least
+35%) were still missed, against nine on the unfilled block. In batch mode the
+filler keeps its default spacing (1.5 to 2 um between 1 um squares), which is
+set for a whole die where the wide empty areas carry the density. The
+density stays with the chip's fill.
 
 **An empty DRC report.** An empty router DRC report cannot be told from a
 check that never ran, so the flow bench counts the markers in the routed
