@@ -444,9 +444,6 @@ Open items
 These items are open and listed in the project's pending list with their
 figures:
 
-- The function deck does not finish at slow_cold within signoff's 30-minute
-  time-out, so the serial path has no whole-circuit figure there; it loads
-  every frame correctly at the other four corners.
 - At the crossings of passives against switches the phase deviation reaches
   8.6 to 9.1 degrees against 8, and with twice the estimated line loss the
   reference loss 10.1 dB against 10.

@@ -22,7 +22,7 @@ The 16 dB and 8 dB cells are drawn, and every figure below simulates them as the
 
 | figure | limit | tt | worst corner | met |
 |---|---|---|---|---|
-| single-bit frames decoded wrong through the serial interface | 0 | 0 | 0 at slow_hot, fast_cold and fast_hot; slow_cold does not finish (1) | tt yes, corners pending |
+| single-bit frames decoded wrong through the serial interface | 0 | 0 | 0 at every corner (1) | yes |
 | RMS amplitude error, 64 states, 7.6 to 9.1 GHz | 0.7 dB (stretch 0.4) | 0.076 dB | 0.160 dB, slow_hot | yes |
 | the same, 8 mismatch samples at tt, slow_hot, fast_cold | 0.7 dB | 0.109 dB (worst sample) | 0.234 dB, slow_hot sample 8 | yes |
 | RMS amplitude error untrimmed (code 100) | printed | 0.101 dB | 0.314 dB, slow_hot | |
@@ -42,7 +42,7 @@ The 16 dB and 8 dB cells are drawn, and every figure below simulates them as the
 | model against transistors, \|S21\| over 64 states on the core and three trim settings on the whole macro | 0.2 dB | 0.052 dB | 0.055 dB, slow_cold | yes |
 | self-checking bench around the model, failed checks | 0 | 0 | (tt only) | yes |
 
-(1) On the RF switch card the function and settle decks need a 50 ps maximum step to run through (design notes, transients on the RF switch card). At that step the function deck at slow_cold is still running when signoff's 30-minute time-out ends it, so that corner gives no figure.
+(1) On the RF switch card the function and settle decks need a 50 ps maximum step to run through (design notes, transients on the RF switch card). In the run at e1c7ed0 the function deck at slow_cold was still running when signoff's 30-minute time-out ended it. With the KLU solver it runs through there in 806 s with no frame decoded wrong (`signoff sim` of the function bench at slow_cold, commit 33fa8fb, design notes, function deck at slow_cold).
 
 The gain change at +3 dBm is the absolute value of the gain at +3 dBm available minus the gain at -20 dBm, so a compression and an expansion both count. The crossings of passives against transistors, run once outside CI, are in `doc/crossings.rst`. There the RMS error stays under 0.17 dB, but the phase deviation reaches 8.8 degrees and the trim codes reach their ends, which the pending list carries.
 
