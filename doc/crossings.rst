@@ -31,7 +31,10 @@ Results
 
 All figures come from the run of ``make -j5 crossings`` on the circuit of
 this landing (16 dB and 8 dB cells extracted and merged, the other cells
-from their schematics), at the corners named.
+from their schematics), at the corners named. The smallsig rows of
+ss_bcs_hot and ff_wcs_cold were run again at commit 59f18c4 with
+``signoff sim benches/crossings.toml smallsig`` and gave the same figures.
+Nothing else was run again.
 
 Small signal, line sections as estimated (``smallsig``):
 
@@ -126,10 +129,45 @@ series pieces follow the resistor corner.
 
 The phase deviation misses the specification's 8 degrees at ss_bcs_hot
 (8.63) and ff_wcs_cold (8.81), and at both with twice the line loss (9.11
-and 9.12). The 16 dB and 8 dB cells' phase steps grow with the capacitor
-corner against the switch corner, for the same reason. With twice the line
-loss the reference loss reaches 10.10 dB at ss_bcs_hot, over the 10 dB
-limit.
+and 9.12). The two misses have opposite signs, so no cell can be re-centred
+to mend both. In the runs of commit 59f18c4 the worst states and the steps
+of the single cells were:
 
-None of these was mended in this landing. Each stands in the pending list
-with its figure.
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - worst state, deg
+     - 16 dB
+     - 8 dB
+     - 4 dB
+     - 2 dB
+     - 1 dB
+     - 0.5 dB
+   * - ss_bcs_hot
+     - 63, +8.63
+     - +5.52
+     - +1.68
+     - +0.71
+     - +0.14
+     - +0.01
+     - -0.01
+   * - ff_wcs_cold
+     - 59, -8.81
+     - -5.12
+     - -2.98
+     - -0.14
+     - -0.07
+     - -0.22
+     - -0.11
+
+The 16 dB and 8 dB cells' phase steps grow with the capacitor and resistor
+corners against the switch corner, and each trim moves its cell's step by
+0.63 and 0.36 degrees a code in the direction the corner already took it. At
+ff_wcs_cold the 8 dB code 000 alone adds -1.44 degrees. With twice the line
+loss the reference loss reaches 10.10 dB at ss_bcs_hot, over the 10 dB
+limit. The design notes give the attempts made on both misses under
+Crossings.
+
+None of these has been mended. Each stands in the pending list with its
+figure.
