@@ -498,6 +498,16 @@ of the capacitors are below 0.05 fF (3.8 fF of 350 fF in all), and 34 nets
 are resistor bodies that Magic extracts with only capacitance on them.
 Without those capacitors compress took 5.0 s and printed the same figures.
 
+**Node capacitance and the shunt switch.** In a scratch deck at tt (cell
+alone, code 100, imaginary part of Y11 + Y12 at 8.4 GHz) the drawn cell
+brings 104.4 fF to ground at each port in the reference state. With Mp at
+27 instead of 36 um on a copied netlist, its extracted areas and perimeters
+scaled, it brought 101.5 fF, and the whole circuit's reference loss fell by
+0.04 dB at tt. The ports' share of Ms's 60 fF of junctions and the port
+wiring make up most of the rest, so a narrower Mp cannot reach the 80 fF of
+the budget, and the cell was not redrawn. The capacitors across the trim
+segments (see Crossings) left the figure within 0.6 fF.
+
 Benches and measurement
 -----------------------
 
