@@ -799,14 +799,15 @@ on the drawn Pi cells on, the extracted 16 and 8 dB cells.
 Crossings
 ---------
 
-The figures of this section come from ``signoff sim benches/crossings.toml``
-runs of smallsig and smallsig_lossy at commit 59f18c4, or from a scratch
-design deck (not kept in the project) that runs the same circuit at 8.4 GHz
-in all 64 states with the trim codes held at the search's picks. The deck
-reads the smallsig run's phase deviation to 0.01 degrees and its reference
-loss to 0.001 dB. The 16 and 8 dB cells are extracted and merged, with the
-rppd contacts scaled as in the crossing runs, and an attempt on a copied
-netlist says so. Nothing of this section changed the circuit.
+The figures of this section come from
+``signoff sim benches/crossings.toml`` runs of smallsig and smallsig_lossy at commit
+59f18c4, or from a scratch design deck (not kept in the project) that runs
+the same circuit at 8.4 GHz in all 64 states with the trim codes held at the
+search's picks. The deck reads the smallsig run's phase deviation to 0.01
+degrees and its reference loss to 0.001 dB. The 16 and 8 dB cells are
+extracted and merged, with the rppd contacts scaled as in the crossing runs,
+and an attempt on a copied netlist says so. Nothing of this section changed
+the circuit.
 
 **Worst states at the crossings.** The two crossings that miss pull in
 opposite directions. At ss_bcs_hot state 63 reads +8.63 degrees, and at
@@ -828,30 +829,29 @@ Re-centring a cell therefore only moves margin from one crossing to the
 other. The spread between them is 17.44 degrees (18.23 with twice the line
 loss) and must come under 16. In the design deck at 27 C and 1.2 V, tt
 switches and codes 111/100, the 8 dB step reads -0.13 degrees with typical
-passives, +0.57 with bcs capacitors, +0.38 with bcs resistors and +1.05
-with both. With typical passives, ss switches at 85 C and 1.14 V read
-+0.55 degrees. The trim moves the step by 0.36 degrees a code (-2.98, -1.54 and
+passives, +0.57 with bcs capacitors, +0.38 with bcs resistors and +1.05 with
+both. With typical passives, ss switches at 85 C and 1.14 V read +0.55
+degrees. The trim moves the step by 0.36 degrees a code (-2.98, -1.54 and
 -0.51 degrees at 000, 100 and 111, ff_wcs_cold), because an on unit lowers
 the arm's resistance with no capacitor across it. At ff_wcs_cold the search
 picks 000, which adds -1.44 degrees there. The 16 dB cell's trim moves its
 step by about 0.63 degrees a code in the same way (tt, 100 against 111).
 
-**Capacitors across the trim segments.** To make the trim neutral in
-phase, we put a cap_cmim from the RF port to each segment node on a copied
-netlist of the 8 dB cell, scaled with the segment's unit count, so that an
-arm keeps its time constant when a unit switches on. At 1.9 um square a unit
-(about 5.7 fF) the slope at ff_wcs_cold fell from +0.36 to -0.04 degrees a
-code. Cc then had to shrink from 6.95 to about 6.2 um to hold the step at
-code 100, and the 8 dB step spread over the two crossings by 3.13 degrees
-(+1.77 and -1.36) instead of 4.66. The whole circuit read +8.73 and
--7.24 degrees, and +8.93 and -7.97 degrees with twice the line loss
-(design deck, the present codes), so the miss only moved to ss_bcs_hot. Not
-kept.
+**Capacitors across the trim segments.** To make the trim neutral in phase,
+we put a cap_cmim from the RF port to each segment node on a copied netlist
+of the 8 dB cell, scaled with the segment's unit count, so that an arm keeps
+its time constant when a unit switches on. At 1.9 um square a unit (about
+5.7 fF) the slope at ff_wcs_cold fell from +0.36 to -0.04 degrees a code. Cc
+then had to shrink from 6.95 to about 6.2 um to hold the step at code 100,
+and the 8 dB step spread over the two crossings by 3.13 degrees (+1.77 and
+-1.36) instead of 4.66. The whole circuit read +8.73 and -7.24 degrees, and
++8.93 and -7.97 degrees with twice the line loss (design deck, the present
+codes), so the miss only moved to ss_bcs_hot. Not kept.
 
 **Trim leaning against the corner.** Larger segment capacitors turn the
-slope over, so that the trim adds phase where the search goes to 000. At
-3.3 um a unit (16.9 fF) and Cc at 5.9 um the design deck read +8.01 and
--6.75 degrees, and +7.98 and -7.86 degrees with twice the line loss (copied
+slope over, so that the trim adds phase where the search goes to 000. At 3.3
+um a unit (16.9 fF) and Cc at 5.9 um the design deck read +8.01 and -6.75
+degrees, and +7.98 and -7.86 degrees with twice the line loss (copied
 netlist, the present codes). A smallsig_lossy run at ff_wcs_cold with Cc at
 6.0 um stopped in the trim search, though: state 48 at codes 000/000
 measured -32.5147 dB against -32.5084 dB composed, over the 0.005 dB that
@@ -866,41 +866,42 @@ together by at most 0.13 degrees. For example, L3 at 0.85 read +8.51 and
 within 0.05 degrees of 17.44, so the lines only re-centre.
 
 **Reference loss with twice the line loss.** The smallsig_lossy run at
-ss_bcs_hot reads 10.10 dB (codes 111/101). Four attempts were made, and
-none was kept.
+ss_bcs_hot reads 10.10 dB (codes 111/101). Four attempts were made, and none
+was kept.
 
 - The 4 dB cell's Ms at 150 instead of 125 um saved 0.02 dB and cost return
   loss (design deck, copied netlist).
 - The trim-segment capacitors above saved 0.03 dB at 1.9 um and 0.08 dB at
-  3.3 um with Cc kept at 6.95 um. In the reference state each on unit feeds the off shunt switch's
-  capacitance through 3.8 kohm, which is a lossy shunt, and the capacitor
-  bypasses it. A larger Cc does the same for Rp (Cc at 5.9 instead of
-  6.95 um loses 0.016 dB more).
+  3.3 um with Cc kept at 6.95 um. In the reference state each on unit feeds
+  the off shunt switch's capacitance through 3.8 kohm, which is a lossy
+  shunt, and the capacitor bypasses it. A larger Cc does the same for Rp (Cc
+  at 5.9 instead of 6.95 um loses 0.016 dB more).
 - The 8 dB cell's Mp at 27 instead of 36 um (copied netlist, its extracted
-  areas and perimeters scaled) saved 0.05 dB, since its lossy junction
-  loads the arm node.
+  areas and perimeters scaled) saved 0.05 dB, since its lossy junction loads
+  the arm node.
 - Shorter line sections. Every section at 0.85 of its length saved 0.02 to
   0.06 dB, most at the input side (stub 0.043 dB, L1 0.056 dB), which also
   sets the worst return loss. We tried an input stub of 333 um, L1 of 570 um
-  and L3 of 616 um in the core, on top of commit 59f18c4. The smallsig_lossy run at ss_bcs_hot read
-  9.942 dB and 9.04 degrees, and the smallsig run at ff_wcs_cold 11.25 dB
-  of worst return loss (12.44 before), 8.89 degrees (8.81 before) and
-  0.163 dB of RMS error (0.126 before). The five corners moved more. At tt
-  (``signoff sim signoff/cielo_step.toml smallsig``) the search picked
-  011/010 instead of 100/010, and the RMS error rose from 0.075 to
-  0.112 dB, the worst return loss fell from 13.98 to 12.79 dB and the phase
-  deviation rose from 1.10 to 1.88 degrees. At slow_cold it picked 000/000
-  instead of 001/000, and the phase deviation rose from 7.13 to 7.91 degrees,
-  mostly because the 16 dB trim moves the phase by 0.63 degrees a code. That leaves
-  no room for mismatch, which moved the phase by up to 0.67 degrees at tt,
-  so the core keeps its lengths. With the input side alone at 0.8 the
-  lossy run read 9.977 dB, and with 0.9 on the input side and 0.85 on L2
-  and L3 the design deck read 9.982 dB and -7.36 degrees at slow_cold at
-  the old codes.
+  and L3 of 616 um in the core, on top of commit 59f18c4. The smallsig_lossy
+  run at ss_bcs_hot read 9.942 dB and 9.04 degrees, and the smallsig run at
+  ff_wcs_cold 11.25 dB of worst return loss (12.44 before), 8.89 degrees
+  (8.81 before) and 0.163 dB of RMS error (0.126 before). The five corners
+  moved more. At tt (``signoff sim signoff/cielo_step.toml smallsig``) the
+  search picked 011/010 instead of 100/010, and the RMS error rose from
+  0.075 to 0.112 dB, the worst return loss fell from 13.98 to 12.79 dB and
+  the phase deviation rose from 1.10 to 1.88 degrees. At slow_cold it picked
+  000/000 instead of 001/000, and the phase deviation rose from 7.13 to 7.91
+  degrees, mostly because the 16 dB trim moves the phase by 0.63 degrees a
+  code. That leaves no room for mismatch, which moved the phase by up to
+  0.67 degrees at tt, so the core keeps its lengths. With the input side
+  alone at 0.8 the lossy run read 9.977 dB, and with 0.9 on the input side
+  and 0.85 on L2 and L3 the design deck read 9.982 dB and -7.36 degrees at
+  slow_cold at the old codes.
 
 With Mp narrowed, the segment capacitors at 1.9 um and L3 shortened, the
 separate savings add up to about 0.11 dB, just enough on paper. It needs a
 redraw of the 8 dB cell and its re-centring, and was not tried.
+
 Control logic and whole-circuit benches
 ---------------------------------------
 
