@@ -111,10 +111,13 @@ Small signal, twice the line loss (``smallsig_lossy``):
 Compression (``compress``) stays within 0.05 dB at every crossing (worst
 0.050 dB in the reference state at ss_bcs_hot, 0.043 dB in state 32 at
 ff_wcs_hot). The static current (``idd``) is 1.14 to 1.64 uA. The function
-deck stops with "timestep too small" at all four crossings (at 335 to
-610 ns, mostly at line4_m), as it does at the cold and fast corners, so the
-control path has no crossing figure (design notes, transients on the RF
-switch card).
+deck, run again with the KLU solver at commit 33fa8fb (``signoff sim
+benches/crossings.toml function`` at the four crossings, trim code 100), reads
+every single-bit frame right at every crossing (bits_wrong = 0). The 16 dB
+frame reads 15.67 and 15.73 dB with ss switches and bcs passives and 16.26
+and 16.29 dB with ff switches and wcs passives, the untrimmed spread of the
+16 dB cell that the trim takes out. Each run took 724 to 1020 s with the
+machine busy.
 
 What the crossings show
 -----------------------
