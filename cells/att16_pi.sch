@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Rs1 rppd 49.7 ohm: one of
+T {Rs1 rppd 44.9 ohm: one of
 three short pieces, whose
 fixed contact resistance
 offsets the switch share of
@@ -13,7 +13,7 @@ corners} 300 -500 0 0 0.2 0.2 {}
 T {Metal2 link between
 rppd pieces inside the
 chain, 0.6 fF} 510 -150 0 0 0.16 0.16 {}
-T {Rs2 rppd 49.7 ohm: one of
+T {Rs2 rppd 44.9 ohm: one of
 three short pieces, whose
 fixed contact resistance
 offsets the switch share of
@@ -22,18 +22,18 @@ corners} 600 -500 0 0 0.2 0.2 {}
 T {Metal3 link from Rs2
 to the Mx drains, 1.4
 fF} 810 -150 0 0 0.16 0.16 {}
-T {Mx 19.2u: Ron 31.3 ohm, on in
+T {Mx 13.54u: Ron 44 ohm, on in
 attenuation only. Its rise at
 low supply adds series
 resistance, which offsets the
 lighter shunt arms and the
 higher Ms loss of the
-reference state. Junctions 14
+reference state. Junctions 10
 fF} 900 -500 0 0 0.2 0.2 {}
 T {Metal3 link from the
-Mx source to Rs3, 1.2
+Mx source to Rs3, 1.3
 fF} 1110 -150 0 0 0.16 0.16 {}
-T {Rs3 rppd 49.7 ohm: one of
+T {Rs3 rppd 44.9 ohm: one of
 three short pieces, whose
 fixed contact resistance
 offsets the switch share of
@@ -41,19 +41,19 @@ the arms at the resistor
 corners} 1200 -500 0 0 0.2 0.2 {}
 T {Metal2 link from Rs3
 to the rsil, 1.7 fF} 1410 -150 0 0 0.16 0.16 {}
-T {Rs4 rsil 8.6 ohm: its +3100
+T {Rs4 rsil 9.9 ohm: its +3100
 ppm/K sets the temperature
 slope to zero at typical} 1500 -500 0 0 0.2 0.2 {}
-T {Ms 120u: Ron 5.0 ohm, Coff 23 fF, junctions 66 fF} 150 -630 0 0 0.2 0.2 {}
-T {Ms finger metal, Metal1 strips, 12 gaps
-of 10 um, 19.2 fF} 1060 -710 0 0 0.16 0.16 {}
+T {Ms 80u: Ron 7.5 ohm, Coff 15 fF, junctions 44 fF} 150 -630 0 0 0.2 0.2 {}
+T {Ms finger metal, Metal1 strips, 8 gaps
+of 10 um, 13.0 fF} 1060 -710 0 0 0.16 0.16 {}
 T {TopMetal2 line and Cc branch,
 stacks and Ms drain bar, 16.4
 fF} 40 -90 0 0 0.16 0.16 {}
 T {TopMetal2 line and Cc branch,
 stacks and Ms source bar, 16.4
 fF} 1800 -90 0 0 0.16 0.16 {}
-T {Rt0a_1 unit 1970 ohm: about
+T {Rt0a_1 unit 2070 ohm: about
 0.09 dB a step} -500 -60 0 0 0.2 0.2 {}
 T {Mt0a 1 x 1u: Ron 703
 ohm, 26% of its segment} -490 330 0 0 0.2 0.2 {}
@@ -64,7 +64,7 @@ T {Rgt0a 20k: scaled with
 the switch, gate
 tracking 0.79 on, 0.64
 off} -510 540 0 0 0.2 0.2 {}
-T {Rt1a_1 to Rt1a_2 unit 1970 ohm:
+T {Rt1a_1 to Rt1a_2 unit 2070 ohm:
 about 0.09 dB a step} -800 -60 0 0 0.2 0.2 {}
 T {Mt1a 2 x 1u: Ron 352
 ohm, 26% of its segment} -790 330 0 0 0.2 0.2 {}
@@ -75,7 +75,7 @@ T {Rgt1a 10k: scaled with
 the switch, gate
 tracking 0.79 on, 0.64
 off} -810 540 0 0 0.2 0.2 {}
-T {Rt2a_1 to Rt2a_4 unit 1970 ohm:
+T {Rt2a_1 to Rt2a_4 unit 2070 ohm:
 about 0.09 dB a step} -1220 -60 0 0 0.2 0.2 {}
 T {Mt2a 4 x 1u: Ron 176
 ohm, 26% of its segment} -1210 330 0 0 0.2 0.2 {}
@@ -86,9 +86,9 @@ T {Rgt2a 5k: scaled with
 the switch, gate
 tracking 0.79 on, 0.64
 off} -1230 540 0 0 0.2 0.2 {}
-T {Rpa 89.0 ohm: arm 87.9 ohm
-with the switch and code 100} -270 -170 0 0 0.2 0.2 {}
-T {Cca 182 fF: offsets the phase
+T {Rpa 78.0 ohm, with the
+switch 87.4 ohm} -270 -170 0 0 0.2 0.2 {}
+T {Cca 143 fF: offsets the phase
 advance from the Ms
 off-capacitance and finger
 metal} -270 -100 0 0 0.2 0.2 {}
@@ -101,8 +101,8 @@ T {Mpa 64u: Ron 9.4 ohm
 T {Metal3 arm bus 57
 um, Mp fingers and
 Cc bottom plate,
-21.2 fF} 140 325 0 0 0.16 0.16 {}
-T {Rt0b_1 unit 1970 ohm: about
+20.9 fF} 140 325 0 0 0.16 0.16 {}
+T {Rt0b_1 unit 2070 ohm: about
 0.09 dB a step} 2300 -60 0 0 0.2 0.2 {}
 T {Mt0b 1 x 1u: Ron 703
 ohm, 26% of its segment} 2310 330 0 0 0.2 0.2 {}
@@ -113,7 +113,7 @@ T {Rgt0b 20k: scaled with
 the switch, gate
 tracking 0.79 on, 0.64
 off} 2290 540 0 0 0.2 0.2 {}
-T {Rt1b_1 to Rt1b_2 unit 1970 ohm:
+T {Rt1b_1 to Rt1b_2 unit 2070 ohm:
 about 0.09 dB a step} 2540 -60 0 0 0.2 0.2 {}
 T {Mt1b 2 x 1u: Ron 352
 ohm, 26% of its segment} 2550 330 0 0 0.2 0.2 {}
@@ -124,7 +124,7 @@ T {Rgt1b 10k: scaled with
 the switch, gate
 tracking 0.79 on, 0.64
 off} 2530 540 0 0 0.2 0.2 {}
-T {Rt2b_1 to Rt2b_4 unit 1970 ohm:
+T {Rt2b_1 to Rt2b_4 unit 2070 ohm:
 about 0.09 dB a step} 2840 -60 0 0 0.2 0.2 {}
 T {Mt2b 4 x 1u: Ron 176
 ohm, 26% of its segment} 2850 330 0 0 0.2 0.2 {}
@@ -135,9 +135,9 @@ T {Rgt2b 5k: scaled with
 the switch, gate
 tracking 0.79 on, 0.64
 off} 2830 540 0 0 0.2 0.2 {}
-T {Rpb 89.0 ohm: arm 87.9 ohm
-with the switch and code 100} 2040 -170 0 0 0.2 0.2 {}
-T {Ccb 182 fF: offsets the phase
+T {Rpb 78.0 ohm, with the
+switch 87.4 ohm} 2040 -170 0 0 0.2 0.2 {}
+T {Ccb 143 fF: offsets the phase
 advance from the Ms
 off-capacitance and finger
 metal} 2040 -100 0 0 0.2 0.2 {}
@@ -149,12 +149,12 @@ T {Mpb 64u: Ron 9.4 ohm
 29 fF} 1670 390 0 0 0.2 0.2 {}
 T {Metal3 arm bus 57 um, Mp
 fingers and Cc bottom
-plate, 21.2 fF} 2060 400 0 0 0.16 0.16 {}
-T {Rgs 9k: Rg*Cg 1.8 ns on
-the 195 fF gate, gate
+plate, 20.9 fF} 2060 400 0 0 0.16 0.16 {}
+T {Rgs 9k: Rg*Cg 1.2 ns on
+the 130 fF gate, gate
 tracking 0.91 off} 260 540 0 0 0.2 0.2 {}
-T {Rgx 20k: Rg*Cg 0.7 ns on
-the 34 fF gate, gate
+T {Rgx 20k: Rg*Cg 0.5 ns on
+the 24 fF gate, gate
 tracking 0.90 off} 1010 540 0 0 0.2 0.2 {}
 T {Mp1 4u: twice Mn1 for
 equal edges} 160 1220 0 0 0.2 0.2 {}
@@ -202,8 +202,8 @@ C {devices/iopin.sym} 60 980 2 0 {name=p906 lab=VDD}
 C {devices/iopin.sym} 60 1180 2 0 {name=p907 lab=VSS}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 250 -540 3 0 {name=Ms
 l=0.13u
-w=120u
-ng=12
+w=80u
+ng=8
 m=1
 rfmode=1
 model=sg13_lv_nmos
@@ -219,8 +219,8 @@ b=0
 m=1
 }
 C {sg13g2_pr/rppd.sym} 400 -300 3 0 {name=Rs1
-w=4.28u
-l=0.55u
+w=4.455u
+l=0.5u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -228,8 +228,8 @@ b=0
 m=1
 }
 C {sg13g2_pr/rppd.sym} 700 -300 3 0 {name=Rs2
-w=4.28u
-l=0.55u
+w=4.455u
+l=0.5u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -237,8 +237,8 @@ b=0
 m=1
 }
 C {sg13g2_pr/rppd.sym} 1300 -300 3 0 {name=Rs3
-w=4.28u
-l=0.55u
+w=4.455u
+l=0.5u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -247,7 +247,7 @@ m=1
 }
 C {sg13g2_pr/rsil.sym} 1600 -300 3 0 {name=Rs4
 w=4u
-l=3.63u
+l=4.35u
 model=rsil
 body=VSS
 spiceprefix=X
@@ -256,7 +256,7 @@ m=1
 }
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 -280 3 0 {name=Mx
 l=0.13u
-w=19.2u
+w=13.54u
 ng=2
 m=1
 rfmode=1
@@ -274,14 +274,14 @@ m=1
 }
 C {sg13g2_pr/rppd.sym} -90 150 0 0 {name=Rpa
 w=12u
-l=3.84u
+l=3.33u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1
 }
-C {sg13g2_pr/cap_cmim.sym} -230 150 0 0 {name=Cca model=cap_cmim w=11u l=11u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -230 150 0 0 {name=Cca model=cap_cmim w=9.75u l=9.75u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} -60 400 0 0 {name=Mpa
 l=0.13u
 w=64u
@@ -302,7 +302,7 @@ m=1
 }
 C {sg13g2_pr/rppd.sym} -460 80 0 0 {name=Rt0a_1
 w=0.5u
-l=3.6u
+l=3.8u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -329,7 +329,7 @@ m=1
 }
 C {sg13g2_pr/rppd.sym} -760 80 0 0 {name=Rt1a_1
 w=0.5u
-l=3.6u
+l=3.8u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -338,7 +338,7 @@ m=1
 }
 C {sg13g2_pr/rppd.sym} -700 80 0 0 {name=Rt1a_2
 w=0.5u
-l=3.6u
+l=3.8u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -365,7 +365,7 @@ m=1
 }
 C {sg13g2_pr/rppd.sym} -1180 80 0 0 {name=Rt2a_1
 w=0.5u
-l=3.6u
+l=3.8u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -374,7 +374,7 @@ m=1
 }
 C {sg13g2_pr/rppd.sym} -1120 80 0 0 {name=Rt2a_2
 w=0.5u
-l=3.6u
+l=3.8u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -383,7 +383,7 @@ m=1
 }
 C {sg13g2_pr/rppd.sym} -1060 80 0 0 {name=Rt2a_3
 w=0.5u
-l=3.6u
+l=3.8u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -392,7 +392,7 @@ m=1
 }
 C {sg13g2_pr/rppd.sym} -1000 80 0 0 {name=Rt2a_4
 w=0.5u
-l=3.6u
+l=3.8u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -419,14 +419,14 @@ m=1
 }
 C {sg13g2_pr/rppd.sym} 2050 150 0 0 {name=Rpb
 w=12u
-l=3.84u
+l=3.33u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1
 }
-C {sg13g2_pr/cap_cmim.sym} 2190 150 0 0 {name=Ccb model=cap_cmim w=11u l=11u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2190 150 0 0 {name=Ccb model=cap_cmim w=9.75u l=9.75u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1940 400 0 0 {name=Mpb
 l=0.13u
 w=64u
@@ -447,7 +447,7 @@ m=1
 }
 C {sg13g2_pr/rppd.sym} 2340 80 0 0 {name=Rt0b_1
 w=0.5u
-l=3.6u
+l=3.8u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -474,7 +474,7 @@ m=1
 }
 C {sg13g2_pr/rppd.sym} 2580 80 0 0 {name=Rt1b_1
 w=0.5u
-l=3.6u
+l=3.8u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -483,7 +483,7 @@ m=1
 }
 C {sg13g2_pr/rppd.sym} 2640 80 0 0 {name=Rt1b_2
 w=0.5u
-l=3.6u
+l=3.8u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -510,7 +510,7 @@ m=1
 }
 C {sg13g2_pr/rppd.sym} 2880 80 0 0 {name=Rt2b_1
 w=0.5u
-l=3.6u
+l=3.8u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -519,7 +519,7 @@ m=1
 }
 C {sg13g2_pr/rppd.sym} 2940 80 0 0 {name=Rt2b_2
 w=0.5u
-l=3.6u
+l=3.8u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -528,7 +528,7 @@ m=1
 }
 C {sg13g2_pr/rppd.sym} 3000 80 0 0 {name=Rt2b_3
 w=0.5u
-l=3.6u
+l=3.8u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -537,7 +537,7 @@ m=1
 }
 C {sg13g2_pr/rppd.sym} 3060 80 0 0 {name=Rt2b_4
 w=0.5u
-l=3.6u
+l=3.8u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -698,10 +698,10 @@ m=1
 value=16.4f}
 C {devices/capa.sym} 60 360 0 0 {name=Cw_arm_a
 m=1
-value=21.2f}
+value=20.9f}
 C {devices/capa.sym} 2040 360 0 0 {name=Cw_arm_b
 m=1
-value=21.2f}
+value=20.9f}
 C {devices/capa.sym} 550 -200 0 0 {name=Cw_series_1
 m=1
 value=0.6f}
@@ -710,7 +710,7 @@ m=1
 value=1.4f}
 C {devices/capa.sym} 1150 -200 0 0 {name=Cw_series_x
 m=1
-value=1.2f}
+value=1.3f}
 C {devices/capa.sym} 1450 -200 0 0 {name=Cw_series_3
 m=1
 value=1.7f}
@@ -734,7 +734,7 @@ m=1
 value=3.1f}
 C {devices/capa.sym} 1000 -670 3 0 {name=Cw_RFA_RFB
 m=1
-value=19.2f}
+value=13.0f}
 N 0 -560 0 0 {lab=RFA}
 N 2000 -560 2000 0 {lab=RFB}
 N -200 -300 0 -300 {lab=RFA}

@@ -9,8 +9,9 @@ cellname create att16_pi
 load att16_pi
 
 # cell size and rows; the cell grows with Cc
-set cc_size 11.0
-set unit_length 3.6
+set cc_size 9.75
+set unit_length 3.8
+set rp_length 3.33
 set W [expr {61.6 + $cc_size}]
 set band_y -3.0
 set chain_y 4.3
@@ -79,16 +80,16 @@ set xm [expr {$W / 2.0}]
 # The wide switches keep Metal2 off their fingers and take it only where a bar lands,
 # since full Metal2 strips double the drain-source coupling (2.9 against 1.5 fF for
 # each 10 um gap in Magic's extraction).
-place Ms sg13_lv_rfnmos $xm $band_y 90 w 10 l 0.13 nf 12 viasrc 0 viadrn 0
+place Ms sg13_lv_rfnmos $xm $band_y 90 w 10 l 0.13 nf 8 viasrc 0 viadrn 0
 set ms_strip {}
-for {set k 0} {$k <= 12} {incr k} {lappend ms_strip [expr {$band_y + ($k - 6) * 0.51}]}
+for {set k 0} {$k <= 8} {incr k} {lappend ms_strip [expr {$band_y + ($k - 4) * 0.51}]}
 set ms_left [expr {$xm - 4.865}]
 set ms_right [expr {$xm + 4.865}]
 
 # drain (even strips) to RFA on the left, source (odd strips) to RFB on the right
-rect metal3 [expr {$ms_left + 0.2}] [expr {$band_y - 3.3}] [expr {$ms_left + 2.6}] [expr {$band_y + 3.3}]
-rect metal3 [expr {$ms_right - 2.6}] [expr {$band_y - 3.3}] [expr {$ms_right - 0.2}] [expr {$band_y + 3.3}]
-foreach y $ms_strip k {0 1 2 3 4 5 6 7 8 9 10 11 12} {
+rect metal3 [expr {$ms_left + 0.2}] [expr {$band_y - 2.3}] [expr {$ms_left + 2.6}] [expr {$band_y + 2.3}]
+rect metal3 [expr {$ms_right - 2.6}] [expr {$band_y - 2.3}] [expr {$ms_right - 0.2}] [expr {$band_y + 2.3}]
+foreach y $ms_strip k {0 1 2 3 4 5 6 7 8} {
     if {$k % 2 == 0} {
         set x1 [expr {$ms_left + 0.3}]
     } else {
@@ -102,14 +103,14 @@ stack [expr {$ms_right - 1.4}] -1.2 3 7
 
 # Ms gate: out of its left gate bar, up on Metal4 to Rgs. The bar is painted solid,
 # since the generator's via bumps leave notches against a wire.
-rect metal2 [expr {$xm - 5.365}] [expr {$band_y - 3.06}] [expr {$xm - 5.075}] [expr {$band_y + 3.06}]
+rect metal2 [expr {$xm - 5.365}] [expr {$band_y - 2.04}] [expr {$xm - 5.075}] [expr {$band_y + 2.04}]
 set gate_series_x [expr {$xm - 6.1}]
 rect metal2 [expr {$gate_series_x - 0.5}] [expr {$band_y - 0.5}] [expr {$xm - 5.075}] [expr {$band_y + 0.5}]
 stack $gate_series_x $band_y 2 4
 
 # chain of Rs pieces and Mx
 # The rsil has no ring and sits further off, since its EXTBlock must keep 0.31 um from pSD.
-set chain {Rs1 1.265 1.0 Rs2 1.265 1.0 Mx 5.39 1.0 Rs3 1.265 1.6 Rs4 2.7275 0}
+set chain {Rs1 1.24 1.0 Rs2 1.24 1.0 Mx 3.975 1.0 Rs3 1.24 1.6 Rs4 3.0875 0}
 set length 0
 foreach {name half gap} $chain {set length [expr {$length + 2 * $half + $gap}]}
 set x [expr {$xm - $length / 2.0}]
@@ -117,17 +118,17 @@ foreach {name half gap} $chain {
     set centre($name) [expr {$x + $half}]
     set x [expr {$x + 2 * $half + $gap}]
 }
-place Rs1 rppd $centre(Rs1) $chain_y 90 w 4.28 l 0.55 bar 0
-place Rs2 rppd $centre(Rs2) $chain_y 90 w 4.28 l 0.55 bar 0
-place Mx sg13_lv_rfnmos $centre(Mx) $chain_y 90 w 9.6 l 0.13 nf 2 viasrc 0 viadrn 0
-place Rs3 rppd $centre(Rs3) $chain_y 90 w 4.28 l 0.55 bar 0
-place Rs4 rsil $centre(Rs4) $chain_y 90 w 4 l 3.63 bar 0 guard 0
+place Rs1 rppd $centre(Rs1) $chain_y 90 w 4.455 l 0.5 bar 0
+place Rs2 rppd $centre(Rs2) $chain_y 90 w 4.455 l 0.5 bar 0
+place Mx sg13_lv_rfnmos $centre(Mx) $chain_y 90 w 6.77 l 0.13 nf 2 viasrc 0 viadrn 0
+place Rs3 rppd $centre(Rs3) $chain_y 90 w 4.455 l 0.5 bar 0
+place Rs4 rsil $centre(Rs4) $chain_y 90 w 4 l 4.35 bar 0 guard 0
 foreach name {Rs1 Rs2 Rs3} {
-    set left($name) [expr {$centre($name) - 0.555}]
-    set right($name) [expr {$centre($name) + 0.555}]
+    set left($name) [expr {$centre($name) - 0.53}]
+    set right($name) [expr {$centre($name) + 0.53}]
 }
-set left(Rs4) [expr {$centre(Rs4) - 2.015}]
-set right(Rs4) [expr {$centre(Rs4) + 2.015}]
+set left(Rs4) [expr {$centre(Rs4) - 2.375}]
+set right(Rs4) [expr {$centre(Rs4) + 2.375}]
 
 # RFA into Rs1, Rs1 to Rs2, Rs3 to Rs4, Rs4 out to RFB
 set rfa_chain_x [expr {$left(Rs1) - 2.6}]
@@ -140,8 +141,8 @@ rect metal2 [expr {$right(Rs4) - 0.15}] [expr {$chain_y - 2.05}] [expr {$rfb_cha
 stack $rfb_chain_x [expr {$chain_y - 2.3}] 2 7
 
 # Mx: drains (outer strips) to Rs2, source (middle strip) to Rs3
-set mx_left [expr {$centre(Mx) - 4.665}]
-set mx_right [expr {$centre(Mx) + 4.665}]
+set mx_left [expr {$centre(Mx) - 3.25}]
+set mx_right [expr {$centre(Mx) + 3.25}]
 rect metal3 [expr {$right(Rs2) + 0.3}] [expr {$chain_y - 0.7}] [expr {$mx_left + 2.3}] [expr {$chain_y + 0.7}]
 rect metal2 [expr {$right(Rs2) - 0.15}] [expr {$chain_y - 0.7}] [expr {$right(Rs2) + 1.0}] [expr {$chain_y + 0.7}]
 rect via2 [expr {$right(Rs2) + 0.4}] [expr {$chain_y - 0.6}] [expr {$right(Rs2) + 0.9}] [expr {$chain_y + 0.6}]
@@ -157,7 +158,7 @@ rect via2 [expr {$left(Rs3) - 0.9}] [expr {$chain_y - 0.6}] [expr {$left(Rs3) - 
 rect metal3 [expr {$left(Rs3) - 1.0}] [expr {$chain_y - 0.7}] [expr {$left(Rs3) - 0.3}] [expr {$chain_y + 0.7}]
 
 # Mx gate: up out of its right gate bar, then Metal4 to Rgx
-set gate_comp_x [expr {$centre(Mx) + 5.02}]
+set gate_comp_x [expr {$centre(Mx) + 3.605}]
 rect metal2 [expr {$gate_comp_x - 0.145}] [expr {$chain_y + 0.3}] [expr {$gate_comp_x + 0.145}] [expr {$chain_y + 2.2}]
 stack $gate_comp_x [expr {$chain_y + 2.2}] 2 4
 
@@ -198,16 +199,17 @@ foreach arm {a b} {
     set chain_stack [expr {$arm eq "a" ? $rfa_chain_x : $W - $rfb_chain_x}]
     rect metal7 [expr {$stack_x - 1.3}] 0 [expr {$chain_stack + 1.3}] [expr {$chain_y - 1.0}]
     rect metal3 [expr {$stack_x - 0.5}] [expr {$rf_bus_y - 0.4}] [expr {$stack_x + 0.5}] 10.1
-    rect metal5 [expr {$cc_x - 1.0}] [expr {$cc_y + $cc_half - 0.3}] [expr {$cc_x + 1.0}] [expr {$arm_bus_y + 0.6}]
+    rect metal5 [expr {$cc_x - 1.3}] [expr {$cc_y + $cc_half - 0.3}] [expr {$cc_x + 1.3}] [expr {$arm_bus_y + 0.6}]
     stack $cc_x $arm_bus_y 3 5
 
     # Rp
     set rp_x [expr {$stack_x + 8.56}]
     set rp_y [expr {$row_y + 2.81}]
-    place Rp$arm rppd $rp_x $rp_y 0 w 12 l 3.84 bar 0
-    rect metal2 [expr {$rp_x - 4.2}] [expr {$rf_bus_y - 0.2}] [expr {$rp_x + 4.2}] [expr {$rp_y - 1.9}]
+    place Rp$arm rppd $rp_x $rp_y 0 w 12 l $rp_length bar 0
+    set rp_end [expr {$rp_length / 2.0 - 0.02}]
+    rect metal2 [expr {$rp_x - 4.2}] [expr {$rf_bus_y - 0.2}] [expr {$rp_x + 4.2}] [expr {$rp_y - $rp_end}]
     rect via2 [expr {$rp_x - 4.0}] [expr {$rf_bus_y - 0.1}] [expr {$rp_x + 4.0}] [expr {$rf_bus_y + 0.3}]
-    rect metal2 [expr {$rp_x - 2.1}] [expr {$rp_y + 1.9}] [expr {$rp_x + 2.1}] [expr {$arm_bus_y + 0.3}]
+    rect metal2 [expr {$rp_x - 2.1}] [expr {$rp_y + $rp_end}] [expr {$rp_x + 2.1}] [expr {$arm_bus_y + 0.3}]
     rect via2 [expr {$rp_x - 1.9}] [expr {$arm_bus_y - 0.2}] [expr {$rp_x + 1.9}] [expr {$arm_bus_y + 0.2}]
 
     # Mp: drains up to the arm node, sources to VSS through the rings between Rp and Mp
