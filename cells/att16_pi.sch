@@ -86,8 +86,8 @@ T {Rgt2a 5k: scaled with
 the switch, gate
 tracking 0.79 on, 0.64
 off} -1230 540 0 0 0.2 0.2 {}
-T {Rpa 78.0 ohm, with the
-switch 87.4 ohm} -270 -170 0 0 0.2 0.2 {}
+T {Rpa 78.2 ohm, with the
+switch 87.6 ohm} -270 -170 0 0 0.2 0.2 {}
 T {Cca 143 fF: offsets the phase
 advance from the Ms
 off-capacitance and finger
@@ -135,8 +135,8 @@ T {Rgt2b 5k: scaled with
 the switch, gate
 tracking 0.79 on, 0.64
 off} 2830 540 0 0 0.2 0.2 {}
-T {Rpb 78.0 ohm, with the
-switch 87.4 ohm} 2040 -170 0 0 0.2 0.2 {}
+T {Rpb 78.2 ohm, with the
+switch 87.6 ohm} 2040 -170 0 0 0.2 0.2 {}
 T {Ccb 143 fF: offsets the phase
 advance from the Ms
 off-capacitance and finger
@@ -274,7 +274,7 @@ m=1
 }
 C {sg13g2_pr/rppd.sym} -90 150 0 0 {name=Rpa
 w=12u
-l=3.33u
+l=3.34u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -419,7 +419,7 @@ m=1
 }
 C {sg13g2_pr/rppd.sym} 2050 150 0 0 {name=Rpb
 w=12u
-l=3.33u
+l=3.34u
 model=rppd
 body=VSS
 spiceprefix=X

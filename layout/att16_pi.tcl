@@ -11,7 +11,7 @@ load att16_pi
 # cell size and rows; the cell grows with Cc
 set cc_size 9.75
 set unit_length 3.8
-set rp_length 3.33
+set rp_length 3.34
 set W [expr {61.6 + $cc_size}]
 set band_y -3.0
 set chain_y 4.3
