@@ -255,6 +255,237 @@ the RF card rather than in the drawn cell. With the drawn cell it also stops
 with xmu=0.49 (601 ns), gear (260 ns) and reltol=1e-4 (510 ns), each at a
 control edge. This is open (see the pending list).
 
+Trim reach of the drawn 16 dB cell
+----------------------------------
+
+The figures in this section come from a short design deck of the core at
+8.4 GHz (states 0 and 32 at every 16 dB code, the 8 dB code at 100, the
+16 dB and 8 dB cells extracted and merged, the others from their
+schematics), run through ``signoff sim`` at 27 C and 1.2 V on each process
+and passive corner and again at the corner's own temperature and supply.
+The cases marked "scaled" give every rppd contact the sheet's corner
+(rzspec 31.5e-6 at bcs, 38.5e-6 at wcs), as ``tcl/crossings.tcl`` does.
+The trim keeps a step to spare at each end when the bit's zero lies between
+codes 001 and 110 in every case. On the cell as first drawn it read -0.318
+(ff, bcs, scaled) to +0.370 dB (ss, wcs, scaled) at code 100, which needs
+codes 111 and 000. Of that, the capacitor corner alone gives +0.161 and
+-0.153 dB through Cc, the scaled contacts about 0.14 dB each way, and the
+switch corner about 0.04 dB.
+
+The first attempt is the entry on the spread of the drawn cell above.
+Attempts 2 to 5 below were made on a copy of the merged extraction with
+values changed. The Ms finger metal and the Ms and Mx junction areas were
+scaled with the width in the copy.
+
+**Attempt 2, a capacitor across Rs.** A cap_cmim of 3.5 um square (about
+20 fF) from RFA to RFB would follow the capacitor corner against Cc. At tt
+it moved the bit by -0.564 dB and the phase step by +7.2 degrees, and the
+capacitor corner then moved the bit by +0.104 and -0.095 dB instead of
++0.161 and -0.153 dB. Restoring the phase takes about five times that
+capacitance in Cc (each fF of Cc gives about -0.07 degrees and +0.009 dB),
+and a series capacitor together with the Cc that balances its phase hardly
+moves the bit. Only the part of Cc that balances fixed capacitance (the
+finger metal and the off capacitance of Ms) makes the capacitor corner
+visible, so this was not pursued.
+
+**Attempt 3, Cc without a corner.** With Cc as a plain 182 fF capacitor,
+which is how a drawn metal-finger capacitor would extract, the spread fell
+to -0.190 to +0.183 dB, and the phase steps at the ss-bcs and ff-wcs
+corners to +0.99 and -0.34 degrees. This was not used. The kit gives
+extracted metal no corner at all, so the figure would hide the variation of
+such a capacitor on silicon rather than remove it, and the plan makes Cc a
+cap_cmim.
+
+**Attempt 4, a narrower Ms.** Cc balances the off capacitance and the
+finger metal of Ms, so a narrower Ms needs less of it. With Ms at 80 um
+(Cc 9.66 um square, Rp 3.349 um, trim unit 3.8 um) the spread was -0.216
+to +0.257 dB, and at 64 um (Cc 9.11 um, Rp 3.118 um) -0.173 to +0.201 dB.
+The reference loss rose by 0.16 and 0.30 dB at tt, and with 80 um the drift
+at code 100 grew to -0.071, +0.100 and -0.108 dB at slow_hot, fast_cold and
+fast_hot, because the on-resistance of Ms now sets more of the reference
+loss and Mx no longer balanced it. We kept 80 um, since 64 um would bring
+the reference loss to 9.15 dB at slow_hot in this deck.
+
+**Attempt 5, Mx and rsil for the narrower Ms.** With Ms at 80 um, Mx at
+13.54 um zeroed the supply slope and an rsil 4.35 um long the temperature
+slope at tt (finite differences in the design deck). Mx then takes 13 ohm
+more of the series resistance. Keeping the rppd pieces of Rs at 0.55 by
+4.28 um and centring with Rp (3.809 um, unit 4.0 um) gave -0.215 to
++0.278 dB. Pieces of 0.5 by 4.455 um (44.9 ohm each, which keeps the series
+resistance) gave -0.203 to +0.193 dB, because the shorter pieces put more of
+their resistance in the contacts, and the cell then moves less with the kit's
+resistor corner.
+
+**Attempt 6, drawn.** The cell is now drawn with Ms of 8 fingers of 10 um
+(80 um), Mx of 2 fingers of 6.77 um, Rs pieces of 0.5 by 4.455 um, the rsil
+4.35 um long, Cc of 9.75 um square (143 fF) and trim units 3.8 um long
+(2070 ohm). Its first extraction, with Cc at 9.8 um and Rp at 3.35 um, read
+-0.014 dB at -0.32 degrees at tt, and Cc and Rp were then set on a copy (Rp
+3.33 um, -0.002 dB at -0.10 degrees). Cc's bottom plate then ended 0.1 um
+short of the arm node's via stack, which left four Metal5 notches (M5.b), so
+the Metal5 strip between them is now as wide as the stack. In the design deck
+the bit read -0.014 dB at code 001 with ss, wcs and scaled contacts and
++0.006 dB at code 110 with ff, bcs and scaled contacts. The whole circuit's
+search (``signoff sim`` smallsig on a configuration of our own with the
+crossings' scaled netlists, extracted) still picked 000 for the 16 dB cell at
+ss, wcs, 85 C and 1.14 V with scaled contacts, at an RMS error of 0.0524 dB
+against 0.0549 dB at 001, because the 8 dB cell sat at its own end code 000
+and the 16 dB code took up part of its error. At ff, bcs, -40 C and 1.26 V it
+picked 110, with 0.0357 dB against 0.0788 dB at best with 111.
+
+**Attempt 7, centre for the whole-circuit search.** A quadratic through the
+RMS error at neighbouring codes puts the whole circuit's best 16 dB code at
+0.46 and 5.78 in those two runs, so moving the bit about a third of a step
+lighter leaves both inside 0.5 to 6.5. Rp went from 3.33 to 3.34 um (Magic
+writes lengths to 10 nm), and the bit reads -0.013 dB at tt. ``signoff run``
+on ``signoff/att16_pi.toml`` passes (DRC, LVS, extraction, and the cell
+alone at 15.96 to 16.16 dB over the corners). The Ms finger coupling fell
+from 19.2 to 13.0 fF and the reference-state node capacitance of the cell
+alone from 257 to 244 fF, through the smaller junctions of Ms. Cc changes it
+little, since Mp's off capacitance is in series with it (242.6 and 242.3 fF
+with Cc at 11 and 9 um square on a copy with the 80 um Ms). In the design deck, before attempt 2 and now, the
+bit at code 100 and the code nearest to zero read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - case, 27 C and 1.2 V
+     - before
+     - now
+     - code now
+   * - tt
+     - +0.000 dB
+     - -0.013 dB
+     - 100
+   * - ss, wcs
+     - +0.235 dB
+     - +0.087 dB
+     - 011
+   * - ff, bcs
+     - -0.172 dB
+     - -0.039 dB
+     - 100
+   * - ss, bcs
+     - -0.114 dB
+     - +0.011 dB
+     - 100
+   * - ff, wcs
+     - +0.163 dB
+     - +0.025 dB
+     - 100
+   * - ss, wcs, scaled
+     - +0.370 dB
+     - +0.218 dB
+     - 001
+   * - ff, bcs, scaled
+     - -0.318 dB
+     - -0.177 dB
+     - 110
+   * - ss, bcs, scaled
+     - -0.263 dB
+     - -0.129 dB
+     - 110
+   * - ff, wcs, scaled
+     - +0.296 dB
+     - +0.154 dB
+     - 010
+   * - tt, wcs capacitors
+     - +0.161 dB
+     - +0.086 dB
+     - 011
+   * - tt, bcs capacitors
+     - -0.153 dB
+     - -0.107 dB
+     - 101
+
+The widest cases read -0.024 dB at code 001 (ss, wcs, scaled) and -0.006
+and +0.084 dB at codes 110 and 111 (ff, bcs, scaled). The trim steps are
+0.069 to 0.096 dB at tt and at most 0.102 dB at 27 C on any corner (ff,
+bcs), against 0.068 to 0.095 and 0.104 dB before, and 0.114 dB at fast_cold
+itself (0.116 dB before). The drift from 27 C and 1.2 V at code 100 is
++0.005 dB to 85 C and +0.008 dB to 1.14 V at tt, +0.037 dB at slow_hot,
++0.015 dB at fast_cold and -0.013 dB at fast_hot, and it still changes by
+about 0.011 dB a code. At the nearest codes above it is +0.048 dB at slow_hot
+(011), against +0.035, +0.068 and -0.071 dB before at slow_hot (001),
+fast_cold and fast_hot (110). Doubling the unit switches on a copy left the
+change with code as it was (0.050 against 0.050 dB from code 000 to 111 at
+85 C, tt), as on the schematic before.
+
+**The whole circuit with the cell of attempt 7.** ``signoff sim`` smallsig
+runs (16 dB and 8 dB cells extracted and merged, the others from their
+schematics; the scaled cases on a configuration of our own with the
+netlists of ``tcl/crossings.tcl`` and the corners named) give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - codes 16/8
+     - RMS error after trim (untrimmed), dB
+     - reference loss, dB
+     - worst return loss, dB
+     - phase deviation, deg
+   * - tt
+     - 100/011
+     - 0.064 (0.079)
+     - 7.81
+     - 13.88
+     - 0.71
+   * - slow_hot
+     - 011/000
+     - 0.147 (0.228)
+     - 8.89
+     - 13.40
+     - 3.56
+   * - slow_cold
+     - 011/000
+     - 0.114 (0.183)
+     - 7.92
+     - 13.21
+     - 5.78
+   * - fast_hot
+     - 100/011
+     - 0.070 (0.055)
+     - 8.31
+     - 14.15
+     - 5.56
+   * - ss_bcs_hot, scaled
+     - 101/101
+     - 0.062 (0.132)
+     - 8.92
+     - 14.09
+     - 7.35
+   * - ff_wcs_cold, scaled
+     - 010/000
+     - 0.101 (0.253)
+     - 7.32
+     - 13.20
+     - 7.07
+   * - ss, wcs, 85 C, 1.14 V, scaled
+     - 001/000
+     - 0.195 (0.357)
+     - 8.90
+     - 13.30
+     - 4.71
+   * - ff, bcs, -40 C, 1.26 V, scaled
+     - 110/101
+     - 0.057 (0.150)
+     - 7.06
+     - 13.90
+     - 4.28
+
+Against the whole run of the README and the crossings run, the RMS error
+fell at tt and slow_hot (0.076 and 0.160 dB before), the reference loss
+rose by 0.09 to 0.14 dB (7.72 and 8.75 dB before at tt and slow_hot), and
+the worst return loss went from 13.98 to 13.88 dB at tt and from 12.82 to
+13.21 dB at slow_cold. The phase deviation at the two crossings fell from
+8.63 and 8.81 to 7.35 and 7.07 degrees, since the smaller Cc moves the 16 dB
+cell's phase step less with the capacitor corner. The 16 dB code keeps a
+step to spare in every run, and at ss, wcs with scaled contacts the search
+chose 001 at 0.0510 dB against 0.0565 dB at 000. The 8 dB cell is still at
+its end code 000 with wcs passives. The crossings with twice the line loss,
+the function deck and ``make mismatch`` were not run again.
+
 Layout of the 16 dB cell
 ------------------------
 
@@ -270,7 +501,7 @@ its own 1 um switch above it. All gate resistors and the drivers are in rows
 above arm a, with the VSS and VDD rails at the top edge, and arm b's gate
 lines run down a channel at the left edge. The dummy units have both ends on
 their own ring (VSS), and signoff drops them as shorted dummies. The cell is
-72.6 um along the RF path and 79.7 um across, so its ports sit on the long
+71.35 um along the RF path and 79.7 um across, so its ports sit on the long
 edges rather than the short ones that the plan asks for (see the pending
 list).
 
