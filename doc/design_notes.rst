@@ -280,21 +280,18 @@ scaled with the width in the copy.
 **Attempt 2, a capacitor across Rs.** A cap_cmim of 3.5 um square (about
 20 fF) from RFA to RFB would follow the capacitor corner against Cc. At tt
 it moved the bit by -0.564 dB and the phase step by +7.2 degrees, and the
-capacitor corner then moved the bit by +0.104 and -0.095 dB instead of
-+0.161 and -0.153 dB. Restoring the phase takes about five times that
-capacitance in Cc (each fF of Cc gives about -0.07 degrees and +0.009 dB),
-and a series capacitor together with the Cc that balances its phase hardly
-moves the bit. Only the part of Cc that balances fixed capacitance (the
-finger metal and the off capacitance of Ms) makes the capacitor corner
-visible, so this was not pursued.
+capacitor corner then moved the bit by +0.103 and -0.095 dB instead of
++0.161 and -0.153 dB. Restoring the phase takes about 70 fF more of Cc
+(about 0.1 degrees and 0.008 dB a fF near 9.7 um square), and the corner of
+that capacitance takes the gain back, so this was not pursued.
 
 **Attempt 3, Cc without a corner.** With Cc as a plain 182 fF capacitor,
 which is how a drawn metal-finger capacitor would extract, the spread fell
 to -0.190 to +0.183 dB, and the phase steps at the ss-bcs and ff-wcs
-corners to +0.99 and -0.34 degrees. This was not used. The kit gives
-extracted metal no corner at all, so the figure would hide the variation of
-such a capacitor on silicon rather than remove it, and the plan makes Cc a
-cap_cmim.
+corners to +0.99 and -0.34 degrees (+2.74 and -2.43 before). This was not
+used. The kit gives extracted metal no corner at all, so the figure would
+hide the variation of such a capacitor on silicon rather than remove it, and
+the plan makes Cc a cap_cmim.
 
 **Attempt 4, a narrower Ms.** Cc balances the off capacitance and the
 finger metal of Ms, so a narrower Ms needs less of it. With Ms at 80 um
@@ -335,16 +332,20 @@ picked 110, with 0.0357 dB against 0.0788 dB at best with 111.
 
 **Attempt 7, centre for the whole-circuit search.** A quadratic through the
 RMS error at neighbouring codes puts the whole circuit's best 16 dB code at
-0.46 and 5.78 in those two runs, so moving the bit about a third of a step
-lighter leaves both inside 0.5 to 6.5. Rp went from 3.33 to 3.34 um (Magic
-writes lengths to 10 nm), and the bit reads -0.013 dB at tt. ``signoff run``
-on ``signoff/att16_pi.toml`` passes (DRC, LVS, extraction, and the cell
-alone at 15.96 to 16.16 dB over the corners). The Ms finger coupling fell
-from 19.2 to 13.0 fF and the reference-state node capacitance of the cell
-alone from 257 to 244 fF, through the smaller junctions of Ms. Cc changes it
+0.46 and 5.78 in those two runs, so a lighter bit leaves more room at the
+low end. We moved it by one 10 nm step of Rp (Magic writes lengths to
+10 nm), from 3.33 to 3.34 um, which keeps the cell alone at ff, bcs with
+scaled contacts within 0.006 dB of zero at code 110, and the bit reads
+-0.013 dB at tt.
+The same runs then put the best code at 0.58 and 5.71. ``signoff run`` on
+``signoff/att16_pi.toml`` passes (DRC, LVS, extraction, and the cell alone
+at 15.96 to 16.16 dB over the corners). The Ms finger coupling fell from
+19.2 to 13.0 fF and the reference-state node capacitance of the cell alone
+from 257 to 244 fF, through the smaller junctions of Ms. Cc changes it
 little, since Mp's off capacitance is in series with it (242.6 and 242.3 fF
-with Cc at 11 and 9 um square on a copy with the 80 um Ms). In the design deck, before attempt 2 and now, the
-bit at code 100 and the code nearest to zero read:
+with Cc at 11 and 9 um square on a copy with the 80 um Ms). In the design
+deck, before attempt 2 and now, the bit at code 100 and the code nearest to
+zero read:
 
 .. list-table::
    :header-rows: 1
@@ -483,8 +484,18 @@ the worst return loss went from 13.98 to 13.88 dB at tt and from 12.82 to
 cell's phase step less with the capacitor corner. The 16 dB code keeps a
 step to spare in every run, and at ss, wcs with scaled contacts the search
 chose 001 at 0.0510 dB against 0.0565 dB at 000. The 8 dB cell is still at
-its end code 000 with wcs passives. The crossings with twice the line loss,
-the function deck and ``make mismatch`` were not run again.
+its end code 000 with wcs passives. At fast_hot the codes found at 27 C
+leave 0.070 dB against 0.055 dB at 100/100. Eight fixed-seed mismatch samples at
+slow_hot (``signoff sim`` smallsig with ``--samples 8``) set the 16 dB cell
+to 010 on four and 011 on four, where ``make mismatch`` had found 000 on 38
+of 40, and the 8 dB cell to 000 on six and 001 on two. Their RMS error after
+trim is 0.125 to 0.165 dB and their mean trim gain 0.098 dB.
+Eight samples at fast_cold set the 16 dB cell to 100 on six and 101 on two,
+with a mean trim gain of 0.018 dB, against the specification's 0.01 dB and
+0.022 dB with eight samples in the whole run of the README. One sample comes
+out 0.017 dB worse after trim.
+The crossings with twice the line loss, the function deck and the whole
+``make mismatch`` were not run again.
 
 Layout of the 16 dB cell
 ------------------------
