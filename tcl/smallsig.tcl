@@ -62,6 +62,28 @@ proc smallsig::measure_state {file state code16 code8 points start stop vectors}
         "destroy all"]
 }
 
+# One ac run from port 1 at one frequency, for S21 alone, appended to a raw file. The
+# port's source is 1 V behind 50 ohm and port 2 ends in 50 ohm, so S21 = 2 V(rfout).
+# An sp run would keep every node of the circuit in its plot, which at one frequency
+# costs more than the analysis.
+proc smallsig::measure_s21 {file state code16 code8 frequency} {
+    return [list \
+        "ac lin 1 $frequency $frequency" \
+        "let s_2_1 = 2 * v(rfout)" \
+        "let state = $state" \
+        "let code16 = $code16" \
+        "let code8 = $code8" \
+        "write $file s_2_1 state code16 code8" \
+        "destroy all"]
+}
+
+# KLU, and gmin stepping in steps of up to 300, take each operating point in about
+# half the time of Sparse and the default factor of 10, with the same figures. A
+# factor of 3000 takes four times as many iterations again.
+proc smallsig::solver {} {
+    return [list "option klu" "option gminfactor=300"]
+}
+
 proc smallsig::conditions {file} {
     return [list "op" "write $file v(tsense) v(vdd)" "destroy all"]
 }
@@ -94,17 +116,18 @@ proc smallsig::search {} {
     # From a cold start the Newton iteration never converges through the
     # buffer and driver inverters in cascade, and each operating point ends in
     # gmin stepping anyway, so we go there directly.
-    set text [list "set appendwrite" "option noopiter"]
+    set text [list "set appendwrite" "option noopiter" {*}[solver]]
 
     lappend text "option temp=$trim::search_temp" "alter vsupply dc=$search_vdd"
     lappend text {*}[conditions search.raw]
+    lappend text "save rfout"
     foreach run [trim::plan] {
         lassign $run state code16 code8
         lappend text {*}[set_trim $code16 $code8 $search_vdd]
         lappend text {*}[set_state $state $search_vdd]
-        lappend text {*}[measure_state search.raw $state $code16 $code8 1 \
-                             $search_frequency $search_frequency s_2_1]
+        lappend text {*}[measure_s21 search.raw $state $code16 $code8 $search_frequency]
     }
+    lappend text "delete all"
     return $text
 }
 
