@@ -55,12 +55,11 @@ proc model::ac_deck {core header netlist vdd} {
     variable centre
     set text [list "* model bench: core at $frequency Hz, 64 states, trim codes [code_text $centre]/[code_text $centre]"]
     lappend text {*}[smallsig::circuit $core $header $netlist $vdd]
-    lappend text "" ".control" "set appendwrite" "option noopiter"
+    lappend text "" ".control" "set appendwrite" "option noopiter" {*}[smallsig::solver] "save rfout"
     lappend text {*}[smallsig::set_trim $centre $centre $vdd]
     for {set state 0} {$state < 64} {incr state} {
         lappend text {*}[smallsig::set_state $state $vdd]
-        lappend text {*}[smallsig::measure_state core.raw $state $centre $centre 1 \
-                             $frequency $frequency s_2_1]
+        lappend text {*}[smallsig::measure_s21 core.raw $state $centre $centre $frequency]
     }
     lappend text "rusage time" "quit" ".endc" ".end"
     return [join $text \n]
@@ -179,7 +178,8 @@ proc model::tran_deck {root header netlist vdd} {
     # fall with the tone off and stopped the run with a timestep too small at rfin. The
     # 50 ps maximum step keeps the step from collapsing out of a long one: at fast_cold
     # the run stopped at the LEN fall, or wherever the step control came on, without it.
-    lappend text "" ".options vntol=1e-4 xmu=0.49"
+    # KLU factors the matrix in a fraction of Sparse's time.
+    lappend text "" ".options vntol=1e-4 xmu=0.49 klu"
     lappend text ".control" "save v(rfout) v(tone)" "tran 1n ${stop}n 0 50p" \
         "write tran.raw v(rfout) v(tone)" "rusage time" "quit" ".endc" ".end"
     return [join $text \n]

@@ -62,18 +62,17 @@ proc model_params::circuit {header netlist core} {
     set stdcells [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
     set text [list "* model parameters: each block alone between 50 ohm ports"]
     lappend text ".include $header" ".include $netlist" ".include $stdcells" ".include $core"
-    lappend text "" "* supply, and the levels that alterparam moves between runs"
-    lappend text ".param state_level=0 code_2=1 code_1=0 code_0=0"
+    lappend text "" "* supply"
     lappend text "Vsupply vdd 0 dc {vdd}"
 
     lappend text "" "* control pins through kit buffers"
-    lappend text "Vstate state_drive 0 dc {state_level*vdd}"
+    lappend text "Vstate state_drive 0 dc 0"
     foreach block $cells {
         lappend text "Xbuf_$block a_$block state_drive vdd 0 sg13g2_buf_1"
     }
     lappend text "" "* trim pins through kit buffers, the same code on both trimmed cells"
     foreach bit {2 1 0} {
-        lappend text "Vcode_$bit code_${bit}_drive 0 dc {code_$bit*vdd}"
+        lappend text "Vcode_$bit code_${bit}_drive 0 dc 0"
     }
     foreach block $trimmed {
         foreach pin [trim_pins $block] bit {2 1 0} {
@@ -136,14 +135,13 @@ proc model_params::deck {header netlist core} {
 
     # Each run needs its operating point, which the Newton iteration does not
     # find through the buffers and drivers (see the smallsig bench).
-    lappend text "" ".control" "set appendwrite" "option noopiter"
+    lappend text "" ".control" "set appendwrite" "option noopiter" {*}[smallsig::solver] "save [vectors]"
     foreach state {0 1} {
         for {set code 0} {$code < 8} {incr code} {
-            lappend text "alterparam state_level=$state"
+            lappend text "alter vstate dc = $state * @vsupply\[dc\]"
             foreach bit {2 1 0} {
-                lappend text "alterparam code_$bit=[expr {($code >> $bit) & 1}]"
+                lappend text "alter vcode_$bit dc = [expr {($code >> $bit) & 1}] * @vsupply\[dc\]"
             }
-            lappend text "reset"
             foreach side {a b} {
                 lappend text {*}[excite $side] "ac lin $points $start $stop" \
                     "let state = $state" "let code = $code" "let side = [expr {$side eq "a" ? 1 : 2}]" \
