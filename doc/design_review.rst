@@ -293,8 +293,10 @@ gathers its smaller findings.
        at 100/100, 001/110 and 110/001, and err_max_db takes the worst of
        these too.
      - planted fault trim_buses_crossed (TRIM16 and TRIM8 crossed in the
-       macro netlist) on model_agreement: err_max_db 0.252 to 0.386 dB
-       with it at the five corners (whole clean-clone run at e1c7ed0)
+       macro netlist), caught by the model bench at tt: err_max_db
+       0.3255 dB with it (signoff sim in a patched copy at e7517eb), and
+       0.252 to 0.386 dB at the five corners in the whole clean-clone run
+       at e1c7ed0
    * - –
      - The testbench printed failure times 100 times too large; its LEN
        setup and hold case ran CLK at 100 MHz and checked event order
