@@ -882,6 +882,96 @@ machine with every core busy all add to it. Leaving out the smallest
 capacitors took compress from 6.8 to 5.0 s with the same figures, and is the
 first step still to take. The pending list carries both.
 
+The entries below come from ``signoff sim`` runs of one bench at one corner,
+with the 16 dB and 8 dB cells extracted and merged and the others schematics,
+on a machine that other runs kept busy, so a time can be off by a third from
+one run to the next. The times are the "Total analysis time" that ngspice
+reports, which counts its own CPU time.
+
+**Operating points of the small-signal runs.** A profile of the smallsig
+deck's first 20 search runs at tt (``rusage all``) showed almost all of the
+time in the operating point that precedes each one-frequency ``sp``: about 45
+Newton iterations of dynamic gmin stepping, and a fresh Markowitz ordering of
+the 3162 equations by Sparse 1.3 at every operating point, which alone took a
+quarter of the time. The ``sp`` analysis itself added 60 ms a run, because it
+keeps every node voltage of the circuit in its plot. We tried, on those 20
+runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - iterations
+     - analysis (s)
+   * - none (Sparse, gmin factor 10)
+     - 944
+     - 7.5
+   * - gmin factor 100, 1000
+     - 736, 564
+     - 7.6, 5.6
+   * - no ``noopiter`` (Newton first)
+     - 2949
+     - 15.7
+   * - KLU
+     - 5872
+     - 21.9
+   * - KLU, gmin factor 1000
+     - 543
+     - 3.6
+   * - the same with ``ac`` of S21 and only rfout saved
+     - 543
+     - 2.6
+   * - KLU, gmin factor 300, 3000, 10000
+     - 546, 2398, 2685
+     - 2.6, 7.5, 8.3
+
+The bench now sets ``option klu`` and ``option gminfactor=300`` (well clear of
+the jump between 1000 and 3000), and the trim search, which needs S21 alone,
+runs ``ac`` from port 1 with only rfout saved. Since the port's source is 1 V
+behind 50 ohm and port 2 ends in 50 ohm, S21 = 2 V(rfout), which agreed with
+``sp`` to 1e-17. The 128 band sweeps keep ``sp``, because S22 would need a
+second ``ac`` run and so a second operating point, which took a third longer
+on 8 states. The whole bench at tt went from 290 s to 133 s (KLU and a factor
+of 1000) and 108 s, with every S-parameter of its three raw files within
+1e-10 dB and 1e-9 degrees of the first run.
+
+**Small capacitors of the extractions.** The merged 16 dB and 8 dB cells keep
+178 and 183 capacitors under 0.05 fF (2.9 and 3.8 fF in all). Folding each
+into the capacitance to VSS of both its nets, which keeps every net's total
+within 3 ppm, took compress at tt from 19.8 to 18.0 s (gain_dev_max_db 0.0198
+against 0.0197), but moved smallsig's il_ref_db from 7.7165 to 7.7222 dB, its
+phase deviation from 1.104 to 1.119 degrees and S11 by up to 0.044 dB.
+Leaving them out moved il_ref_db to 7.7068 dB and the phase deviation to 1.136
+degrees. Several of them join an RF node to a switch gate, which follows the
+RF swing through its rhigh resistor, or to a floating net, so the same
+capacitance to ground is a different load. Both moves exceed the 0.002 dB that a change of solver may
+cost, so neither is used.
+
+**KLU in the transients.** With ``.options klu`` the settle deck took 491 s
+against 863 s at tt, with the same figures (4.905 and 5.262 ns, steps of
+31.637 dB), and 626 s against 2378 s at slow_cold. There t_settle_ns stays at
+8.119 ns, but the rising edge reads 7.881 against 8.000 ns: the envelope
+track is taken one carrier period (119 ps) apart, and near the 0.1 dB line the
+two runs differ by 0.002 to 0.003 dB, which moves its last crossing by one
+step. The model bench's transient took 235 s (the same deck run alone)
+against 366 s at tt, with its three readings within 0.0004 dB. Both decks now
+use KLU.
+
+**Where the settle deck's time goes.** The KLU run at tt (``rusage all``) took
+21371 accepted and 3670 rejected time points and 65803 Newton iterations, and
+spent 406 of its 491 s loading the devices and 40 s factoring. A ``perf``
+profile of its first 120 ns gives 44% to the PSP evaluation of the standard
+card, 14% to the maths library that it calls, and 8% to the NQS card of the RF
+switches. So the control logic, buffers and drivers, evaluated at every time
+point whether they switch or not, cost most of the run, and the two serial
+frames at the 50 ps maximum step (about 9,400 of the points) cost more than
+the two tone windows. A faster CLK would shorten the frames, but the
+specification's register loads at 25 MHz, so the deck keeps it. Shorter idle
+spans around the frames would save under a tenth. A maximum step above 50 ps
+was not tried again, because the stops on the RF card came back at one
+corner or another with 0.25 ns in the function deck, and each check at
+slow_cold takes half an hour.
+
 Real-number model
 -----------------
 
@@ -975,6 +1065,25 @@ fast_hot      0.049       001/110       0.322            162
 With the buses crossed, the macro at 001/110 reads what the model gives at
 110/001 (-31.904 against -31.854 dB at tt), and the model's own 001/110 lies
 0.275 dB away (-31.579 dB), so the fault shows by more than the limit.
+
+**Block runs without a reset.** The parameter deck set each state and code by
+``alterparam`` and ``reset``, and every reset parsed the whole deck again
+(about a second each, 16 times). The drive sources are now moved by
+``alter`` to a multiple of the supply source's own value (``@vsupply[dc]``), so
+the deck is parsed once, and the deck saves only the port voltages that it
+writes. With the small-signal bench's solver settings the block runs took
+6.3 s at tt against 28.9 s, the 64 core states 9.1 s against 20.3 s (``ac`` of
+S21 as in the trim search), and the transient 281 s against 369 s. The
+parameter file agrees with the old one within 4e-9 dB, and err_max_db reads
+0.0515 against 0.0519 dB.
+
+**The crossed-trim fault at one corner.** Aimed at the model row, the fault
+reran the model bench at all five corners in turn (slow_cold alone took
+727 s), a large part of CI's wall time. It now runs the bench at tt alone as
+its own command, which must exit non-zero and print the row as missed. In a
+patched copy ``signoff sim`` gave err_max_db 0.3255 dB at tt against the
+specification's 0.2 dB and exited with 1. signoff also runs the command once
+on a clean copy, so the fault costs two runs at tt instead of five.
 
 Logic bench around the model
 ----------------------------
