@@ -955,7 +955,8 @@ track is taken one carrier period (119 ps) apart, and near the 0.1 dB line the
 two runs differ by 0.002 to 0.003 dB, which moves its last crossing by one
 step. The model bench's transient took 235 s (the same deck run alone)
 against 366 s at tt, with its three readings within 0.0004 dB. Both decks now
-use KLU.
+use KLU, and the settle bench is back on signoff's 30-minute time-out, where
+slow_cold had 45 minutes.
 
 **Where the settle deck's time goes.** The KLU run at tt (``rusage all``) took
 21371 accepted and 3670 rejected time points and 65803 Newton iterations, and
