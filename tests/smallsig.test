@@ -95,6 +95,17 @@ test known-core {the whole bench on a known two-port gives its known figures} -b
         [near $figure(phase_dev_deg) 0 1e-3]
 } -result {1 4 1 1 1 1 1}
 
+# The search takes S21 from an ac run as 2 V(rfout), so its reference state must read the
+# known loss and phase of the series impedance, 100 / (Z + 100), with no factor or sign lost.
+test search-s21-absolute {the search's S21 in state 0 is the known core's own} -body {
+    set plot [lindex [rawfile::read [file join $::root build tests smallsig_known search.raw]] 1]
+    lassign [lindex [rawfile::vector $plot s_2_1] 0] real imaginary
+    lassign [series_impedance 8.4e9] zr zi
+    set expected [expr {-atan2($zi, 100 + $zr) * 180 / acos(-1)}]
+    list [smallsig::label $plot state] [near [expr {-[measure::db [list $real $imaginary]]}] [series_loss_db 8.4e9] 1e-4] \
+        [near [measure::phase [list $real $imaginary]] $expected 1e-3]
+} -result {0 1 1}
+
 test search-at-another-temperature {a search that ran at 50 C fails} -body {
     set work [scratch smallsig_hot]
     run_deck search_hot.sp $work
