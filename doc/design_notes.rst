@@ -932,8 +932,9 @@ behind 50 ohm and port 2 ends in 50 ohm, S21 = 2 V(rfout), which agreed with
 ``sp`` to 1e-17. The 128 band sweeps keep ``sp``, because S22 would need a
 second ``ac`` run and so a second operating point, which took a third longer
 on 8 states. The whole bench at tt went from 290 s to 133 s (KLU and a factor
-of 1000) and 108 s, with every S-parameter of its three raw files within
-1e-10 dB and 1e-9 degrees of the first run.
+of 1000) and 108 s, and at slow_cold from 232 s to 80 s, with every
+S-parameter of its three raw files within 1e-10 dB and 1e-9 degrees of the
+first run at each corner.
 
 **Small capacitors of the extractions.** The merged 16 dB and 8 dB cells keep
 178 and 183 capacitors under 0.05 fF (2.9 and 3.8 fF in all). Folding each
