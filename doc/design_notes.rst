@@ -1075,9 +1075,12 @@ With the buses crossed, the macro at 001/110 reads what the model gives at
 the deck is parsed once, and the deck saves only the port voltages that it
 writes. With the small-signal bench's solver settings the block runs took
 6.3 s at tt against 28.9 s, the 64 core states 9.1 s against 20.3 s (``ac`` of
-S21 as in the trim search), and the transient 281 s against 369 s. The
-parameter file agrees with the old one within 4e-9 dB, and err_max_db reads
-0.0515 against 0.0519 dB.
+S21 as in the trim search), and the transient 281 s against 369 s. At
+slow_cold the three took 6.1, 10.0 and 292 s against 39.6, 19.6 and 954 s,
+with the machine less busy for the second run. The parameter files agree with
+the old ones within 3e-8 degrees and 4e-9 dB, and err_max_db reads 0.0515
+against 0.0519 dB at tt and 0.0542 against 0.0551 dB at slow_cold, where the
+transient's readings moved by up to 0.0009 dB with KLU.
 
 **The crossed-trim fault at one corner.** Aimed at the model row, the fault
 reran the model bench at all five corners in turn (slow_cold alone took
