@@ -138,6 +138,7 @@ proc model_params::deck {header netlist core} {
     lappend text "" ".control" "set appendwrite" "option noopiter" {*}[smallsig::solver] "save [vectors]"
     foreach state {0 1} {
         for {set code 0} {$code < 8} {incr code} {
+            # levels from the supply source's own value, which follows the corner
             lappend text "alter vstate dc = $state * @vsupply\[dc\]"
             foreach bit {2 1 0} {
                 lappend text "alter vcode_$bit dc = [expr {($code >> $bit) & 1}] * @vsupply\[dc\]"

@@ -79,7 +79,7 @@ proc smallsig::measure_s21 {file state code16 code8 frequency} {
 
 # KLU, and gmin stepping in steps of up to 300, take each operating point in about
 # half the time of Sparse and the default factor of 10, with the same figures. A
-# factor of 3000 takes four times as many iterations again.
+# factor of 3000 took four times as many iterations.
 proc smallsig::solver {} {
     return [list "option klu" "option gminfactor=300"]
 }
@@ -127,6 +127,8 @@ proc smallsig::search {} {
         lappend text {*}[set_state $state $search_vdd]
         lappend text {*}[measure_s21 search.raw $state $code16 $code8 $search_frequency]
     }
+
+    # An sp run under a save list drops its S-parameters, so the list ends here.
     lappend text "delete all"
     return $text
 }
