@@ -958,10 +958,11 @@ step. The model bench's transient took 235 s (the same deck run alone)
 against 366 s at tt, with its three readings within 0.0004 dB. Both decks now
 use KLU, and the settle bench is back on signoff's 30-minute time-out, where
 slow_cold had 45 minutes. Since KLU orders the pivots differently, and the
-stops on the RF card depend on the corner, both decks were also run at the
-corners that stopped before: settle at fast_cold and fast_hot runs through
-(4.429 and 3.714 ns, 672 and 517 s), and the model bench at fast_cold, fast_hot and slow_hot (err_max_db
-0.0496, 0.0490 and 0.0524 dB, transients of 275, 280 and 250 s).
+stops on the RF card depend on the corner, both decks were also run at other
+corners, with no baseline beside them: settle runs through at fast_cold and
+fast_hot (4.429 and 3.714 ns, 672 and 517 s), and the model bench at
+fast_cold, fast_hot and slow_hot (err_max_db 0.0496, 0.0490 and 0.0524 dB,
+transients of 275, 280 and 250 s).
 
 **Where the settle deck's time goes.** The KLU run at tt (``rusage all``) took
 21371 accepted and 3670 rejected time points and 65803 Newton iterations, and
