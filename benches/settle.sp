@@ -56,9 +56,6 @@ Xdrive_t8_0 trim8_0 0 vdrive 0 sg13g2_buf_1
 * in a third of the time.
 .options xmu=0.49 klu
 
-* KLU in place of Sparse, which factors this matrix far more slowly
-.options klu
-
 * A 50 ps maximum step, because the RF switch card's step collapses ('timestep too
 * small') where a free step falls from a nanosecond to a few picoseconds at an edge, as
 * it did at slow_cold and fast_cold. The settling time compares the envelope with its
