@@ -29,12 +29,13 @@ crossing, as at every corner.
 Results
 -------
 
-All figures come from the run of ``make -j5 crossings`` on the circuit of
-this landing (16 dB and 8 dB cells extracted and merged, the other cells
-from their schematics), at the corners named. The smallsig rows of
-ss_bcs_hot and ff_wcs_cold were run again at commit 59f18c4 with
-``signoff sim benches/crossings.toml smallsig`` and gave the same figures.
-Nothing else was run again.
+The small-signal figures come from ``signoff sim benches/crossings.toml``
+runs of smallsig and smallsig_lossy at the four crossings at commit e10873d,
+with the 16 dB cell redrawn with an 80 um series switch (16 dB and 8 dB
+cells extracted and merged, the other cells from their schematics).
+Compression and static current come from the earlier run of ``make -j5
+crossings``, with the first drawing of the 16 dB cell, and were not run
+again.
 
 Small signal, line sections as estimated (``smallsig``):
 
@@ -48,29 +49,29 @@ Small signal, line sections as estimated (``smallsig``):
      - return loss, dB
      - phase deviation, deg
    * - ss_bcs_cold
-     - 111/100
-     - 0.039 (0.222)
-     - 7.89
-     - 14.43
-     - 6.25
+     - 101/101
+     - 0.043 (0.116)
+     - 7.96
+     - 13.89
+     - 5.21
    * - ss_bcs_hot
-     - 111/100
-     - 0.098 (0.262)
-     - 8.81
-     - 14.43
-     - 8.63, missed
+     - 101/101
+     - 0.062 (0.132)
+     - 8.92
+     - 14.09
+     - 7.35
    * - ff_wcs_cold
-     - 000/000
-     - 0.126 (0.372)
-     - 7.22
-     - 12.44
-     - 8.81, missed
+     - 010/000
+     - 0.101 (0.253)
+     - 7.32
+     - 13.20
+     - 7.07
    * - ff_wcs_hot
-     - 000/000
-     - 0.163 (0.370)
-     - 8.13
-     - 12.86
-     - 6.33
+     - 010/000
+     - 0.143 (0.274)
+     - 8.26
+     - 13.37
+     - 4.97
 
 Small signal, twice the line loss (``smallsig_lossy``):
 
@@ -84,34 +85,35 @@ Small signal, twice the line loss (``smallsig_lossy``):
      - return loss, dB
      - phase deviation, deg
    * - ss_bcs_cold
-     - 111/101
-     - 0.045 (0.246)
-     - 9.19
-     - 14.37
-     - 6.77
+     - 101/110
+     - 0.048 (0.139)
+     - 9.24
+     - 13.88
+     - 6.02
    * - ss_bcs_hot
-     - 111/101
-     - 0.117 (0.294)
-     - 10.10, missed
-     - 14.43
-     - 9.11, missed
+     - 101/110
+     - 0.079 (0.163)
+     - 10.18, missed
+     - 14.08
+     - 8.12, missed
    * - ff_wcs_cold
-     - 000/001
-     - 0.145 (0.352)
-     - 8.49
-     - 13.72
-     - 9.12, missed
+     - 010/010
+     - 0.104 (0.215)
+     - 8.56
+     - 13.76
+     - 6.60
    * - ff_wcs_hot
-     - 000/001
-     - 0.146 (0.339)
-     - 9.38
-     - 13.68
-     - 6.61
+     - 010/010
+     - 0.125 (0.229)
+     - 9.49
+     - 13.70
+     - 4.52
 
 Compression (``compress``) stays within 0.05 dB at every crossing (worst
 0.050 dB in the reference state at ss_bcs_hot, 0.043 dB in state 32 at
 ff_wcs_hot). The static current (``idd``) is 1.14 to 1.64 uA. The function
-deck, run again with the KLU solver at commit 33fa8fb (``signoff sim
+deck, run again with the KLU solver at commit 33fa8fb, before the 16 dB cell
+was redrawn (``signoff sim
 benches/crossings.toml function`` at the four crossings, trim code 100), reads
 every single-bit frame right at every crossing (bits_wrong = 0). The 16 dB
 frame reads 15.67 and 15.73 dB with ss switches and bcs passives and 16.26
@@ -122,19 +124,20 @@ machine busy.
 What the crossings show
 -----------------------
 
-The RMS error stays far inside the specification's 0.7 dB everywhere, but
-the trim has no step to spare: the 16 dB code sits at 111 with ss switches
-and bcs passives and at 000 with ff switches and wcs passives, and the 8 dB
-code at 000 with ff and wcs. The 16 dB cell moves most, because the 182 fF
-of Cc that cancels its series switch's finger metal follows the capacitor
-corner (+0.18 and -0.16 dB on its own) and the scaled contacts of its short
-series pieces follow the resistor corner.
+The RMS error stays far inside the specification's 0.7 dB everywhere. With
+the 16 dB cell's series switch narrowed from 120 to 80 um and its Cc from 182
+to 143 fF, the 16 dB code sits at 101 with ss switches and bcs passives and
+at 010 with ff switches and wcs passives, so its trim keeps a step to spare
+at each end. The 8 dB code still sits at its end code 000 with ff switches
+and wcs passives, and at 110 with twice the line loss and ss, bcs.
 
-The phase deviation misses the specification's 8 degrees at ss_bcs_hot
-(8.63) and ff_wcs_cold (8.81), and at both with twice the line loss (9.11
-and 9.12). The two misses have opposite signs, so no cell can be re-centred
-to mend both. In the runs of commit 59f18c4 the worst states and the steps
-of the single cells were:
+With the estimated line loss the phase deviation now stays under the
+specification's 8 degrees at every crossing (7.35 at ss_bcs_hot). With twice
+the line loss it reaches 8.12 degrees at ss_bcs_hot, and the reference loss
+10.18 dB there, over the 10 dB limit. Before the redraw the phase missed at
+ss_bcs_hot (8.63) and ff_wcs_cold (8.81), with opposite signs, so no cell
+could be re-centred to mend both. In those runs (commit 59f18c4) the worst
+states and the steps of the single cells were:
 
 .. list-table::
    :header-rows: 1
@@ -167,10 +170,10 @@ of the single cells were:
 The 16 dB and 8 dB cells' phase steps grow with the capacitor and resistor
 corners against the switch corner, and each trim moves its cell's step by
 0.63 and 0.36 degrees a code in the direction the corner already took it. At
-ff_wcs_cold the 8 dB code 000 alone adds -1.44 degrees. With twice the line
-loss the reference loss reaches 10.10 dB at ss_bcs_hot, over the 10 dB
-limit. The design notes give the attempts made on both misses under
-Crossings.
+ff_wcs_cold the 8 dB code 000 alone adds -1.44 degrees. The narrower series
+switch of the 16 dB cell shrank its step's spread and raised the reference
+loss at ss_bcs_hot with twice the line loss from 10.10 to 10.18 dB. The design notes give the
+attempts made on both misses under Crossings and under the 16 dB cell.
 
-None of these has been mended. Each stands in the pending list with its
-figure.
+The two misses with twice the line loss are not mended. Each stands in the
+pending list with its figure.
