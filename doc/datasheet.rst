@@ -444,11 +444,14 @@ Open items
 These items are open and listed in the project's pending list with their
 figures:
 
-- At the crossings of passives against switches the phase deviation reaches
-  8.6 to 9.1 degrees against 8, and with twice the estimated line loss the
-  reference loss 10.1 dB against 10.
-- The trim has no step to spare on slow dies (end code on 38 of 40 slow_hot
-  samples) nor at the crossings.
+- At the crossing of ss switches with bcs passives at 85 C, with twice the
+  estimated line loss, the phase deviation reaches 8.1 degrees against 8 and
+  the reference loss 10.2 dB against 10. With the line loss as estimated
+  every crossing meets both.
+- The 8 dB trim has no step to spare with wcs passives (end code 000 at the
+  ff, wcs crossings and on 6 of 8 slow_hot mismatch samples). The 16 dB
+  trim keeps a step at each end since its cell was redrawn with an 80 um
+  series switch.
 - The core, the 4 dB and bridged-T cells and the line sections are not drawn,
   and the drawn cells' floorplans put the RF ports on their long edges.
 - The benches and CI run over their CPU budgets.
