@@ -750,6 +750,77 @@ wiring make up most of the rest, so a narrower Mp cannot reach the 80 fF of
 the budget, and the cell was not redrawn. The capacitors across the trim
 segments (see Crossings) left the figure within 0.6 fF.
 
+**Corner spread in the core.** The next three entries were made with a
+short design deck (not kept in the project) that runs the core at 8.4 GHz in
+states 0 and 16 at each 8 dB trim code, with the 16 dB code at 100, and the
+8 dB cell alone with both ports driven together for its node capacitance. It
+ran through ``signoff sim`` at commit df06b39 on a copy of the merged
+extraction with Ms, Mx, Cc, Rp and the trim unit as parameters (Ms's and
+Mx's junction areas and finger coupling scaled with the width, the rppd
+contacts not scaled), the 16 dB cell extracted and merged and the other
+cells from their schematics. The cases at 27 C and 1.2 V pair a switch
+corner with a passive corner, and slow_cold and fast_hot are the corners
+themselves. With the 16 dB cell redrawn, the drawn 8 dB cell reads:
+
+============================  ==========  ===========  ==========  ===========
+case                          step at     phase step   step,       phase step,
+                              100 (dB)    (deg)        re-centred  re-centred
+============================  ==========  ===========  ==========  ===========
+tt                            8.036       -0.20        7.971       -0.16
+ss switches, wcs passives     8.102       -1.22        8.037       -1.16
+ff switches, bcs passives     8.002       +0.95        7.936       +0.98
+ss switches, bcs passives     8.024       +1.09        7.959       +1.12
+ff switches, wcs passives     8.070       -1.43        8.004       -1.37
+slow_cold                     8.094       -1.31        8.029       -1.25
+fast_hot                      7.990       +1.36        7.926       +1.37
+============================  ==========  ===========  ==========  ===========
+
+The re-centred columns are the copy with Rp at 1.52 instead of 1.48 um and
+Cc at 6.86 instead of 6.95 um square. The phase step follows the passive
+corner and hardly the switch corner, and each trim code adds 0.33 to 0.36
+degrees in the direction the corner already took it.
+
+**Phase spread, attempt 3: a narrower Ms.** We expected a narrower Ms to
+need a smaller Cc, so that the capacitor corner would move less lag. With Ms
+at 82.5 um (0.75 of its width) the copy needed Cc at 6.8 um and Rp at 1.33 um
+(8.036 dB and +0.10 degrees at tt). The phase step then read -0.93 and
+-1.09 degrees with wcs passives and +1.25 and +1.35 degrees with bcs
+passives (ss and ff switches, 27 C), a spread of 2.44 degrees against 2.52
+for the drawn cell, and the reference loss rose by 0.11 dB at tt. Cc hardly
+shrinks because most of the lead it balances is not Ms's off capacitance,
+so the spread stays that of the cmim Cc and the rppd Rp against a lead
+that does not follow their corners. Re-centred (previous entry), the step
+at code 100 lies between -1.37 and +1.37 degrees over the seven cases,
+0.17 degrees over the budget of 1.2 before the trim adds its share. Not
+kept.
+
+**Node capacitance, attempt 3: Ms and Mx.** In the same deck at tt the
+drawn cell brings 104.4 fF to ground at each port in the reference state.
+Ms at 0.75 and 0.6 of its width (Cc and Rp unchanged) brought 99.2 and
+96.0 fF, at 0.11 and 0.25 dB more reference loss, and Mx at 0.6 of its width
+100.6 fF, but the bit then read 0.78 dB heavy and loses the supply balance
+that Mx was sized for. Ms's junctions thus make about 21 fF at each port and
+Mx's about 10 fF, with Mp about 12 fF and the port and arm wiring about
+14 and 13 fF. The 80 fF of the budget would need both switches at well
+under half their width, with the reference loss and the drift balance that
+costs, so the cell was not changed.
+
+**Trim reach, attempt 3: the cell re-centred light.** The whole circuit's
+search picks code 010 at tt, where the design deck reads the bit 0.036 dB
+heavy, so the search wants the 8 dB bit about a code lighter than the deck's
+zero, and with wcs passives that pushed it to the end code 000. The copy
+with Rp at 1.52 um and Cc at 6.86 um square (both on Magic's 10 nm grid)
+moves the bit 0.065 dB lighter at every case and leaves the phase centred
+(table above). Its zero in the deck then lies between codes 001 and 010 with
+ss switches and wcs passives, and at 110 with ff and bcs. A ``signoff sim``
+smallsig run at slow_hot with no mismatch samples on a configuration of our
+own with that copy picked 011/010 (16/8) at an RMS error of 0.135 dB, a trim
+gain of 0.058 dB, 8.89 dB of reference loss, 13.52 dB of worst return loss
+and 2.83 degrees, against 011/000, 0.147 dB, 0.081 dB, 8.89 dB, 13.40 dB and 3.56 degrees in
+the same run with the drawn cell. The fast corners
+then keep one code to spare at most, and the mismatch samples were not run,
+so the copy stays a candidate for the next drawing of the cell.
+
 Benches and measurement
 -----------------------
 
