@@ -497,6 +497,132 @@ out 0.017 dB worse after trim.
 The crossings with twice the line loss, the function deck and the whole
 ``make mismatch`` were not run again.
 
+Drift and node capacitance of the drawn 16 dB cell
+--------------------------------------------------
+
+The figures in this section come from a design deck of the core at 8.4 GHz
+like the one of the section above (states 0 and 32 at every 16 dB code, the
+8 dB code at 100, both Pi cells extracted and merged, the others from their
+schematics), run through ``signoff sim`` on a configuration of our own. Each
+run takes one process and passive corner at 27 C and 1.2 V and then, in the
+same ngspice session, 85 C and 1.14 V, -40 C and 1.26 V, 85 C and 1.2 V and
+27 C and 1.14 V, so slow_hot is the ss and wcs run at 85 C and 1.14 V, and
+fast_cold and fast_hot are the ff and bcs run at -40 C and 1.26 V and at 85 C
+and 1.14 V. The same deck drives the cell alone with both ports tied
+(reference state, code 100) for its node capacitance. The changed cells are
+copies of the merged extraction with values or connections changed, and
+nothing was redrawn. On the drawn cell the deck reads -0.014 dB at code 100
+and 243.5 fF at tt, as in attempt 7 above.
+
+The whole circuit's search picks a 16 dB code near the bit's zero at 27 C
+and 1.2 V, so the entries give the drift at that zero, interpolated between
+the two codes around it. For the drawn cell it is +0.050 dB at slow_hot (zero at code
+2.87), -0.018 dB at fast_hot and +0.020 dB at fast_cold (zero at 4.42).
+
+**Where the drift comes from.** Runs with one corner at a time (drawn cell,
+code 100, 85 C at 1.2 V against 27 C) give +0.004 dB at tt, +0.008 dB with
+ss switches, +0.018 dB with wcs resistors, +0.020 dB with wcs resistors and
+capacitors and +0.024 dB with all of them. With bcs resistors it is
+-0.010 dB, with ff switches 0.000 dB and with bcs capacitors +0.002 dB. A
+``.param`` after the kit's library moved one sheet resistance at a time to
+its bcs value on the copy of attempt 4 below. The rppd sheet alone moves the
+85 C figure by -0.007 dB, rhigh by -0.004 dB and rsil by less than
+0.001 dB. By hand, the temperature coefficients of the rppd bodies account
+for only about 0.001 dB of that, so the rppd sheet acts mostly through the
+share of the switches in each branch, which grows as Rp and Rs get shorter. The second part is the
+trim step itself, which falls by 8% from 27 to 85 C and by 5% from 1.2 to
+1.14 V (tt), about 0.007 and 0.004 dB a code. Since wider unit switches left
+it as it was (attempt 1), it most likely comes from Mp's on-resistance in
+series with the arm rather than from the unit switches.
+
+**Attempt 3, fewer rppd contacts in Rs.** Rs1 and Rs2 became one rppd piece
+(4.46 by 1.383 um), which removes two of the six contacts and their
+-950 ppm/K, and the rsil went from 4.35 to 0.6 um to keep a zero
+temperature slope at tt. The corner part of the 85 C figure fell from +0.020
+and -0.020 dB to +0.014 and -0.014 dB (ss with wcs, ff with bcs, against
+tt), and the drift at code 100 to +0.026, +0.014 and -0.010 dB at slow_hot,
+fast_cold and fast_hot. The longer rppd body follows the resistor corner,
+so the bit spreads wider at 27 C (+0.112 and -0.099 dB against +0.087 and
+-0.039 dB at code 100, with the copy not centred again, -0.028 dB at tt),
+the zeros move outwards (codes 2.56 and 5.08 against 2.87 and 4.42), and
+the drift at the zero is still +0.043 dB at slow_hot.
+
+**Attempt 4, trim units that fall with temperature.** Each trim unit
+became an rppd of 0.5 by 1.85 um in series with an rhigh of 2 by 1 um
+(rhigh's PCell minimum length is 0.96 um), whose -2300 ppm/K makes the unit
+conduct more when hot and holds the step. With Rs as in attempt 3 (Rs3
+0.57 um), Mx at 14.36 um for zero supply slope and an rsil of 7 by 0.5 um
+for zero temperature slope at tt, the change with code fell to 0.0026 dB a
+code at 85 C (0.0071 dB before), and the drift at the zero is +0.027 dB at
+slow_hot, -0.030 dB at fast_hot and +0.022 dB at fast_cold. The bit at code
+100 reads +0.001 dB at tt. With scaled contacts its zero lies between codes
+001 and 010 at ss with wcs and between 101 and 110 at ff with bcs, so a step
+is left at each end, but the steps at ff with bcs reach 0.114 dB (0.102 dB
+on the drawn cell), because rhigh is 25% low at bcs. An earlier form of the
+units (rppd 1.7 um with an rhigh of 1 by 0.5 um, under that minimum) with Mx
+at 13.54 um and no rsil gave +0.035, -0.020 and +0.016 dB, and the units
+above with Mx at 13.9 um +0.037, -0.020 and +0.014 dB. Mx trades the slow
+corner against the fast ones, and the corner part of the temperature slope
+stays at 0.015 to 0.018 dB.
+
+**Attempt 5, the shunt switch at the port.** This one was made for the
+node capacitance and is described in the next entry. With the trim units of
+attempt 4 (rppd 3.94 um, rhigh 2 by 1 um), Mx at 15.6 um, Rs3 at 0.677 um
+and the rsil at 1.25 um, the drift at the zero is +0.018 dB at slow_hot,
+-0.024 dB at fast_hot and +0.029 dB at fast_cold, and with the plain units
+of 5.4 um and the rsil at 2.1 um +0.018, -0.025 and +0.032 dB. Since the
+cell now spreads little with the corners, the zeros stay near code 100
+(3.7 to 4.0), and the fast corners, whose temperature slope has the larger
+corner part (-0.020 dB at 85 C), set the figure.
+
+**Node capacitance.** Copies of the drawn cell with one part taken out give
+how much each part brings of the 243.5 fF (cell alone, tt): the port wiring
+(16.4 fF to VSS at each port) 32.7 fF, the wiring of the two arm nodes
+(20.9 fF to VSS each) 32.2 fF, the junctions of Ms 27.3 fF, the two Mp
+38.8 fF, of which 18.8 fF are junctions, and the trim units 31.4 fF, of
+which 23.4 fF are their switches. A longer gate resistor for Ms changed
+nothing. Since Rp (75 ohm) shunts Cc, the arm nodes are close to the ports
+at 8.4 GHz, so everything on them counts almost in full. Magic's extraction
+spreads the port wiring over the TopMetal2 strip, the Metal3 RF bus along
+each arm, the Metal2 landings and TopMetal1, and a hand estimate from its
+areas and perimeters gives none of them more than about 4 fF.
+
+**Node capacitance, attempt 2, no plane under the RF strip.** Without the
+Metal1 VSS plane under the TopMetal2 strip (a copy of the layout script,
+extracted), the port wiring went from 16.36 to 16.28 fF, so the plane was
+kept.
+
+**Node capacitance, attempt 3, the shunt switch at the port.** In each arm
+Mp now runs from the port to the arm node, and Rp, Cc and the trim units
+(now to VSS) from the arm node to ground. In the attenuation state the arm
+is the same series network, but in the reference state the off Mp stands
+between the port and everything on the arm node. On the copied netlist the
+node capacitance fell from 243.5 to 166.0 fF, and the core's reference loss
+from 7.81 to 7.42 dB at tt. The arm node's own capacitance now adds to Cc,
+so Cc went from 9.75 to 4.1 um square, Rp to 3.514 um and the trim units to
+5.4 um, with Mx at 15.6 um, Rs3 at 0.651 um and the rsil at 2.1 um for zero
+supply and temperature slope at tt. The bit reads -0.008 dB at +0.25
+degrees at tt, +0.032 dB at -0.10 degrees at ss with wcs and +0.005 dB at
++0.89 degrees at ff with bcs, against +0.087 and -0.039 dB at -2.0 and
++2.1 degrees on the drawn cell, since the small Cc moves little with the
+capacitor corner. With scaled contacts it reads +0.163 and -0.135 dB
+(+0.218 and -0.177 dB before), with its zeros between codes 010 and 011 and
+between 101 and 110. The steps are 0.088 to 0.115 dB at tt, so the units
+would need to be longer still to hold 0.1 dB. The copy keeps each extracted
+wiring capacitance on its old net, so Mp's drain wiring and its
+drain-source finger coupling, which would sit on the port in a redrawn
+cell, are not in the 166.0 fF.
+
+The whole circuit does not gain from it yet. ``signoff sim`` smallsig at tt
+on a configuration of our own with this copy (and an LVS view changed to
+match) gives a reference loss of 7.42 dB, an RMS error of 0.076 dB and a
+phase deviation of 0.69 degrees, but the worst return loss falls from 13.88
+to 13.04 dB, in state 0 at RFOUT and 7.6 GHz (state 32 there before). The
+line sections were set for the drawn cell's capacitance, and shortening L1
+and L2 by Z0 squared times the capacitance taken out (496 and 452 um instead
+of 712 and 668 um) gave 13.01 dB, so the lengths of all the sections would
+have to be set again. The cell was not redrawn.
+
 Layout of the 16 dB cell
 ------------------------
 
