@@ -624,9 +624,9 @@ of 712 and 668 um) gave 13.01 dB. In state 0 the return loss at RFIN rose
 from 20.3 to 21.8 dB over the band to 26.8 to 34.3 dB with the copy, while
 at RFOUT it fell from 13.9 to 14.8 dB to 13.0 to 13.6 dB. The worst return
 loss is set at RFOUT by the cells near it, and the drawn 16 dB cell's
-reflection most likely had partly cancelled theirs there, so a smaller node capacitance
-in the 16 dB cell pays only together with the 8 dB and 4 dB cells and new
-line lengths. The cell was not redrawn.
+reflection most likely had partly cancelled theirs there, so a smaller node
+capacitance in the 16 dB cell pays only together with the 8 dB and 4 dB
+cells and new line lengths. The cell was not redrawn.
 
 Layout of the 16 dB cell
 ------------------------
