@@ -952,6 +952,65 @@ the same run with the drawn cell. The fast corners
 then keep one code to spare at most, and the mismatch samples were not run,
 so the copy stays a candidate for the next drawing of the cell.
 
+**Floorplan, attempt 1: gate resistors beside the arms.** The gate
+resistors and drivers made the drawn cell tall, so we moved them out of the
+stack across the axis in a revision of ``layout/att8_pi.tcl`` (commit
+b43d3da). The arms, Ms, Mx and the trim rows stay where they were. Each arm's
+four gate resistors now stand in a column beside its Mp, inside the arm's own
+band, with their outer ends on the arm's gate tracks and their inner ends on
+drive tracks that run between the resistors and the axis. The drivers sit on
+their rails at the top edge beyond the resistors, at the RFB end, and the
+drive lines of arm b, Ms and Mx reach them through a Metal2 channel that
+crosses the axis under the TopMetal2 strip. The cell is then 89.5 um along
+the axis and 63 um across it, so RFA and RFB are on its short edges. The
+cell's own ``signoff run`` passed DRC, LVS, extraction, its row at the five
+corners and its fault. The schematic is unchanged.
+
+=========================================  ================  ================
+figure                                     drawn cell        attempt 1
+=========================================  ================  ================
+size along and across the axis (um)        50 by 104         89.5 by 63
+area (um2)                                 5200              5638.5
+wiring capacitance (fF)                    350.2             321.2
+port wiring to VSS, RFA and RFB (fF)       13.9 and 13.5     13.9 and 16.7
+node capacitance, RFA and RFB (fF)         104.4 and 104.0   104.8 and 107.7
+reference loss, cell alone (dB)            1.433             1.444
+step at code 100, cell alone (dB)          7.972             7.969
+phase step at code 100, cell alone (deg)   +0.30             +0.34
+step over the five corners (dB)            7.969 to 8.017    7.966 to 8.014
+whole circuit, reference loss (dB)         7.808             7.819
+whole circuit, worst return loss (dB)      13.88             13.80
+whole circuit, RMS error after trim (dB)   0.0636            0.0621
+whole circuit, phase deviation (deg)       0.71              0.69
+=========================================  ================  ================
+
+All figures are from the extracted layout with the fingers merged. The node
+capacitance is the reference state at code 100 with both ports driven
+together, and the cell-alone figures are at tt between 50 ohm ports at
+8.4 GHz, from a design deck (not kept in the project) run through
+``signoff sim`` on a configuration of our own. The five-corner range is the
+cell's own row, and the whole-circuit figures are ``signoff sim`` smallsig at
+tt with no samples, both versions picking 100/011 (16/8). The drawn cell's
+figures come from the same runs on a configuration that points at its layout
+at commit 4d0e70a.
+
+Because Ms and Mx stay near RFA, the TopMetal2 strip inside the cell grows
+at RFB from 16 to 55.6 um, and that strip alone adds 3.2 fF at RFB
+(0.08 fF per um, against 0.064 fF per um for the line section L4). The table
+keeps L4 at its full length, as the core does for the present 16 um stubs.
+With L4 shortened by the 39.6 um on a copy of the core, the whole circuit
+read 13.57 dB of worst return loss and 7.820 dB of reference loss, which
+understates the line's inductance, since Magic extracts none for the strip.
+
+Two parts of the plan are still not met. One driver row serves both arms, so
+the drive lines of arm b, Ms and Mx still cross the axis, and their drivers
+are not beyond their resistors as seen from the RF path. A second driver row
+at the bottom edge of the same end would put them there without making the
+cell taller, but it would need the schematic's drivers split by arm and rails
+at two edges. The two ports also carry unequal strips, and moving Ms and Mx
+to the middle of the axis would need the arms' RF buses and the series
+section drawn again. The row stays open.
+
 Benches and measurement
 -----------------------
 
