@@ -954,8 +954,9 @@ so the copy stays a candidate for the next drawing of the cell.
 
 **Floorplan, attempt 1: gate resistors beside the arms.** The gate
 resistors and drivers made the drawn cell tall, so we moved them out of the
-stack across the axis in a revision of ``layout/att8_pi.tcl`` (commit
-b43d3da). The arms, Ms, Mx and the trim rows stay where they were. Each arm's
+stack across the axis in a trial revision of ``layout/att8_pi.tcl``, which
+is not part of the landed cell (the whole-circuit benches at the corners
+have not run on it). The arms, Ms, Mx and the trim rows stay where they were. Each arm's
 four gate resistors now stand in a column beside its Mp, inside the arm's own
 band, with their outer ends on the arm's gate tracks and their inner ends on
 drive tracks that run between the resistors and the axis. The drivers sit on
