@@ -676,6 +676,51 @@ dropped the unit switches' m. Magic's extraction now goes to build/magic, and
 the merge refuses a netlist with ng or m other than 1. The unit switches stay
 separate lines, since signoff compares a merged m=2 line as one 1 um device.
 
+**Floorplan along the axis, attempt 1.** The plan puts the ports on the
+cell's short edges, so a variant of the layout script (commit c01f060) takes
+the gate resistors out of the row above arm a. Each arm's four resistors
+stand at the end of its own trim row, past the last dummy unit, with their
+gate ends towards the gate lines. Arm a's drive ends go up on Metal4 to the
+drive lines, and arm b's go out on Metal3 to the channel at the left edge,
+which now carries drive lines instead of gate lines. Rgs and Rgx lie flat on
+their Metal4 gate risers just above arm a's gate lines, with the drive lines
+and the drivers above them. Arm b's Mp sources still cross the axis between
+the ends of RFA and RFB, after a Metal5 jog under Mp. The cell grows from
+71.35 to 82.0 um along the axis and shrinks from 80.25 to 73.2 um across it
+(79.65 and 72.6 um without the n-well's overhang), so the ports now sit on
+the short edges. Its area goes from 5726 to 6002 um². ``signoff run
+signoff/att16_pi.toml`` passes on it (DRC, LVS, extraction, fault, and the
+cell's row at 15.96 to 16.17 dB over the five corners).
+
+The cell alone in 50 ohm at 8.4 GHz (a design deck through ``signoff sim`` on
+a configuration of our own, tt, code 100) and the whole circuit (``signoff
+sim`` smallsig at tt, codes 100/011 in both) compare as follows, each from the
+extracted and merged layout of the drawn cell at commit 4d0e70a and of the
+variant:
+
+==========================================  ==============  ==============
+Figure                                      drawn cell      attempt 1
+==========================================  ==============  ==============
+cell reference loss, dB                     1.625           1.627
+cell step, dB                               16.016          16.017
+cell phase step, deg                        -0.257          -0.351
+node capacitance at RFA, fF                 124.2           125.0
+node capacitance at RFB, fF                 119.3           119.1
+node capacitance, both ports, fF            243.5           244.0
+core reference loss, dB                     7.808           7.809
+worst return loss, dB                       13.88           13.88
+RMS error after trim (untrimmed), dB        0.064 (0.079)   0.065 (0.081)
+phase deviation, deg (state 49)             0.71            0.81
+==========================================  ==============  ==============
+
+The longer cell adds 5.3 um of TopMetal2 at each port, which Magic extracts
+as capacitance only, so the core's line sections would have to give up that
+length when they abut. Three points of the plan are still open. The arms are
+turned by 180 degrees rather than mirrored about the axis. Each arm's drive
+ends face the RF path, so its drive lines run back past the gate end. Arm b's
+drive lines cross the axis at the left edge under RFA's TopMetal2, as its
+gate lines did before, though now on the driver side of the resistors.
+
 8 dB Pi cell
 ------------
 
