@@ -677,7 +677,7 @@ the merge refuses a netlist with ng or m other than 1. The unit switches stay
 separate lines, since signoff compares a merged m=2 line as one 1 um device.
 
 **Floorplan along the axis, attempt 1.** The plan puts the ports on the
-cell's short edges, so a variant of the layout script (commit c01f060) takes
+cell's short edges, so a trial variant of the layout script, not landed, takes
 the gate resistors out of the row above arm a. Each arm's four resistors
 stand at the end of its own trim row, past the last dummy unit, with their
 gate ends towards the gate lines. Arm a's drive ends go up on Metal4 to the
