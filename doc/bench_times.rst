@@ -6,8 +6,8 @@ Bench times
 Simulator time of each bench at the typical corner on one core, as ngspice
 reports it ("Total analysis time", summed over the model bench's three decks),
 from the whole run of ``make test`` in a
-clean clone on an 8-core machine. The run took 4871 s of wall time and
-19600 s of CPU time in all, with every corner, the mismatch samples and the
+clean clone on an 8-core machine. The run took 3111 s of wall time and
+14493 s of CPU time in all, with every corner, the mismatch samples and the
 planted faults.
 
 .. list-table::
@@ -17,25 +17,25 @@ planted faults.
      - seconds at tt
      - budget
    * - smallsig
-     - 175
+     - 77
      - 60
    * - compress
-     - 13
+     - 20
      - 30
    * - function
-     - 733
+     - 955
      - 120
    * - settle
-     - 662
+     - 608
      - 120
    * - idd
-     - 29
+     - 34
      - 60
    * - iip3
-     - 110
+     - 113
      - 180
    * - model
-     - 345
+     - 275
      - 120
 
 Over budget: smallsig, function, settle, model. The design notes give the reason.

@@ -226,20 +226,22 @@ silicon.
      - value
      - source
    * - input for 1 dB of gain change, 8.4 GHz
-     - +9.7 dBm (state 32, fast_hot), +11.6 dBm (state 32, tt)
+     - +10.4 dBm (state 32, fast_hot), +12.5 dBm (state 32, tt)
      - power sweep, ``make plots``
    * - RMS error after trim, 40 mismatch samples
      - 0.111, 0.225 and 0.095 dB worst at tt, slow_hot and fast_cold
-     - ``make mismatch``, see Production trim
+     - ``make mismatch`` at commit 1bafbe9, with the 16 dB cell's first
+       drawing, see Production trim
 
 Typical curves
 --------------
 
-All curves come from one ``make plots`` run at commit d7daf64
-(``tcl/plots.tcl`` drives gnuplot over the run folders that it leaves in
-``build/plots``), on the circuit described above. The trim plot reads the
-``make mismatch`` record (commit 1bafbe9), and the circuit is the same in
-both.
+All curves but the trim plot come from the runs of ``make
+datasheet-plots`` at commit a121353 (``tcl/plots.tcl`` drives gnuplot over
+the run folders that it leaves in ``build/plots``), on the circuit described
+above. The trim plot reads the ``make mismatch`` record of commit 1bafbe9,
+which had the 16 dB cell's first drawing (120 um series switch), and was not
+drawn again.
 
 .. figure:: plot_s21.png
 
@@ -269,9 +271,8 @@ both.
 
    S21 at 8.4 GHz against time after the LEN fall, from state 0 to 63 and
    back, whole circuit with its logic at tt. The tone is demodulated over
-   four periods, so the first half nanosecond is smeared. This run predates
-   the settle deck's 50 ps maximum step (5.4 ns here, 5.3 ns in the whole
-   run of the table above).
+   four periods, so the first half nanosecond is smeared (5.1 ns to settle
+   within 0.1 dB).
 
 .. figure:: plot_trim.png
 
@@ -287,7 +288,7 @@ about +6 dBm the off series switch of the 16 dB cell begins to conduct on
 the peaks in the states where that cell attenuates with the cells behind it
 idle (state 32 is the worst), so the attenuation falls and the gain expands.
 In the power sweep of ``make plots`` the gain first moves by 1 dB at
-+9.7 dBm in state 32 at fast_hot (+11.6 dBm at tt); state 0 compresses
++10.4 dBm in state 32 at fast_hot (+12.5 dBm at tt); state 0 compresses
 instead and moves 1 dB only above +13 dBm. We therefore give +9 dBm
 available as the largest input for which every state stays within 1 dB of
 its small-signal gain, and +3 dBm as the input of the figures above. At
@@ -305,8 +306,8 @@ Production trim
 ---------------
 
 The 16 dB and 8 dB cells carry binary-weighted shunt segments (at tt the 16 dB cell
-spans 15.64 to 16.23 dB over its eight codes, about 0.085 dB a step, and the
-8 dB cell 7.93 to 8.15 dB, about 0.032 dB a step) that a tester sets
+steps by 0.069 to 0.096 dB a code, and the 8 dB cell spans 7.93 to 8.15 dB
+over its eight codes, about 0.032 dB a step) that a tester sets
 once per die through TRIM16 and TRIM8. The procedure is ``make trim`` in
 simulation and reads the same on a tester:
 
@@ -327,7 +328,7 @@ simulation and reads the same on a tester:
 
 ``make trim`` writes the codes to ``build/trim/codes.txt`` with the RMS error
 before and after; ``PROCESS``, ``RES`` and ``SEED`` choose a corner die or a
-mismatch sample. The simulation takes about 75 s of one core for a die. On a tester the
+mismatch sample. The simulation takes about 45 s of one core for a die (``make trim`` at tt). On a tester the
 time is set by the analyser: 544 points at a few milliseconds each take a
 few seconds per die.
 
@@ -337,7 +338,7 @@ chosen at 27 C and 1.2 V lowered the RMS error as follows (``make mismatch``,
 are schematic with the 16 dB and 8 dB cells extracted, in dB over the 40
 samples.
 
-.. list-table:: Trim on mismatch samples (make mismatch, commit 1bafbe9)
+.. list-table:: Trim on mismatch samples (make mismatch, commit 1bafbe9, with the 16 dB cell's first drawing)
    :header-rows: 1
 
    * - corner

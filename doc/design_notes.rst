@@ -1097,6 +1097,19 @@ smallsig bench then stopped on its trim composition check, which is no catch.
 The planted circuit fault is now the slip in the 2 dB cell, still simulated
 from its schematic: 2.01 dB of RMS error at tt.
 
+**The 2 dB fault at the fast corners.** With the 16 dB cell redrawn on an
+80 um series switch, the whole clean-clone run at commit afcb941 met every
+row but failed the planted 2 dB fault. Patched, the smallsig bench read
+2.10, 2.00 and 1.96 dB of RMS error at tt, slow_hot and slow_cold, but at
+fast_cold and fast_hot its trim search stopped on the composition check
+(state 15 at codes 000/000 measured -14.1504 dB against -14.1448 dB composed,
+over the 0.005 dB that the search allows), so the row had no value there and
+sign-off counted the fault as not caught. The broken 2 dB cell reflects
+enough that the cells no longer compose in dB, which is the case the check is
+there for. The fault is now held by function_typical: in a patched clone at
+commit 4d0e70a the function deck read the 2 dB frame at -0.93 dB and gave
+bits_wrong = 1 at tt (``signoff sim``, 510 s).
+
 **LEN fault no longer caught by the function deck.** With the switches on the
 RF card the function deck stops at tt under the LEN fault's frame sequence
 ("timestep too small", see the entry on transients on the RF switch card), so its row gives no value. The control
