@@ -18,7 +18,7 @@ The Pi cells (16, 8 and 4 dB) and the bridged-T cells (2, 1 and 0.5 dB) sit on a
 
 ## Results
 
-The 16 dB and 8 dB cells are drawn, and every figure below simulates them as their extracted layouts with the fingers of each switch merged (see Drawn cells). The other four cells are xschem schematics with the kit's junction areas and estimated wire loads, the line sections are hand estimates of microstrip in the core netlist, and the control is the synthesised netlist on the kit's cell SPICE. All RF switches use the kit's RF card. The figures come from the whole `make test` run in a clean clone at commit afcb941, whose times are in `doc/bench_times.rst`, except where a note says otherwise. In that run every row was met at every corner, but the configuration ended SIGNOFF FAIL on one planted fault: with the 2 dB cell's fault patched in, the smallsig bench stopped at the fast corners on its trim search's composition check, so the fault's row had no value there. The fault is now held by the function row at tt (design notes, the 2 dB fault at the fast corners). The worst corner is the worst of tt, slow_hot, slow_cold, fast_cold and fast_hot (see `signoff/cielo_step.limits.toml`). Errors are taken after trim, with the codes found at 27 C and 1.2 V held at the corner.
+The 16 dB and 8 dB cells are drawn, and every figure below simulates them as their extracted layouts with the fingers of each switch merged (see Drawn cells). The other four cells are xschem schematics with the kit's junction areas and estimated wire loads, the line sections are hand estimates of microstrip in the core netlist, and the control is the synthesised netlist on the kit's cell SPICE. All RF switches use the kit's RF card. The figures come from the whole `make test` run in a clean clone at commit afcb941, whose times are in `doc/bench_times.rst`, except where a note says otherwise. In that run every row was met at every corner, but the configuration ended SIGNOFF FAIL on one planted fault: with the 2 dB cell's fault patched in, the smallsig bench stopped at the fast corners on its trim search's composition check, so the fault's row had no value there. The fault is now held by the function row at tt (design notes, the 2 dB fault at the fast corners), and the whole run at commit d59f947, on the same circuit, ended SIGNOFF PASS on all three configurations in 51.6 minutes. The worst corner is the worst of tt, slow_hot, slow_cold, fast_cold and fast_hot (see `signoff/cielo_step.limits.toml`). Errors are taken after trim, with the codes found at 27 C and 1.2 V held at the corner.
 
 | figure | limit | tt | worst corner | met |
 |---|---|---|---|---|
