@@ -52,8 +52,7 @@ Xdrive_t8_0 trim8_0 0 vdrive 0 sg13g2_buf_1
 
 * A touch of damping on the trapezoidal rule (xmu 0.49 instead of 0.5): at fast_cold the
 * undamped rule rang in the input stub at a CLK edge with the tone off and stopped with
-* 'timestep too small' at rfin. KLU takes the same time points as the default solver
-* in a third of the time.
+* 'timestep too small' at rfin.
 .options xmu=0.49 klu
 
 * A 50 ps maximum step, because the RF switch card's step collapses ('timestep too

@@ -178,7 +178,6 @@ proc model::tran_deck {root header netlist vdd} {
     # fall with the tone off and stopped the run with a timestep too small at rfin. The
     # 50 ps maximum step keeps the step from collapsing out of a long one: at fast_cold
     # the run stopped at the LEN fall, or wherever the step control came on, without it.
-    # KLU factors the matrix in a fraction of Sparse's time.
     lappend text "" ".options vntol=1e-4 xmu=0.49 klu"
     lappend text ".control" "save v(rfout) v(tone)" "tran 1n ${stop}n 0 50p" \
         "write tran.raw v(rfout) v(tone)" "rusage time" "quit" ".endc" ".end"
