@@ -174,7 +174,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
-drawn: $(DRAWN:%=build/merged/%.spice) $(DRAWN:%=build/lvs/%.spice)
+drawn: $(DRAWN:%=build/merged/%.spice) $(DRAWN:%=build/lvs/%.spice) $(DRAWN:%=build/magic_rc/%.spice)
 
 build: drawn
 
@@ -191,12 +191,16 @@ build/lvs/%.spice: build/xschem/%.spice
 	mkdir -p build/lvs
 	grep -v '^Cw_' $< > $@
 
-.PRECIOUS: build/magic/%.spice build/lvs/%.spice
+.PRECIOUS: build/magic/%.spice build/magic_rc/%.spice build/lvs/%.spice
 
 # Magic's own extraction goes to build/magic, since a signoff run writes the extracted
 # key (the merged netlist) to build/extracted.
 build/magic/%.spice: build/layout/%.gds build/lvs/%.spice
 	signoff extract -D merged= --to build/magic signoff/$*.toml $*
+
+# the same with wiring resistance, for the comparison bench alone
+build/magic_rc/%.spice: build/layout/%.gds build/lvs/%.spice
+	signoff extract -D merged= -D parasitics=rc --out build/signoff/extract_rc_$* --to build/magic_rc signoff/$*.toml $*
 
 build/merged/%.spice: build/magic/%.spice tcl/merge_fingers.tcl
 	mkdir -p build/merged
