@@ -24,13 +24,17 @@ proc rc_compare::read_file {path} {
 }
 
 # A netlist under a subcircuit name of its own, every wiring resistor (an R line; the
-# kit's resistors are subcircuit calls) multiplied by scale. Returns {text ports}.
+# kit's resistors are subcircuit calls) multiplied by scale. Returns {text ports resistors}.
 proc rc_compare::rename {text cell name scale} {
     set lines {}
     set ports {}
     set resistors 0
     foreach line [split $text \n] {
-        if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)$" $line -> ports]} {
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)$" $line -> found]} {
+            if {$ports ne ""} {
+                error "rc_compare: a second subcircuit $cell in the netlist of $cell"
+            }
+            set ports $found
             set line ".subckt $name $ports"
         } elseif {[regexp -nocase {^\.ends} $line]} {
             set line .ends
@@ -41,8 +45,8 @@ proc rc_compare::rename {text cell name scale} {
             lset line 3 [expr {[lindex $line 3] * $scale}]
             set line [join $line]
             incr resistors
-        } elseif {[regexp -nocase {^\.subckt} $line]} {
-            error "rc_compare: a second subcircuit in the netlist of $cell"
+        } elseif {[regexp -nocase {^\.subckt\s+(\S+)} $line -> other]} {
+            error "rc_compare: a second subcircuit ($other) in the netlist of $cell"
         }
         lappend lines $line
     }
@@ -135,14 +139,21 @@ proc rc_compare::figures {reference attenuation} {
     return $figures
 }
 
-proc rc_compare::run {root cell scale} {
+# The extractions default to those that make build writes.
+proc rc_compare::run {root cell scale {capacitance_path ""} {resistance_path ""}} {
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD PDK_ROOT} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
             error "rc_compare: $name is not set"
         }
     }
-    set capacitance [rename [read_file [file join $root build magic $cell.spice]] $cell cell_c 1.0]
-    set resistance [rename [read_file [file join $root build magic_rc $cell.spice]] $cell cell_rc $scale]
+    if {$capacitance_path eq ""} {
+        set capacitance_path [file join $root build magic $cell.spice]
+    }
+    if {$resistance_path eq ""} {
+        set resistance_path [file join $root build magic_rc $cell.spice]
+    }
+    set capacitance [rename [read_file $capacitance_path] $cell cell_c 1.0]
+    set resistance [rename [read_file $resistance_path] $cell cell_rc $scale]
     if {[lindex $resistance 2] == 0} {
         error "rc_compare: the RC netlist of $cell holds no wiring resistor"
     }
