@@ -194,4 +194,119 @@ test params-short-runs {block runs short of their 32 plots fail} -body {
     model_params::lines [lrange [list a b c] 0 1]
 } -returnCodes error -match glob -result {*expected 32 runs, found 2*}
 
+# Raw readers of the transistor runs on synthetic files. The macro's transient holds the
+# source's open-circuit tone v(tone) and RFOUT behind 50 ohm, so |S21| = 2 out / in: a
+# 0.4 V tone and 0.2 V at RFOUT read 0 dB. gains are the three settings' |S21| in dB, and
+# names the two vectors in the file's order.
+proc tran_run {path gains {names {v(rfout) v(tone)}}} {
+    set omega [expr {2 * acos(-1) * 8.4e9}]
+    set times {}
+    set source {}
+    set output {}
+    for {set k 0} {$k <= 5900} {incr k} {
+        set t [expr {302e-9 + $k / (8.4e9 * 40)}]
+        set gain [lindex $gains [expr {$t < 305.5e-9 ? 0 : ($t < 313.5e-9 ? 1 : 2)}]]
+        lappend times $t
+        lappend source [expr {0.4 * sin($omega * $t)}]
+        lappend output [expr {0.2 * pow(10, $gain / 20.0) * sin($omega * $t - 0.9)}]
+    }
+    set columns [list $times]
+    foreach name $names {
+        lappend columns [expr {$name eq "v(tone)" ? $source : $output}]
+    }
+    write_raw $path [list [list "Transient Analysis" [list time {*}$names] $columns]]
+}
+
+set tran_gains {-24.3 -24.55 -24.08}
+
+test read-tran-known {each trim setting reads 2 out / in in its own window} -body {
+    set path [tran_run [file join [scratch model_tran] tran.raw] $tran_gains]
+    lmap {index db} [model::read_tran $path] expected $tran_gains {near $db $expected 1e-3}
+} -result {1 1 1}
+
+test read-tran-vector-order {the tone before RFOUT in the file reads the same} -body {
+    set path [tran_run [file join [scratch model_tran_order] tran.raw] $tran_gains {v(tone) v(rfout)}]
+    lmap {index db} [model::read_tran $path] expected $tran_gains {near $db $expected 1e-3}
+} -result {1 1 1}
+
+# RFOUT and the source exchanged read 2 in / out, the other answer
+test read-tran-exchanged {the source's tone taken for RFOUT reads 20 log10(4) - gain} -body {
+    set path [file join [scratch model_tran_exchanged] tran.raw]
+    tran_run $path $tran_gains
+    set text [string map {v(rfout) v(xxxxx)} [read [set channel [open $path rb]]]]
+    close $channel
+    set channel [open $path wb]
+    puts -nonewline $channel [string map {v(tone) v(rfout) v(xxxxx) v(tone)} $text]
+    close $channel
+    lmap {index db} [model::read_tran $path] gain $tran_gains {near $db [expr {20 * log10(4) - $gain}] 1e-3}
+} -result {1 1 1}
+
+test read-tran-no-tone {a window without the tone fails} -body {
+    model::read_tran [tran_run [file join [scratch model_tran_silent] tran.raw] {-24.3 -400 -24.08}]
+} -returnCodes error -match glob -result {*no tone in the window from 311 ns*}
+
+test read-tran-truncated {a cut transient raw file fails} -body {
+    set work [scratch model_tran_cut]
+    model::read_tran [truncated_copy [tran_run [file join $work tran.raw] $tran_gains] [file join $work cut.raw] 0.7]
+} -returnCodes error -match glob -result {*truncated*}
+
+# The core's ac runs write S21 as 2 V(rfout) from a 1 V source, one plot a state labelled
+# with its state and codes. State s here reads -(7.8 + 0.5 s + 0.01 (s mod 3)) dB.
+proc core_db {state} {
+    expr {-(7.8 + 0.5 * $state + 0.01 * ($state % 3))}
+}
+
+# states from first to last, either way
+proc states {first last} {
+    set step [expr {$last >= $first ? 1 : -1}]
+    set states {}
+    for {set state $first} {$state != $last + $step} {incr state $step} {
+        lappend states $state
+    }
+    return $states
+}
+
+proc core_run {path {states {}} {code16 4}} {
+    if {$states eq ""} {
+        set states [states 0 63]
+    }
+    set plots {}
+    foreach state $states {
+        set magnitude [expr {pow(10, [core_db $state] / 20.0)}]
+        set angle [expr {-0.3 - 0.02 * $state}]
+        set s21 [list [expr {$magnitude * cos($angle)}] [expr {$magnitude * sin($angle)}]]
+        lappend plots [list "AC Analysis" {frequency s_2_1 state code16 code8} \
+                           [list {{8.4e9 0}} [list $s21] [list [list $state 0]] [list [list $code16 0]] {{4 0}}]]
+    }
+    write_raw $path $plots
+}
+
+test read-core-known {the 64 states read their own |S21|} -body {
+    set core [model::read_core [core_run [file join [scratch model_core] core.raw]]]
+    set wrong {}
+    dict for {state db} $core {
+        if {![near $db [core_db $state] 1e-9]} {
+            lappend wrong $state
+        }
+    }
+    list [dict size $core] $wrong
+} -result {64 {}}
+
+test read-core-reversed {runs in the opposite order fail} -body {
+    model::read_core [core_run [file join [scratch model_core_reversed] core.raw] [states 63 0]]
+} -returnCodes error -match glob -result {*run 0 of * is labelled otherwise*}
+
+test read-core-other-code {runs at another trim code fail} -body {
+    model::read_core [core_run [file join [scratch model_core_code] core.raw] {} 3]
+} -returnCodes error -match glob -result {*labelled otherwise*}
+
+test read-core-short {63 runs fail} -body {
+    model::read_core [core_run [file join [scratch model_core_short] core.raw] [states 0 62]]
+} -returnCodes error -match glob -result {*holds 63 runs, expected 64*}
+
+test read-core-truncated {a cut core raw file fails} -body {
+    set work [scratch model_core_cut]
+    model::read_core [truncated_copy [core_run [file join $work core.raw]] [file join $work cut.raw] 0.5]
+} -returnCodes error -match regexp -result {truncated|ends inside}
+
 cleanupTests

@@ -183,6 +183,44 @@ test settle-measure-worst-up {the slower edge is picked when it comes first} -se
     file delete $path
 } -result ok
 
+# the bench's own printout, through settle::main
+
+proc main_figures {path} {
+    set output [exec [info nameofexecutable] [file join $::root tcl settle.tcl] $path]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name number]} {
+            set value($name) $number
+        }
+    }
+    lmap name {t_settle_up_ns t_settle_down_ns t_settle_ns} {set value($name)}
+}
+
+test settle-main-slower-first {t_settle_ns is the rising edge when it is the slower} -setup {
+    set path [file join [temporaryDirectory] settle_main_up.raw]
+    synthetic_run $path 2e-9 0.5e-9
+} -body {
+    lassign [main_figures $path] up down worst
+    list [near $up [expr {[expected_up 2e-9] * 1e9}] 0.15] [near $down [expr {[expected_down 0.5e-9] * 1e9}] 0.15] \
+        [expr {$worst == $up}]
+} -cleanup {
+    file delete $path
+} -result {ok ok 1}
+
+test settle-main-slower-second {t_settle_ns is the falling edge when it is the slower} -setup {
+    set path [file join [temporaryDirectory] settle_main_down.raw]
+    synthetic_run $path 0.5e-9 2e-9
+} -body {
+    lassign [main_figures $path] up down worst
+    list [near $up [expr {[expected_up 0.5e-9] * 1e9}] 0.15] [near $down [expr {[expected_down 2e-9] * 1e9}] 0.15] \
+        [expr {$worst == $down}]
+} -cleanup {
+    file delete $path
+} -result {ok ok 1}
+
+test settle-main-missing {the bench fails on a missing raw file} -body {
+    main_figures [file join [temporaryDirectory] no_such_run.raw]
+} -returnCodes error -match glob -result {*cannot read*}
+
 test settle-measure-no-step {a LEN fall that changes nothing fails} -setup {
     set path [file join [temporaryDirectory] settle_still.raw]
     synthetic_run $path 1e-9 1e-9 0.0 0

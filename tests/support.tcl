@@ -44,6 +44,31 @@ proc truncated_copy {source target share} {
     return $target
 }
 
+# binary raw file as ngspice writes it, one plot a {plotname names columns}; a complex
+# plot's values are {re im} pairs
+proc write_raw {path plots} {
+    set channel [open $path wb]
+    foreach plot $plots {
+        lassign $plot plotname names columns
+        set complex [expr {[llength [lindex $columns 0 0]] == 2}]
+        set count [llength [lindex $columns 0]]
+        puts -nonewline $channel "Title: synthetic\nDate: none\nPlotname: $plotname\n"
+        puts -nonewline $channel "Flags: [expr {$complex ? "complex" : "real"}]\n"
+        puts -nonewline $channel "No. Variables: [llength $names]\nNo. Points: $count\nVariables:\n"
+        foreach name $names index [lsearch -all $names *] {
+            puts -nonewline $channel "\t$index\t$name\tvoltage\n"
+        }
+        puts -nonewline $channel "Binary:\n"
+        for {set point 0} {$point < $count} {incr point} {
+            foreach column $columns {
+                puts -nonewline $channel [binary format q* [lindex $column $point]]
+            }
+        }
+    }
+    close $channel
+    return $path
+}
+
 proc near {a b tolerance} {
     return [expr {abs($a - $b) <= $tolerance}]
 }
