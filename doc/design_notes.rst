@@ -1111,10 +1111,12 @@ commit 4d0e70a the function deck read the 2 dB frame at -0.93 dB and gave
 bits_wrong = 1 at tt (``signoff sim``, 510 s).
 
 **LEN fault no longer caught by the function deck.** With the switches on the
-RF card the function deck stops at tt under the LEN fault's frame sequence
-("timestep too small", see the entry on transients on the RF switch card), so its row gives no value. The control
-testbench sees the same fault (A changes at the LEN rise), and the fault is
-now held by its row (control_testbench).
+RF card the function deck stopped at tt under the LEN fault's frame sequence
+("timestep too small", see the entry on transients on the RF switch card), so
+its row gave no value. The fault is now held by logic_bench, the model's
+testbench, which sees A change at the LEN rise (see the logic bench around the
+model). The control testbench sees it too, but its row carries the SDO fault
+instead.
 
 **A goal that saw nothing.** The control testbench's count was first bounded
 by a goal on logic.ctrl_failures. The whole run found no such figure, because
@@ -1857,8 +1859,8 @@ gives:
 
 The relative attenuation is taken against state 0 at the same codes, because
 the idle cell's code moves state 0 by a few millidecibels (see the trim search
-plan above). The planted logic faults are held by its row (logic_bench), with these
-counts in a faults-only signoff run on the model:
+plan above). The three planted logic faults are held by its row
+(logic_bench), with these counts in a faults-only signoff run on the model:
 
 .. list-table::
    :header-rows: 1
@@ -1871,6 +1873,18 @@ counts in a faults-only signoff run on the model:
      - 573
    * - shift register not cleared by RST
      - 12
+
+**A row with no fault.** Every logic fault named logic_bench, so nothing
+showed that the control testbench's row (control_testbench) can fail. The SDO
+patch now has a second entry, sdo_on_rising_clk_control, that names that row,
+with the same build (``make ctrl routed``), because the control testbench runs
+on the RTL and on the synthesised and routed netlists made from it. In a clone
+at commit bd71348 with the patch applied and ``make ctrl routed`` run,
+``signoff sim signoff/cielo_step.toml logic`` printed ctrl_failures = 1572
+(524 on each of the RTL, synthesised and routed netlists) beside failures =
+573, and the same command on the clean tree printed ctrl_failures = 0 and
+failures = 0. The whole fault run was not made for this, since it reruns every
+fault at every corner.
 
 **Parameter runs on the old core.** The first signoff run of the bench
 stopped in the parameter runs with "unknown subckt: xbleed_in", because the

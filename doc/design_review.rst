@@ -97,11 +97,12 @@ plan changed, and which test or run of this project covers each case now.
      - A row passes with a broken latch
      - Frames are loaded with LEN high, and S21 just before the fall must
        still show the previous state.
-     - function bench (bits_wrong) at every corner where it runs; the
-       control testbench in the logic bench checks A[5:0] stable while LEN
-       is high, a row of our own (control_testbench) holds its count of
-       failed checks at 0, and the planted fault (the latch on the rising
-       LEN edge) is held by that row
+     - function bench (bits_wrong) at every corner; the control testbench
+       in the logic bench checks A[5:0] stable while LEN is high, and a row
+       of our own (control_testbench) holds its count of failed checks at 0.
+       The planted fault len_latch_on_rising_edge (the latch on the rising
+       LEN edge) is held by logic_bench, the model's testbench (246 failed
+       checks, design notes, logic bench around the model).
    * - 11
      - SDO taken on the rising CLK edge races a second macro chained on
        the same clock (0.07 to 0.16 ns of margin against the skew).
@@ -189,9 +190,10 @@ gathers its smaller findings.
      - Every RF-path switch (series, shunt, compensation and trim) uses
        the RF card, and the six cells and the line sections were
        re-centred on it, the Pi cells on their extracted layouts.
-     - smallsig at every corner and on the mismatch samples; compress and
-       iip3 on the same card. The function and settle decks stop on this
-       card at some corners (pending list, design notes).
+     - smallsig at every corner and on the mismatch samples; compress,
+       iip3, function and settle on the same card, the transients with a
+       50 ps maximum step and KLU, which run through at every corner
+       (design notes, function deck at slow_cold).
    * - 17
      - The trim reach leaned on the kit's fixed rppd contact resistance.
        With the contacts scaled like the sheet the first 16 dB cell moved
@@ -238,10 +240,13 @@ gathers its smaller findings.
        ctrl_failures = 318 and exited 0.
      - A broken SDO or shift register passes
      - A row of our own (control_testbench) holds logic.ctrl_failures at
-       0, since signoff's goals read only the rows' figures, and a planted
-       fault takes SDO on the rising CLK edge, which only the testbench
-       sees (524 failures).
-     - control_testbench row; fault sdo_on_rising_clk
+       0, since signoff's goals read only the rows' figures. The planted
+       SDO fault (SDO on the rising CLK edge) has a second entry that names
+       this row, so the count is shown to fail.
+     - control_testbench row; fault sdo_on_rising_clk_control (1572 failed
+       checks, 524 on each of the RTL, synthesised and routed netlists);
+       fault sdo_on_rising_clk holds the same slip on logic_bench (573),
+       both in the design notes, logic bench around the model
    * - 22
      - The flow's DRC left the kit's antenna rules out and said nothing of
        it.
