@@ -13,7 +13,7 @@ positive drift sets the
 temperature slope to zero} 110 -310 0 0 0.2 0.2 {}
 T {Cw_bridge_x: Metal5 2 um x
 30 um over Metal1, 2.9 fF} 520 -110 0 0 0.16 0.16 {}
-T {Re rppd 20.84 ohm: keeps the bridge
+T {Re rppd 21.18 ohm: keeps the bridge
 across Ms in the reference state, with
 Mx across it in attenuation} 740 -330 0 0 0.2 0.2 {}
 T {Mx 50u: Ron 12 ohm, on in
@@ -28,24 +28,27 @@ T {Mp 8 um: Ron 79 ohm, 13% of the
 shunt arm to keep its drift small.
 Drain on mid, so its junction loads
 mid in both states} 160 90 0 0 0.2 0.2 {}
-T {Rsh 503 ohm: shunt arm
-582 ohm with Mp, matched
+T {Rsh 496 ohm: shunt arm
+575 ohm with Mp, matched
 to the bridge} 290 210 0 0 0.2 0.2 {}
 T {Cx 3.4 fF: phase trim, loads mid through
 Mp in the attenuation state only} 480 280 0 0 0.2 0.2 {}
 T {Cw_shunt: Metal5 2
 um x 8 um over
 Metal1, 0.8 fF} 700 230 0 0 0.16 0.16 {}
-T {Cw_mid: Metal5 2
-um x 15 um over
-Metal1, 1.4 fF} 740 95 0 0 0.16 0.16 {}
-T {Cw_RFA: TopMetal2 8 um x 15 um
-and Metal5 2 um x 30 um along
-Rb1 (two rows) over Metal1,
-4.0 fF} -300 140 0 0 0.16 0.16 {}
-T {Cw_RFB: TopMetal2 8 um x 15 um
-and Metal5 2 um x 10 um over
-Metal1, 2.1 fF} 1270 140 0 0 0.16 0.16 {}
+T {Cw_mid 5.3 fF: Ra1 and Ra2 taps, 3.8
+fF, and Mp drain comb
+with its riser, 0.19
+fF/um, 1.5 fF} 740 95 0 0 0.16 0.16 {}
+T {Cw_RFA 13.2 fF: TopMetal2 strip, RF stack and Ms
+comb as in the drawn 16 dB cell,
+6.3 fF, the Ra1 tap, 3.3 fF, and a
+Metal5 bus 30 um along Rb1 (two
+rows) at 0.12 fF/um, 3.6 fF} -300 140 0 0 0.16 0.16 {}
+T {Cw_RFB 12.9 fF: TopMetal2 strip, RF stack and Ms
+comb as in the drawn 16 dB cell,
+6.3 fF, the Ra2 tap and the Re
+and Mx taps, 3.3 fF each} 1270 140 0 0 0.16 0.16 {}
 T {Rgp: Rg*Cg 0.4 ns
 with the 14 fF gate} 240 340 0 0 0.2 0.2 {}
 T {Rgx: Rg*Cg 1.2 ns with
@@ -61,7 +64,13 @@ T {Mp2: twice Mn2} 320 820 0 0 0.2 0.2 {}
 T {Mn2: shunt-gate
 driver, light load} 320 860 0 0 0.2 0.2 {}
 T {0.5 dB bridged-T} -150 -660 0 0 0.5 0.5 {}
-T {Cw_*: Estimated wire loads, until the cell is drawn} -150 -600 0 0 0.25 0.25 {}
+T {Cw_*: Estimated wire loads from the drawn Pi cells' extraction, until the cell is drawn} -150 -600 0 0 0.25 0.25 {}
+T {Cw_RFA_RFB 12.4 fF: Ms finger metal, 15 Metal1
+strips of 5 um under Metal3
+combs, 0.165 fF/um of switch
+as in the drawn Pi cells} 1020 -880 0 0 0.16 0.16 {}
+T {Cw_bridge_x_RFB 8.3 fF: Mx finger metal,
+0.165 fF/um} 1320 -880 0 0 0.16 0.16 {}
 C {devices/iopin.sym} -150 0 2 0 {name=p1 lab=RFA}
 C {devices/iopin.sym} 1400 0 0 0 {name=p2 lab=RFB}
 C {devices/ipin.sym} 60 680 0 0 {name=p3 lab=A}
@@ -69,23 +78,23 @@ C {devices/iopin.sym} 40 580 2 0 {name=p4 lab=VDD}
 C {devices/iopin.sym} 40 780 2 0 {name=p5 lab=VSS}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1150 -400 3 0 {name=Ms l=0.13u w=75u ng=15 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 1150 420 0 0 {name=Rgs w=0.5u l=3.275u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rsil.sym} 200 -220 3 0 {name=Rb1 w=51.335u l=0.525u model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 850 -220 3 0 {name=Re w=9.78u l=0.515u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 200 -220 3 0 {name=Rb1 w=50.525u l=0.525u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 850 -220 3 0 {name=Re w=9.625u l=0.515u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 850 -120 3 0 {name=Mx l=0.13u w=50u ng=10 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 850 420 0 0 {name=Rgx w=0.5u l=4.965u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 250 0 3 0 {name=Ra1 w=4.88u l=0.67u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 1000 0 3 0 {name=Ra2 w=4.88u l=0.67u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 480 80 0 0 {name=Mp l=0.13u w=8u ng=2 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 500 190 0 0 {name=Rsh w=1.0u l=1.675u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 500 190 0 0 {name=Rsh w=1.015u l=1.675u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 600 190 0 0 {name=Cx model=cap_cmim w=1.51u l=1.51u m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 400 420 0 0 {name=Rgp w=0.5u l=9.87u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 150 740 0 0 {name=Mn1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 150 620 0 0 {name=Mp1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 350 740 0 0 {name=Mn2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 350 620 0 0 {name=Mp2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/capa.sym} -60 90 0 0 {name=Cw_RFA m=1 value=4.0f}
-C {devices/capa.sym} 1310 90 0 0 {name=Cw_RFB m=1 value=2.1f}
-C {devices/capa.sym} 720 50 0 0 {name=Cw_mid m=1 value=1.4f}
+C {devices/capa.sym} -60 90 0 0 {name=Cw_RFA m=1 value=13.2f}
+C {devices/capa.sym} 1310 90 0 0 {name=Cw_RFB m=1 value=12.9f}
+C {devices/capa.sym} 720 50 0 0 {name=Cw_mid m=1 value=5.3f}
 C {devices/capa.sym} 680 190 0 0 {name=Cw_shunt m=1 value=0.8f}
 C {devices/capa.sym} 580 -170 0 0 {name=Cw_bridge_x m=1 value=2.9f}
 N 0 -420 1120 -420 {lab=RFA}
@@ -172,3 +181,9 @@ C {devices/lab_wire.sym} 850 200 0 0 {name=l13 sig_type=std_logic lab=gate_comp}
 C {devices/lab_wire.sym} 1150 200 0 0 {name=l14 sig_type=std_logic lab=gate_series}
 C {devices/lab_wire.sym} 600 520 0 0 {name=l15 sig_type=std_logic lab=drive_series}
 C {devices/lab_wire.sym} 600 490 0 0 {name=l16 sig_type=std_logic lab=drive_shunt}
+C {devices/capa.sym} 1000 -750 0 0 {name=Cw_RFA_RFB m=1 value=12.4f}
+C {devices/lab_pin.sym} 1000 -780 0 0 {name=l17 sig_type=std_logic lab=RFA}
+C {devices/lab_pin.sym} 1000 -720 0 0 {name=l18 sig_type=std_logic lab=RFB}
+C {devices/capa.sym} 1300 -750 0 0 {name=Cw_bridge_x_RFB m=1 value=8.3f}
+C {devices/lab_pin.sym} 1300 -780 0 0 {name=l19 sig_type=std_logic lab=bridge_x}
+C {devices/lab_pin.sym} 1300 -720 0 0 {name=l20 sig_type=std_logic lab=RFB}

@@ -24,40 +24,50 @@ T {Rs2 rsil 0.87 ohm: its +3100
 ppm/K sets the temperature
 slope to zero} 900 -500 0 0 0.2 0.2 {}
 T {Ms 125u: Ron 4.8 ohm, Coff 24 fF, junctions 68 fF} 150 -630 0 0 0.2 0.2 {}
-T {Cw_RFA: TopMetal2 8 um x 15 um
-and Metal5 2 um x 15 um over
-Metal1, 2.6 fF} 40 -90 0 0 0.16 0.16 {}
-T {Cw_RFB: TopMetal2 8 um x 15 um
-and Metal5 2 um x 15 um over
-Metal1, 2.6 fF} 1200 -90 0 0 0.16 0.16 {}
+T {Cw_RFA 9.9 fF: TopMetal2 strip, RF stack
+and Ms comb as in the drawn
+8 dB cell, 6.6 fF, and the
+Rpa and Cca taps with
+their Metal5 bus, 3.3 fF} 40 -90 0 0 0.16 0.16 {}
+T {Cw_RFB 9.9 fF: TopMetal2 strip, RF stack
+and Ms comb as in the drawn
+8 dB cell, 6.6 fF, and the
+Rpb and Ccb taps with
+their Metal5 bus, 3.3 fF} 1200 -90 0 0 0.16 0.16 {}
 T {Rpa 182.8 ohm: arm 212.6 ohm
 with the switch} -270 -170 0 0 0.2 0.2 {}
-T {Cca 16 fF: offsets the phase
+T {Cca 28 fF: offsets the phase
 advance from the Ms
-off-capacitance} -270 -100 0 0 0.2 0.2 {}
+off-capacitance and its
+finger metal} -270 -100 0 0 0.2 0.2 {}
 T {Rgpa 20k: Rg*Cg 0.7 ns
 on the 36 fF gate, gate
 tracking 0.91 off} -90 540 0 0 0.2 0.2 {}
 T {Mpa 20u: Ron 29.8 ohm
 (14% of the arm), Coff
 10 fF} -330 390 0 0 0.2 0.2 {}
-T {Cw_arm_a: Metal5 2
-um x 12 um over
-Metal1, 1.1 fF} 140 325 0 0 0.16 0.16 {}
+T {Cw_arm_a 7.6 fF: Cca bottom plate and
+Rpa risers, 3.8 fF, and
+Mpa drain comb with its
+Metal3 riser, 0.19 fF/um,
+3.8 fF} 140 325 0 0 0.16 0.16 {}
 T {Rpb 182.8 ohm: arm 212.6 ohm
 with the switch} 1440 -170 0 0 0.2 0.2 {}
-T {Ccb 16 fF: offsets the phase
+T {Ccb 28 fF: offsets the phase
 advance from the Ms
-off-capacitance} 1440 -100 0 0 0.2 0.2 {}
+off-capacitance and its
+finger metal} 1440 -100 0 0 0.2 0.2 {}
 T {Rgpb 20k: Rg*Cg 0.7 ns
 on the 36 fF gate, gate
 tracking 0.91 off} 1310 540 0 0 0.2 0.2 {}
 T {Mpb 20u: Ron 29.8 ohm
 (14% of the arm), Coff
 10 fF} 1070 390 0 0 0.2 0.2 {}
-T {Cw_arm_b: Metal5 2 um x
-12 um over Metal1, 1.1
-fF} 1460 400 0 0 0.16 0.16 {}
+T {Cw_arm_b 7.6 fF: Ccb bottom plate and
+Rpb risers, 3.8 fF, and
+Mpb drain comb with its
+Metal3 riser, 0.19 fF/um,
+3.8 fF} 1460 400 0 0 0.16 0.16 {}
 T {Rgs 9k: Rg*Cg 1.8 ns on
 the 203 fF gate, gate
 tracking 0.91 off} 260 540 0 0 0.2 0.2 {}
@@ -72,7 +82,15 @@ T {Mp2 2u: twice Mn2} 360 1140 0 0 0.2 0.2 {}
 T {Mn2 1u: drives both
 shunt gates} 360 1190 0 0 0.2 0.2 {}
 T {4 dB switched Pi} -200 -860 0 0 0.6 0.6 {}
-T {Cw_*: Estimated wire loads, until the cell is drawn} -200 -780 0 0 0.3 0.3 {}
+T {Cw_*: Estimated wire loads from the drawn Pi cells' extraction, until the cell is drawn} -200 -780 0 0 0.3 0.3 {}
+T {Cw_RFA_RFB 20.6 fF: Ms finger metal, 14 Metal1
+strips of 8.9 um under
+Metal3 combs, 0.165 fF/um
+of switch as in the drawn
+Pi cells} 1170 -950 0 0 0.16 0.16 {}
+T {Cw_series_1_x 12.5 fF: Mx finger metal, 10
+strips of 7.6 um,
+0.165 fF/um} 1470 -950 0 0 0.16 0.16 {}
 C {devices/iopin.sym} -200 -300 2 0 {name=p900 lab=RFA}
 C {devices/iopin.sym} 1600 -300 0 0 {name=p901 lab=RFB}
 C {devices/ipin.sym} 120 1000 0 0 {name=p902 lab=A}
@@ -141,7 +159,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {sg13g2_pr/cap_cmim.sym} -230 150 0 0 {name=Cca model=cap_cmim w=3.2u l=3.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -230 150 0 0 {name=Cca model=cap_cmim w=4.3u l=4.3u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} -60 400 0 0 {name=Mpa
 l=0.13u
 w=20u
@@ -169,7 +187,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {sg13g2_pr/cap_cmim.sym} 1590 150 0 0 {name=Ccb model=cap_cmim w=3.2u l=3.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1590 150 0 0 {name=Ccb model=cap_cmim w=4.3u l=4.3u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1340 400 0 0 {name=Mpb
 l=0.13u
 w=20u
@@ -220,12 +238,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/capa.sym} 80 -150 0 0 {name=Cw_RFA m=1 value=2.6f}
-C {devices/capa.sym} 1320 -150 0 0 {name=Cw_RFB m=1 value=2.6f}
+C {devices/capa.sym} 80 -150 0 0 {name=Cw_RFA m=1 value=9.9f}
+C {devices/capa.sym} 1320 -150 0 0 {name=Cw_RFB m=1 value=9.9f}
 C {devices/capa.sym} 550 -200 0 0 {name=Cw_series_1 m=1 value=1.5f}
 C {devices/capa.sym} 850 -200 0 0 {name=Cw_series_x m=1 value=2.2f}
-C {devices/capa.sym} 60 360 0 0 {name=Cw_arm_a m=1 value=1.1f}
-C {devices/capa.sym} 1440 360 0 0 {name=Cw_arm_b m=1 value=1.1f}
+C {devices/capa.sym} 60 360 0 0 {name=Cw_arm_a m=1 value=7.6f}
+C {devices/capa.sym} 1440 360 0 0 {name=Cw_arm_b m=1 value=7.6f}
 N 0 -560 0 0 {lab=RFA}
 N 1400 -560 1400 0 {lab=RFB}
 N -200 -300 0 -300 {lab=RFA}
@@ -323,3 +341,9 @@ C {devices/lab_pin.sym} 420 1110 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 420 1060 2 0 {name=l28 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 270 720 0 0 {name=l29 sig_type=std_logic lab=drive_series}
 C {devices/lab_wire.sym} -80 760 0 0 {name=l30 sig_type=std_logic lab=drive_shunt}
+C {devices/capa.sym} 1150 -820 0 0 {name=Cw_RFA_RFB m=1 value=20.6f}
+C {devices/lab_pin.sym} 1150 -850 0 0 {name=l31 sig_type=std_logic lab=RFA}
+C {devices/lab_pin.sym} 1150 -790 0 0 {name=l32 sig_type=std_logic lab=RFB}
+C {devices/capa.sym} 1450 -820 0 0 {name=Cw_series_1_x m=1 value=12.5f}
+C {devices/lab_pin.sym} 1450 -850 0 0 {name=l33 sig_type=std_logic lab=series_1}
+C {devices/lab_pin.sym} 1450 -790 0 0 {name=l34 sig_type=std_logic lab=series_x}

@@ -19,8 +19,8 @@
 * return loss fell from 15.0 to 14.7 dB (compress and all 64 states at tt).
 *
 * In the reference state the cells bring about 33 ohm of series resistance and
-* 840 fF to ground at 8.4 GHz (5.0, 5.5, 4.8, 6.5, 5.8 and 5.6 ohm, and 132, 104,
-* 50, 48, 42 and 42 fF a side, from the 16 dB cell down, the 16 and 8 dB cells as
+* 940 fF to ground at 8.4 GHz (5.0, 5.5, 4.8, 6.5, 5.8 and 5.6 ohm, and 132, 104,
+* 63, 62, 54 and 53 fF a side, from the 16 dB cell down, the 16 and 8 dB cells as
 * extracted and the others with their wire loads), which no lumped chain matches
 * to 10 dB of return loss. The line sections L1 to L5 and the two port stubs turn
 * that capacitance into an artificial line, each with an inductance near Z0^2 times
@@ -124,12 +124,12 @@ Cline4_a A VSS 15.30f
 Cline4_b B VSS 15.30f
 .ends line4
 
-* L5, 238 um of 5 um TopMetal2 9.77 um over Metal1, 0.05 dB at 8.4 GHz
+* L5, 580 um of 5 um TopMetal2 9.77 um over Metal1, 0.11 dB at 8.4 GHz
 .subckt line5 A B VSS
-Lline5 A line5_m 107.6p
-Rline5 line5_m B 0.904
-Cline5_a A VSS 7.62f
-Cline5_b B VSS 7.62f
+Lline5 A line5_m 262.1p
+Rline5 line5_m B 2.203
+Cline5_a A VSS 18.56f
+Cline5_b B VSS 18.56f
 .ends line5
 
 * output stub, 156 um of 5 um TopMetal2 9.77 um over Metal1, 0.03 dB at 8.4 GHz
