@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Rs1 rppd 19.3 ohm: rest of the
+T {Rs1 rppd 19.4 ohm: rest of the
 series arm} 300 -500 0 0 0.2 0.2 {}
 T {Cw_series_1: Metal5 3
 um x 14 um over
@@ -36,7 +36,7 @@ Rpb and Ccb taps with
 their Metal5 bus, 3.3 fF} 1200 -90 0 0 0.16 0.16 {}
 T {Rpa 182.8 ohm: arm 212.6 ohm
 with the switch} -270 -170 0 0 0.2 0.2 {}
-T {Cca 28 fF: offsets the phase
+T {Cca 25 fF: offsets the phase
 advance from the Ms
 off-capacitance and its
 finger metal} -270 -100 0 0 0.2 0.2 {}
@@ -53,7 +53,7 @@ Metal3 riser, 0.19 fF/um,
 3.8 fF} 140 325 0 0 0.16 0.16 {}
 T {Rpb 182.8 ohm: arm 212.6 ohm
 with the switch} 1440 -170 0 0 0.2 0.2 {}
-T {Ccb 28 fF: offsets the phase
+T {Ccb 25 fF: offsets the phase
 advance from the Ms
 off-capacitance and its
 finger metal} 1440 -100 0 0 0.2 0.2 {}
@@ -116,7 +116,7 @@ m=1
 }
 C {sg13g2_pr/rppd.sym} 400 -300 3 0 {name=Rs1
 w=11.8u
-l=0.605u
+l=0.61u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -159,7 +159,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {sg13g2_pr/cap_cmim.sym} -230 150 0 0 {name=Cca model=cap_cmim w=4.3u l=4.3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -230 150 0 0 {name=Cca model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} -60 400 0 0 {name=Mpa
 l=0.13u
 w=20u
@@ -187,7 +187,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {sg13g2_pr/cap_cmim.sym} 1590 150 0 0 {name=Ccb model=cap_cmim w=4.3u l=4.3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1590 150 0 0 {name=Ccb model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1340 400 0 0 {name=Mpb
 l=0.13u
 w=20u
