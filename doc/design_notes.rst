@@ -1283,6 +1283,113 @@ with 8 mismatch samples read 0.077 to 0.101 dB of RMS error, a trim gain of
 0.020 dB (31.5 dB state), 0.019 dB (state 32) and 0.018 dB (state 48) at tt,
 and by 0.041, 0.0003, 0.023 and 0.023 dB at fast_hot.
 
+**Wire loads from the drawn Pi cells.** The first wire loads of the 4 dB and
+bridged-T cells, 2.1 to 4.0 fF a port and nothing across the series switch,
+were light. The drawn cells' extraction reads 16.4 fF at each port of the
+16 dB cell and 13.9 and 13.5 fF on the 8 dB cell, and 13.0 and 18.3 fF of
+finger metal between the drain and source of their series switches (80 and
+110 um, 0.165 fF a micron of switch). To carry these over, we extracted
+copies of the drawn cells' GDS (commit bd71348) in Magic with parts of the
+layout erased, the same capacitance-only extraction that signoff makes, and
+read the port net's capacitance to VSS:
+
+==============================================================  ==========
+part (8 dB cell unless noted)                                   capacitance
+==============================================================  ==========
+TopMetal2 strip, RF stack and series-switch comb at a port      6.6 fF (6.3 fF on the 16 dB cell)
+arm resistor and phase capacitor taps with their Metal5 bus     3.3 fF
+rest of the arm's 1 um Metal5 bus                               0.12 fF/um
+seven trim-unit drops                                           1.2 fF
+capacitor bottom plate and arm resistor risers (arm node)       3.8 fF
+shunt switch's drain comb and Metal3 riser (arm node)           0.19 fF/um of switch
+==============================================================  ==========
+
+The four cells now carry these parts, each with its geometry beside it in
+the schematic. A bridged-T cell's arm and bridge taps are counted like the
+Pi cell's arm taps, and the bus along its wide rsil bridge like the arm bus.
+The finger metal goes across the series switch and across the compensation
+switch Mx as a capacitor of its own (Cw_RFA_RFB, Cw_series_1_x,
+Cw_bridge_x_RFB), which the LVS view drops with the other wire loads.
+
+=========  ============  ============  ==========  ==========  ==============
+cell       port A (fF)   port B (fF)   across Ms   across Mx   inner node
+=========  ============  ============  ==========  ==========  ==============
+att4_pi    2.6 to 9.9    2.6 to 9.9    20.6        12.5        arm, 1.1 to 7.6
+att2_bt    3.6 to 12.7   2.1 to 12.9   12.4        4.7         mid, 1.4 to 9.9
+att1_bt    4.0 to 13.2   2.1 to 12.9   12.4        4.9         mid, 1.4 to 6.7
+att05_bt   4.0 to 13.2   2.1 to 12.9   12.4        8.3         mid, 1.4 to 5.3
+=========  ============  ============  ==========  ==========  ==============
+
+In the reference state the four cells now bring 63, 62, 54 and 53 fF a side
+instead of 50, 48, 42 and 42 fF (cell alone between 50 ohm ports at
+8.4 GHz and tt). In a design deck of the core at tt and codes 100/100 (the
+smallsig circuit with the 16 and 8 dB cells extracted and merged, not kept)
+the new loads alone raised the reference loss
+from 7.81 to 8.01 dB and took the worst return loss to 12.37 dB at RFOUT
+(state 52, 9.1 GHz). The 4 dB bit went 0.056 dB light with its phase step
+1.1 degrees further ahead, since 20.6 fF now sits across a switch of 24 fF
+off capacitance. The bridged-T bits moved by 0.004 to 0.006 dB and the 2 dB
+cell's phase step by +0.23 degrees.
+
+Attempt 1 re-centred the small cells in that deck: the 4 dB cell's Cca and
+Ccb from 3.2 to 4.3 um square, the bridges and shunt arms scaled against
+each other as before (2 dB 0.75% lighter with Cx from 3.0 to 3.65 um square,
+1 dB 0.5% and 0.5 dB 1.6% heavier). Only the output side of the line needed
+setting again. A scan of L5 and the output stub at tt and at the slow and
+fast corners showed that a longer L5 raised the worst return loss at RFOUT
+at every corner for about 0.02 dB of reference loss, while the input stub
+only traded the input's return loss for reference loss. L5 went from 238 to
+580 um, and the input and output stubs kept 416 and 156 um. The four bits
+then read +0.001, +0.001, +0.002 and +0.002 dB at tt and 8.4 GHz, and their
+moves to the other corners stayed within 0.006 dB of the old ones. With the
+smallsig run (commit 6536342) the phase deviation read 6.54 degrees at
+slow_cold, and the crossing run 7.92 degrees at ff_wcs_cold against 7.07
+before (state 56, codes 001/000), because the larger Cca spreads the 4 dB
+cell's phase step over the capacitor corners (-0.28 degrees with wcs
+capacitors, +0.86 with bcs).
+
+Attempt 2 (kept) set Cca and Ccb at 4.0 um square, with Rs1 at 0.61 um to
+re-centre the bit, so that the 4 dB cell's phase step is +0.56 degrees at tt
+and the worst crossings on both sides read alike: 7.52 degrees at
+ss_bcs_hot and 7.51 at ff_wcs_cold (``signoff sim benches/crossings.toml
+smallsig``, commit d825851), against 7.35 and 7.07 before. The smallsig and
+compress runs (``signoff sim signoff/cielo_step.toml smallsig --corner X``
+with no mismatch samples, and compress at fast_hot, the 16 and 8 dB cells as
+extracted and merged, the other cells and the core from the schematic)
+read, before at commit bd71348 and after at commit d825851:
+
+============  ===========  ===============  ===============  ===============  ===============
+corner        codes 16/8   RMS err (dB)     ref. loss (dB)   worst RL (dB)    phase (deg)
+============  ===========  ===============  ===============  ===============  ===============
+tt            100/011 to   0.064 to 0.078   7.81 to 8.02     13.88 to 14.42   0.71 to 1.20
+              100/010
+slow_hot      011/000 to   0.147 to 0.162   8.89 to 9.11     13.40 to 13.62   3.56 to 4.20
+              010/000
+slow_cold     011/000 to   0.114 to 0.121   7.92 to 8.14     13.21 to 13.62   5.78 to 6.25
+              010/000
+fast_cold     100/011      0.040 to 0.053   7.05 to 7.27     13.90 to 15.04   2.53 to 2.86
+fast_hot      100/011      0.070 to 0.066   8.31 to 8.54     14.15 to 14.94   5.56 to 6.00
+============  ===========  ===============  ===============  ===============  ===============
+
+The untrimmed RMS error rose from 0.079 to 0.112 dB at tt and from 0.228 to
+0.279 dB at slow_hot. Compression at fast_hot moved by less than 0.002 dB
+(0.0478 to 0.0464 dB in the reference state, 0.0150 to 0.0156 dB in the
+31.5 dB state). The reference loss rose by 0.21 to 0.23 dB at every corner,
+0.02 dB of it from the longer L5. The worst return loss rose by 0.2 to
+1.1 dB, since L5 is now set for the heavier cells. The 16 and 8 dB bits
+read 0.03 to 0.04 dB heavier in the cascade at tt (design deck, codes
+100/100), because their neighbours'
+ports are heavier and only L5 and the stubs could be set again. The search
+takes it back with a code less of one cell (the 16 dB cell at 010 at both
+slow corners, the 8 dB cell at 010 at tt), which leaves the 16 dB cell two
+codes from its end at the slow corners. With the trim steps' own phase and
+the 4 dB cell's new phase step, the phase deviation rose by 0.3 to
+0.6 degrees. With twice the line loss
+the crossing at ss_bcs_hot now reads 10.57 dB of reference loss and
+8.59 degrees, and ff_wcs_cold 7.39 degrees (``signoff sim
+benches/crossings.toml smallsig_lossy``, commit d825851), against 10.18 dB
+and 8.12 degrees before; the pending list carries both.
+
 Line sections
 -------------
 
