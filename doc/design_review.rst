@@ -311,3 +311,177 @@ gathers its smaller findings.
        that they check event order; a note in the settle deck; rows 10
        and 12 rewritten; the README's tools and make targets.
      - the control testbench in the logic bench
+
+Review of the drawn cells
+-------------------------
+
+The landing with both Pi cells drawn, the model and the datasheet was
+reviewed again by running it, after the main figure had been reproduced with
+an independent deck on the merged extractions. The plan for the wiring
+resistance that came out of it was then reviewed in turn before any work
+began (rows 36 to 40). Most of these cases go back to one fact: the
+extraction that every row simulates holds capacitance only. Rows 33 and 34
+and the smaller findings of the last row are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - Every RF-path via stack of the drawn 16 dB cell was one cut a level
+       from Metal3 to TopMetal2, about 21 ohm typical a stack. Its RC
+       extraction against its capacitance-only one (fingers unmerged, cell
+       alone at 8.4 GHz and tt) read 4.68 against 1.51 dB of reference
+       loss and a step of 13.40 against 15.83 dB.
+     - The die misses reference loss (about 11 dB) and the 16 dB bit by 2
+       to 3 dB, beyond the trim; no signed-off figure saw it.
+     - Every RF-path via is an array sized for resistance and current, and
+       the cell is re-centred where the resistance moves it.
+     - rc_compare rows att16_wiring_ref_loss, att16_wiring_step,
+       att16_wiring_phase and att16_wiring_coarse in the 16 dB cell's own
+       configuration, the RC netlist's resistors at 2.2 times
+   * - 28
+     - The same comparison on the drawn 8 dB cell read 1.61 against
+       1.23 dB of reference loss and a step of 9.20 against 7.87 dB.
+     - The 8 dB bit 1.3 dB heavy on the die
+     - The resistive wiring (series chain, straps, arm taps) is widened or
+       strapped.
+     - rc_compare rows att8_wiring_ref_loss, att8_wiring_step,
+       att8_wiring_phase and att8_wiring_coarse in the 8 dB cell's own
+       configuration
+   * - 29
+     - The 16 dB cell's series-switch strips were Metal1, 0.26 um wide and
+       9.86 um long, tapped at one end: 1.6 mA rms each at +3 dBm against
+       the kit's 0.36 mA for that width, and 6.3 mA rms through one Via3
+       cut against 0.4 mA.
+     - Reliability at the datasheet's largest input
+     - Straps on Metal2 or Metal3, tapped at both ends.
+     - the current-density table of the RF path at the largest stated
+       input, rms, against the kit's figures (doc/current_density.rst)
+   * - 30
+     - The 16 dB cell's layout fault cut a trim bus one unit short, which
+       left that unit between RFA and arm_a through its own switch: the same
+       circuit at every code, failing LVS on a net count only.
+     - The planted fault proves nothing about a real slip.
+     - A real open: the via from the RF bus to one trim unit left out.
+     - the trim-via fault, in place of the trim-bus fault, on the 16 dB
+       cell's LVS
+   * - 31
+     - Every logic fault named logic_bench, while this table and the
+       design notes said that the LEN and SDO faults were held by the
+       control testbench's row.
+     - A row whose count was never shown to fail
+     - A second entry of the SDO fault, sdo_on_rising_clk_control, names
+       control_testbench; rows 10 and 21 name the rows that hold each
+       fault.
+     - fault sdo_on_rising_clk_control (1572 failed checks, design notes,
+       logic bench around the model)
+   * - 32
+     - Changing max to min in settle::main's pick of the slower edge passed
+       all 12 settle tests, and a dropped factor 2 or out and in exchanged
+       in model::read_tran or read_core passed all 19 model tests.
+     - A later edit can understate settling or the model's error.
+     - Tests through settle::main with the slower edge first and second,
+       and of both raw readers on synthetic runs with a known answer, in
+       both orders, with the vectors exchanged and cut short.
+     - the settle-main tests in tests/settle.test and the read-tran and
+       read-core tests in tests/model.test; each of the three edits fails
+       them
+   * - 33
+     - ``make mismatch`` last ran on the first 16 dB drawing: the record
+       reads 0.412 dB untrimmed at slow_hot against 0.228 dB today, and 38
+       of 40 samples at the end code, which no longer holds.
+     - The specification's trim evidence is not of the delivered circuit.
+     - Open: the mismatch run is made again after the redraw, each figure
+       naming its run.
+     - open (the mismatch record; the pending list)
+   * - 34
+     - ``make trim`` writes codes as 100 and 011, ``make touchstone``
+       refuses 100 and reads 011 as octal, the Touchstone headers print
+       decimal, and a second run at other codes overwrites the first.
+     - An integrator's trim set up wrong
+     - Open: three-bit binary everywhere, and the codes in the folder
+       name.
+     - open (Tcl tests of the argument parsing to come)
+   * - 35
+     - The 4 dB and bridged-T schematics carried 2.1 to 4.0 fF a port and
+       no finger metal across the series switch, against 16.4 and 13.9 fF
+       a port on the drawn cells. With the drawn cells' figures the worst
+       return loss fell from 13.93 to 12.98 dB at tt.
+     - Return-loss margin overstated by about 1 dB
+     - Wire loads taken from the drawn cells' extraction, 9.9 to 13.2 fF a
+       port and 0.165 fF a micron of switch across each series and
+       compensation switch, the four cells re-centred, and L5 lengthened
+       from 238 to 580 um (design notes, wire loads from the drawn Pi
+       cells).
+     - smallsig rl_min_db at every corner
+   * - 36
+     - One wiring allowance served every cell and was never summed:
+       0.049 dB and 0.29 degrees would pass the 0.5 dB cell at 2.5 times
+       its own error budget, and six cells at 0.29 degrees add 1.7 degrees
+       in state 63 to a crossing already at 7.35 degrees.
+     - The phase row at the crossings and the small cells' budgets
+     - Each cell's wiring takes at most a quarter of its own error and
+       phase budgets, and the six together at most 0.3 dB of reference
+       loss, as the plan's wiring budget table sets them.
+     - each drawn cell's wiring rows at its own budget (0.05 dB, 0.03 and
+       0.02 dB, 0.37 and 0.30 degrees for the 16 and 8 dB cells)
+   * - 37
+     - Only typical via resistance was compared, and the RC netlist's
+       resistors do not follow the corners; the kit's maximum a cut is 2.2
+       times typical for Via1 to Via4, so a drawing just inside 0.05 dB at
+       typical reads about 0.11 dB at the maximum.
+     - A row met on paper and missed on the die
+     - Every resistor of the RC netlist is scaled by 2.2 before the
+       comparison.
+     - rc_compare (resistor_scale printed); tests/rc_compare.test, a
+       known cell through ngspice at the bench's scale
+   * - 38
+     - The one-cut via fault was aimed at a budget row that stays pending
+       until the redraw, and a fault must turn a passing item into a
+       failing one.
+     - A fault that can never be caught
+     - A coarse row (reference loss and step moved by at most 0.25 dB),
+       met today, carries the fault.
+     - the one-cut via fault on att16_wiring_coarse
+   * - 39
+     - The floorplan and node-capacitance attempts move the Pi cells'
+       ports and take 78 fF from the 16 dB cell, about a line section,
+       after the via redraw, the core and the records had been done once.
+     - Each Pi cell drawn twice, and the core and records set twice
+     - One final redraw of each Pi cell settles vias, floorplan and node
+       capacitance together; the other cells and the records follow it.
+     - the redraws of the 16 and 8 dB cells; the pending list
+   * - 40
+     - signoff puts the signed-off netlist in place of a deck's own
+       definition of a project cell, so two netlists under the cell's name
+       compare the merged one with itself and read zero; a layout fault
+       built by ``make layout`` alone leaves a stale RC netlist.
+     - A row that reads zero whatever the wiring
+     - A command bench includes both extractions under names of their own
+       (cell_c and cell_rc); the known answer of today's drawings stands in
+       the pending list, and the layout faults' builds remake both
+       extractions.
+     - rc_compare; tests/rc_compare.test (renaming, a second or missing
+       subcircuit, figures in both orders, a known cell); the via fault's
+       build
+   * - –
+     - Smaller findings: rhigh pieces simulate about 9% above their
+       labels; the bridged-T Rgp reads 32 kohm against the 30 kohm rule
+       and the 4 dB cell's Rgx·Cg 2.05 ns against 2 ns; the line-loss
+       comments are worked at the strip's own 84 ohm, about half the loss
+       on the loaded 50 ohm line; the trim switches' extracted gate wiring
+       lowers their gate tracking; figures retyped in the datasheet's prose
+       differ from its table; the pending list quotes bench times that
+       doc/bench_times.rst no longer holds; the datasheet lacks absolute
+       maximum ratings, an ESD statement, the ports' reference plane, pin
+       capacitance, SDO drive, minimum LEN width, dynamic supply current,
+       and the model and Touchstone files as delivered views.
+     - Documentation and margins
+     - Open
+     - open (later work)
