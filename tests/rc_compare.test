@@ -9,7 +9,7 @@ C0 n2 VSS 0.4f
 Rw1 n2 RFB 20
 .ends}
 
-# |S21| in dB and its phase in degrees from polar parts
+# complex S21 from its level in dB and its phase in degrees
 proc polar {db degrees} {
     set magnitude [expr {pow(10, $db / 20.0)}]
     set angle [expr {$degrees * acos(-1) / 180}]
