@@ -1057,6 +1057,63 @@ at two edges. The two ports also carry unequal strips, and moving Ms and Mx
 to the middle of the axis would need the arms' RF buses and the series
 section drawn again. The row stays open.
 
+**Wiring resistance of the first drawing.** The wiring comparison
+(``rc_compare``, the RC extraction against the capacitance-only one, fingers
+unmerged in both, cell alone between 50 ohm ports at 8.4 GHz and tt) gives
+this known answer on the cell as drawn at commit bd71348:
+
+========================  ================  ===============  ===============
+figure                    capacitance only  RC, resistors    RC, resistors
+                                            as extracted     times 2.2
+========================  ================  ===============  ===============
+reference loss (dB)       1.230             1.607 (+0.377)   2.094 (+0.865)
+step at code 100 (dB)     7.872             9.204 (+1.331)   10.321 (+2.448)
+phase step (deg)          -0.05             +2.42 (2.47)     +5.76 (5.82)
+========================  ================  ===============  ===============
+
+The times-2.2 column is ``signoff sim signoff/att8_pi.toml rc_compare
+--corner tt``, and the middle one the same script with a scale of 1 in that
+run's folder. To find where the ohms sit we solved each net's extracted
+resistor network for the resistance between its terminals, and reran the
+comparison on copies of the RC netlist with the resistors of one net shorted
+(scale 1):
+
+====================================  ===========  ===================================
+path                                  ohm          where
+====================================  ===========  ===================================
+RFA to Ms, RFB to Ms                  2.09, 2.36   1.28 ohm a side in a one-cut
+                                                   TopVia2 and its stub; 3.06 ohm a
+                                                   strip in Ms's Via1 and Via2 columns
+RFA to Rs1, Rs1 to Mx                 11.2, 13.3   Via2 and Via3 stacks 0.2 um tall
+                                                   (one to three cuts), a 0.55 um
+                                                   Metal4 run, one Via2 cut to Mx
+Mx to Rs2, Rs2 to RFB                 8.7, 11.6    the same on the lower side
+port to Rp, port to Cc                5.6, 4.5     a Via2 to Via4 stack 0.8 um tall
+                                                   and the 1 um Metal5 bus
+Rp to the Mp drains                   10.3         a 0.6 um Metal3 arm node 35 um
+                                                   long, one Via2 row on Rp's end
+Mp sources to the VSS label           9.6          a four-cut Via1 and Via2 stack
+                                                   (4.6 ohm) and the Metal1 edges
+====================================  ===========  ===================================
+
+So the series chain carries about 45 ohm of wiring against its 62 ohm of
+resistor and switch, which makes the bit 1.3 dB heavy, and the through path
+4.4 ohm, which is the 0.38 dB of extra reference loss (0.087 dB an ohm in
+50 ohm). Shorting series_1 alone took the step change from +1.33 to
++0.65 dB and series_x to +0.88 dB; shorting RFA or RFB halved the
+reference-loss change. The arms' and VSS wiring work the other way, since
+they lighten the bit: shorted, they raise the step change to +1.44 and
++1.79 dB.
+
+With every wiring resistor shorted the comparison still reads -0.044 dB
+of reference loss, -0.156 dB of step and +0.04 degrees. The RC netlist's
+resistors carry postsim=1, with which the kit's model leaves out each end's
+contact resistance (4.5 ohm um over the width), because an RC extraction
+brings the contacts itself; the capacitance-only netlist keeps it in the
+model. The bench's factor of 2.2 applies to those extracted contacts too,
+although the kit's maximum for a contact is 1.3 times its typical figure.
+
+
 Benches and measurement
 -----------------------
 
