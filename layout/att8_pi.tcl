@@ -13,7 +13,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# via stack from metal $from up to metal $to
+# via stack from metal $from up to metal $to; Magic fills each level with as many cuts as fit
 proc stack {from to x1 y1 x2 y2} {
     for {set level $from} {$level < $to} {incr level} {
         rect via$level $x1 $y1 $x2 $y2
@@ -33,310 +33,429 @@ proc device {generator name x y args} {
     select clear
 }
 
-# vias from Metal1 to Metal3 on each strip of a switch, every other strip on its own
-# half: even strips span the first y range, odd strips the second
-proc finger_vias {first_x nf even odd} {
-    for {set k 0} {$k <= $nf} {incr k} {
-        set x [expr {$first_x + 0.51 * $k}]
-        lassign [expr {$k % 2 == 0 ? $even : $odd}] y1 y2
-        stack 1 3 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
-    }
-}
-
 proc pin {name layer x1 y1 x2 y2} {
     box [expr {min($x1,$x2)}]um [expr {min($y1,$y2)}]um [expr {max($x1,$x2)}]um [expr {max($y1,$y2)}]um
     label $name FreeSans 0.4 0 0 0 c $layer
     port make
 }
 
-# floorplan
-set width 50.0
-set rf_edge 2.5
-set channel {drive_series 45.2 drive_shunt 46.0 drive_trim0 46.8 drive_trim1 47.6 drive_trim2 48.4}
-set track {drive_series 41.0 drive_shunt 41.8 drive_trim0 42.6 drive_trim1 43.4 drive_trim2 44.2}
-set gate_track {0 28.6 1 29.4 2 30.2}
-set unit_x0 16.5
-set unit_pitch 2.6
-set unit_segments {dummy 2 1 2 0 2 1 2 dummy}
-set rp_length 1.475
-set unit_length 7.2
-set cc_side 6.95
+# Via1 columns on the strips of a switch drawn without its own vias: even strips on one
+# half and odd strips on the other, each under its own Metal2 comb. Strip k of a device
+# centred at x0 lies at x0 + first + 0.51 k.
+proc strip_vias {x0 first nf y_even y_odd} {
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [expr {$x0 + $first + 0.51 * $k}]
+        lassign [expr {$k % 2 == 0 ? $y_even : $y_odd}] y1 y2
+        rect via1 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+    }
+}
 
-# VSS edge strips, joined by the straps of each row
-rect metal1 0.3 -46.0 1.3 46.0
-rect metal1 [expr {$width - 1.3}] -46.0 [expr {$width - 0.3}] 46.0
+# the same for a switch turned by a quarter, whose strips run along x
+proc strip_vias_turned {y0 first nf x_even x_odd} {
+    for {set k 0} {$k <= $nf} {incr k} {
+        set y [expr {$y0 + $first + 0.51 * $k}]
+        lassign [expr {$k % 2 == 0 ? $x_even : $x_odd}] x1 x2
+        rect via1 $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
+    }
+}
 
-# RF path on TopMetal2 over the Metal1 plane
-rect metal7 0 -$rf_edge 16.0 $rf_edge
-rect metal7 33.9 -$rf_edge $width $rf_edge
-rect metal1 0.3 -3.5 12.0 3.5
-rect metal1 38.0 -3.5 [expr {$width - 0.3}] 3.5
+# floorplan: the RF axis is y = 0, RFA at x = 0 and RFB at x = width. Ms sits on the axis at
+# the middle with the series chain above it; arm a lies above and arm b below, each the
+# other's mirror, with its drivers at its own edge.
+set width 86.0
+set xc 43.0
+set edge 42.6
+set strip 2.5
+set inner_strip 4.0
+set stack_a [list [expr {$xc - 12.5}] [expr {$xc - 4.3}]]
+set stack_b [list [expr {$xc + 4.3}] [expr {$xc + 12.5}]]
 
-# series switch Ms: RFA comb on top, RFB comb below and out on Metal4
-# Vias go on each strip's own half only. With the generator's Metal2 over every strip the
-# fingers coupled RFA to RFB by 35 fF.
-device sg13_lv_rfnmos Ms 21.0 0 w 9.17 l 0.13 nf 12 viasrc 0 viadrn 0
-finger_vias [expr {21.0 - 3.06}] 12 {0.5 4.25} {-4.25 -0.5}
-rect metal3 12.6 0.45 24.2 4.3
-rect metal3 17.8 -4.3 24.2 -0.45
-rect via3 18.5 -4.0 23.6 -0.8
-rect metal4 17.8 -4.3 37.4 -0.45
+# RF strip on TopMetal2 over the Metal1 plane, 5 um at the edges, 8 um inside
+rect metal7 0 -$strip 3.0 $strip
+rect metal7 3.0 -$inner_strip [lindex $stack_a 1] $inner_strip
+rect metal7 [expr {$width - 3.0}] -$strip $width $strip
+rect metal7 [lindex $stack_b 0] -$inner_strip [expr {$width - 3.0}] $inner_strip
+rect metal1 0.3 -4.5 [expr {[lindex $stack_a 0] - 1.0}] 4.5
+rect metal1 [expr {[lindex $stack_b 1] + 1.0}] -4.5 [expr {$width - 0.3}] 4.5
 
-# compensation switch Mx between Rs1 and Rs2
-device sg13_lv_rfnmos Mx 29.0 0 w 7.7 l 0.13 nf 5 viasrc 0 viadrn 0
-finger_vias [expr {29.0 - 1.275}] 5 {0.5 3.55} {-3.55 -0.5}
-rect metal3 27.6 0.45 30.4 3.6
-rect metal3 27.6 -3.6 30.4 -0.45
+# VSS edge strips
+rect metal1 0.3 -$edge 1.8 $edge
+rect metal1 [expr {$width - 1.8}] -$edge [expr {$width - 0.3}] $edge
 
-device rppd Rs1 25.0 7.8 w 4.815 l 0.54 bar 0
-rect via2 26.6 7.19 27.2 7.39
-rect metal3 26.6 3.0 27.8 7.45
-stack 2 4 22.8 8.21 24.0 8.41
-rect metal4 12.6 8.05 24.0 8.6
+# series switch Ms on the axis: RFA strips (even) tapped on the upper half, RFB strips on
+# the lower half, each half under a Metal2 comb. Combs on Metal2 put one via level less in
+# every strip than Metal3 ones. The combs and the plates above them add 3.5 fF from RFA to
+# RFB to the 18.3 fF of the Metal1 fingers (21.8 fF extracted).
+device sg13_lv_rfnmos Ms $xc 0 w 9.17 l 0.13 nf 12 viasrc 0 viadrn 0
+strip_vias $xc -3.06 12 {0.4 4.35} {-4.35 -0.4}
 
-# No guard ring: the EXTBlock that Magic draws around an rsil comes within 0.31 um of the
-# ring's pSD (EXTB.c).
-device rsil Rs2 25.0 -8.0 w 6 l 1.2 bar 0 guard 0
-rect via2 26.6 -7.3 27.6 -7.1
-rect metal3 26.6 -7.35 27.8 -3.0
-stack 2 4 22.3 -8.9 23.5 -8.7
-rect metal4 22.3 -9.1 37.4 -8.5
+# RF stacks beside Ms, every level an array, joined to the combs over the switch
+foreach {side sign} {a 1 b -1} {
+    lassign [set stack_$side] s1 s2
+    set comb1 [expr {$xc - 3.3}]
+    set comb2 [expr {$xc + 3.3}]
+    set y1 [expr {$sign * 0.35}]
+    set y2 [expr {$sign * 4.415}]
+    set far [expr {$sign > 0 ? $s1 : $s2}]
+    rect metal2 $s1 -4.5 $s2 4.5
+    rect metal2 $far $y1 [expr {$sign > 0 ? $comb2 : $comb1}] $y2
+    foreach level {2 3 4} {
+        rect via$level [expr {$s1 + 0.1}] -4.4 [expr {$s2 - 0.1}] 4.4
+        rect via$level [expr {$comb1 + 0.1}] [expr {$y1 + $sign * 0.1}] [expr {$comb2 - 0.1}] [expr {$y2 - $sign * 0.1}]
+    }
+    rect metal5 $far $y1 [expr {$sign > 0 ? $comb2 : $comb1}] $y2
 
-# gate resistors of Ms and Mx, fed from the channel on Metal4
-device rhigh Rgs 16.5 -7.5 turn w 0.5 l 3.275 bar 0
-rect metal2 18.0 -7.7 18.9 -4.7
-stack 2 4 14.42 -7.7 14.82 -7.3
-rect metal4 14.42 -10.6 14.82 -7.3
-rect metal4 14.42 -10.6 [expr {[dict get $channel drive_series] + 0.2}] -10.2
+    # TopMetal1 reaches 4 um further out than the lower plates, for 24 TopVia2 cuts
+    set top1 [expr {$sign > 0 ? $s1 - 4.0 : $s1}]
+    set top2 [expr {$sign > 0 ? $s2 : $s2 + 4.0}]
+    rect metal6 $top1 -4.5 $top2 4.5
+    rect via5 [expr {$s1 + 0.45}] -4.05 [expr {$s2 - 0.45}] 4.05
+    rect via6 $top1 -4.0 $top2 4.0
+}
 
-device rhigh Rgx 33.5 7.5 turn w 0.5 l 6.655 bar 0
-rect metal2 29.92 3.93 30.12 7.6
-stack 2 4 36.9 7.3 37.3 7.7
-rect metal4 36.9 7.3 [expr {[dict get $channel drive_shunt] + 0.2}] 7.7
+# series chain above Ms: Rs1 from RFA, then Mx turned with its strips along the axis, to
+# RFB. Rs1 is wide and short so that its ends carry many contacts. Mx's Metal2 combs add
+# 0.65 fF across it to the 6.3 fF of its Metal1 fingers.
+set chain_y 9.8
+set rs1 [expr {$xc - 8.5}]
+device rppd Rs1 $rs1 $chain_y turn w 7.8 l 1.13 bar 0 guard 0
+device sg13_lv_rfnmos Mx $xc $chain_y turn w 7.7 l 0.13 nf 5 viasrc 0 viadrn 0
+strip_vias_turned $chain_y -1.275 5 [list [expr {$xc - 3.6}] [expr {$xc - 0.45}]] \
+    [list [expr {$xc + 0.45}] [expr {$xc + 3.6}]]
 
-# RF stacks down from TopMetal2: RFA left of Ms, RFB right of Mx
-rect metal3 12.6 -2.4 15.9 4.3
-rect via3 12.7 -2.3 15.8 3.3
-rect metal4 12.6 -2.4 15.9 8.6
-rect via4 12.7 -2.3 15.8 2.3
-rect metal5 12.6 -2.4 15.9 12.5
-rect via5 12.8 -2.1 15.7 2.1
-rect metal6 12.5 -2.5 16.0 3.5
-rect via6 13.0 -1.9 15.5 1.9
+# Each resistor end gets its Metal1 and Metal2 widened away from the body, from x1 to x2,
+# so that Via1 and Via2 are arrays too; the end's own contacts set what is left. The new
+# Via1 keeps 0.29 um from the generator's row on the end, which starts at x_row, since
+# a Via1 array of more than three rows and columns needs that spacing (V1.b1).
+proc resistor_end {x1 x2 y1 y2 x_row} {
+    rect metal1 $x1 $y1 $x2 $y2
+    rect metal2 $x1 $y1 $x2 $y2
+    if {$x_row > ($x1 + $x2) / 2.0} {
+        rect via1 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x_row - 0.4}] [expr {$y2 - 0.05}]
+    } else {
+        rect via1 [expr {$x_row + 0.4}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
+    }
+    rect via2 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
+}
 
-rect metal4 34.0 -9.1 37.4 2.4
-rect via4 34.1 -2.3 37.3 2.3
-rect metal5 34.0 -12.5 37.4 2.4
-rect via5 34.2 -2.1 37.2 2.1
-rect metal6 33.9 -2.5 37.5 2.5
-rect via6 34.4 -1.9 37.0 1.9
+# ends of a resistor turned by a quarter: its ends' Metal1 lies at xr -+ (inner..outer)
+# and half_y either side of the row
+proc turned_ends {xr inner outer half_y} {
+    global chain_y
+    set y1 [expr {$chain_y - $half_y}]
+    set y2 [expr {$chain_y + $half_y}]
+    resistor_end [expr {$xr - $outer - 1.85}] [expr {$xr - $inner}] $y1 $y2 [expr {$xr - $outer}]
+    resistor_end [expr {$xr + $inner}] [expr {$xr + $outer + 1.85}] $y1 $y2 [expr {$xr + $outer}]
+}
+turned_ends $rs1 0.66 0.95 3.88
 
-# VSS of the series devices
-rect metal1 0.3 -5.6 17.6 -5.15
-rect metal1 15.0 -6.7 15.6 -5.4
-rect metal1 24.8 -0.3 26.95 0.3
-rect metal1 22.0 5.2 22.6 6.5
-rect metal1 22.0 -6.45 22.6 -5.2
-rect metal1 28.0 7.0 29.15 7.6
+# Rs1's RFA end joined to the RFA stack on every level up to Metal5
+foreach layer {metal2 metal3 metal4 metal5} {
+    rect $layer [lindex $stack_a 0] 4.3 [expr {$rs1 - 0.62}] [expr {$chain_y + 3.88}]
+}
+foreach level {2 3 4} {
+    rect via$level [expr {[lindex $stack_a 0] + 0.1}] 4.3 [expr {$rs1 - 0.75}] [expr {$chain_y + 3.78}]
+}
+
+# series_1 on Metal3 from Rs1's inner end to Mx's left comb; Mx's right comb on Metal3
+# down to the RFB stack, every level joined over it
+rect metal2 [expr {$xc - 3.7}] [expr {$chain_y - 1.5}] [expr {$xc - 0.35}] [expr {$chain_y + 1.5}]
+rect via2 [expr {$xc - 3.6}] [expr {$chain_y - 1.4}] [expr {$xc - 0.45}] [expr {$chain_y + 1.4}]
+rect metal3 [expr {$rs1 + 0.66}] [expr {$chain_y - 3.88}] [expr {$xc - 0.35}] [expr {$chain_y + 3.88}]
+rect metal2 [expr {$xc + 0.35}] [expr {$chain_y - 1.5}] [expr {$xc + 3.7}] [expr {$chain_y + 1.5}]
+rect via2 [expr {$xc + 0.45}] [expr {$chain_y - 1.4}] [expr {$xc + 3.6}] [expr {$chain_y + 1.4}]
+rect metal3 [expr {$xc + 0.35}] [expr {$chain_y - 3.88}] [lindex $stack_b 1] [expr {$chain_y + 3.88}]
+foreach layer {metal2 metal3 metal4 metal5} {
+    rect $layer [expr {$xc + 5.0}] 4.3 [lindex $stack_b 1] [expr {$chain_y + 3.88}]
+}
+foreach level {2 3 4} {
+    rect via$level [expr {$xc + 5.1}] 4.3 [expr {[lindex $stack_b 1] - 0.1}] [expr {$chain_y + 3.78}]
+}
+
+# device rings to the plane under the RF strip; ties touching a ring stay under 1 um
+# along it, since a wide shape near the gate ring needs 0.22 um (M1.e)
+rect metal1 [expr {[lindex $stack_a 0] - 1.0}] -0.4 [expr {$xc - 3.75}] 0.4
+rect metal1 [expr {$xc + 3.75}] -0.4 [expr {[lindex $stack_b 1] + 1.0}] 0.4
+rect metal1 [expr {$xc - 0.4}] 5.1 [expr {$xc + 0.4}] [expr {$chain_y - 1.97}]
+rect metal1 [expr {$xc - 0.4}] [expr {$chain_y + 1.97}] [expr {$xc + 0.4}] 14.74
+rect metal1 [expr {$xc - 0.4}] -14.74 [expr {$xc + 0.4}] -5.1
+
+# Ms gate from its lower bar to Rgs, left of arm b's shunt switch; the bar is left on
+# Metal3 between its tabs
+rect via2 [expr {$xc - 2.905}] -4.95 [expr {$xc - 2.195}] -4.66
+rect metal3 [expr {$xc - 2.905}] -5.65 [expr {$xc - 2.195}] -4.66
+rect metal3 [expr {$xc - 4.3}] -5.65 [expr {$xc - 2.4}] -5.15
+rect via2 [expr {$xc - 4.215}] -5.6 [expr {$xc - 3.925}] -5.2
+rect metal2 [expr {$xc - 4.215}] -22.0 [expr {$xc - 3.925}] -5.15
+
+# Mx gate from its left bar up to Rgx, left of arm a's shunt switch
+rect metal2 [expr {$xc - 4.215}] [expr {$chain_y + 0.92}] [expr {$xc - 3.925}] 21.9
 
 # one shunt arm, mirrored about the axis: s = 1 for arm a (RFA), -1 for arm b (RFB)
-proc arm {s side} {
-    global unit_x0 unit_pitch unit_segments gate_track track width rp_length cc_side unit_length
+set unit_x0 6.0
+set unit_pitch 2.6
+set gate_track {0 18.3 1 19.0 2 19.7}
+set rp_width 5.5
+set rp_length 2.46
+set cc_side 3.3
+set unit_length 7.2
 
-    # RF bus on Metal5, VSS straps on Metal1
-    rect metal5 2.0 [expr {$s * 11.5}] 38.2 [expr {$s * 12.5}]
-    rect metal1 0.3 [expr {$s * 12.7}] 44.0 [expr {$s * 13.2}]
-    rect metal1 0.3 [expr {$s * 30.9}] 44.0 [expr {$s * 31.5}]
-    rect metal3 [expr {$cc_side + 0.78}] [expr {$s * 27.0}] 42.5 [expr {$s * 27.6}]
+proc arm {s side segments} {
+    global xc width stack_a stack_b unit_x0 unit_pitch gate_track rp_width rp_length unit_length cc_side
 
-    # phase capacitor: top plate to the RF bus, bottom plate up to the arm node
-    set plate [expr {$cc_side / 2.0 + 0.6}]
-    set cx [expr {1.0 + $plate}]
-    set cy [expr {13.14 + $plate}]
-    set right [expr {$cx + $plate}]
-    set top [expr {$cy + $plate}]
-    device cap_cmim Cc$side $cx [expr {$s * $cy}] w $cc_side l $cc_side
-    rect metal6 [expr {$cx - 1.0}] [expr {$s * 11.1}] [expr {$cx + 1.0}] [expr {$s * $cy}]
-    rect via5 [expr {$cx - 0.5}] [expr {$s * 11.6}] [expr {$cx + 0.5}] [expr {$s * 12.4}]
-    rect metal5 [expr {$right - 1.72}] [expr {$s * ($top - 0.06)}] $right [expr {$s * ($top + 1.74)}]
-    stack 3 5 [expr {$right - 1.42}] [expr {$s * ($top + 0.74)}] [expr {$right - 0.22}] [expr {$s * ($top + 1.54)}]
-    rect metal3 [expr {$right - 1.42}] [expr {$s * ($top + 0.74)}] [expr {$right - 0.22}] [expr {$s * 27.6}]
+    # shunt switch at the port: drain strips (odd) on the half towards the axis. With its
+    # Metal1 fingers its Metal2 combs put 6.9 fF between the port and the arm node (8.2 fF
+    # on arm a, whose TopMetal1 bus runs nearer the arm node).
+    set mp_y [expr {$s * 17.5}]
+    device sg13_lv_rfnmos Mp$side $xc $mp_y w 4.5 l 0.13 nf 8 viasrc 0 viadrn 0
+    strip_vias $xc -2.04 8 [list [expr {$s * 17.95}] [expr {$s * 19.55}]] \
+        [list [expr {$s * 15.45}] [expr {$s * 17.05}]]
 
-    # arm resistor
-    set end [expr {$rp_length / 2.0 + 0.28}]
-    device rppd Rp$side 12.24 [expr {$s * 14.9}] w 4.005 l $rp_length bar 0
-    rect metal2 10.4 [expr {$s * 11.6}] 14.1 [expr {$s * (14.9 - $end)}]
-    stack 2 5 10.4 [expr {$s * 11.6}] 14.1 [expr {$s * 12.4}]
-    rect via2 10.4 [expr {$s * (14.9 + $end - 0.1)}] 14.1 [expr {$s * (14.9 + $end + 0.1)}]
-    rect metal3 10.4 [expr {$s * (14.9 + $end - 0.1)}] 11.4 [expr {$s * 27.6}]
+    # drain comb up to TopMetal1 and along to the port's stack
+    rect metal2 [expr {$xc - 2.3}] [expr {$s * 15.385}] [expr {$xc + 2.3}] [expr {$s * 17.1}]
+    stack 2 5 [expr {$xc - 2.2}] [expr {$s * 15.5}] [expr {$xc + 2.2}] [expr {$s * 17.0}]
+    rect metal5 [expr {$xc - 2.7}] [expr {$s * 13.0}] [expr {$xc + 2.7}] [expr {$s * 17.1}]
+    rect via5 [expr {$xc - 2.25}] [expr {$s * 13.45}] [expr {$xc + 2.25}] [expr {$s * 16.65}]
+    if {$s > 0} {
+        set bus [list 30.5 [expr {$xc + 3.2}]]
+        set drop {30.5 33.0}
+    } else {
+        set bus [list [expr {$xc - 3.2}] [lindex $stack_b 1]]
+        set drop [list [expr {[lindex $stack_b 1] - 2.5}] [lindex $stack_b 1]]
+    }
+    rect metal6 [lindex $bus 0] [expr {$s * 13.0}] [lindex $bus 1] [expr {$s * 17.3}]
+    rect metal6 [lindex $drop 0] [expr {$s * 4.5}] [lindex $drop 1] [expr {$s * 17.3}]
 
-    # trim units, one switch above each, segments interdigitated
-    set end [expr {$unit_length / 2.0 + 0.28}]
-    set yu [expr {13.92 + $end}]
-    set pad [expr {$yu + $end - 0.04}]
-    set ring [expr {$yu + $end + 0.63}]
+    # source comb, the arm node on Metal3, and Rp turned beside the switch
+    rect metal2 [expr {$xc - 2.3}] [expr {$s * 17.9}] [expr {$xc + 2.3}] [expr {$s * 19.615}]
+    rect via2 [expr {$xc - 2.2}] [expr {$s * 18.0}] [expr {$xc + 2.2}] [expr {$s * 19.5}]
+    set rp_x [expr {$xc + 6.3}]
+    set rp_y [expr {$s * 18.8}]
+    device rppd Rp$side $rp_x $rp_y turn w $rp_width l $rp_length bar 0 guard 0
+    set head [expr {$rp_length / 2.0 + 0.095}]
+    set half_w [expr {$rp_width / 2.0 - 0.02}]
+    resistor_end [expr {$xc + 3.15}] [expr {$rp_x - $head}] [expr {$rp_y - $half_w}] [expr {$rp_y + $half_w}] \
+        [expr {$rp_x - $head - 0.29}]
+    rect metal3 [expr {$xc - 2.7}] [expr {$s * 17.75}] [expr {$rp_x - $head}] [expr {$s * 21.2}]
+
+    # Rp's far end on Metal1 straight into VSS, which reaches the plane under the RF strip
+    rect metal1 [expr {$rp_x + $head}] [expr {$rp_y - $half_w}] [expr {$rp_x + $head + 1.4}] [expr {$rp_y + $half_w}]
+    rect metal1 [expr {$rp_x + $head + 1.0}] [expr {$s * 14.9}] [expr {[lindex $stack_b 1] + 3.0}] [expr {$s * 23.5}]
+    rect metal1 [expr {[lindex $stack_b 1] + 1.0}] [expr {$s * 4.5}] [expr {[lindex $stack_b 1] + 3.0}] [expr {$s * 14.9}]
+
+    # trim units left of the series section, one switch beyond each, segments interdigitated
+    set yu [expr {$s * 9.8}]
+    set inner [expr {$s * 5.96}]
+    set outer [expr {$s * 13.64}]
+    set sw_y [expr {$s * 15.6}]
+    rect metal3 [expr {$unit_x0 - 1.0}] [expr {$s * 5.2}] 29.4 [expr {$s * 6.45}]
+    rect metal1 0.3 [expr {$s * 17.0}] 27.6 [expr {$s * 17.8}]
     set i 0
-    foreach segment $unit_segments {
+    foreach segment $segments {
         set x [expr {$unit_x0 + $unit_pitch * $i}]
-        device rppd Ru${side}_$i $x [expr {$s * $yu}] w 0.5 l $unit_length bar 0
-        if {$i < [llength $unit_segments] - 1} {
-            rect metal1 [expr {$x + 0.75}] [expr {$s * 15.1}] [expr {$x + $unit_pitch - 0.75}] [expr {$s * 21.1}]
-        }
+        device rppd Ru${side}_$i $x $yu w 0.5 l $unit_length bar 0 guard 0
+        rect metal2 [expr {$x - 0.2}] [expr {$inner - 0.25}] [expr {$x + 0.2}] [expr {$inner + 0.25}]
+        rect metal2 [expr {$x - 0.2}] [expr {$outer - 0.25}] [expr {$x + 0.2}] [expr {$outer + 0.25}]
         if {$segment eq "dummy"} {
-            # both ends on the unit's own ring
-            rect metal1 [expr {$x - 0.2}] [expr {$s * ($pad - 0.04)}] [expr {$x + 0.2}] [expr {$s * ($ring + 0.09)}]
-            rect metal1 [expr {$x - 0.2}] [expr {$s * 13.2}] [expr {$x + 0.2}] [expr {$s * 14.0}]
-            rect metal2 [expr {$x - 0.2}] [expr {$s * ($pad - 0.29)}] [expr {$x + 0.2}] [expr {$s * ($pad + 0.26)}]
-            rect metal2 [expr {$x - 0.2}] [expr {$s * 13.7}] [expr {$x + 0.2}] [expr {$s * 14.25}]
+            rect metal1 [expr {$x - 0.23}] [expr {$s * 4.4}] [expr {$x + 0.23}] $inner
+            rect metal1 [expr {$x - 0.23}] $outer [expr {$x + 0.23}] [expr {$s * 17.2}]
         } else {
-            device sg13_lv_rfnmos Mt${side}_$i [expr {$x + 0.255}] [expr {$s * 25.0}] w 1.0 l 0.13 nf 1
-            rect metal1 [expr {$x + 0.55}] [expr {$s * ($ring + 0.04)}] [expr {$x + 0.85}] [expr {$s * 23.9}]
-            rect metal2 [expr {$x - 0.2}] [expr {$s * 11.6}] [expr {$x + 0.2}] [expr {$s * 14.0}]
-            stack 2 5 [expr {$x - 0.2}] [expr {$s * 11.6}] [expr {$x + 0.2}] [expr {$s * 12.4}]
-            rect metal2 [expr {$x - 0.2}] [expr {$s * ($pad - 0.29)}] [expr {$x + 0.2}] [expr {$s * ($pad + 0.26)}]
-            rect via2 [expr {$x - 0.1}] [expr {$s * ($pad - 0.1)}] [expr {$x + 0.1}] [expr {$s * ($pad + 0.1)}]
-            rect metal3 [expr {$x - 0.17}] [expr {$s * ($pad - 0.29)}] [expr {$x + 0.12}] [expr {$s * 25.3}]
-            # the unused lower gate pad is too small alone (M2.d)
-            rect metal2 [expr {$x + 0.005}] [expr {$s * 24.05}] [expr {$x + 0.505}] [expr {$s * 24.425}]
-            rect via2 [expr {$x - 0.1}] [expr {$s * 24.7}] [expr {$x + 0.1}] [expr {$s * 25.3}]
-            rect via2 [expr {$x + 0.41}] [expr {$s * 24.7}] [expr {$x + 0.61}] [expr {$s * 25.3}]
-            rect metal3 [expr {$x + 0.36}] [expr {$s * 24.65}] [expr {$x + 0.66}] [expr {$s * 27.6}]
+            rect via2 [expr {$x - 0.1}] [expr {$s * 5.85}] [expr {$x + 0.1}] [expr {$s * 6.07}]
+            device sg13_lv_rfnmos Mt${side}_$i [expr {$x + 0.255}] $sw_y w 1.0 l 0.13 nf 1
+            rect metal1 [expr {$x - 0.2}] [expr {$s * 16.7}] [expr {$x - 0.6}] [expr {$s * 17.2}]
+            # the unused inner gate pad is too small alone (M2.d)
+            rect metal2 [expr {$x + 0.005}] [expr {$s * 14.65}] [expr {$x + 0.505}] [expr {$s * 15.025}]
+
+            # end to drain on Metal3, then the segment's join
+            rect via2 [expr {$x - 0.1}] [expr {$s * 13.52}] [expr {$x + 0.1}] [expr {$s * 13.78}]
+            rect via2 [expr {$x - 0.1}] [expr {$s * 15.3}] [expr {$x + 0.1}] [expr {$s * 15.9}]
+            rect metal3 [expr {$x - 0.15}] [expr {$s * 12.85}] [expr {$x + 0.15}] [expr {$s * 15.95}]
             if {$segment > 0} {
-                set join [expr {$segment == 1 ? 22.3 : 25.0}]
-                rect via3 [expr {$x - 0.15}] [expr {$s * ($join - 0.1)}] [expr {$x + 0.1}] [expr {$s * ($join + 0.1)}]
+                set join [expr {$segment == 1 ? 13.075 : 14.075}]
+                rect via3 [expr {$x - 0.1}] [expr {$s * ($join - 0.1)}] [expr {$x + 0.1}] [expr {$s * ($join + 0.1)}]
             }
+
+            # source to VSS
+            rect via2 [expr {$x + 0.41}] [expr {$s * 15.3}] [expr {$x + 0.61}] [expr {$s * 15.9}]
+            rect metal3 [expr {$x + 0.41}] [expr {$s * 15.25}] [expr {$x + 0.97}] [expr {$s * 15.95}]
+            rect metal3 [expr {$x + 0.57}] [expr {$s * 15.25}] [expr {$x + 0.97}] [expr {$s * 17.6}]
+            stack 1 3 [expr {$x + 0.57}] [expr {$s * 17.1}] [expr {$x + 0.97}] [expr {$s * 17.6}]
+
+            # gate from the outer bar to its track
             set ty [dict get $gate_track $segment]
-            rect metal2 [expr {$x + 0.155}] [expr {$s * 25.8}] [expr {$x + 0.355}] [expr {$s * ($ty + 0.2)}]
+            rect metal2 [expr {$x + 0.155}] [expr {$s * 16.2}] [expr {$x + 0.355}] [expr {$s * ($ty + 0.2)}]
             stack 2 4 [expr {$x + 0.055}] [expr {$s * ($ty - 0.2)}] [expr {$x + 0.455}] [expr {$s * ($ty + 0.2)}]
         }
         incr i
     }
-    rect metal4 21.5 [expr {$s * 22.15}] 32.3 [expr {$s * 22.45}]
-    rect metal4 18.9 [expr {$s * 24.85}] 34.9 [expr {$s * 25.15}]
-    rect metal4 19.1 [expr {$s * 30.0}] 35.2 [expr {$s * 30.4}]
-    rect metal4 21.7 [expr {$s * 29.2}] 32.6 [expr {$s * 29.6}]
-    rect metal4 25.8 [expr {$s * 28.4}] 27.4 [expr {$s * 28.8}]
-
-    # shunt switch: drain comb up to the arm node, source comb out to VSS
-    device sg13_lv_rfnmos Mp$side 41.3 [expr {$s * 20.0}] w 9.0 l 0.13 nf 4 viasrc 0 viadrn 0
-    finger_vias [expr {41.3 - 1.02}] 4 [list [expr {$s * 20.5}] [expr {$s * 24.15}]] \
-        [list [expr {$s * 15.85}] [expr {$s * 19.5}]]
-    rect metal3 40.1 [expr {$s * 20.45}] 42.5 [expr {$s * 27.6}]
-    rect metal3 40.1 [expr {$s * 15.8}] 44.3 [expr {$s * 19.55}]
-    stack 1 3 43.5 [expr {$s * 16.0}] 44.3 [expr {$s * 16.8}]
-    rect metal1 43.1 [expr {$s * 15.9}] [expr {$width - 0.3}] [expr {$s * 16.9}]
-    rect metal2 41.4 [expr {$s * 24.6}] 41.7 [expr {$s * 32.3}]
-
-    # gate resistors, bottom ends on the gate tracks, top ends up to the drive tracks
-    set resistors [list \
-        Rgt2$side 20.0 1.585 1.935 2 drive_trim2 \
-        Rgt1$side 23.0 3.275 2.78 1 drive_trim1 \
-        Rgt0$side 26.0 6.655 4.47 0 drive_trim0 \
-        Rgp$side 41.55 6.655 4.47 shunt drive_shunt]
-    foreach {name x length half segment drive} $resistors {
-        set centre [expr {31.4 + $half}]
-        set terminal [expr {$half - 0.86}]
-        device rhigh $name $x [expr {$s * $centre}] w 0.5 l $length bar 0
-        if {$segment ne "shunt"} {
-            set ty [dict get $gate_track $segment]
-            rect metal2 [expr {$x - 0.18}] [expr {$s * ($ty - 0.2)}] [expr {$x + 0.18}] [expr {$s * ($centre - $terminal)}]
-            stack 2 4 [expr {$x - 0.2}] [expr {$s * ($ty - 0.2)}] [expr {$x + 0.2}] [expr {$s * ($ty + 0.2)}]
-        }
-        set dy [dict get $track $drive]
-        rect metal2 [expr {$x - 0.18}] [expr {$s * ($centre + $terminal)}] [expr {$x + 0.18}] [expr {$s * ($dy + 0.2)}]
-        stack 2 4 [expr {$x - 0.2}] [expr {$s * ($dy - 0.2)}] [expr {$x + 0.2}] [expr {$s * ($dy + 0.2)}]
+    set x1 [expr {$unit_x0 + $unit_pitch}]
+    rect metal4 [expr {$x1 - 0.15}] [expr {$s * 13.9}] [expr {$x1 + 6 * $unit_pitch + 0.15}] [expr {$s * 14.25}]
+    rect metal4 [expr {$x1 + $unit_pitch - 0.15}] [expr {$s * 12.9}] [expr {$x1 + 5 * $unit_pitch + 0.15}] [expr {$s * 13.25}]
+    foreach {segment ty} $gate_track {
+        rect metal4 [expr {$unit_x0 - 0.5}] [expr {$s * ($ty - 0.2)}] 27.3 [expr {$s * ($ty + 0.2)}]
     }
+
+    # phase capacitor across Rp: bottom plate on the arm node, top plate to the VSS rail
+    set cc_x 34.0
+    set cc_y [expr {$s * 23.0}]
+    set half [expr {$cc_side / 2.0 + 0.6}]
+    device cap_cmim Cc$side $cc_x $cc_y w $cc_side l $cc_side
+    rect metal5 [expr {$cc_x - $half}] [expr {$s * 19.8}] [expr {$cc_x + $half}] $cc_y
+    rect via4 [expr {$cc_x - $half + 0.1}] [expr {$s * 19.9}] [expr {$cc_x + $half - 0.1}] [expr {$s * 21.1}]
+    rect metal6 [expr {$cc_x - 1.5}] $cc_y [expr {$cc_x + 1.5}] [expr {$s * 28.6}]
+    rect metal5 [expr {$cc_x - 2.0}] [expr {$s * 26.8}] [expr {$cc_x + 2.0}] [expr {$s * 28.6}]
+    rect via5 [expr {$cc_x - 1.05}] [expr {$s * 27.2}] [expr {$cc_x + 1.05}] [expr {$s * 28.2}]
+    stack 1 5 [expr {$cc_x - 1.9}] [expr {$s * 26.9}] [expr {$cc_x + 1.9}] [expr {$s * 28.5}]
+    rect metal1 [expr {$cc_x - 2.0}] [expr {$s * 26.8}] [expr {$cc_x + 2.0}] [expr {$s * 29.4}]
+
+    # arm node from the units' inner ends to the switch's source comb on Metal4
+    rect metal4 27.9 [expr {$s * 5.2}] 29.4 [expr {$s * 21.2}]
+    rect via3 28.0 [expr {$s * 5.3}] 29.3 [expr {$s * 6.35}]
+    rect metal4 27.9 [expr {$s * 19.8}] [expr {$xc + 2.7}] [expr {$s * 21.2}]
+    rect via3 [expr {$xc - 2.6}] [expr {$s * 19.9}] [expr {$xc + 2.6}] [expr {$s * 21.1}]
 }
 
-arm 1 a
-arm -1 b
+# segments of 4, 2 and 1 units interdigitated, a dummy unit at each end of a row
+arm 1 a {dummy 2 1 2 0 2 1 2 dummy}
+arm -1 b {dummy 2 1 2 0 2 1 2 dummy}
 
-# drive tracks on Metal4 above arm a and below arm b, joined in the channel on Metal2
-foreach {drive x} $channel {
-    set dy [dict get $track $drive]
-    rect metal4 15.5 [expr {$dy - 0.2}] [expr {$x + 0.2}] [expr {$dy + 0.2}]
-    if {$drive eq "drive_series"} {
-        rect metal2 [expr {$x - 0.2}] -10.6 [expr {$x + 0.2}] [expr {$dy + 0.2}]
-        stack 2 4 [expr {$x - 0.2}] -10.6 [expr {$x + 0.2}] -10.2
+# gate resistors beyond the switches, their far ends on the drive tracks
+set track_a {drive_shunt_a 29.5 drive_trim0_a 30.15 drive_trim1_a 30.8 drive_trim2_a 31.45}
+set track_b {drive_series 29.5 drive_shunt_b 30.15 drive_trim0_b 30.8 drive_trim1_b 31.45 drive_trim2_b 32.1}
+
+# rhigh with its inner end at |y| = 21.5, the far end taken up to its track on Metal2
+proc gate_resistor {name s x length track} {
+    set half [expr {$length / 2.0 + 0.4275}]
+    set y [expr {$s * (21.5 + $half)}]
+    device rhigh $name $x $y w 0.5 l $length bar 0 guard 0
+    set far [expr {$s * (21.5 + 2.0 * $half - 0.37)}]
+    rect metal2 [expr {$x - 0.18}] $far [expr {$x + 0.18}] [expr {$s * ($track + 0.2)}]
+    stack 2 4 [expr {$x - 0.2}] [expr {$s * ($track - 0.2)}] [expr {$x + 0.2}] [expr {$s * ($track + 0.2)}]
+    return [expr {$s * (21.5 + 0.37)}]
+}
+
+foreach {s side} {1 a -1 b} {
+    set tracks [set track_$side]
+    if {$s > 0} {
+        gate_resistor Rgx $s [expr {$xc - 4.07}] 6.655 [dict get $tracks drive_shunt_a]
     } else {
-        rect metal4 15.5 [expr {-$dy - 0.2}] [expr {$x + 0.2}] [expr {-$dy + 0.2}]
-        rect metal2 [expr {$x - 0.2}] [expr {-$dy - 0.2}] [expr {$x + 0.2}] [expr {$dy + 0.2}]
-        stack 2 4 [expr {$x - 0.2}] [expr {-$dy - 0.2}] [expr {$x + 0.2}] [expr {-$dy + 0.2}]
+        gate_resistor Rgs $s [expr {$xc - 4.07}] 3.275 [dict get $tracks drive_series]
     }
-    stack 2 4 [expr {$x - 0.2}] [expr {$dy - 0.2}] [expr {$x + 0.2}] [expr {$dy + 0.2}]
-    if {$drive eq "drive_shunt"} {
-        stack 2 4 [expr {$x - 0.2}] 7.3 [expr {$x + 0.2}] 7.7
+    set inner [gate_resistor Rgp$side $s $xc 6.655 [dict get $tracks drive_shunt_$side]]
+    # the shunt switch's outer gate bar, covered across two of its tabs
+    rect metal2 [expr {$xc - 0.355}] [expr {$s * 19.825}] [expr {$xc + 0.355}] [expr {$s * 20.6}]
+    rect metal2 [expr {$xc - 0.18}] [expr {$s * 20.4}] [expr {$xc + 0.18}] $inner
+
+    foreach {segment x length} {0 10.0 6.655 1 15.2 3.275 2 20.4 1.585} {
+        set inner [gate_resistor Rgt$segment$side $s $x $length [dict get $tracks drive_trim${segment}_$side]]
+        set ty [dict get $gate_track $segment]
+        rect metal2 [expr {$x - 0.18}] [expr {$s * ($ty - 0.2)}] [expr {$x + 0.18}] $inner
+        stack 2 4 [expr {$x - 0.2}] [expr {$s * ($ty - 0.2)}] [expr {$x + 0.2}] [expr {$s * ($ty + 0.2)}]
     }
 }
 
-# drivers: two inverters per input between the VSS and VDD rails at the top edge
-set n_y 48.0
-set p_y 53.0
-set mid_y 50.0
-rect metal1 0.3 45.2 [expr {$width - 0.3}] 46.0
-rect psubdiff 15.7 45.25 40.3 45.95
-rect psubdiffcont 16.0 45.4 40.0 45.8
-rect nwell 15.5 50.4 40.5 57.0
-rect metal1 15.5 55.6 40.5 56.4
-rect nsubdiff 15.8 55.65 40.2 56.35
-rect nsubdiffcont 16.0 55.8 40.0 56.2
+# drivers: two inverters per input between the VSS and VDD rails at each arm's edge
+set rail_y 29.7
+set n_y 32.1
+set mid_y 34.1
+set p_y 37.1
+set vdd_y 40.1
 
 # Gates are contacted on Metal1 only, because the generator's Metal2 gate pad lies 0.1 um from
 # the drain strip of a 0.5 um device (M2.b).
-proc inverter {name x wn wp out_side} {
-    global n_y p_y mid_y
+proc inverter {s name x wn wp out_side} {
+    global n_y p_y mid_y rail_y vdd_y
     set rail_via [expr {$out_side > 0 ? "viadrn" : "viasrc"}]
-    device sg13_lv_nmos Mn$name $x $n_y w $wn l 0.13 nf 1 botc 0 viagate 0 $rail_via 0
-    device sg13_lv_pmos Mp$name $x $p_y w $wp l 0.13 nf 1 topc 0 viagate 0 $rail_via 0
+    set n_contact [expr {$s > 0 ? "botc" : "topc"}]
+    set p_contact [expr {$s > 0 ? "topc" : "botc"}]
+    set ny [expr {$s * $n_y}]
+    set py [expr {$s * $p_y}]
+    device sg13_lv_nmos Mn$name $x $ny w $wn l 0.13 nf 1 $n_contact 0 viagate 0 $rail_via 0
+    device sg13_lv_pmos Mp$name $x $py w $wp l 0.13 nf 1 $p_contact 0 viagate 0 $rail_via 0
     set out [expr {$x + $out_side * 0.255}]
     set rail [expr {$x - $out_side * 0.255}]
-    rect metal1 [expr {$rail - 0.13}] 45.6 [expr {$rail + 0.13}] $n_y
-    rect metal1 [expr {$rail - 0.13}] $p_y [expr {$rail + 0.13}] 56.0
-    rect metal1 [expr {$x - 0.1}] [expr {$n_y + $wn / 2.0 + 0.2}] [expr {$x + 0.1}] [expr {$p_y - $wp / 2.0 - 0.2}]
+    rect metal1 [expr {$rail - 0.13}] [expr {$s * $rail_y}] [expr {$rail + 0.13}] $ny
+    rect metal1 [expr {$rail - 0.13}] $py [expr {$rail + 0.13}] [expr {$s * $vdd_y}]
+    rect metal1 [expr {$x - 0.1}] [expr {$s * ($n_y + $wn / 2.0 + 0.2)}] [expr {$x + 0.1}] [expr {$s * ($p_y - $wp / 2.0 - 0.2)}]
     set via [expr {$x + $out_side * 0.75}]
     set out_edge [expr {$out - $out_side * 0.05}]
     foreach {y1 y2} [list [expr {$n_y - 0.3}] [expr {$n_y + 0.1}] [expr {$p_y - 0.1}] [expr {$p_y + 0.3}]] {
-        rect metal2 [expr {min($out_edge, $via)}] $y1 [expr {max($out_edge, $via)}] $y2
-        rect via2 [expr {$via - 0.2}] $y1 [expr {$via + 0.2}] $y2
+        rect metal2 [expr {min($out_edge, $via)}] [expr {$s * $y1}] [expr {max($out_edge, $via)}] [expr {$s * $y2}]
+        rect via2 [expr {$via - 0.2}] [expr {$s * $y1}] [expr {$via + 0.2}] [expr {$s * $y2}]
     }
-    rect metal3 [expr {$via - 0.15}] [expr {$n_y - 0.3}] [expr {$via + 0.15}] [expr {$p_y + 0.3}]
+    rect metal3 [expr {$via - 0.15}] [expr {$s * ($n_y - 0.3)}] [expr {$via + 0.15}] [expr {$s * ($p_y + 0.3)}]
     return $via
 }
 
-set chains {A 17.0 2 4 1 2 drive_series drive_shunt
-            T2 23.0 0.5 1 0.5 1 {} drive_trim2
-            T1 29.0 0.5 1 0.5 1 {} drive_trim1
-            T0 35.0 0.5 1 0.5 1 {} drive_trim0}
-foreach {input x wn1 wp1 wn2 wp2 drive1 drive2} $chains {
-    set first [inverter ${input}_1 $x $wn1 $wp1 -1]
-    set second [inverter ${input}_2 [expr {$x + 3.0}] $wn2 $wp2 1]
+proc driver_row {s chains tracks} {
+    global width n_y p_y mid_y rail_y vdd_y edge
+    set x1 [expr {[lindex $chains 1] - 1.5}]
+    set x2 [expr {[lindex $chains end-6] + 4.5}]
+    rect metal1 0.3 [expr {$s * ($rail_y - 0.4)}] [expr {$width - 0.3}] [expr {$s * ($rail_y + 0.4)}]
+    rect psubdiff [expr {$x1 + 0.2}] [expr {$s * ($rail_y - 0.35)}] [expr {$x2 - 0.2}] [expr {$s * ($rail_y + 0.35)}]
+    rect psubdiffcont [expr {$x1 + 0.5}] [expr {$s * ($rail_y - 0.2)}] [expr {$x2 - 0.5}] [expr {$s * ($rail_y + 0.2)}]
+    rect nwell $x1 [expr {$s * ($mid_y + 0.4)}] $x2 [expr {$s * $edge}]
+    rect metal1 $x1 [expr {$s * ($vdd_y - 0.4)}] $x2 [expr {$s * ($vdd_y + 0.4)}]
+    rect nsubdiff [expr {$x1 + 0.3}] [expr {$s * ($vdd_y - 0.35)}] [expr {$x2 - 0.3}] [expr {$s * ($vdd_y + 0.35)}]
+    rect nsubdiffcont [expr {$x1 + 0.5}] [expr {$s * ($vdd_y - 0.2)}] [expr {$x2 - 0.5}] [expr {$s * ($vdd_y + 0.2)}]
 
-    # input from the top edge
-    rect metal1 $x [expr {$mid_y - 0.2}] [expr {$x + 1.25}] [expr {$mid_y + 0.2}]
-    stack 1 3 [expr {$x + 0.85}] [expr {$mid_y - 0.2}] [expr {$x + 1.25}] [expr {$mid_y + 0.2}]
-    rect metal3 [expr {$x + 0.9}] $mid_y [expr {$x + 1.2}] 58.0
-    pin $input metal3 [expr {$x + 0.9}] 57.6 [expr {$x + 1.2}] 58.0
+    set side [expr {$s > 0 ? "a" : "b"}]
+    foreach {input x wn1 wp1 wn2 wp2 drive1 drive2} $chains {
+        set first [inverter $s ${input}_1$side $x $wn1 $wp1 -1]
+        set second [inverter $s ${input}_2$side [expr {$x + 3.0}] $wn2 $wp2 1]
 
-    # first inverter into the second on Metal4
-    rect via3 [expr {$first - 0.2}] [expr {$mid_y - 0.2}] [expr {$first + 0.2}] [expr {$mid_y + 0.2}]
-    rect metal4 [expr {$first - 0.2}] [expr {$mid_y - 0.2}] [expr {$x + 2.45}] [expr {$mid_y + 0.2}]
-    stack 1 4 [expr {$x + 2.05}] [expr {$mid_y - 0.2}] [expr {$x + 2.45}] [expr {$mid_y + 0.2}]
-    rect metal1 [expr {$x + 2.05}] [expr {$mid_y - 0.2}] [expr {$x + 3.0}] [expr {$mid_y + 0.2}]
+        # input from the edge
+        set my [expr {$s * $mid_y}]
+        rect metal1 $x [expr {$my - 0.2}] [expr {$x + 1.25}] [expr {$my + 0.2}]
+        stack 1 3 [expr {$x + 0.85}] [expr {$my - 0.2}] [expr {$x + 1.25}] [expr {$my + 0.2}]
+        rect metal3 [expr {$x + 0.9}] $my [expr {$x + 1.2}] [expr {$s * $edge}]
+        pin $input metal3 [expr {$x + 0.9}] [expr {$s * ($edge - 0.4)}] [expr {$x + 1.2}] [expr {$s * $edge}]
 
-    # outputs down to their drive tracks
-    foreach via [list $first $second] drive [list $drive1 $drive2] {
-        if {$drive eq ""} continue
-        set dy [dict get $track $drive]
-        rect metal3 [expr {$via - 0.15}] [expr {$dy - 0.2}] [expr {$via + 0.15}] $n_y
-        rect via3 [expr {$via - 0.2}] [expr {$dy - 0.2}] [expr {$via + 0.2}] [expr {$dy + 0.2}]
+        # first inverter into the second on Metal4
+        rect via3 [expr {$first - 0.2}] [expr {$my - 0.2}] [expr {$first + 0.2}] [expr {$my + 0.2}]
+        rect metal4 [expr {$first - 0.2}] [expr {$my - 0.2}] [expr {$x + 2.45}] [expr {$my + 0.2}]
+        stack 1 4 [expr {$x + 2.05}] [expr {$my - 0.2}] [expr {$x + 2.45}] [expr {$my + 0.2}]
+        rect metal1 [expr {$x + 2.05}] [expr {$my - 0.2}] [expr {$x + 3.0}] [expr {$my + 0.2}]
+
+        # outputs down to their drive tracks
+        foreach via [list $first $second] drive [list $drive1 $drive2] {
+            if {$drive eq ""} continue
+            set dy [dict get $tracks $drive]
+            rect metal3 [expr {$via - 0.2}] [expr {$s * ($dy - 0.2)}] [expr {$via + 0.2}] [expr {$s * ($n_y + 0.1)}]
+            rect via3 [expr {$via - 0.2}] [expr {$s * ($dy - 0.2)}] [expr {$via + 0.2}] [expr {$s * ($dy + 0.2)}]
+        }
     }
+    pin VDD metal1 $x1 [expr {$s * ($vdd_y - 0.4)}] $x2 [expr {$s * ($vdd_y + 0.4)}]
 }
 
+# drive tracks on Metal4, each from its leftmost to its rightmost end
+proc drive_track {s y x1 x2} {
+    rect metal4 [expr {$x1 - 0.2}] [expr {$s * ($y - 0.2)}] [expr {$x2 + 0.2}] [expr {$s * ($y + 0.2)}]
+}
+
+driver_row 1 {A 22.0 0.5 1 1 2 {} drive_shunt_a
+              T2 28.0 0.5 1 0.5 1 {} drive_trim2_a
+              T1 34.0 0.5 1 0.5 1 {} drive_trim1_a
+              T0 40.0 0.5 1 0.5 1 {} drive_trim0_a} $track_a
+driver_row -1 {A 22.0 2 4 1 2 drive_series drive_shunt_b
+               T2 28.0 0.5 1 0.5 1 {} drive_trim2_b
+               T1 34.0 0.5 1 0.5 1 {} drive_trim1_b
+               T0 40.0 0.5 1 0.5 1 {} drive_trim0_b} $track_b
+
+drive_track 1 29.5 25.75 $xc
+drive_track 1 30.15 10.0 43.75
+drive_track 1 30.8 15.2 37.75
+drive_track 1 31.45 20.4 31.75
+drive_track -1 29.5 21.25 [expr {$xc - 4.07}]
+drive_track -1 30.15 25.75 $xc
+drive_track -1 30.8 10.0 43.75
+drive_track -1 31.45 15.2 37.75
+drive_track -1 32.1 20.4 31.75
+
 # ports
-pin RFA metal7 0 -$rf_edge 1.0 $rf_edge
-pin RFB metal7 [expr {$width - 1.0}] -$rf_edge $width $rf_edge
-pin VSS metal1 0.3 -46.0 1.3 46.0
-pin VDD metal1 15.5 55.6 40.5 56.4
+pin RFA metal7 0 -$strip 1.0 $strip
+pin RFB metal7 [expr {$width - 1.0}] -$strip $width $strip
+pin VSS metal1 70.0 -1.0 72.0 1.0
 
 gds write $out
 quit -noprompt

@@ -105,23 +105,26 @@ Cline2_c line2_c VSS 21.38f
 Cline2_b B VSS 10.69f
 .ends line2
 
-* L3, 725 um of 5 um TopMetal2 9.77 um over Metal1, 0.14 dB at 8.4 GHz, in two halves
+* L3, 825 um of 5 um TopMetal2 9.77 um over Metal1, 0.16 dB at 8.4 GHz, in two halves
 .subckt line3 A B VSS
-Lline3a A line3a_m 163.8p
-Rline3a line3a_m line3_c 1.376
-Lline3b line3_c line3b_m 163.8p
-Rline3b line3b_m B 1.376
-Cline3_a A VSS 11.60f
-Cline3_c line3_c VSS 23.20f
-Cline3_b B VSS 11.60f
+Lline3a A line3a_m 186.4p
+Rline3a line3a_m line3_c 1.566
+Lline3b line3_c line3b_m 186.4p
+Rline3b line3b_m B 1.566
+Cline3_a A VSS 13.20f
+Cline3_c line3_c VSS 26.40f
+Cline3_b B VSS 13.20f
 .ends line3
 
-* L4, 478 um of 5 um TopMetal2 9.77 um over Metal1, 0.09 dB at 8.4 GHz
+* L4, 978 um of 5 um TopMetal2 9.77 um over Metal1, 0.19 dB at 8.4 GHz, in two halves
 .subckt line4 A B VSS
-Lline4 A line4_m 216.0p
-Rline4 line4_m B 1.815
-Cline4_a A VSS 15.30f
-Cline4_b B VSS 15.30f
+Lline4a A line4a_m 221.0p
+Rline4a line4a_m line4_c 1.857
+Lline4b line4_c line4b_m 221.0p
+Rline4b line4b_m B 1.857
+Cline4_a A VSS 15.65f
+Cline4_c line4_c VSS 31.30f
+Cline4_b B VSS 15.65f
 .ends line4
 
 * L5, 238 um of 5 um TopMetal2 9.77 um over Metal1, 0.05 dB at 8.4 GHz
