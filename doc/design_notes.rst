@@ -725,20 +725,23 @@ gate lines did before, though now on the driver side of the resistors.
 ------------
 
 The cell is drawn by ``layout/att8_pi.tcl`` from the kit's Magic device
-generators. The RF path runs on TopMetal2 along the axis from RFA at the left
-edge to RFB at the right edge. Ms sits on the axis with RFA and RFB stacked
-down to its two combs, Mx sits beside it, and Rs1 and Rs2 lie above and below
-them. Arm a lies above the axis and arm b below, each a mirror of the other: a
-Metal5 RF bus, Cc and Rp, the row of trim units (two dummies and seven units,
-segments ordered 2 1 2 0 2 1 2) with one unit switch above each, the Metal3
-arm node, Mp, and the gate resistors. The drivers sit on their rails at the
-top edge, and the drive lines of arm b, Ms and Mx reach them through a channel
-of Metal2 lines at the right edge, so those drivers are not beyond their
-resistors as seen from the RF path. Each dummy unit has both ends on its own
-guard ring (VSS), and LVS drops it as a shorted dummy. The cell is 50 um along
-the axis and 104 um across it, so the RF ports are on its long edges. The arms
-and the drivers are stacked across the axis, and a shorter cell would have
-needed a driver row on each side.
+generators, 86 um along the RF axis and 85.2 um across it. RFA and RFB sit
+on its two short edges on the axis, and the RF path runs straight on
+TopMetal2 between them, 5 um wide at the edges and 8 um inside, so that the
+line sections can abut. Ms lies on the axis at the middle with an RF via
+stack on each side, and the series chain (Rs1 and Mx, turned so that their
+current runs along the axis) lies above it. Each shunt arm has Mp at its
+port: Mp's drain takes the arm's current from the port's stack on
+TopMetal1, and its source feeds the arm node, from which Rp, Cc and the trim
+segments go to VSS. Arm a lies above the axis and arm b below, each the
+mirror of the other, with the trim units and their switches left of the
+series section and Mp, Rp and Cc beside it. Each arm has its own gate
+resistors and drivers at its own edge, beyond the resistors, so no drive
+line crosses the axis; Ms's gate resistor and driver are on arm b's side and
+Mx's on arm a's. The control inputs and VDD are therefore labelled at both
+edges and joined where the core instantiates the cell (``joined`` in both
+configurations). The entries from here to the floorplan's attempt 1 describe
+the first drawing; the redraw follows them.
 
 **Estimated wire loads.** The first schematic carried a capacitor to VSS at
 each RF node (``Cw_`` and the node's name), sized from the floorplan: 5.4 fF at
@@ -1112,6 +1115,200 @@ contact resistance (4.5 ohm um over the width), because an RC extraction
 brings the contacts itself; the capacitance-only netlist keeps it in the
 model. The bench's factor of 2.2 applies to those extracted contacts too,
 although the kit's maximum for a contact is 1.3 times its typical figure.
+
+**Wiring, attempt 1: via arrays on the first floorplan.** On a trial
+revision of the first drawing (not landed) every RF stack became an array
+(TopVia2 from one cut to 14 a side), the Rs1 and Rs2 ends got a Via2 row
+along their whole width and Metal3 pads to Mx, the RFB comb of Ms got a
+Metal5 run beside its Metal4 one, and the arm node and the Mp sources' way
+to VSS were widened. The comparison then read +0.350 dB of reference loss,
+-0.060 dB of step and 3.83 degrees (resistors times 2.2, tt). The step was
+small only because the chain's 14 ohm of wiring and the arms' and VSS
+wiring cancelled: shorting VSS alone took it to +1.09 dB. The through path
+still had 1.8 ohm, half of it in Ms's strips, and the arms were 30 um from
+their ports, so the cell was redrawn instead.
+
+**Redraw, floorplan.** The redraw puts the ports on the short edges and Ms
+at the middle of the axis (previous entry on the floorplan, and the cell's
+description at the top of this section). Splitting the drivers by arm adds
+eight inverters, and the schematic now has one set at each edge (``Mn1a``
+to ``Mpt0a_2`` for arm a, ``Mn1b`` to ``Mpt0b_2`` for arm b and Ms). Arm a's
+first A inverter drives only its second one, so it is the trim inverters'
+0.5 and 1 um; arm b's keeps the 2 and 4 um that drive Ms through Rgs. The
+cell is 86 by 85.2 um (7327 um2 against 5200 um2), and the DRC, LVS,
+fault and cell row of ``signoff run signoff/att8_pi.toml`` pass on it at
+commit bccdfae.
+
+**Node capacitance: the shunt switch at the port.** With Mp between the
+arm node and VSS the port sees Rp, Cc, the trim units and everything on the
+arm node in the reference state. Moved to the port, Mp's off capacitance
+hides the rest of the arm. On a copy of the merged extraction at tt the
+cell alone went from 109.4 to 78.2 fF at each port and from 1.48 to 1.06 dB
+of reference loss, and the drawn cell brings 83.4 fF at RFA and 76.8 fF at
+RFB (both ports driven together, 8.4 GHz, design deck of the cell alone on
+the extraction of commit bccdfae). Mp's smaller drain (its four inner
+strips) faces the port. Since its source is now the arm node, the trim
+switches' sources sit on VSS and the units between the arm node and their
+switches.
+
+The line sections next to the cell were set again with the design deck of
+the core (states 0 and 16 at 7.6, 8.4 and 9.1 GHz) and then with
+``signoff sim`` smallsig at tt. On the copy with Mp at the port, shortening
+L3 and L4 by Z0 squared times the capacitance taken out (to 475 and 228 um)
+made the worst return loss worse, 12.62 against 14.07 dB with them as they
+were. Longer sections
+helped instead, mostly L4, which lies between this cell and the 0.5 dB
+cell. On the drawn cell the whole circuit read:
+
+==========  ==========  ==============  ========  ===========  ==============
+L3 (um)     L4 (um)     reference loss  return    RMS error    phase
+                        (dB)            loss (dB) (dB)         deviation (deg)
+==========  ==========  ==============  ========  ===========  ==============
+725         478         7.513           14.16     0.0886       0.44
+725         678         7.524           15.19     0.0844       0.48
+825         878         7.557           16.42     0.0681       1.01
+925         878         7.568           16.44     0.0679       1.07
+825         978         7.578           16.98     0.0640       1.09
+==========  ==========  ==============  ========  ===========  ==============
+
+(``signoff sim`` smallsig at tt with no samples, on a configuration of our
+own pointing at copies of the core and of the merged extraction before the
+last value changes of this section). L3 is now 825 um and L4 978 um, in two
+halves each.
+
+**Phase with the shunt switch at the port.** Less reference-state
+capacitance at the ports means less lag in the reference state, so the
+phase step went negative: -1.93 degrees in the core with Mp moved on the
+copy. A cap_cmim of 4 um across the series arm (RFA to RFB) brought it to
++0.11 degrees on the copy. The drawn cell then had 22 fF of wiring across
+Ms (the Metal1 fingers and the two Metal2 combs with the plates above
+them) and read +3.46 degrees with that capacitor, so it was left out, and
+Cc came back across Rp, from the arm node to VSS: 3.3 um square (16.9 fF)
+puts the step at +0.20 degrees at tt and code 100.
+
+**Wiring, attempts 2 to 5 on the redrawn cell.** Each is the comparison of
+``signoff sim signoff/att8_pi.toml rc_compare --corner tt``, resistors
+times 2.2:
+
+=======================================================  ==========  ======  =======
+attempt                                                  reference   step    phase
+                                                         loss (dB)   (dB)    (deg)
+=======================================================  ==========  ======  =======
+2. first extraction, Metal2 combs on Ms, Mx and Mp       +0.289      +0.377  +2.02
+3. Rs1 and Rs2 wide and short, device rings tied         +0.242      +0.142  +1.42
+4. Cc across Rp, longer Via1 columns, TopVia2 wider,     +0.227      +0.195  +1.24
+   Rs1 and Rp widened for their contacts' current
+5. Rs2 (rsil) left out (next entry)                      +0.234      +0.040  +1.24
+=======================================================  ==========  ======  =======
+
+The coarse row (0.25 dB) is met from attempt 3 on. On the drawing of
+commit bccdfae the nets add, with everything else as extracted (shorted on
+a copy): RFA and RFB +0.211 dB of reference loss and +0.63 degrees, the
+series chain +0.275 dB of step, the arms -0.123 dB and VSS -0.057 dB, and
+the rest is the contacts the model leaves out (-0.061 dB and +0.33
+degrees with every wiring resistor shorted). The through path has 1.10 ohm
+(0.53 ohm from RFA to Ms's fingers, 0.57 ohm from RFB), and 0.29 ohm a side
+of it is in Ms's own strips: Magic gives each strip 1.96 ohm for its
+contacts, its Via1 column and its Metal1. That alone is 0.11 dB at 2.2
+times, so the reference-loss budget of 0.05 dB is out of reach with this
+switch, and so is the phase budget of 0.3 degrees, which the through path
+(+0.63) and the left-out contacts (+0.33) exceed between them. The step
+is the difference of the chain's and the arms' wiring and stays 0.02 dB
+over its budget.
+
+**Drift and the rsil.** On the redrawn cell the bit rose 0.047 dB from 27
+to 85 C at tt and code 100, against about 0.01 dB for the first drawing, so
+it drifted +0.060 dB from the 27 C point to slow_hot and -0.039 dB to
+fast_cold. The supply slope was still zero, so the switches balanced, and
+the resistors did not. The kit gives the rppd contacts a negative
+temperature coefficient (about -1300 ppm/K, worked out from two Rs1
+geometries), and widening Rs1 from 4.815 to 7.8 um to give its ends more
+contacts cut their share of Rs1 from 33 to 19%. Rs1 back at 4.815 by
+0.54 um took the slope to +0.024 dB, and the rsil's shape made no
+difference (its coefficient acts on its contacts too). Without Rs2, and
+with Rs1 2.9 ohm longer (46.5 ohm), the slope is +0.011 dB from 27 to 85 C
+and -0.003 dB from 27 to -40 C, and the drift from the 27 C point is
++0.024 dB at slow_hot and under 0.01 dB elsewhere (design deck of the core,
+commit bccdfae). The chain lost two resistor ends as well, which took the
+comparison's step from +0.195 to +0.040 dB.
+
+**Current density.** At +9 dBm the Rs1 ends carried 0.32 mA a contact and
+the Rp ends 0.39 mA, against 0.3 mA. Rs1 is now 7.8 um wide (23 contacts an
+end) and Rp 5.5 by 2.46 um (16 contacts), with the same resistance. The
+Metal1 strips of Ms, Mx and Mp stay over their figure (the table in
+``doc/current_density.rst``).
+
+**Centre on the extraction.** In the core at code 100 and 8.4 GHz (design
+deck on the extraction of commit bccdfae, other cells as in the whole
+circuit) the bit and its phase step read:
+
+==========================  ===========  ===========  ===========
+case                        code 000     code 100     code 111
+==========================  ===========  ===========  ===========
+tt                          7.798, -0.87 8.000, +0.20 8.130, +1.00
+slow_hot                    7.937, -0.58 8.096, +0.45 8.195, +1.20
+slow_cold                   7.886, -1.05 8.069, +0.02 8.184, +0.81
+fast_cold                   7.717, -0.86 7.961, +0.22 8.120, +1.05
+fast_hot                    7.765, -0.23 7.966, +0.81 8.097, +1.57
+ss switches, bcs passives   7.794, -0.50 8.006, +0.53 8.145, +1.30
+ff switches, wcs passives   7.820, -1.15 8.010, -0.06 8.129, +0.75
+ss, wcs, 27 C, 1.2 V        7.892, -1.00 8.072, +0.06 8.186, +0.84
+ff, bcs, 27 C, 1.2 V        7.737, -0.58 7.960, +0.48 8.105, +1.28
+==========================  ===========  ===========  ===========
+
+(step in dB, phase step in degrees). The steps at tt are 0.036 to
+0.055 dB. With the rppd contacts scaled like their sheet, ss with wcs
+passives is best at code 001 or 010 (8.027 dB at 010) and ff with bcs at
+101 or 110 (8.017 dB at 110), so a code is left at each end. The phase step
+lies between -0.06 and +0.81 degrees at code 100 over these cases, within
+the cell's budget of 1.2 degrees.
+
+**Whole circuit with the redrawn cell.** ``signoff sim
+signoff/cielo_step.toml`` at commit bccdfae, the 16 dB cell as drawn on
+main and the other cells from their schematics (smallsig with no samples
+at slow_cold and fast_hot, with its 8 samples at the other corners):
+
+==========  ========  ========  =========  ========  =========  ===========
+corner      RMS       RMS       codes      reference return     phase
+            error     error     16/8       loss (dB) loss (dB)  deviation
+            (dB)      untrimmed                                 (deg)
+==========  ========  ========  =========  ========  =========  ===========
+tt          0.0664    0.0664    100/100    7.572     17.01      0.85
+slow_hot    0.1314    0.2078    011/010    8.627     15.55      1.73
+slow_cold   0.0900    0.1611    011/010    7.694     15.60      3.62
+fast_cold   0.0724    0.0724    100/100    6.836     18.16      2.61
+fast_hot    0.0587    0.0587    100/100    8.036     17.68      5.44
+==========  ========  ========  =========  ========  =========  ===========
+
+The mismatch samples read at most 0.0793 dB (tt), 0.1397 dB (slow_hot) and
+0.0751 dB (fast_cold) after trim. Compression at +3 dBm is 0.054 and
+0.016 dB (reference and 31.5 dB states) at fast_hot and 0.047 and 0.053 dB
+at slow_cold, and the model bench reads err_max_db = 0.058 at tt. Against
+the first drawing (the clean-clone run at afcb941) the reference loss is
+0.24 to 0.26 dB lower and the worst return loss 2.3 dB higher.
+
+**Trim gain at tt and fast_cold.** The mean trim gain of the 8 samples is
+0.0041 dB at tt and 0.0038 dB at fast_cold against the specification's
+0.01 dB (0.084 dB at slow_hot). The redrawn cell is centred: the search
+keeps 100/100 at tt and at fast_cold, so the untrimmed error there is the
+trimmed one, and a sample gains only where mismatch moves a bit by more
+than half a step. The wider Rs1 and Rp made that rarer. The first drawing
+met the row because its bit sat about 0.04 dB heavy at code 100, so the
+search at tt picked 011 or 010 and every sample gained from that offset.
+Attempt 1, the redraw with its rsil, read 0.0079 and -0.0055 dB (its
+drift then turned the 27 C trim against the error at fast_cold). Attempt 2,
+rsil left out, reads 0.0041 and 0.0038 dB. Attempt 3, on a copy with Rp
+0.05 um shorter (the bit 0.044 dB heavy at code 100), met the row at tt
+with 0.018 dB at the same trimmed error (0.0669 dB), but with 0.091 dB
+untrimmed instead of 0.066 dB. That figure measures the offset built into
+the cell rather than the trim, so the copy was not kept and the row stays
+open.
+
+**Layout fault.** ``tests/faults/att8_unit_drawn_as_dummy.patch`` now lists
+the last unit of arm a's 4-unit segment as a dummy in arm a's own call, so
+that arm's 4-unit segment has three units and three switches while arm b
+keeps four. LVS fails on it (``signoff run signoff/att8_pi.toml``, faults
+passed at commit bccdfae).
 
 
 Benches and measurement
