@@ -23,8 +23,9 @@ alone between 50 ohm ports at 8.4 GHz and tt, with the source scaled so that
 Ms carries 12.6 mA rms in the reference state, and the same source in the
 attenuation state at trim code 100. The ports are interchangeable, so both
 arms are held to the current of the arm at the driven port. Cut counts are
-taken from the GDS. Where a strap is fed from one half only, the current in
-the middle of the strip is half the strip's current.
+taken from the GDS, and for an array the table gives the current a cut
+(the branch's current over its cuts). Where a strap is fed from one half
+only, the current in the middle of the strip is half the strip's current.
 
 8 dB Pi cell
 ------------
@@ -36,39 +37,39 @@ state the series chain carries 6.8 mA, the arm at the driven port 5.4 mA
 (4.3 mA in Rp, 0.5 mA in Cc, 0.13 mA in each unit of the 4-unit segment)
 and the other arm 1.9 mA.
 
-==============================================  ===============  =======  ===========  =====
-element                                         size or cuts     mA rms   kit's        held
-==============================================  ===============  =======  ===========  =====
-TopMetal2 strip, each side                      5 um, 8 um       12.6     80 mA        yes
-TopVia2 array, each side                        24 cuts          0.53     10 a cut     yes
-TopMetal1 plate, each side                      8.2 um           12.6     123 mA       yes
-TopVia1 array, each side                        72 cuts          0.18     1.4 a cut    yes
-Metal2 to Metal5 plates of each stack           8.2 um a level   12.6     16 mA        yes
-Via2, Via3, Via4 arrays of each stack           313 cuts a level 0.04     0.4 a cut    yes
-Metal2 comb and Metal3 to Metal5 over Ms        4.1 um, 4 levels 12.6     33 mA        yes
-Via2 to Via4 over each comb                     104 cuts a level 0.12     0.4 a cut    yes
-Ms Via1 columns, inner strip                    10 cuts          2.1      0.4 a cut    yes
-Ms contacts, inner strip                        27 cuts          2.1      0.3 a cut    yes
-Ms Metal1 strip, middle of an inner strip       0.26 um          1.05     0.36 mA      no
-Rs1 ends (rppd 7.8 um)                          23 contacts      6.8      0.3 a cut    yes
-Rs1 ends, Via1 and Via2                         76, 64 cuts      6.8      0.4 a cut    yes
-series_1 plate and Mx's RFB plate, Metal3       7.8 um           6.8      16 mA        yes
-Via2 on Mx's combs                              42 cuts          6.8      0.4 a cut    yes
-Mx Via1 columns, inner strip                    8 cuts           2.7      0.4 a cut    yes
-Mx contacts, inner strip                        22 cuts          2.7      0.3 a cut    yes
-Mx Metal1 strip, middle of an inner strip       0.26 um          1.35     0.36 mA      no
-TopMetal1 bus from the port to Mp               4.3 um           5.4      65 mA        yes
-TopVia1 and Via2 to Via4 over Mp's drain comb   20, 27 cuts      5.4      0.4 a cut    yes
-Mp Via1 columns, inner strip                    4 cuts           1.35     0.4 a cut    yes
-Mp contacts, inner strip                        13 cuts          1.35     0.3 a cut    yes
-Mp Metal1 strip, middle of an inner strip       0.26 um          0.68     0.36 mA      no
-arm node, Metal3 plate over Mp's source comb    3.3 um           5.4      6.6 mA       yes
-Rp ends (rppd 5.5 um)                           16 contacts      4.3      0.3 a cut    yes
-Rp's arm end, Via1 and Via2                     52, 44 cuts      4.3      0.4 a cut    yes
-Rp's VSS end and the VSS Metal1 to the plane    5.5 um           4.3      5.5 mA       yes
-trim unit ends and their Via2                   1 cut each       0.13     0.3 a cut    yes
-trim switch Metal1 strips                       0.26 um          0.13     0.36 mA      yes
-==============================================  ===============  =======  ===========  =====
+================================================  ==================  ========  =============  =====
+element                                           size or cuts        mA rms    kit's          held
+================================================  ==================  ========  =============  =====
+TopMetal2 strip, each side                        5 um, 8 um          12.6      80 mA          yes
+TopVia2 array, each side                          24 cuts             0.53      10 a cut       yes
+TopMetal1 plate, each side                        8.2 um              12.6      123 mA         yes
+TopVia1 array, each side                          72 cuts             0.18      1.4 a cut      yes
+Metal2 to Metal5 plates of each stack             8.2 um a level      12.6      16 mA          yes
+Via2, Via3, Via4 arrays of each stack             313 cuts a level    0.04      0.4 a cut      yes
+Metal2 comb and Metal3 to Metal5 over Ms          4.1 um, 4 levels    12.6      33 mA          yes
+Via2 to Via4 over each comb                       104 cuts a level    0.12      0.4 a cut      yes
+Ms Via1 columns, inner strip                      10 cuts             0.21      0.4 a cut      yes
+Ms contacts, inner strip                          27 cuts             0.08      0.3 a cut      yes
+Ms Metal1 strip, middle of an inner strip         0.26 um             1.05      0.36 mA        no
+Rs1 ends (rppd 7.8 um)                            23 contacts         0.29      0.3 a cut      yes
+Rs1 ends, Via1 and Via2                           76, 64 cuts         0.11      0.4 a cut      yes
+series_1 plate and Mx's RFB plate, Metal3         7.8 um              6.8       16 mA          yes
+Via2 on Mx's combs                                42 cuts             0.16      0.4 a cut      yes
+Mx Via1 columns, inner strip                      8 cuts              0.34      0.4 a cut      yes
+Mx contacts, inner strip                          22 cuts             0.12      0.3 a cut      yes
+Mx Metal1 strip, middle of an inner strip         0.26 um             1.35      0.36 mA        no
+TopMetal1 bus from the port to Mp                 4.3 um              5.4       65 mA          yes
+TopVia1 and Via2 to Via4 over Mp's drain comb     20, 27 cuts         0.27      0.4 a cut      yes
+Mp Via1 columns, inner strip                      4 cuts              0.34      0.4 a cut      yes
+Mp contacts, inner strip                          13 cuts             0.10      0.3 a cut      yes
+Mp Metal1 strip, middle of an inner strip         0.26 um             0.68      0.36 mA        no
+arm node, Metal3 plate over Mp's source comb      3.3 um              5.4       6.6 mA         yes
+Rp ends (rppd 5.5 um)                             16 contacts         0.27      0.3 a cut      yes
+Rp's arm end, Via1 and Via2                       52, 44 cuts         0.10      0.4 a cut      yes
+Rp's VSS end and the VSS Metal1 to the plane      5.5 um              4.3       5.5 mA         yes
+trim unit ends and their Via2                     1 cut each          0.13      0.3 a cut      yes
+trim switch Metal1 strips                         0.26 um             0.13      0.36 mA        yes
+================================================  ==================  ========  =============  =====
 
 The Metal1 strips of the three wide switches are the exception. Each strip
 is tapped on its own half by the Metal2 comb above it, so the strip's own

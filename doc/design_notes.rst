@@ -1160,16 +1160,17 @@ were. Longer sections
 helped instead, mostly L4, which lies between this cell and the 0.5 dB
 cell. On the drawn cell the whole circuit read:
 
-==========  ==========  ==============  ========  ===========  ==============
-L3 (um)     L4 (um)     reference loss  return    RMS error    phase
-                        (dB)            loss (dB) (dB)         deviation (deg)
-==========  ==========  ==============  ========  ===========  ==============
-725         478         7.513           14.16     0.0886       0.44
-725         678         7.524           15.19     0.0844       0.48
-825         878         7.557           16.42     0.0681       1.01
-925         878         7.568           16.44     0.0679       1.07
-825         978         7.578           16.98     0.0640       1.09
-==========  ==========  ==============  ========  ===========  ==============
+=======  =======  ==========  ==========  ==========  ==========
+L3 (um)  L4 (um)  reference   return      RMS error   phase
+                  loss (dB)   loss (dB)   (dB)        deviation
+                                                      (deg)
+=======  =======  ==========  ==========  ==========  ==========
+725      478      7.513       14.16       0.0886      0.44
+725      678      7.524       15.19       0.0844      0.48
+825      878      7.557       16.42       0.0681      1.01
+925      878      7.568       16.44       0.0679      1.07
+825      978      7.578       16.98       0.0640      1.09
+=======  =======  ==========  ==========  ==========  ==========
 
 (``signoff sim`` smallsig at tt with no samples, on a configuration of our
 own pointing at copies of the core and of the merged extraction before the
@@ -1190,16 +1191,16 @@ puts the step at +0.20 degrees at tt and code 100.
 ``signoff sim signoff/att8_pi.toml rc_compare --corner tt``, resistors
 times 2.2:
 
-=======================================================  ==========  ======  =======
-attempt                                                  reference   step    phase
-                                                         loss (dB)   (dB)    (deg)
-=======================================================  ==========  ======  =======
-2. first extraction, Metal2 combs on Ms, Mx and Mp       +0.289      +0.377  +2.02
-3. Rs1 and Rs2 wide and short, device rings tied         +0.242      +0.142  +1.42
-4. Cc across Rp, longer Via1 columns, TopVia2 wider,     +0.227      +0.195  +1.24
-   Rs1 and Rp widened for their contacts' current
-5. Rs2 (rsil) left out (next entry)                      +0.234      +0.040  +1.24
-=======================================================  ==========  ======  =======
+====================================================  ==========  ======  =======
+attempt                                               reference   step    phase
+                                                      loss (dB)   (dB)    (deg)
+====================================================  ==========  ======  =======
+2, first extraction, Metal2 combs on Ms, Mx and Mp    +0.289      +0.377  +2.02
+3, Rs1 and Rs2 wide and short, device rings tied      +0.242      +0.142  +1.42
+4, Cc across Rp, TopVia2 and Via1 arrays larger,      +0.227      +0.195  +1.24
+Rs1 and Rp widened for their contacts' current
+5, Rs2 (rsil) left out (next entry)                   +0.234      +0.040  +1.24
+====================================================  ==========  ======  =======
 
 The coarse row (0.25 dB) is met from attempt 3 on. On the drawing of
 commit bccdfae the nets add, with everything else as extracted (shorted on
@@ -1242,19 +1243,19 @@ Metal1 strips of Ms, Mx and Mp stay over their figure (the table in
 deck on the extraction of commit bccdfae, other cells as in the whole
 circuit) the bit and its phase step read:
 
-==========================  ===========  ===========  ===========
-case                        code 000     code 100     code 111
-==========================  ===========  ===========  ===========
-tt                          7.798, -0.87 8.000, +0.20 8.130, +1.00
-slow_hot                    7.937, -0.58 8.096, +0.45 8.195, +1.20
-slow_cold                   7.886, -1.05 8.069, +0.02 8.184, +0.81
-fast_cold                   7.717, -0.86 7.961, +0.22 8.120, +1.05
-fast_hot                    7.765, -0.23 7.966, +0.81 8.097, +1.57
-ss switches, bcs passives   7.794, -0.50 8.006, +0.53 8.145, +1.30
-ff switches, wcs passives   7.820, -1.15 8.010, -0.06 8.129, +0.75
-ss, wcs, 27 C, 1.2 V        7.892, -1.00 8.072, +0.06 8.186, +0.84
-ff, bcs, 27 C, 1.2 V        7.737, -0.58 7.960, +0.48 8.105, +1.28
-==========================  ===========  ===========  ===========
+==========================  ==============  ==============  ==============
+case                        code 000        code 100        code 111
+==========================  ==============  ==============  ==============
+tt                          7.798, -0.87    8.000, +0.20    8.130, +1.00
+slow_hot                    7.937, -0.58    8.096, +0.45    8.195, +1.20
+slow_cold                   7.886, -1.05    8.069, +0.02    8.184, +0.81
+fast_cold                   7.717, -0.86    7.961, +0.22    8.120, +1.05
+fast_hot                    7.765, -0.23    7.966, +0.81    8.097, +1.57
+ss switches, bcs passives   7.794, -0.50    8.006, +0.53    8.145, +1.30
+ff switches, wcs passives   7.820, -1.15    8.010, -0.06    8.129, +0.75
+ss, wcs, 27 C, 1.2 V        7.892, -1.00    8.072, +0.06    8.186, +0.84
+ff, bcs, 27 C, 1.2 V        7.737, -0.58    7.960, +0.48    8.105, +1.28
+==========================  ==============  ==============  ==============
 
 (step in dB, phase step in degrees). The steps at tt are 0.036 to
 0.055 dB. With the rppd contacts scaled like their sheet, ss with wcs
@@ -1268,17 +1269,17 @@ signoff/cielo_step.toml`` at commit bccdfae, the 16 dB cell as drawn on
 main and the other cells from their schematics (smallsig with no samples
 at slow_cold and fast_hot, with its 8 samples at the other corners):
 
-==========  ========  ========  =========  ========  =========  ===========
-corner      RMS       RMS       codes      reference return     phase
-            error     error     16/8       loss (dB) loss (dB)  deviation
-            (dB)      untrimmed                                 (deg)
-==========  ========  ========  =========  ========  =========  ===========
-tt          0.0664    0.0664    100/100    7.572     17.01      0.85
-slow_hot    0.1314    0.2078    011/010    8.627     15.55      1.73
-slow_cold   0.0900    0.1611    011/010    7.694     15.60      3.62
-fast_cold   0.0724    0.0724    100/100    6.836     18.16      2.61
-fast_hot    0.0587    0.0587    100/100    8.036     17.68      5.44
-==========  ========  ========  =========  ========  =========  ===========
+==========  ========  =========  =========  =========  =========  ==========
+corner      RMS       RMS        codes      reference  return     phase
+            error     error      16/8       loss (dB)  loss (dB)  deviation
+            (dB)      untrimmed                                   (deg)
+==========  ========  =========  =========  =========  =========  ==========
+tt          0.0664    0.0664     100/100    7.572      17.01      0.85
+slow_hot    0.1314    0.2078     011/010    8.627      15.55      1.73
+slow_cold   0.0900    0.1611     011/010    7.694      15.60      3.62
+fast_cold   0.0724    0.0724     100/100    6.836      18.16      2.61
+fast_hot    0.0587    0.0587     100/100    8.036      17.68      5.44
+==========  ========  =========  =========  =========  =========  ==========
 
 The mismatch samples read at most 0.0793 dB (tt), 0.1397 dB (slow_hot) and
 0.0751 dB (fast_cold) after trim. Compression at +3 dBm is 0.054 and
