@@ -37,8 +37,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} 900 -520 0 0 {name=l2 sig_type=std_logic lab=gate_series}
 C {devices/lab_pin.sym} 900 -560 0 0 {name=l3 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 500 -300 3 0 {name=Rs1
-w=7.8u
-l=1.13u
+w=9u
+l=1.34u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -59,7 +59,7 @@ C {devices/lab_pin.sym} 900 -300 0 0 {name=l5 sig_type=std_logic lab=VSS}
 T {Ms 110u: Ron 5.4 ohm, Coff 21 fF, junctions 60 fF} 650 -640 0 0 0.2 0.2 {}
 T {Ms finger metal, Metal1 strips 12 gaps of 9 um and Metal2 combs on each half, 21.8 fF} 650 -610 0 0 0.16 0.16 {}
 T {Rs1 rppd 46.5 ohm, wide so that its ends
-carry 23 contacts each; no rsil, since the
+carry 26 contacts each; no rsil, since the
 cell alone already rises 0.011 dB from 27 to 85 C} 330 -440 0 0 0.2 0.2 {}
 T {Mx 38.5u: Ron 15.7 ohm, on in attenuation
 only; its rise at low supply adds series
@@ -87,14 +87,14 @@ C {devices/lab_pin.sym} 1700 -180 0 0 {name=l10 sig_type=std_logic lab=RFB}
 C {devices/lab_pin.sym} 1700 -120 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 700 -200 0 0 {name=Cw_series_1
 m=1
-value=2.9f
+value=3.3f
 footprint=1206
 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 700 -230 0 0 {name=l12 sig_type=std_logic lab=series_1}
 C {devices/lab_pin.sym} 700 -170 0 0 {name=l13 sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 900 -400 0 0 {name=Cw_series_1_RFB
 m=1
-value=6.9f
+value=7.0f
 footprint=1206
 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 900 -430 0 0 {name=l14 sig_type=std_logic lab=series_1}
@@ -114,7 +114,7 @@ C {devices/lab_pin.sym} -40 50 0 0 {name=l18 sig_type=std_logic lab=arm_a}
 C {devices/lab_pin.sym} -40 20 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} -40 160 0 0 {name=Rpa
 w=5.5u
-l=2.46u
+l=2.45u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -336,7 +336,7 @@ C {devices/lab_pin.sym} 1880 50 0 0 {name=l70 sig_type=std_logic lab=arm_b}
 C {devices/lab_pin.sym} 1880 20 0 0 {name=l71 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 1840 160 0 0 {name=Rpb
 w=5.5u
-l=2.46u
+l=2.45u
 model=rppd
 body=VSS
 spiceprefix=X

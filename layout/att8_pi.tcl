@@ -118,10 +118,10 @@ foreach {side sign} {a 1 b -1} {
 # 0.65 fF across it to the 6.3 fF of its Metal1 fingers.
 set chain_y 9.8
 set rs1 [expr {$xc - 8.5}]
-device rppd Rs1 $rs1 $chain_y turn w 7.8 l 1.13 bar 0 guard 0
+device rppd Rs1 $rs1 $chain_y turn w 9 l 1.34 bar 0 guard 0
 device sg13_lv_rfnmos Mx $xc $chain_y turn w 7.7 l 0.13 nf 5 viasrc 0 viadrn 0
-strip_vias_turned $chain_y -1.275 5 [list [expr {$xc - 3.6}] [expr {$xc - 0.45}]] \
-    [list [expr {$xc + 0.45}] [expr {$xc + 3.6}]]
+strip_vias_turned $chain_y -1.275 5 [list [expr {$xc - 3.65}] [expr {$xc - 0.4}]] \
+    [list [expr {$xc + 0.4}] [expr {$xc + 3.65}]]
 
 # Each resistor end gets its Metal1 and Metal2 widened away from the body, from x1 to x2,
 # so that Via1 and Via2 are arrays too; the end's own contacts set what is left. The new
@@ -147,23 +147,23 @@ proc turned_ends {xr inner outer half_y} {
     resistor_end [expr {$xr - $outer - 1.85}] [expr {$xr - $inner}] $y1 $y2 [expr {$xr - $outer}]
     resistor_end [expr {$xr + $inner}] [expr {$xr + $outer + 1.85}] $y1 $y2 [expr {$xr + $outer}]
 }
-turned_ends $rs1 0.66 0.95 3.88
+turned_ends $rs1 0.765 1.055 4.48
 
 # Rs1's RFA end joined to the RFA stack on every level up to Metal5
 foreach layer {metal2 metal3 metal4 metal5} {
-    rect $layer [lindex $stack_a 0] 4.3 [expr {$rs1 - 0.62}] [expr {$chain_y + 3.88}]
+    rect $layer [lindex $stack_a 0] 4.3 [expr {$rs1 - 0.725}] [expr {$chain_y + 4.48}]
 }
 foreach level {2 3 4} {
-    rect via$level [expr {[lindex $stack_a 0] + 0.1}] 4.3 [expr {$rs1 - 0.75}] [expr {$chain_y + 3.78}]
+    rect via$level [expr {[lindex $stack_a 0] + 0.1}] 4.3 [expr {$rs1 - 0.85}] [expr {$chain_y + 4.38}]
 }
 
 # series_1 on Metal3 from Rs1's inner end to Mx's left comb; Mx's right comb on Metal3
 # down to the RFB stack, every level joined over it
-rect metal2 [expr {$xc - 3.7}] [expr {$chain_y - 1.5}] [expr {$xc - 0.35}] [expr {$chain_y + 1.5}]
-rect via2 [expr {$xc - 3.6}] [expr {$chain_y - 1.4}] [expr {$xc - 0.45}] [expr {$chain_y + 1.4}]
-rect metal3 [expr {$rs1 + 0.66}] [expr {$chain_y - 3.88}] [expr {$xc - 0.35}] [expr {$chain_y + 3.88}]
-rect metal2 [expr {$xc + 0.35}] [expr {$chain_y - 1.5}] [expr {$xc + 3.7}] [expr {$chain_y + 1.5}]
-rect via2 [expr {$xc + 0.45}] [expr {$chain_y - 1.4}] [expr {$xc + 3.6}] [expr {$chain_y + 1.4}]
+rect metal2 [expr {$xc - 3.7}] [expr {$chain_y - 1.9}] [expr {$xc - 0.35}] [expr {$chain_y + 1.9}]
+rect via2 [expr {$xc - 3.6}] [expr {$chain_y - 1.8}] [expr {$xc - 0.45}] [expr {$chain_y + 1.8}]
+rect metal3 [expr {$rs1 + 0.765}] [expr {$chain_y - 4.48}] [expr {$xc - 0.35}] [expr {$chain_y + 4.48}]
+rect metal2 [expr {$xc + 0.35}] [expr {$chain_y - 1.9}] [expr {$xc + 3.7}] [expr {$chain_y + 1.9}]
+rect via2 [expr {$xc + 0.45}] [expr {$chain_y - 1.8}] [expr {$xc + 3.6}] [expr {$chain_y + 1.8}]
 rect metal3 [expr {$xc + 0.35}] [expr {$chain_y - 3.88}] [lindex $stack_b 1] [expr {$chain_y + 3.88}]
 foreach layer {metal2 metal3 metal4 metal5} {
     rect $layer [expr {$xc + 5.0}] 4.3 [lindex $stack_b 1] [expr {$chain_y + 3.88}]
@@ -196,7 +196,7 @@ set unit_x0 6.0
 set unit_pitch 2.6
 set gate_track {0 18.3 1 19.0 2 19.7}
 set rp_width 5.5
-set rp_length 2.46
+set rp_length 2.45
 set cc_side 3.3
 set unit_length 7.2
 
