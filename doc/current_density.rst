@@ -31,7 +31,7 @@ only, the current in the middle of the strip is half the strip's current.
 ------------
 
 Figures from a scratch deck (not kept in the project) on the extraction of
-the cell as drawn at commit bccdfae, with the cut counts of that GDS. The
+the cell as drawn at commit 3764f93, with the cut counts of that GDS. The
 through path carries 12.6 mA in the reference state. In the attenuation
 state the series chain carries 6.8 mA, the arm at the driven port 5.4 mA
 (4.3 mA in Rp, 0.5 mA in Cc, 0.13 mA in each unit of the 4-unit segment)
@@ -51,10 +51,10 @@ Via2 to Via4 over each comb                       104 cuts a level    0.12      
 Ms Via1 columns, inner strip                      10 cuts             0.21      0.4 a cut      yes
 Ms contacts, inner strip                          27 cuts             0.08      0.3 a cut      yes
 Ms Metal1 strip, middle of an inner strip         0.26 um             1.05      0.36 mA        no
-Rs1 ends (rppd 7.8 um)                            23 contacts         0.29      0.3 a cut      yes
-Rs1 ends, Via1 and Via2                           76, 64 cuts         0.11      0.4 a cut      yes
-series_1 plate and Mx's RFB plate, Metal3         7.8 um              6.8       16 mA          yes
-Via2 on Mx's combs                                42 cuts             0.16      0.4 a cut      yes
+Rs1 ends (rppd 9 um)                              26 contacts         0.26      0.3 a cut      yes
+Rs1 ends, Via1 and Via2                           88, 76 cuts         0.09      0.4 a cut      yes
+series_1 plate and Mx's RFB plate, Metal3         9 um                6.8       18 mA          yes
+Via2 on Mx's combs                                56 cuts             0.12      0.4 a cut      yes
 Mx Via1 columns, inner strip                      8 cuts              0.34      0.4 a cut      yes
 Mx contacts, inner strip                          22 cuts             0.12      0.3 a cut      yes
 Mx Metal1 strip, middle of an inner strip         0.26 um             1.35      0.36 mA        no

@@ -1187,7 +1187,7 @@ them) and read +3.46 degrees with that capacitor, so it was left out, and
 Cc came back across Rp, from the arm node to VSS: 3.3 um square (16.9 fF)
 puts the step at +0.20 degrees at tt and code 100.
 
-**Wiring, attempts 2 to 5 on the redrawn cell.** Each is the comparison of
+**Wiring, attempts 2 to 6 on the redrawn cell.** Each is the comparison of
 ``signoff sim signoff/att8_pi.toml rc_compare --corner tt``, resistors
 times 2.2:
 
@@ -1200,6 +1200,7 @@ attempt                                               reference   step    phase
 4, Cc across Rp, TopVia2 and Via1 arrays larger,      +0.227      +0.195  +1.24
 Rs1 and Rp widened for their contacts' current
 5, Rs2 (rsil) left out (next entry)                   +0.234      +0.040  +1.24
+6, Via2 on Mx's combs 42 to 56 cuts, Rs1 9 um wide    +0.233      +0.008  +1.23
 ====================================================  ==========  ======  =======
 
 The coarse row (0.25 dB) is met from attempt 3 on. On the drawing of
@@ -1214,8 +1215,10 @@ contacts, its Via1 column and its Metal1. That alone is 0.11 dB at 2.2
 times, so the reference-loss budget of 0.05 dB is out of reach with this
 switch, and so is the phase budget of 0.3 degrees, which the through path
 (+0.63) and the left-out contacts (+0.33) exceed between them. The step
-is the difference of the chain's and the arms' wiring and stays 0.02 dB
-over its budget.
+is the difference of the chain's and the arms' wiring: on attempt 5 the
+chain still had 0.81 ohm in each of Rs1's ends and 0.77 ohm on each side of
+Mx, and attempt 6 gave Mx's combs more Via2 cuts and Rs1 26 contacts an end,
+which brought the step within its budget of 0.02 dB (commit 3764f93).
 
 **Drift and the rsil.** On the redrawn cell the bit rose 0.047 dB from 27
 to 85 C at tt and code 100, against about 0.01 dB for the first drawing, so
@@ -1228,44 +1231,49 @@ contacts cut their share of Rs1 from 33 to 19%. Rs1 back at 4.815 by
 0.54 um took the slope to +0.024 dB, and the rsil's shape made no
 difference (its coefficient acts on its contacts too). Without Rs2, and
 with Rs1 2.9 ohm longer (46.5 ohm), the slope is +0.011 dB from 27 to 85 C
-and -0.003 dB from 27 to -40 C, and the drift from the 27 C point is
-+0.024 dB at slow_hot and under 0.01 dB elsewhere (design deck of the core,
-commit bccdfae). The chain lost two resistor ends as well, which took the
-comparison's step from +0.195 to +0.040 dB.
+and -0.003 dB from 27 to -40 C (design deck of the core, commit bccdfae).
+The chain lost two resistor ends as well, which took the comparison's step
+from +0.195 to +0.040 dB. Rs1 at 9 by 1.34 um (wiring attempt 6) has a
+smaller share of contact again, and the slope is +0.016 and -0.009 dB, so
+the bit drifts +0.028 dB from the 27 C point to slow_hot and at most
+0.011 dB at the other corners (commit 3764f93).
 
 **Current density.** At +9 dBm the Rs1 ends carried 0.32 mA a contact and
-the Rp ends 0.39 mA, against 0.3 mA. Rs1 is now 7.8 um wide (23 contacts an
-end) and Rp 5.5 by 2.46 um (16 contacts), with the same resistance. The
+the Rp ends 0.39 mA, against 0.3 mA. Rs1 is now 9 um wide (26 contacts an
+end, 0.26 mA) and Rp 5.5 by 2.45 um (16 contacts, 0.27 mA), with the same
+resistance. The
 Metal1 strips of Ms, Mx and Mp stay over their figure (the table in
 ``doc/current_density.rst``).
 
 **Centre on the extraction.** In the core at code 100 and 8.4 GHz (design
-deck on the extraction of commit bccdfae, other cells as in the whole
+deck on the extraction of commit 3764f93, other cells as in the whole
 circuit) the bit and its phase step read:
 
 ==========================  ==============  ==============  ==============
 case                        code 000        code 100        code 111
 ==========================  ==============  ==============  ==============
-tt                          7.798, -0.87    8.000, +0.20    8.130, +1.00
-slow_hot                    7.937, -0.58    8.096, +0.45    8.195, +1.20
-slow_cold                   7.886, -1.05    8.069, +0.02    8.184, +0.81
-fast_cold                   7.717, -0.86    7.961, +0.22    8.120, +1.05
-fast_hot                    7.765, -0.23    7.966, +0.81    8.097, +1.57
-ss switches, bcs passives   7.794, -0.50    8.006, +0.53    8.145, +1.30
-ff switches, wcs passives   7.820, -1.15    8.010, -0.06    8.129, +0.75
-ss, wcs, 27 C, 1.2 V        7.892, -1.00    8.072, +0.06    8.186, +0.84
-ff, bcs, 27 C, 1.2 V        7.737, -0.58    7.960, +0.48    8.105, +1.28
+tt                          7.796, -0.85    7.998, +0.22    8.128, +1.01
+slow_hot                    7.947, -0.56    8.105, +0.47    8.205, +1.22
+slow_cold                   7.886, -1.03    8.068, +0.04    8.183, +0.83
+fast_cold                   7.702, -0.86    7.944, +0.23    8.103, +1.05
+fast_hot                    7.761, -0.21    7.961, +0.82    8.092, +1.58
+ss switches, bcs passives   7.784, -0.49    7.996, +0.54    8.134, +1.31
+ff switches, wcs passives   7.826, -1.13    8.015, -0.03    8.133, +0.77
+ss, wcs, 27 C, 1.2 V        7.897, -0.98    8.077, +0.08    8.190, +0.86
+ff, bcs, 27 C, 1.2 V        7.728, -0.57    7.950, +0.49    8.095, +1.29
 ==========================  ==============  ==============  ==============
 
-(step in dB, phase step in degrees). The steps at tt are 0.036 to
+(step in dB, phase step in degrees). The steps at tt are 0.035 to
 0.055 dB. With the rppd contacts scaled like their sheet, ss with wcs
-passives is best at code 001 or 010 (8.027 dB at 010) and ff with bcs at
-101 or 110 (8.017 dB at 110), so a code is left at each end. The phase step
-lies between -0.06 and +0.81 degrees at code 100 over these cases, within
-the cell's budget of 1.2 degrees.
+passives is best at code 010 (8.024 dB) and ff with bcs at 110
+(8.016 dB), so a code is left at each end. The phase step lies between
+-0.03 and +0.82 degrees at code 100 over these cases, within the cell's
+budget of 1.2 degrees. The cell alone reads a step of 7.972 dB and a phase
+step of +0.09 degrees at tt, with 84.5 fF at RFA and 76.8 fF at RFB in the
+reference state.
 
 **Whole circuit with the redrawn cell.** ``signoff sim
-signoff/cielo_step.toml`` at commit bccdfae, the 16 dB cell as drawn on
+signoff/cielo_step.toml`` at commit 3764f93, the 16 dB cell as drawn on
 main and the other cells from their schematics (smallsig with no samples
 at slow_cold and fast_hot, with its 8 samples at the other corners):
 
@@ -1274,36 +1282,41 @@ corner      RMS       RMS        codes      reference  return     phase
             error     error      16/8       loss (dB)  loss (dB)  deviation
             (dB)      untrimmed                                   (deg)
 ==========  ========  =========  =========  =========  =========  ==========
-tt          0.0664    0.0664     100/100    7.572      17.01      0.85
-slow_hot    0.1314    0.2078     011/010    8.627      15.55      1.73
-slow_cold   0.0900    0.1611     011/010    7.694      15.60      3.62
-fast_cold   0.0724    0.0724     100/100    6.836      18.16      2.61
-fast_hot    0.0587    0.0587     100/100    8.036      17.68      5.44
+tt          0.0652    0.0652     100/100    7.575      17.03      0.86
+slow_hot    0.1366    0.2133     011/010    8.629      15.55      1.70
+slow_cold   0.0904    0.1605     011/010    7.696      15.60      3.60
+fast_cold   0.0679    0.0679     100/100    6.838      18.18      2.61
+fast_hot    0.0602    0.0602     100/100    8.039      17.71      5.45
 ==========  ========  =========  =========  =========  =========  ==========
 
-The mismatch samples read at most 0.0793 dB (tt), 0.1397 dB (slow_hot) and
-0.0751 dB (fast_cold) after trim. Compression at +3 dBm is 0.054 and
-0.016 dB (reference and 31.5 dB states) at fast_hot and 0.047 and 0.053 dB
-at slow_cold, and the model bench reads err_max_db = 0.058 at tt. Against
-the first drawing (the clean-clone run at afcb941) the reference loss is
-0.24 to 0.26 dB lower and the worst return loss 2.3 dB higher.
+The mismatch samples read at most 0.089 dB (tt), 0.154 dB (slow_hot) and
+0.074 dB (fast_cold) after trim, and at slow_hot they set the 8 dB trim to
+001 on one sample and to 010 or 011 on the others. Compression at +3 dBm
+is 0.054 and 0.016 dB (reference and 31.5 dB states) at fast_hot and 0.047
+and 0.053 dB at slow_cold, and the model bench reads err_max_db = 0.057 at
+tt. Against the first drawing (the clean-clone run at afcb941) the
+reference loss is 0.24 to 0.26 dB lower and the worst return loss 2.3 dB
+higher. At commit bccdfae (wiring attempt 5) every figure was within
+0.006 dB and 0.04 degrees of these, with 8 dB codes 010 and 011 on the
+slow_hot samples.
 
 **Trim gain at tt and fast_cold.** The mean trim gain of the 8 samples is
-0.0041 dB at tt and 0.0038 dB at fast_cold against the specification's
-0.01 dB (0.084 dB at slow_hot). The redrawn cell is centred: the search
-keeps 100/100 at tt and at fast_cold, so the untrimmed error there is the
-trimmed one, and a sample gains only where mismatch moves a bit by more
-than half a step. The wider Rs1 and Rp made that rarer. The first drawing
-met the row because its bit sat about 0.04 dB heavy at code 100, so the
-search at tt picked 011 or 010 and every sample gained from that offset.
-Attempt 1, the redraw with its rsil, read 0.0079 and -0.0055 dB (its
-drift then turned the 27 C trim against the error at fast_cold). Attempt 2,
-rsil left out, reads 0.0041 and 0.0038 dB. Attempt 3, on a copy with Rp
-0.05 um shorter (the bit 0.044 dB heavy at code 100), met the row at tt
-with 0.018 dB at the same trimmed error (0.0669 dB), but with 0.091 dB
-untrimmed instead of 0.066 dB. That figure measures the offset built into
-the cell rather than the trim, so the copy was not kept and the row stays
-open.
+0.0098 dB at tt and 0.0043 dB at fast_cold against the specification's
+0.01 dB (0.095 dB at slow_hot, commit 3764f93). The redrawn cell is
+centred: the search keeps 100/100 at tt and at fast_cold, so the untrimmed
+error there is the trimmed one, and a sample gains only where mismatch
+moves a bit by more than half a step. The wider Rs1 and Rp made that
+rarer. The first drawing met the row because its bit sat about 0.04 dB
+heavy at code 100, so the search at tt picked 011 or 010 and every sample
+gained from that offset. Attempt 1, the redraw with its rsil, read 0.0079
+and -0.0055 dB (its drift then turned the 27 C trim against the error at
+fast_cold). Attempt 2, rsil left out, read 0.0041 and 0.0038 dB. Attempt
+3, on a copy with Rp 0.05 um shorter (the bit 0.044 dB heavy at code 100),
+met the row at tt with 0.018 dB at the same trimmed error (0.0669 dB), but
+with 0.091 dB untrimmed instead of 0.066 dB. That figure measures the
+offset built into the cell rather than the trim, so the copy was not kept.
+Attempt 4, wiring attempt 6 above, reads 0.0098 and 0.0043 dB, and the row
+stays open.
 
 **Layout fault.** ``tests/faults/att8_unit_drawn_as_dummy.patch`` now lists
 the last unit of arm a's 4-unit segment as a dummy in arm a's own call, so

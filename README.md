@@ -93,7 +93,7 @@ The project is signed off by `signoff`, a sign-off command installed on the mach
 
 The 16 dB cell is drawn by a Magic script (`layout/att16_pi.tcl`, `make layout`) and signed off alone by `signoff/att16_pi.toml`: DRC, LVS, extraction and one row on the cell between 50 ohm ports. Magic extracts each finger of a switch as a device of its own, and the RF card's gate, bulk and junction terms scale with the finger count, so ten one-finger devices do not behave like one 100 um switch of ten fingers (24% less series capacitance and a quarter of the drain loss at 8.4 GHz). `tcl/merge_fingers.tcl` therefore joins the fingers of each switch back into one device (ng, rfmode=1, pre_layout=0), and the cell is signed off, and enters every row of the whole circuit, on that merged netlist. `tests/merge.test` compares one drawn switch, merged, with its schematic device. `make plots` draws `doc/att16_pi_layout.png`.
 
-The 8 dB cell is drawn and signed off the same way, by `layout/att8_pi.tcl` and `signoff/att8_pi.toml`, with `doc/att8_pi_layout.png` as its picture. Its RF ports sit on its two short edges on the axis, with the RF path straight on TopMetal2 between them, Ms on the axis at the middle and the series chain above it. Each shunt arm has its switch at the port and mirrors the other about the axis, with its gate resistors and drivers at its own edge, so the control inputs and VDD are labelled at both edges and joined where the core instantiates the cell (`joined` in both configurations). Every RF-path via is an array. The `rc_compare` bench of `signoff/att8_pi.toml` compares the cell's RC extraction, its resistors at 2.2 times their value, with the capacitance-only one; its coarse row is met and its budget rows are pending. The currents of the RF path at +9 dBm are tabulated in `doc/current_density.rst`. The floorplan, the node capacitance, the wiring attempts and the centring on the extraction are in the design notes.
+The 8 dB cell is drawn and signed off the same way, by `layout/att8_pi.tcl` and `signoff/att8_pi.toml`, with `doc/att8_pi_layout.png` as its picture. Its RF ports sit on its two short edges on the axis, with the RF path straight on TopMetal2 between them, Ms on the axis at the middle and the series chain above it. Each shunt arm has its switch at the port and mirrors the other about the axis, with its gate resistors and drivers at its own edge, so the control inputs and VDD are labelled at both edges and joined where the core instantiates the cell (`joined` in both configurations). Every RF-path via is an array. The `rc_compare` bench of `signoff/att8_pi.toml` compares the cell's RC extraction, its resistors at 2.2 times their value, with the capacitance-only one; its coarse row and its step budget row are met, and the budget rows of reference loss and phase step are pending. The currents of the RF path at +9 dBm are tabulated in `doc/current_density.rst`. The floorplan, the node capacitance, the wiring attempts and the centring on the extraction are in the design notes.
 
 ## Layout of the repository
 
