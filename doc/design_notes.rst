@@ -721,6 +721,104 @@ ends face the RF path, so its drive lines run back past the gate end. Arm b's
 drive lines cross the axis at the left edge under RFA's TopMetal2, as its
 gate lines did before, though now on the driver side of the resistors.
 
+Wiring resistance of the 16 dB cell
+-----------------------------------
+
+Every row is simulated on the capacitance-only extraction, so the cell's
+wiring resistance is shown apart by the ``rc_compare`` bench of
+``signoff/att16_pi.toml`` (``tcl/rc_compare.tcl``). It puts Magic's
+capacitance-only netlist and signoff's RC netlist of the cell (fingers
+unmerged in both) side by side between 50 ohm ports at 8.4 GHz and tt,
+multiplies every wiring resistor of the RC one by 2.2, and prints the
+differences in reference loss, step at code 100 and phase step. Its budget
+rows hold the cell's share of the wiring budget and its coarse row 0.25 dB.
+
+**Known answer.** On the cell as drawn at commit bd71348, ``signoff sim
+signoff/att16_pi.toml rc_compare --corner tt`` and the same script with a
+scale of 1 in the bench's run folder read:
+
+=========================  ==============  ==============  ==============
+figure                     capacitance     RC, scale 1     RC, scale 2.2
+=========================  ==============  ==============  ==============
+reference loss, dB         1.506           4.678           7.524
+step at code 100, dB       15.829          13.403          11.505
+phase step, deg            -1.10           +8.55           +17.50
+=========================  ==============  ==============  ==============
+
+So the resistors as extracted add 3.172 dB of reference loss, take 2.425 dB
+off the step and move the phase step by 9.65 degrees, and at 2.2 times
+6.018 dB, 4.324 dB and 18.59 degrees. Every RF stack from Metal3 (or
+Metal2) to TopMetal2 is one cut a level, about 21 ohm typical, and two of
+them sit in series with Ms.
+
+**Where the ohms sit.** A scratch script (not kept) solved the RC
+netlist's resistor network of one net at a time for the resistance between
+the port label and a device's terminals (typical, unscaled):
+
+===========================================  =========
+path                                         ohm
+===========================================  =========
+RFA label to the drains of Ms                22.3
+RFB label to the sources of Ms               22.6
+RFA label to Rs1                             33.1
+Rs1 to Rs2                                   4.4
+Rs2 to Mx                                    10.2
+Mx to Rs3                                    10.4
+Rs3 to the rsil                              4.8
+rsil to the RFB label                        33.6
+RFA label to Rpa (through Ms's stack)        23.9
+RFA label to the seven trim units of arm a   29.8
+Rpa to the drains of Mpa                     4.8
+VSS label to the sources of Mpa and Mpb      2.7 and 3.0
+===========================================  =========
+
+The through path thus carries 45 ohm of stacks against about 7.5 ohm of
+Ms, and the series chain about 97 ohm of wiring against its 190 ohm. Copies
+of the RC netlist with the resistors of every net shorted (scale 1e-6)
+except one group at 2.2 show which group moves which figure:
+
+=================================  ==========  =========  ==========
+group at 2.2, the rest shorted     loss (dB)   step (dB)  phase (deg)
+=================================  ==========  =========  ==========
+none                               -0.071      -0.228     -0.21
+RFA                                +3.403      -2.668     +3.90
+RFB                                +3.421      -2.629     +3.56
+arm_a, arm_b (each)                -0.076      -0.278     +2.00
+series_2, series_x, series_3       -0.070      +1.401     +1.81
+Rs1 to Rs2                         -0.071      +0.107     +0.18
+trim segment nets                  -0.071      -0.241     -0.24
+VSS                                -0.053      -1.640     +4.81
+gate nets                          -0.070      -0.225     -0.19
+=================================  ==========  =========  ==========
+
+The port stacks set the reference loss and most of the step, the series
+chain's stacks and narrow Metal2 and Metal3 links raise the step, and the
+long Metal5 run from each Mp's sources to the VSS rail at the top edge
+lowers it.
+
+**The comparison's floor.** With every wiring resistor shorted the RC
+netlist still reads -0.071 dB, -0.228 dB and -0.21 degrees against the
+capacitance-only one. Magic's RC netlist gives the kit's resistors
+postsim=1, which takes the part of each head's contact resistance that an
+extraction adds (4.5 ohm um a head) and part of the body's capacitance out
+of the model, and Magic then adds the head's contact cuts as wiring at
+15 ohm a cut. A copy of the capacitance-only netlist with postsim=1 and
+15 ohm a cut (cuts at 0.36 um across the head) in series with every head
+reproduces this: -0.069 dB, -0.229 dB and -0.215 degrees with the heads
+shorted, +0.079 dB of step with them at scale 1, and -0.068 dB, +0.429 dB
+and +0.25 degrees at 2.2. At 2.2 each head gains about 7.4 ohm um over
+the kit's own figure, which is 7.4% of an rppd piece 0.5 um long whatever
+its width, and 37% of the 4.35 um rsil. Taken one group at a time from the
+-0.229 dB with the heads shorted, the six heads of Rs1 to Rs3 add +0.57 dB
+to the step and the two of the rsil +0.22 dB, while Rp's heads add
+-0.10 dB and the trim units' -0.01 dB, since resistance in the shunt arms
+lowers the step. The step of a matched 16 dB Pi moves by
++6.29 dB for a unit change of ln Rs and by -6.26 dB for one of ln Rp, so
+the heads cancel only when the series and shunt resistors carry the same
+fraction of contact. With the present contact-heavy Rs pieces and a
+body-heavy Rp, no via array brings the step within its budget of 0.03 dB
+or the coarse row within 0.25 dB.
+
 8 dB Pi cell
 ------------
 
