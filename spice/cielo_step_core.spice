@@ -83,26 +83,26 @@ Cstub_in_a A VSS 13.31f
 Cstub_in_b B VSS 13.31f
 .ends stub_in
 
-* L1, 712 um of 5 um TopMetal2 9.77 um over Metal1, 0.14 dB at 8.4 GHz, in two halves
+* L1, 850 um of 5 um TopMetal2 9.77 um over Metal1, 0.17 dB at 8.4 GHz, in two halves
 .subckt line1 A B VSS
-Lline1a A line1a_m 160.9p
-Rline1a line1a_m line1_c 1.352
-Lline1b line1_c line1b_m 160.9p
-Rline1b line1b_m B 1.352
-Cline1_a A VSS 11.39f
-Cline1_c line1_c VSS 22.78f
-Cline1_b B VSS 11.39f
+Lline1a A line1a_m 192.1p
+Rline1a line1a_m line1_c 1.615
+Lline1b line1_c line1b_m 192.1p
+Rline1b line1b_m B 1.615
+Cline1_a A VSS 13.60f
+Cline1_c line1_c VSS 27.20f
+Cline1_b B VSS 13.60f
 .ends line1
 
-* L2, 668 um of 5 um TopMetal2 9.77 um over Metal1, 0.13 dB at 8.4 GHz, in two halves
+* L2, 860 um of 5 um TopMetal2 9.77 um over Metal1, 0.17 dB at 8.4 GHz, in two halves
 .subckt line2 A B VSS
-Lline2a A line2a_m 150.9p
-Rline2a line2a_m line2_c 1.268
-Lline2b line2_c line2b_m 150.9p
-Rline2b line2b_m B 1.268
-Cline2_a A VSS 10.69f
-Cline2_c line2_c VSS 21.38f
-Cline2_b B VSS 10.69f
+Lline2a A line2a_m 194.4p
+Rline2a line2a_m line2_c 1.634
+Lline2b line2_c line2b_m 194.4p
+Rline2b line2b_m B 1.634
+Cline2_a A VSS 13.76f
+Cline2_c line2_c VSS 27.52f
+Cline2_b B VSS 13.76f
 .ends line2
 
 * L3, 725 um of 5 um TopMetal2 9.77 um over Metal1, 0.14 dB at 8.4 GHz, in two halves
