@@ -1174,7 +1174,7 @@ T {Rp1a to Rp3a rppd, 93 ohm:
 three short pieces like Rs,
 so that contact resistance
 moves the arm with Rs} -300 440 0 0 0.2 0.2 {}
-T {Cca 212 fF: offsets the phase
+T {Cca 207 fF: offsets the phase
 advance of the Ms off-capacitance
 and its strapped fingers} -330 100 0 0 0.2 0.2 {}
 T {Rt units rppd 1680 ohm:

@@ -631,21 +631,13 @@ cells and new line lengths. The cell was not redrawn.
 Layout of the 16 dB cell
 ------------------------
 
-The cell is drawn by layout/att16_pi.tcl. The RF path runs on TopMetal2 along
-the axis from RFA at the left edge to RFB at the right, over Ms, which lies
-across the axis with its drains barred to RFA and its sources to RFB. The
-series chain (Rs1, Rs2, Mx, Rs3, Rs4) lies just above Ms. Arm a sits above
-the axis and arm b below, arm b being arm a turned by 180 degrees so that
-each arm's Cc and RF stack sit at its own port and both ports carry the same
-wiring. Each arm holds Cc, Rp, Mp and a row of nine trim units (a dummy at
-each end, then segments 2 1 2 0 2 1 2 interleaved), each active unit with
-its own 1 um switch above it. All gate resistors and the drivers are in rows
-above arm a, with the VSS and VDD rails at the top edge, and arm b's gate
-lines run down a channel at the left edge. The dummy units have both ends on
-their own ring (VSS), and signoff drops them as shorted dummies. The cell is
-71.35 um along the RF path and 79.7 um across, so its ports sit on the long
-edges rather than the short ones that the plan asks for (see the pending
-list).
+The entries of this section are about the cell as first drawn by
+layout/att16_pi.tcl, with its ports on the long edges and arm b turned by
+180 degrees. The section on the redraw below describes the cell as it is
+now. In both, each arm holds a row of nine trim units (a dummy at each end,
+then segments 2 1 2 0 2 1 2 interleaved), each active unit with its own
+1 um switch above it, and the dummy units have both ends on their own ring
+(VSS), so signoff drops them as shorted dummies.
 
 **Resistor markers.** Magic's GDS carries rppd and rhigh without EXTBlock
 and rhigh without nSD, and its resistors then read as no device in LVS (0
@@ -818,6 +810,227 @@ the heads cancel only when the series and shunt resistors carry the same
 fraction of contact. With the present contact-heavy Rs pieces and a
 body-heavy Rp, no via array brings the step within its budget of 0.03 dB
 or the coarse row within 0.25 dB.
+
+Redraw of the 16 dB cell
+------------------------
+
+The cell was drawn again in one pass (``layout/att16_pi.tcl`` at commit
+6da3cfb, schematic ``cells/att16_pi.sch`` to match). Unless an entry says
+otherwise, the figures below come from that layout, extracted and merged,
+through a design deck of the core at 8.4 GHz (states 0 and 32 at every
+16 dB code, the 8 dB code at 100, not kept in the project) and the cell
+deck of ``signoff/att16_pi.toml``, both run through ``signoff sim`` and
+ngspice on the netlists that ``make drawn`` writes.
+
+**Floorplan.** RFA and RFB sit on the short edges, on the axis, and the RF
+path runs straight along it on TopMetal2. Ms lies across the axis in the
+middle, with the RFA stack at its left and the RFB stack at its right. The
+series chain (Rs1, Rs2, Mx, Rs3 and the rsil) runs above it from stack to
+stack. Arm a lies above the axis and arm b is its mirror image below: each
+has Mp in the middle, Cc and Rp towards the RFA end, and the row of nine
+trim units with their switches towards the RFB end. The only difference
+between the arms is the TopMetal1 plate that takes Mp's drains to its own
+port stack, to the left for arm a and to the right for arm b. Each arm's
+gate resistors lie flat in a row above its gate lines, and its drivers sit
+beyond them at the RFB end on a row of their own, with VSS and VDD rails at
+the top and bottom edges, so the schematic now has a driver row for each
+arm. No drive line crosses the axis. VDD and the four control inputs of arm
+b's row cross it on Metal2 at the RFB end, and Ms's gate line runs below
+the axis to Rgs in arm b's row. VSS is a stack of planes at the RFA edge,
+where the pin is, a Metal1 plane under each port strip and a band below Ms
+that ties the RFB end to it. The cell is 101.8 um along the axis and
+76.0 um across it (7737 um²).
+
+**Vias and straps.** Every RF-path via is an array, sized for resistance and
+current: the RFA stack from Metal3 to TopMetal2 has 378 cuts of Via3 and
+of Via4, 154 of TopVia1 and 30 of TopVia2, the RFB stack from Metal4 the
+same above Via4 (168 cuts). Ms is 20 fingers of 4 um, Mx 6 of 2.335 um
+and Mp 16 of 4 um, all with Metal3 straps over Metal2 pads on their strips,
+tapped at both ends: the drains on Metal3 bars at the outer ends, the
+sources through Via3 on Metal4 bars. Straps and bars add drain-source
+capacitance, measured on each switch alone in Magic's extraction: 29 fF on
+Ms (40 against 11 fF bare), 5.0 fF on Mx and 12 fF on Mp, whose straps run
+only 0.9 um in from each end. The Ms bars have Metal2 and Metal5 under and
+over them, the arm bus runs on Metal4 with Metal3 and Metal2 under it where
+Rp's and Cc's currents run, and each resistor end on the RF path has its
+own array of Via2 and Via3 cuts.
+
+**Wiring rows, attempt 1: arrays, straps in end zones.** With the stacks
+as arrays, Ms's straps in 0.9 um zones at each end and VSS only at the RFA
+edge, ``rc_compare`` read +0.529 dB, +0.495 dB and +7.82 degrees. Copies of
+the RC netlist with one group of nets at 2.2 and the rest shorted showed
+VSS at +0.15 dB of reference loss, because the capacitance at RFB returned
+to the pin through a long Metal5 path. The band below Ms that ties the
+RFB end to the VSS pin took it to +0.377 dB, +0.109 dB and +4.08 degrees.
+
+**Wiring rows, attempt 2: Ms strapped along its whole fingers.** What stays
+is set by Ms's contacts and its Via1 and Via2, which can only run at their
+minimum pitch along 0.26 um strips. Straps longer into the fingers lower the
+reference loss but couple drain and source:
+
+=================================  ================  ====================
+Ms's strap zone at each end (um)   reference loss    drain-source (fF)
+=================================  ================  ====================
+0.9                                +0.377 dB         26.7
+1.4                                +0.318 dB         33.1
+2.0 (the whole finger)             +0.297 dB         40.9
+=================================  ================  ====================
+
+(RFA to RFB capacitance of the whole capacitance-only extraction.) With the
+TopMetal pads of the stacks larger, Metal2 under the drain bars and Metal5
+over the source bars, the whole-finger straps read +0.242 dB, so the coarse
+row was met, and the other zones were not kept. Each ohm in series with the
+port adds 0.090 dB at tt (a resistor put in the merged netlist), so the
+through path holds about 1.3 ohm of wiring. By hand, from the cut counts
+and the kit's figures a cut, about 0.3 ohm of it is in Ms's 231 contacts, 0.45 ohm in its 189 cuts of Via1 and of Via2 and its 90 of Via3,
+0.2 ohm in the port strips and 0.3 ohm in the stacks and bars. A Pi cell
+with an 80 um series switch thus cannot reach the budget of 0.05 dB, which
+at 2.2 times leaves about 0.3 ohm for everything.
+
+**Wiring rows, attempt 3: the series chain.** The chain's links up to
+Metal3 and Metal4 each had one column of cuts. Two- and three-column arrays
+at Rs1, Rs2, Mx, Rs3 and the rsil, and Mx strapped along its whole fingers,
+took the step from +0.29 to +0.07 dB. The current-density work below then
+gave Rp's ends two rows of cuts and the arm bus more metal, and Rp became
+three pieces instead of two (next entry). These lowered the shunt arms'
+wiring, and with Rp centred again the step read +0.12 dB. At commit 6da3cfb
+``signoff sim signoff/att16_pi.toml rc_compare --corner tt`` reads:
+
+=========================  ==============  ==============  ==============
+figure                     capacitance     RC, scale 1     RC, scale 2.2
+=========================  ==============  ==============  ==============
+reference loss, dB         1.236           1.334           1.464
+step at code 100, dB       16.231          16.211          16.354
+phase step, deg            -4.78           -2.07           +0.96
+=========================  ==============  ==============  ==============
+
+The coarse row is met at 0.228 dB. The budget rows are not: +0.228 dB
+against 0.05, +0.123 dB against 0.03 and +5.74 degrees against 0.37. With
+every resistor shorted the RC netlist reads -0.011 dB, -0.156 dB and
++0.31 degrees (the postsim floor of the entry above). The step is a balance
+of the series side (the heads of Rs1 to Rs3 and the rsil, Mx's cuts) against
+the shunt arms (Rp's heads, Mp's cuts, the arm bus, VSS): it read +0.003 dB
+before the current-density fixes lowered the shunt side, so it can only be
+met by keeping current density over the kit's figure in the arms. The
+reference loss and the phase step are out of reach for the reason of
+attempt 2.
+
+**Rp in short pieces.** Rp is three rppd pieces of 6.43 by 0.5 um in
+series, like the pieces of Rs, so that the contact resistance, whose share
+is about 35% in both, moves Rs and Rp by the same fraction. The step of a
+matched 16 dB Pi does not move when both move together (previous entry),
+so the rppd contacts scaled like their sheet now move the bit by about
+0.02 dB, against 0.13 to 0.17 dB on the drawn cell before. Three pieces
+rather than two give each head 19 contacts for Rp's 5.4 mA at +9 dBm.
+
+**Node capacitance: the shunt switch at the port.** Mp now runs from the
+port to the arm node, with Rp, Cc and the trim units from the arm node to
+VSS and Cc's bottom plate on VSS (the node capacitance's attempt 3, now
+drawn). The cell brings 207.5 fF at both ports together in the reference
+state (cell deck at tt, code 100), 105.8 fF at RFA and 101.3 fF at RFB,
+against 243.5 fF before, with 7.88 ohm in series. Of Mp's share, its
+drain-source coupling is 20 fF with the straps. The budget of 85 fF is not
+met.
+
+**Line sections L1 and L2.** The cell's smaller node capacitance and longer
+port strips changed what the lines next to it see. A deck of the core over
+all 64 states at 7.6, 8.35 and 9.1 GHz (tt, codes 100/100, the cell at an
+earlier centring with Cc at 11.6 um, not kept) gave the worst return loss
+for lengths of L1 and L2:
+
+===========  ===========  ====================================  ==========
+L1 (um)      L2 (um)      worst return loss (dB)                loss (dB)
+===========  ===========  ====================================  ==========
+712          668          12.91 (state 56 at RFIN, 9.1 GHz)     7.639
+600          668          12.32 (state 56 at RFIN)              7.614
+820          668          13.37 (state 0 at RFOUT, 7.6 GHz)     7.666
+820          860          13.54 (state 56 at RFIN)              7.670
+900          860          13.48 (state 0 at RFOUT)              7.693
+900          960          13.56 (state 0 at RFOUT)              7.700
+===========  ===========  ====================================  ==========
+
+L1 and L2 are now 850 and 860 um. Longer lines pay for themselves here
+because the worst case at RFIN in state 56 improves with L1 until RFOUT in
+state 0 takes over, so shortening them by the capacitance taken out of the
+cell, as attempt 3 of the node capacitance did, went the wrong way.
+
+**Centring.** The larger drain-source coupling of the strapped Ms needs a
+larger Cc: 11.7 um square (207 fF) sets the phase step at code 100 to
+-0.5 degrees at tt in the core. Rp sets the bit, Mx (14.0 um in 6 fingers)
+the supply slope and the rsil (4 by 0.5 um) what is left of the
+temperature slope, and the trim units are 0.5 by 3.0 um for steps near
+0.1 dB. The cell alone between 50 ohm ports reads about 0.24 dB heavier
+than the bit in the core (16.199 against 15.954 dB at code 100 and tt), so
+the cell's own row, which holds the cell alone within 15.5 to 16.5 dB,
+bounds how heavy the bit can be centred: at Rp 6.58 um the row read
+16.530 dB at slow_cold. At Rp 6.43 um the row reads 15.896 to 16.470 dB
+over the corners and the bit's zero lies at code 4.45 at tt. The design
+deck gives, at 27 C and 1.2 V, the bit at the codes 000 to 111 (dB) and
+the phase step at code 100:
+
+================  ======  ======  ======  ======  ======  ======  ======  ======  =======
+case              000     001     010     011     100     101     110     111     deg
+================  ======  ======  ======  ======  ======  ======  ======  ======  =======
+tt                -0.459  -0.361  -0.243  -0.147  -0.046  +0.049  +0.117  +0.210  -0.52
+ss, wcs           -0.150  -0.067  +0.037  +0.118  +0.206  +0.286  +0.339  +0.419  -1.56
+ff, bcs           -0.734  -0.623  -0.494  -0.384  -0.271  -0.164  -0.082  +0.024  +1.09
+ss, bcs           -0.686  -0.580  -0.456  -0.352  -0.244  -0.142  -0.062  +0.039  +2.12
+ff, wcs           -0.188  -0.102  +0.008  +0.093  +0.185  +0.269  +0.325  +0.408  -2.73
+tt, wcs caps      -0.237  -0.144  -0.031  +0.060  +0.155  +0.245  +0.309  +0.397  -2.49
+tt, bcs caps      -0.673  -0.570  -0.446  -0.345  -0.239  -0.140  -0.066  +0.032  +1.52
+ss, wcs, scaled   -0.127  -0.045  +0.060  +0.141  +0.229  +0.308  +0.362  +0.441  -1.47
+ff, bcs, scaled   -0.739  -0.628  -0.499  -0.390  -0.278  -0.171  -0.088  +0.017  +1.04
+================  ======  ======  ======  ======  ======  ======  ======  ======  =======
+
+The capacitor corner now sets most of the spread (+0.20 and -0.19 dB
+through the 207 fF of Cc), and the zeros run from code 1.4 to 6.8, so the
+trim keeps a step to spare at the low end but not at the high end, where
+ff switches with bcs passives need code 111. The steps at tt are 0.068 to
+0.118 dB. The drift from 27 C and 1.2 V at code 100 is +0.001 dB to 85 C,
+-0.011 dB to -40 C and -0.005 dB to 1.14 V at tt, and -0.019, -0.006,
+-0.008 and -0.013 dB to slow_hot, slow_cold, fast_hot and fast_cold. At the
+codes the search picks there (001 and 111) it is +0.027, -0.007, -0.046 and
++0.024 dB. The phase step moves by +1.6 degrees from 27 to 85 C at tt, most
+of it from the on-resistance of Mx and Mp (copies with each switch held at
+27 C by trise), and reads +3.35 degrees at fast_hot.
+
+**The whole circuit.** ``signoff sim --samples 0 --corner X
+signoff/cielo_step.toml smallsig`` at commit 6da3cfb (other cells from their
+schematics, no mismatch samples) gives:
+
+==========  =======  ==========  ==========  =========  ============  =========
+corner      codes    RMS error   untrimmed   ref. loss  return loss   phase
+            16/8     (dB)        (dB)        (dB)       (dB)          (deg)
+==========  =======  ==========  ==========  =========  ============  =========
+tt          100/011  0.0558      0.0701      7.697      13.56         1.07
+slow_hot    001/001  0.0922      0.2398      8.754      13.17         2.17
+slow_cold   001/001  0.0966      0.2477      7.829      12.35         6.29
+fast_cold   111/010  0.0626      0.1838      6.952      13.57         2.16
+fast_hot    111/010  0.0517      0.1862      8.168      13.73         7.23
+==========  =======  ==========  ==========  =========  ============  =========
+
+Against the cell as drawn before (README), the reference loss is 0.11 dB
+lower at tt and 0.14 dB lower at slow_hot, the RMS error after trim lower
+at tt and the slow corners, the worst return loss 0.3 dB lower at tt and
+0.9 dB lower at slow_cold, and the phase deviation 1.7 degrees higher at
+fast_hot, where the 16 dB cell's phase step follows the temperature. The
+compress bench reads 0.051 dB (reference) and 0.045 dB (31.5 dB state) at
+slow_cold and 0.053 and 0.016 dB at fast_hot, and the model bench an
+err_max_db of 0.0498 dB at tt. An earlier centring with Cc at 11.6 um read
+7.63 degrees at fast_hot. Cc at 11.76 um read 6.84 degrees there but 6.73
+degrees at slow_cold and sent the search to code 000 at slow_cold (copied
+netlists), so Cc went to 11.7 um.
+
+**Layout faults.** The old fault cut a trim segment's bus one unit short,
+which left that unit between the same nodes through its own switch. The
+fault ``att16_trim_unit_via_left_out`` leaves out the Via3 cuts that take one
+unit of arm a's 4-unit segment to the arm bus, an open that LVS catches
+(11 rppd ends in the layout against 10 in the schematic). The fault
+``att16_rfa_stack_one_cut`` draws the RFA stack's Via3 array as one cut,
+rebuilds both extractions (``make -B layout drawn``) and is caught by the
+coarse row at 1.74 dB. ``signoff run -j 2 signoff/att16_pi.toml`` at commit
+6da3cfb passes DRC, LVS, extraction, both faults, the cell's row and the
+coarse row, and leaves the three budget rows open.
 
 8 dB Pi cell
 ------------

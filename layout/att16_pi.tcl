@@ -10,7 +10,7 @@ load att16_pi
 
 # values
 # Ms's Via1 and Via2 run the whole length of its strips, since fewer cuts put its
-# wiring over the coarse row's 0.25 dB; the straps add 27 fF across Ms, which Cc offsets.
+# wiring over the coarse row's 0.25 dB.
 set ms_w 4.0
 set ms_nf 20
 set ms_zone 2.0
@@ -167,6 +167,7 @@ proc frame_rect {cx cy rotation layer u1 v1 u2 v2} {
 # ---------------------------------------------------------------- series band
 # Ms across the axis: drains on the outer Metal3 bars, joined by the RFA stack at the
 # left; sources on the inner Metal4 bars, joined by the RFB stack at the right.
+# Straps and bars add 29 fF from drain to source (40 against 11 fF bare), which Cc offsets.
 lassign [rfswitch Ms $xm 0 $ms_w $ms_nf 0 $ms_zone 3.0 3.0] ms_in1 ms_in2 ms_out1 ms_out2 ms_half
 set rfa_x1 [expr {$xm - 14.0}]
 set rfa_x2 [expr {$xm - 7.0}]
@@ -224,6 +225,7 @@ lassign [head_x Rs2 -1] - b
 rect metal2 $a [expr {$y_chain - $rs_half}] $b [expr {$y_chain + $rs_half}]
 
 # Mx: drains to Rs2 on the left, sources to Rs3 on the right
+# straps and bars add 5.0 fF from drain to source (6.6 against 1.6 fF bare)
 lassign [rfswitch Mx $mx $y_chain $mx_w $mx_nf 90 $mx_zone 0.9 0.9] mx_in1 mx_in2 mx_out1 mx_out2 mx_half
 set mx_drain [expr {$mx_half + 0.33}]
 set mx_reach 3.7
@@ -283,6 +285,8 @@ foreach arm {a b} {
     set mirror [expr {$arm eq "b"}]
 
     # Mp, its drain bars stacked up to a TopMetal1 plate, its source bars down to the arm bus
+    # Straps in 0.9 um end zones and bars add 12 fF from drain to source (20 against 8.5 fF
+    # bare), which sits on the port in the reference state.
     lassign [rfswitch Mp$arm $xm $y_mp $mp_w $mp_nf 90 $mp_zone 2.8 2.4] in1 in2 out1 out2 half
     set drain_half [expr {$half + 0.33}]
     set source_half [expr {$half - 0.18}]
