@@ -831,10 +831,14 @@ has Mp in the middle, Cc and Rp towards the RFA end, and the row of nine
 trim units with their switches towards the RFB end. The only difference
 between the arms is the TopMetal1 plate that takes Mp's drains to its own
 port stack, to the left for arm a and to the right for arm b. Each arm's
-gate resistors lie flat in a row above its gate lines, and its drivers sit
-beyond them at the RFB end on a row of their own, with VSS and VDD rails at
-the top and bottom edges, so the schematic now has a driver row for each
-arm. No drive line crosses the axis. VDD and the four control inputs of arm
+gate resistors lie flat in a row above its gate lines. Its drivers sit on a
+row of their own at the RFB end, beside the resistor row rather than
+beyond it, so the schematic now has a driver row for each arm, with VSS and
+VDD rails towards the top and bottom edges. The drive lines run along the
+cell's outer edge above the resistors, and no drive line crosses the axis.
+The driver rows come within 15 um of the port strip, over the VSS plane,
+where the resistors are 29 um from it. Rows beyond the resistors would make
+the cell about 26 um taller, that is taller than it is long. VDD and the four control inputs of arm
 b's row cross it on Metal2 at the RFB end, and Ms's gate line runs below
 the axis to Rgs in arm b's row. VSS is a stack of planes at the RFA edge,
 where the pin is, a Metal1 plane under each port strip and a band below Ms

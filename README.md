@@ -91,7 +91,7 @@ The project is signed off by `signoff`, a sign-off command installed on the mach
 
 ## Drawn cells
 
-The 16 dB cell is drawn by a Magic script (`layout/att16_pi.tcl`, `make layout`) and signed off alone by `signoff/att16_pi.toml`: DRC, LVS, extraction, one row on the cell between 50 ohm ports, and the rows of the wiring comparison below. Its ports RFA and RFB sit on its short edges, on the axis of the line sections, and the RF path runs straight along it on TopMetal2. The shunt arms mirror each other about the axis, each with its shunt switch at the port, and each arm has its own row of drivers beyond its gate resistors, so that no drive line crosses the RF path. Magic extracts each finger of a switch as a device of its own, and the RF card's gate, bulk and junction terms scale with the finger count, so ten one-finger devices do not behave like one 100 um switch of ten fingers (24% less series capacitance and a quarter of the drain loss at 8.4 GHz). `tcl/merge_fingers.tcl` therefore joins the fingers of each switch back into one device (ng, rfmode=1, pre_layout=0), and the cell is signed off, and enters every row of the whole circuit, on that merged netlist. `tests/merge.test` compares one drawn switch, merged, with its schematic device. `make plots` draws `doc/att16_pi_layout.png`.
+The 16 dB cell is drawn by a Magic script (`layout/att16_pi.tcl`, `make layout`) and signed off alone by `signoff/att16_pi.toml`: DRC, LVS, extraction, one row on the cell between 50 ohm ports, and the rows of the wiring comparison below. Its ports RFA and RFB sit on its short edges, on the axis of the line sections, and the RF path runs straight along it on TopMetal2. The shunt arms mirror each other about the axis, each with its shunt switch at the port, and each arm has its own row of drivers at the RFB end, so that no drive line crosses the RF path. Magic extracts each finger of a switch as a device of its own, and the RF card's gate, bulk and junction terms scale with the finger count, so ten one-finger devices do not behave like one 100 um switch of ten fingers (24% less series capacitance and a quarter of the drain loss at 8.4 GHz). `tcl/merge_fingers.tcl` therefore joins the fingers of each switch back into one device (ng, rfmode=1, pre_layout=0), and the cell is signed off, and enters every row of the whole circuit, on that merged netlist. `tests/merge.test` compares one drawn switch, merged, with its schematic device. `make plots` draws `doc/att16_pi_layout.png`.
 
 That merged netlist holds capacitance only, so the cell's wiring resistance is shown apart by the `rc_compare` bench: signoff's RC extraction with every wiring resistor at 2.2 times its value (the kit's maximum a via cut) against the capacitance-only extraction, cell alone at 8.4 GHz and tt. Every RF-path via is an array and the switch fingers are strapped, which takes the reference loss added by the wiring from 6.0 to 0.23 dB. The coarse row (0.25 dB) is met, and the budget rows of reference loss, step and phase are open (`signoff/pending`). The current density of the RF path at +9 dBm, against the kit's figures, is in `doc/current_density.rst`.
 
