@@ -99,7 +99,8 @@ proc pin {name layer x1 y1 x2 y2} {
 # each end of a strip a zone of stacked Via1 and Via2 lifts it to a Metal3 strap. The source
 # straps stop in the zone under a Metal4 bar, and the drain straps run on under that bar to
 # a Metal3 bar beyond it, so drain and source straps lie side by side only in the zones.
-# Returns the bars as {inner_bar outer_bar} half-extents: {v1 v2 u1 u2} for each.
+# A zone as long as half a finger makes one column of cuts along the whole strip. Returns
+# the bars' distances from the centre along v (inner bar, then outer) and half the strips' span.
 proc rfswitch {name cx cy w nf rotation zone inner outer} {
     place $name sg13_lv_rfnmos $cx $cy $rotation w $w l 0.13 nf $nf viasrc 0 viadrn 0
     set cy [Y $cy]
