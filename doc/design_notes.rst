@@ -1020,7 +1020,12 @@ at tt and the slow corners, the worst return loss 0.3 dB lower at tt and
 fast_hot, where the 16 dB cell's phase step follows the temperature. The
 compress bench reads 0.051 dB (reference) and 0.045 dB (31.5 dB state) at
 slow_cold and 0.053 and 0.016 dB at fast_hot, and the model bench an
-err_max_db of 0.0498 dB at tt. An earlier centring with Cc at 11.6 um read
+err_max_db of 0.0498 dB at tt. With 8 fixed-seed mismatch samples
+(``signoff sim --samples 8``) the RMS error after trim reads 0.050 to
+0.068 dB at tt, 0.043 to 0.063 dB at fast_cold and 0.084 to 0.108 dB at
+slow_hot, and the mean trim gain 0.017, 0.128 and 0.158 dB. The 16 dB code
+is 100 or 101 at tt, 110 or 111 at fast_cold and 001 on every sample at
+slow_hot. An earlier centring with Cc at 11.6 um read
 7.63 degrees at fast_hot. Cc at 11.76 um read 6.84 degrees there but 6.73
 degrees at slow_cold and sent the search to code 000 at slow_cold (copied
 netlists), so Cc went to 11.7 um.
