@@ -1635,8 +1635,11 @@ fast_cold). Attempt 2, rsil left out, read 0.0041 and 0.0038 dB. Attempt
 met the row at tt with 0.018 dB at the same trimmed error (0.0669 dB), but
 with 0.091 dB untrimmed instead of 0.066 dB. That figure measures the
 offset built into the cell rather than the trim, so the copy was not kept.
-Attempt 4, wiring attempt 6 above, reads 0.0098 and 0.0043 dB, and the row
-stays open.
+Attempt 4, wiring attempt 6 above, reads 0.0098 and 0.0043 dB. With the
+redrawn 16 dB cell and the small cells' new wire loads in the same circuit
+the search moves off 100/100 at every corner, and the row reads 0.061 dB at
+fast_cold and more elsewhere (Line sections, both Pi cells redrawn), so it
+is met again, for the same reason as on the first drawing.
 
 **Layout fault.** ``tests/faults/att8_unit_drawn_as_dummy.patch`` now lists
 the last unit of arm a's 4-unit segment as a dummy in arm a's own call, so
@@ -2050,6 +2053,40 @@ loss at slow_cold, and the bridged-T cells' Ms at 100 um instead of 75 um
 gave 9.85 dB at slow_hot and 9.93 dB at ss_bcs_hot with 12.27 dB of return
 loss at slow_cold, before the re-centring and the Mx balance that it would
 need. The case stands in the pending list.
+
+**Both Pi cells redrawn, with the small cells' new wire loads.** The three
+changes were made side by side and each set only its own lines: the 4 dB and
+bridged-T cells' wire loads with L5 (580 um), the 16 dB cell's redraw with
+L1 and L2 (850 and 860 um) and the 8 dB cell's with L3 and L4 (825 and
+978 um), while the stubs stayed at 416 and 156 um. Together (``signoff sim
+signoff/cielo_step.toml smallsig --samples 0`` at commit 50d20b9, the 16 and
+8 dB cells extracted and merged, the others schematics) they read:
+
+==========  =======  ==========  ==========  =========  ============  =========
+corner      codes    RMS error   untrimmed   ref. loss  return loss   phase
+            16/8     (dB)        (dB)        (dB)       (dB)          (deg)
+==========  =======  ==========  ==========  =========  ============  =========
+tt          011/011  0.0577      0.1250      7.667      12.72         1.42
+slow_hot    000/001  0.1013      0.3254      8.709      12.32         1.35
+slow_cold   000/001  0.0938      0.3400      7.808      11.58         4.90
+fast_cold   101/100  0.0629      0.1272      6.940      13.42         1.79
+fast_hot    101/100  0.0604      0.1143      8.119      14.43         7.01
+==========  =======  ==========  ==========  =========  ============  =========
+
+Every row is met, but each change had been centred against the others as
+they were before. The small cells' heavier ports make the 16 dB bit about
+0.1 dB heavier in the cascade, so the search now takes the end code 000 at
+the slow corners, and the worst return loss at slow_cold fell from 12.35 dB
+(16 dB redraw alone) to 11.58 dB. With 8 fixed-seed mismatch samples at tt,
+slow_hot and fast_cold the worst RMS error after trim is 0.138 dB (slow_hot,
+sample 3) and the smallest mean trim gain 0.061 dB (fast_cold). The function
+deck at tt reads bits_wrong 0, the settle deck 8.0 ns at slow_cold and the
+model bench 0.058 dB at tt. At the crossings the phase deviation reaches
+8.73 degrees at ss_bcs_hot with the line loss as estimated, and the
+reference loss 10.32 dB there with twice it (pending list). We leave the
+lines and the 16 dB centre as they are until the four small cells are
+drawn, when their extraction replaces these wire loads and the core is
+centred once more.
 
 Unless they say otherwise, the figures of this section come from the
 smallsig circuit at code 100/100, on the schematic cells and, from the entry

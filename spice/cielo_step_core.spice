@@ -18,8 +18,8 @@
 * 0.001 dB, the other compress states 0.025 dB instead of 0.020 dB, and the worst
 * return loss fell from 15.0 to 14.7 dB (compress and all 64 states at tt).
 *
-* In the reference state the cells bring about 33 ohm of series resistance and
-* 940 fF to ground at 8.4 GHz (5.0, 5.5, 4.8, 6.5, 5.8 and 5.6 ohm, and 132, 104,
+* In the reference state the cells bring about 36 ohm of series resistance and
+* 830 fF to ground at 8.4 GHz (7.9, 5.5, 4.8, 6.5, 5.8 and 5.6 ohm, and 104, 81,
 * 63, 62, 54 and 53 fF a side, from the 16 dB cell down, the 16 and 8 dB cells as
 * extracted and the others with their wire loads), which no lumped chain matches
 * to 10 dB of return loss. The line sections L1 to L5 and the two port stubs turn
