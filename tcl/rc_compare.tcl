@@ -4,6 +4,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl rawfile.tcl]
 source [file join $root tcl measure.tcl]
+source [file join $root tcl smallsig.tcl]
 
 namespace eval rc_compare {
     variable frequency 8.4e9
@@ -160,20 +161,12 @@ proc rc_compare::run {root cell scale {capacitance_path ""} {resistance_path ""}
 
     cd $::env(SIGNOFF_DIR)
     file delete -force reference.raw attenuation.raw
-    set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
-    set channel [open .spiceinit w]
-    puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue"
-    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
-        puts $channel "osdi [file join $osdi $model.osdi]"
-    }
-    close $channel
+    smallsig::spiceinit [pwd]
     set channel [open rc_compare.sp w]
     puts $channel [deck $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $cell $capacitance $resistance \
         $::env(SIGNOFF_VDD)]
     close $channel
-    if {[catch {exec ngspice -b rc_compare.sp >& rc_compare.log} message]} {
-        error "rc_compare: ngspice failed ($message); see [file join [pwd] rc_compare.log]"
-    }
+    smallsig::simulate rc_compare.sp rc_compare.log rc_compare
 
     set reference [dict create]
     set attenuation [dict create]
