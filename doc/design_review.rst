@@ -344,7 +344,9 @@ and the smaller findings of the last row are open.
        the cell is re-centred where the resistance moves it.
      - rc_compare rows att16_wiring_ref_loss, att16_wiring_step,
        att16_wiring_phase and att16_wiring_coarse in the 16 dB cell's own
-       configuration, the RC netlist's resistors at 2.2 times
+       configuration, the RC netlist's resistors at 2.2 times: after the
+       redraw 0.228 dB, 0.123 dB and 5.74 degrees, so the coarse row is
+       met and the three budget rows are open in the pending list
    * - 28
      - The same comparison on the drawn 8 dB cell read 1.61 against
        1.23 dB of reference loss and a step of 9.20 against 7.87 dB.
@@ -353,7 +355,9 @@ and the smaller findings of the last row are open.
        strapped.
      - rc_compare rows att8_wiring_ref_loss, att8_wiring_step,
        att8_wiring_phase and att8_wiring_coarse in the 8 dB cell's own
-       configuration
+       configuration: after the redraw 0.233 dB, 0.008 dB and 1.23
+       degrees, so the coarse and step rows are met and the reference-loss
+       and phase rows are open in the pending list
    * - 29
      - The 16 dB cell's series-switch strips were Metal1, 0.26 um wide and
        9.86 um long, tapped at one end: 1.6 mA rms each at +3 dBm against
@@ -362,7 +366,9 @@ and the smaller findings of the last row are open.
      - Reliability at the datasheet's largest input
      - Straps on Metal2 or Metal3, tapped at both ends.
      - the current-density table of the RF path at the largest stated
-       input, rms, against the kit's figures (doc/current_density.rst)
+       input, rms, against the kit's figures (doc/current_density.rst);
+       the 8 dB cell's Metal1 finger strips stay over the kit's figure and
+       are listed in the pending list
    * - 30
      - The 16 dB cell's layout fault cut a trim bus one unit short, which
        left that unit between RFA and arm_a through its own switch: the same
@@ -430,7 +436,8 @@ and the smaller findings of the last row are open.
        phase budgets, and the six together at most 0.3 dB of reference
        loss, as the plan's wiring budget table sets them.
      - each drawn cell's wiring rows at its own budget (0.05 dB, 0.03 and
-       0.02 dB, 0.37 and 0.30 degrees for the 16 and 8 dB cells)
+       0.02 dB, 0.37 and 0.30 degrees for the 16 and 8 dB cells), open in
+       the pending list where the redraws miss them
    * - 37
      - Only typical via resistance was compared, and the RC netlist's
        resistors do not follow the corners; the kit's maximum a cut is 2.2
@@ -464,9 +471,9 @@ and the smaller findings of the last row are open.
        built by ``make layout`` alone leaves a stale RC netlist.
      - A row that reads zero whatever the wiring
      - A command bench includes both extractions under names of their own
-       (cell_c and cell_rc); the known answer of today's drawings stands in
-       the pending list, and the layout faults' builds remake both
-       extractions.
+       (cell_c and cell_rc); the known answer of the first drawings is
+       recorded in the design notes, and the layout faults' builds remake
+       both extractions.
      - rc_compare; tests/rc_compare.test (renaming, a second or missing
        subcircuit, figures in both orders, a known cell); the via fault's
        build
