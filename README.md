@@ -18,33 +18,36 @@ The Pi cells (16, 8 and 4 dB) and the bridged-T cells (2, 1 and 0.5 dB) sit on a
 
 ## Results
 
-The 16 dB and 8 dB cells are drawn, and every figure below simulates them as their extracted layouts with the fingers of each switch merged (see Drawn cells). The other four cells are xschem schematics with the kit's junction areas and estimated wire loads, the line sections are hand estimates of microstrip in the core netlist, and the control is the synthesised netlist on the kit's cell SPICE. All RF switches use the kit's RF card. The figures come from the whole `make test` run in a clean clone at commit afcb941, whose times are in `doc/bench_times.rst`, except where a note says otherwise. In that run every row was met at every corner, but the configuration ended SIGNOFF FAIL on one planted fault: with the 2 dB cell's fault patched in, the smallsig bench stopped at the fast corners on its trim search's composition check, so the fault's row had no value there. The fault is now held by the function row at tt (design notes, the 2 dB fault at the fast corners), and the whole run at commit d59f947, on the same circuit, ended SIGNOFF PASS on all three configurations in 51.6 minutes. The worst corner is the worst of tt, slow_hot, slow_cold, fast_cold and fast_hot (see `signoff/cielo_step.limits.toml`). Errors are taken after trim, with the codes found at 27 C and 1.2 V held at the corner.
+The 16 dB and 8 dB cells are drawn, and every figure below simulates them as their extracted layouts with the fingers of each switch merged (see Drawn cells). The other four cells are xschem schematics with the kit's junction areas and wire loads estimated from the drawn cells' extraction, the line sections are hand estimates of microstrip in the core netlist, and the control is the synthesised netlist on the kit's cell SPICE. All RF switches use the kit's RF card. The figures come from the whole `.ci/run` in a clean clone at commit 51b2aa3 (`make test`), where every row of `signoff/cielo_step.toml` was met at every corner. The worst corner is the worst of tt, slow_hot, slow_cold, fast_cold and fast_hot (see `signoff/cielo_step.limits.toml`). Errors are taken after trim, with the codes found at 27 C and 1.2 V held at the corner.
 
 | figure | limit | tt | worst corner | met |
 |---|---|---|---|---|
 | single-bit frames decoded wrong through the serial interface | 0 | 0 | 0 at every corner (1) | yes |
-| RMS amplitude error, 64 states, 7.6 to 9.1 GHz | 0.7 dB (stretch 0.4) | 0.064 dB | 0.147 dB, slow_hot | yes |
-| the same, 8 mismatch samples at tt, slow_hot, fast_cold | 0.7 dB | 0.084 dB (worst sample) | 0.165 dB, slow_hot sample 8 | yes |
-| RMS amplitude error untrimmed (code 100) | printed | 0.079 dB | 0.228 dB, slow_hot | |
-| trim gain, mean of 8 mismatch samples | at least 0.01 dB | 0.018 dB | 0.018 dB, fast_cold | yes |
-| reference insertion loss at 8.4 GHz | 10 dB | 7.81 dB | 8.89 dB, slow_hot | yes |
-| return loss, both ports, all states, in band | at least 10 dB | 13.88 dB | 13.21 dB, slow_cold | yes |
-| peak phase deviation at 8.4 GHz | 8 deg | 0.71 deg | 5.78 deg, slow_cold | yes |
-| gain change at +3 dBm, reference state | 1 dB | 0.037 dB | 0.066 dB, slow_hot | yes |
-| gain change at +3 dBm, 31.5 dB state | 1 dB | 0.032 dB | 0.068 dB, slow_hot | yes |
-| IIP3, worst of reference and 31.5 dB states | stretch 15 dBm | 27.0 dBm | (tt only) | yes |
-| settling after the LEN fall, within 0.1 dB | 20 ns | 5.1 ns | 8.0 ns, slow_cold | yes |
+| RMS amplitude error, 64 states, 7.6 to 9.1 GHz | 0.7 dB (stretch 0.4) | 0.058 dB | 0.101 dB, slow_hot | yes |
+| the same, 8 mismatch samples at tt, slow_hot, fast_cold | 0.7 dB | 0.083 dB (worst sample) | 0.138 dB, slow_hot sample 3 | yes |
+| RMS amplitude error untrimmed (code 100) | printed | 0.125 dB | 0.340 dB, slow_cold | |
+| trim gain, mean of 8 mismatch samples | at least 0.01 dB | 0.063 dB | 0.061 dB, fast_cold | yes |
+| reference insertion loss at 8.4 GHz | 10 dB | 7.67 dB | 8.71 dB, slow_hot | yes |
+| return loss, both ports, all states, in band | at least 10 dB | 12.72 dB | 11.58 dB, slow_cold | yes |
+| peak phase deviation at 8.4 GHz | 8 deg | 1.42 deg | 7.01 deg, fast_hot | yes |
+| gain change at +3 dBm, reference state | 1 dB | 0.040 dB | 0.069 dB, slow_hot | yes |
+| gain change at +3 dBm, 31.5 dB state | 1 dB | 0.026 dB | 0.050 dB, slow_hot | yes |
+| IIP3, worst of reference and 31.5 dB states | stretch 15 dBm | 26.7 dBm | (tt only) | yes |
+| settling after the LEN fall, within 0.1 dB | 20 ns | 5.3 ns | 8.0 ns, slow_cold | yes |
 | static supply current | 100 uA | 1.2 uA | (tt only) | yes |
 | failed checks of the control testbench, RTL, synthesised and routed netlists | 0 | 0 | | yes |
 | outputs unknown after reset, RTL, synthesised and routed netlists | 0 | 0 | | yes |
 | control logic after the stock flow: violations, worst setup and hold slack (slow, fast) | 0, at least 0 | 0; 3.62, 4.32; 0.56, 0.31 ns | | yes |
-| 16 dB and 8 dB cells alone, DRC, LVS, extraction and step at code 100 | 15.5 to 16.5 dB, 7.85 to 8.15 dB | signed off | | yes |
-| model against transistors, \|S21\| over 64 states on the core and three trim settings on the whole macro | 0.2 dB | 0.053 dB | 0.057 dB, slow_cold | yes |
+| 16 dB cell alone, DRC, LVS, extraction and step at code 100 | 15.5 to 16.5 dB | 16.20 dB | 15.90 to 16.47 dB | yes |
+| 8 dB cell alone, DRC, LVS, extraction and step at code 100 | 7.85 to 8.15 dB | 7.97 dB | 7.94 to 8.06 dB | yes |
+| wiring resistance of the 16 dB cell at 2.2 times (tt only): reference loss, step, phase step added | coarse 0.25 dB; budget 0.05 dB, 0.03 dB, 0.37 deg | 0.228 dB, 0.123 dB, 5.74 deg | | coarse only |
+| wiring resistance of the 8 dB cell at 2.2 times (tt only): reference loss, step, phase step added | coarse 0.25 dB; budget 0.05 dB, 0.02 dB, 0.30 deg | 0.233 dB, 0.008 dB, 1.23 deg | | coarse and step |
+| model against transistors, \|S21\| over 64 states on the core and three trim settings on the whole macro | 0.2 dB | 0.058 dB | 0.060 dB, slow_cold | yes |
 | self-checking bench around the model, failed checks | 0 | 0 | (tt only) | yes |
 
 (1) On the RF switch card the function and settle decks need a 50 ps maximum step to run through (design notes, transients on the RF switch card). With the default solver the function deck at slow_cold ran past signoff's 30-minute time-out; with KLU it runs through at every corner (design notes, function deck at slow_cold).
 
-The gain change at +3 dBm is the absolute value of the gain at +3 dBm available minus the gain at -20 dBm, so a compression and an expansion both count. The crossings of passives against transistors, run once outside CI, are in `doc/crossings.rst`. There the RMS error stays under 0.15 dB and the phase deviation under 7.4 degrees with the line loss as estimated, but with twice that loss the phase deviation reaches 8.1 degrees and the reference loss 10.2 dB at ss switches with bcs passives and 85 C, and the 8 dB trim code reaches its end with wcs passives, which the pending list carries.
+The gain change at +3 dBm is the absolute value of the gain at +3 dBm available minus the gain at -20 dBm, so a compression and an expansion both count. The wiring rows compare each drawn cell's RC extraction, every wiring resistor at 2.2 times its value, with its capacitance-only extraction (Drawn cells); their budget rows are open in `signoff/pending`. The crossings of passives against transistors, run once outside CI, are in `doc/crossings.rst` for the cells before the redraw. The smallsig crossings on the redrawn cells (design notes, line sections) read 8.73 degrees of phase deviation at ss switches with bcs passives and 85 C with the line loss as estimated, and 10.32 dB of reference loss there with twice that loss, and the 16 dB trim takes its end code at the slow corners and the ff_wcs crossings, which the pending list carries.
 
 ## Ports
 
