@@ -1,10 +1,7 @@
 #!/usr/bin/env tclsh
 # Tests of the function bench's decoder and measurement
 
-package require tcltest
-namespace import ::tcltest::*
-
-set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [info script]] support.tcl]
 source [file join $root tcl function.tcl]
 
 # S21 levels in dB from attenuations, against a reference at -3 dB
@@ -18,26 +15,6 @@ proc held {attenuations} {
 }
 
 set exact {0.5 1 2 4 8 16}
-
-# binary raw file as ngspice writes it
-proc write_raw {path names columns} {
-    set count [llength [lindex $columns 0]]
-    set channel [open $path wb]
-    puts -nonewline $channel "Title: synthetic\nDate: none\nPlotname: Transient Analysis\nFlags: real\n"
-    puts -nonewline $channel "No. Variables: [llength $names]\nNo. Points: $count\nVariables:\n"
-    foreach name $names index [lsearch -all $names *] {
-        puts -nonewline $channel "\t$index\t$name\t[expr {$name eq "time" ? "time" : "voltage"}]\n"
-    }
-    puts -nonewline $channel "Binary:\n"
-    for {set point 0} {$point < $count} {incr point} {
-        set row {}
-        foreach column $columns {
-            lappend row [lindex $column $point]
-        }
-        puts -nonewline $channel [binary format q* $row]
-    }
-    close $channel
-}
 
 # A run of the bench as the deck times it: LEN falls at 310 + 290k ns, the tone is on in the
 # reference window and around each fall, and each state appears 3 ns after its fall.
@@ -98,7 +75,8 @@ proc synthetic_run {path attenuations} {
         lappend len $level
         lappend gate $on
     }
-    write_raw $path {time v(rfout) v(len) v(gate)} [list $times $output $len $gate]
+    write_raw $path [list [list "Transient Analysis" {time v(rfout) v(len) v(gate)} \
+        [list $times $output $len $gate]]]
 }
 
 # decoder

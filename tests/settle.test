@@ -1,31 +1,8 @@
 #!/usr/bin/env tclsh
 # Tests of the settle bench's detector and settling-time pick
 
-package require tcltest
-namespace import ::tcltest::*
-
-set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [info script]] support.tcl]
 source [file join $root tcl settle.tcl]
-
-# binary raw file as ngspice writes it
-proc write_raw {path names columns} {
-    set count [llength [lindex $columns 0]]
-    set channel [open $path wb]
-    puts -nonewline $channel "Title: synthetic\nDate: none\nPlotname: Transient Analysis\nFlags: real\n"
-    puts -nonewline $channel "No. Variables: [llength $names]\nNo. Points: $count\nVariables:\n"
-    foreach name $names index [lsearch -all $names *] {
-        puts -nonewline $channel "\t$index\t$name\t[expr {$name eq "time" ? "time" : "voltage"}]\n"
-    }
-    puts -nonewline $channel "Binary:\n"
-    for {set point 0} {$point < $count} {incr point} {
-        set row {}
-        foreach column $columns {
-            lappend row [lindex $column $point]
-        }
-        puts -nonewline $channel [binary format q* $row]
-    }
-    close $channel
-}
 
 # Reference and 31.5 dB levels at RFOUT, and the settling of a state that moves
 # exponentially with time constant tau from 1 ns after the edge.
@@ -97,7 +74,8 @@ proc synthetic_run {path tau_up tau_down {pulse 0.6e-3} {moves 1}} {
         lappend len $level
         lappend gate [expr {double($on)}]
     }
-    write_raw $path {time v(rfout) v(len) v(gate)} [list $times $output $len $gate]
+    write_raw $path [list [list "Transient Analysis" {time v(rfout) v(len) v(gate)} \
+        [list $times $output $len $gate]]]
 }
 
 proc near {value expected tolerance} {

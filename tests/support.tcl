@@ -56,7 +56,7 @@ proc write_raw {path plots} {
         puts -nonewline $channel "Flags: [expr {$complex ? "complex" : "real"}]\n"
         puts -nonewline $channel "No. Variables: [llength $names]\nNo. Points: $count\nVariables:\n"
         foreach name $names index [lsearch -all $names *] {
-            puts -nonewline $channel "\t$index\t$name\tvoltage\n"
+            puts -nonewline $channel "\t$index\t$name\t[expr {$name eq "time" ? "time" : "voltage"}]\n"
         }
         puts -nonewline $channel "Binary:\n"
         for {set point 0} {$point < $count} {incr point} {
