@@ -1728,6 +1728,14 @@ slow_hot the search set the 16 dB cell to its end code 000 on 38 samples and
 the 8 dB cell on 35, so the trim has no step to spare on the ss, wcs die.
 Neither is mended yet.
 
+**A wiring comparison that read nothing of the circuit.** The first
+``rc_compare`` deck included only the two extractions under their own names,
+and signoff gave the bench no value ("never read $SIGNOFF_NETLIST, so its
+figures are not this circuit's"). The deck now also includes the signed-off
+netlist and simulates it on a third pair of ports, and prints its loss, step
+and phase beside the two extractions. They enter no difference, so the
+comparison still reads the two extractions only.
+
 Bridged-T cells and core
 ------------------------
 
