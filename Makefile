@@ -251,7 +251,7 @@ doc/%_schematic.png: cells/%.sch $(wildcard cells/*.sym) doc/schematic_png.tcl
 # crossings, run once outside CI
 .PHONY: crossings
 
-CROSSING_CORNERS := ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot
+CROSSING_CORNERS := ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_cold_hv ff_wcs_hot
 CROSSING_BENCHES := smallsig smallsig_lossy compress function idd
 
 build/crossings/netlists: build tcl/crossings.tcl tcl/cells.tcl spice/cielo_step_core.spice
