@@ -5,9 +5,15 @@ The corners of the specification move the switches and the passives
 together. Before the corners count as closed, every block's shortest bench
 runs once at the crossings that the ranges allow: ss switches with bcs
 resistors and capacitors, and ff switches with wcs ones, each at -40 and
-85 C and at the low supply of 1.14 V. ``make -j5 crossings`` runs them from
-``benches/crossings.toml`` and prints a summary (``build/crossings/``). It
-is not part of CI.
+85 C and at the low supply of 1.14 V. With ff switches and wcs passives at
+-40 C and the high supply of 1.26 V (ff_wcs_cold_hv) the phase deviation
+fails the specification's 8 degrees: 8.12 degrees in state 49, codes
+000/010, with the line loss as estimated and both Pi cells redrawn, where
+the same crossing at 1.14 V reads 6.58 degrees in state 33, so the supply
+alone moves it (``signoff sim benches/crossings.toml smallsig`` at both
+corners, commit 9e81173).
+``make -j5 crossings`` runs them from ``benches/crossings.toml`` and prints
+a summary (``build/crossings/``). It is not part of CI.
 
 How the crossings are built
 ---------------------------
@@ -124,19 +130,25 @@ machine busy.
 What the crossings show
 -----------------------
 
-The RMS error stays far inside the specification's 0.7 dB everywhere. With
-the 16 dB cell's series switch narrowed from 120 to 80 um and its Cc from 182
-to 143 fF, the 16 dB code sits at 101 with ss switches and bcs passives and
-at 010 with ff switches and wcs passives, so its trim keeps a step to spare
-at each end. The 8 dB code still sits at its end code 000 with ff switches
-and wcs passives, and at 110 with twice the line loss and ss, bcs.
+The RMS error stays far inside the specification's 0.7 dB everywhere. In
+those runs, with the 16 dB cell's series switch narrowed from 120 to 80 um
+and its Cc from 182 to 143 fF, the 16 dB code sat at 101 with ss switches
+and bcs passives and at 010 with ff switches and wcs passives, a step from
+each end, and the 8 dB code at its end code 000 with ff switches and wcs
+passives and at 110 with twice the line loss and ss, bcs. With both Pi
+cells redrawn the search, made at 27 C and 1.2 V, takes 000/010 with ff
+switches and wcs passives (runs at commit 9e81173), so the 16 dB code is
+the one at its end (pending list).
 
-With the estimated line loss the phase deviation now stays under the
-specification's 8 degrees at every crossing (7.35 at ss_bcs_hot). With twice
-the line loss it reaches 8.12 degrees at ss_bcs_hot, and the reference loss
-10.18 dB there, over the 10 dB limit. Before the redraw the phase missed at
-ss_bcs_hot (8.63) and ff_wcs_cold (8.81), with opposite signs, so no cell
-could be re-centred to mend both. In those runs (commit 59f18c4) the worst
+In those runs the phase deviation with the estimated line loss stayed under
+the specification's 8 degrees at every crossing (7.35 at ss_bcs_hot). With
+both Pi cells redrawn it fails the row at ss_bcs_hot (8.73 degrees, pending
+list) and with ff switches and wcs passives at -40 C and 1.26 V
+(8.12 degrees, above). With twice the line loss it reached 8.12 degrees at
+ss_bcs_hot in those runs, and the reference loss 10.18 dB there, over the
+10 dB limit. Before the 16 dB cell's series switch was narrowed the phase
+missed at ss_bcs_hot (8.63) and ff_wcs_cold (8.81), with opposite signs,
+so no cell could be re-centred to mend both. In those runs (commit 59f18c4) the worst
 states and the steps of the single cells were:
 
 .. list-table::
@@ -175,5 +187,7 @@ switch of the 16 dB cell shrank its step's spread and raised the reference
 loss at ss_bcs_hot with twice the line loss from 10.10 to 10.18 dB. The design notes give the
 attempts made on both misses under Crossings and under the 16 dB cell.
 
-The two misses with twice the line loss are not mended. Each stands in the
+None of the misses is mended. On the redrawn cells they are the phase
+deviation at ss_bcs_hot and at ff_wcs_cold_hv with the estimated line loss,
+and the reference loss at ss_bcs_hot with twice it; each stands in the
 pending list with its figure.

@@ -227,7 +227,8 @@ silicon.
      - source
    * - input for 1 dB of gain change, 8.4 GHz
      - +10.4 dBm (state 32, fast_hot), +12.5 dBm (state 32, tt)
-     - power sweep, ``make plots``
+     - power sweep, ``make plots`` at commit a121353, before the 8 dB and
+       16 dB cells were redrawn
    * - RMS error after trim, 40 mismatch samples
      - 0.111, 0.225 and 0.095 dB worst at tt, slow_hot and fast_cold
      - ``make mismatch`` at commit 1bafbe9, with the 16 dB cell's first
@@ -238,7 +239,8 @@ Typical curves
 
 All curves but the trim plot come from the runs of ``make
 datasheet-plots`` at commit a121353 (``tcl/plots.tcl`` drives gnuplot over
-the run folders that it leaves in ``build/plots``), on the circuit described
+the run folders that it leaves in ``build/plots``), and show the circuit
+before the 8 dB and 16 dB cells were redrawn, not the one of the table
 above. The trim plot reads the ``make mismatch`` record of commit 1bafbe9,
 which had the 16 dB cell's first drawing (120 um series switch), and was not
 drawn again.
@@ -283,13 +285,15 @@ Largest RF input
 ----------------
 
 The specification's rating is +3 dBm available at 8.4 GHz, where the gain
-changes by less than 0.06 dB in states 0 and 63 at every corner. Above
-about +6 dBm the off series switch of the 16 dB cell begins to conduct on
-the peaks in the states where that cell attenuates with the cells behind it
-idle (state 32 is the worst), so the attenuation falls and the gain expands.
-In the power sweep of ``make plots`` the gain first moves by 1 dB at
-+10.4 dBm in state 32 at fast_hot (+12.5 dBm at tt); state 0 compresses
-instead and moves 1 dB only above +13 dBm. We therefore give +9 dBm
+changes by at most 0.069 dB in states 0 and 63 at every corner (Electrical
+characteristics). Above about +6 dBm the off series switch of the 16 dB
+cell begins to conduct on the peaks in the states where that cell
+attenuates with the cells behind it idle (state 32 is the worst), so the
+attenuation falls and the gain expands. In the power sweep of ``make
+plots``, run before the 8 dB and 16 dB cells were redrawn (commit
+a121353), the gain first moves by 1 dB at +10.4 dBm in state 32 at
+fast_hot (+12.5 dBm at tt); state 0 compresses instead and moves 1 dB only
+above +13 dBm. We therefore give +9 dBm
 available as the largest input for which every state stays within 1 dB of
 its small-signal gain, and +3 dBm as the input of the figures above. At
 +9 dBm the peak voltage at a matched port is about 0.9 V (sqrt(100 P)),
@@ -305,11 +309,13 @@ the standard cells and drivers). The RF path takes no supply current.
 Production trim
 ---------------
 
-The 16 dB and 8 dB cells carry binary-weighted shunt segments (at tt the 16 dB cell
-steps by 0.069 to 0.096 dB a code, and the 8 dB cell spans 7.93 to 8.15 dB
-over its eight codes, about 0.032 dB a step) that a tester sets
-once per die through TRIM16 and TRIM8. The procedure is ``make trim`` in
-simulation and reads the same on a tester:
+The 16 dB and 8 dB cells carry binary-weighted shunt segments that a tester
+sets once per die through TRIM16 and TRIM8. In the core at tt the 16 dB
+cell steps by 0.068 to 0.118 dB a code (design deck at commit 6da3cfb), and
+the 8 dB cell spans 7.796 to 8.128 dB over its eight codes, with steps of
+0.035 to 0.055 dB (design deck at commit 3764f93); both runs are in the
+design notes, under the redraw of the 16 dB cell and the 8 dB Pi cell. The
+procedure is ``make trim`` in simulation and reads the same on a tester:
 
 1. Hold the die at 27 C and VDD at 1.2 V, with a network analyser on RFIN
    and RFOUT at 8.4 GHz, -20 dBm or less.
@@ -361,8 +367,10 @@ samples.
 The trim lowers the error on average at every corner, but it has little to
 give on fast dies, where 10 of the 40 fast_cold samples came out slightly
 worse with the codes found at 27 C and 1.2 V held at -40 C and 1.26 V. On
-slow dies it runs out of range: the 16 dB code went to its end (000) on 38 of
-the 40 slow_hot samples and the 8 dB code on 35. Both are open items.
+slow dies it ran out of range: the 16 dB code went to its end (000) on 38 of
+the 40 slow_hot samples and the 8 dB code on 35. With both cells redrawn
+the 16 dB code still goes to 000 on slow dies and the 8 dB code keeps a
+step to spare (Open items).
 
 Drawn cells
 -----------
@@ -422,7 +430,7 @@ repeated or unreadable line, stops the simulation with $fatal. To use it::
 
 For another corner, run ``signoff sim signoff/cielo_step.toml model --corner
 slow_hot`` and take the file from that corner's run folder. The model bench
-holds the model to the transistors at every corner: within 0.055 dB of
+holds the model to the transistors at every corner: within 0.060 dB of
 S21 magnitude over the 64 states on the core at 8.4 GHz and over three trim settings
 (100/100, 001/110 and 110/001) on the whole macro in one transient (see
 Electrical characteristics). The logic bench checks the model's state and
@@ -445,14 +453,16 @@ Open items
 These items are open and listed in the project's pending list with their
 figures:
 
-- At the crossing of ss switches with bcs passives at 85 C, with twice the
-  estimated line loss, the phase deviation reaches 8.1 degrees against 8 and
-  the reference loss 10.2 dB against 10. With the line loss as estimated
-  every crossing meets both.
-- The 8 dB trim has no step to spare with wcs passives (end code 000 at the
-  ff, wcs crossings and on 6 of 8 slow_hot mismatch samples). The 16 dB
-  trim keeps a step at each end since its cell was redrawn with an 80 um
-  series switch.
-- The core, the 4 dB and bridged-T cells and the line sections are not drawn,
-  and the drawn cells' floorplans put the RF ports on their long edges.
+- At the crossings of the corners the phase deviation fails the
+  specification's 8 degrees with ss switches and bcs passives at 85 C
+  (8.7 degrees) and with ff switches and wcs passives at -40 C and 1.26 V
+  (8.1 degrees), with the line loss as estimated. With twice the estimated
+  line loss the reference loss reaches 10.3 dB against 10 with ss switches
+  and bcs passives at 85 C.
+- The 16 dB trim takes its end code 000 at slow_hot and slow_cold, with ff
+  switches and wcs passives, and on all 8 slow_hot mismatch samples, so it
+  has no step to spare there. The 8 dB trim keeps a step to spare: the same
+  samples set it to 001 or 010.
+- The core, the 4 dB and bridged-T cells and the line sections are not
+  drawn.
 - The benches and CI run over their CPU budgets.

@@ -477,6 +477,12 @@ and the smaller findings of the last row are open.
      - rc_compare; tests/rc_compare.test (renaming, a second or missing
        subcircuit, figures in both orders, a known cell); the via fault's
        build
+   * - 41
+     - Crossings ran at 1.14 V only; ff/wcs at -40 C and 1.26 V fails phase
+       unlisted; the datasheet quoted pre-redraw cells.
+     - Misleads tile budgets
+     - Corner added and listed; the datasheet takes the 51b2aa3 run.
+     - pending crossings_phase; make crossings
    * - –
      - Smaller findings: rhigh pieces simulate about 9% above their
        labels; the bridged-T Rgp reads 32 kohm against the 30 kohm rule

@@ -47,7 +47,7 @@ The 16 dB and 8 dB cells are drawn, and every figure below simulates them as the
 
 (1) On the RF switch card the function and settle decks need a 50 ps maximum step to run through (design notes, transients on the RF switch card). With the default solver the function deck at slow_cold ran past signoff's 30-minute time-out; with KLU it runs through at every corner (design notes, function deck at slow_cold).
 
-The gain change at +3 dBm is the absolute value of the gain at +3 dBm available minus the gain at -20 dBm, so a compression and an expansion both count. The wiring rows compare each drawn cell's RC extraction, every wiring resistor at 2.2 times its value, with its capacitance-only extraction (Drawn cells); their budget rows are open in `signoff/pending`. The crossings of passives against transistors, run once outside CI, are in `doc/crossings.rst` for the cells before the redraw. The smallsig crossings on the redrawn cells (design notes, line sections) read 8.73 degrees of phase deviation at ss switches with bcs passives and 85 C with the line loss as estimated, and 10.32 dB of reference loss there with twice that loss, and the 16 dB trim takes its end code at the slow corners and the ff_wcs crossings, which the pending list carries.
+The gain change at +3 dBm is the absolute value of the gain at +3 dBm available minus the gain at -20 dBm, so a compression and an expansion both count. The wiring rows compare each drawn cell's RC extraction, every wiring resistor at 2.2 times its value, with its capacitance-only extraction (Drawn cells); their budget rows are open in `signoff/pending`. The crossings of passives against transistors, run once outside CI, are in `doc/crossings.rst`, its tables for the cells before the redraw. The smallsig crossings on the redrawn cells (design notes, line sections) read 8.73 degrees of phase deviation at ss switches with bcs passives and 85 C with the line loss as estimated, and 8.12 degrees with ff switches and wcs passives at -40 C and 1.26 V (ff_wcs_cold_hv, commit 9e81173), both failing the specification's 8 degrees, and 10.32 dB of reference loss there with twice that loss, and the 16 dB trim takes its end code at the slow corners and the ff_wcs crossings, which the pending list carries.
 
 ## Ports
 
