@@ -187,7 +187,5 @@ switch of the 16 dB cell shrank its step's spread and raised the reference
 loss at ss_bcs_hot with twice the line loss from 10.10 to 10.18 dB. The design notes give the
 attempts made on both misses under Crossings and under the 16 dB cell.
 
-None of the misses is mended. On the redrawn cells they are the phase
-deviation at ss_bcs_hot and at ff_wcs_cold_hv with the estimated line loss,
-and the reference loss at ss_bcs_hot with twice it; each stands in the
-pending list with its figure.
+None of the misses is mended; each stands in the pending list with its
+figure.

@@ -368,9 +368,8 @@ The trim lowers the error on average at every corner, but it has little to
 give on fast dies, where 10 of the 40 fast_cold samples came out slightly
 worse with the codes found at 27 C and 1.2 V held at -40 C and 1.26 V. On
 slow dies it ran out of range: the 16 dB code went to its end (000) on 38 of
-the 40 slow_hot samples and the 8 dB code on 35. With both cells redrawn
-the 16 dB code still goes to 000 on slow dies and the 8 dB code keeps a
-step to spare (Open items).
+the 40 slow_hot samples and the 8 dB code on 35. Open items gives the
+trim reach of the redrawn cells.
 
 Drawn cells
 -----------

@@ -2206,6 +2206,21 @@ With Mp narrowed, the segment capacitors at 1.9 um and L3 shortened, the
 separate savings add up to about 0.11 dB, just enough on paper. It needs a
 redraw of the 8 dB cell and its re-centring, and was not tried.
 
+**The high supply with ff switches and wcs passives.** The crossings ran at
+1.14 V alone, and the ff/wcs crossing at -40 C and 1.26 V
+(``ff_wcs_cold_hv``) fails the phase row: with both Pi cells redrawn it
+reads 8.12 degrees in state 49 against 6.58 degrees in state 33 at 1.14 V,
+codes 000/010 at both (``signoff sim benches/crossings.toml smallsig`` at
+commit 9e81173). The 16 dB cell makes the difference: its phase step
+(state 32) goes from -6.32 to -7.81 degrees with the supply, while no other
+cell's step moves by more than 0.17 degrees (both runs' trimmed sweeps at
+8.4 GHz, read with the bench's own procedures by a script not kept). The
+extra gate drive most likely lowers the on-resistance of Mx and Mp, which
+also moves the cell's step with temperature (redraw of the 16 dB cell);
+the switches were not separated one by one. Not mended: the case stands in
+the pending list until the 16 dB cell is re-centred with the core on six
+drawn cells.
+
 Control logic and whole-circuit benches
 ---------------------------------------
 

@@ -481,7 +481,8 @@ and the smaller findings of the last row are open.
      - Crossings ran at 1.14 V only; ff/wcs at -40 C and 1.26 V fails phase
        unlisted; the datasheet quoted pre-redraw cells.
      - Misleads tile budgets
-     - Corner added and listed; the datasheet takes the 51b2aa3 run.
+     - Corner added and listed; the datasheet's figures retaken on the
+       redrawn cells.
      - pending crossings_phase; make crossings
    * - –
      - Smaller findings: rhigh pieces simulate about 9% above their
